@@ -1,0 +1,105 @@
+"""Command bench cal: calibrate from a start code on transistors, then rank every code by an AC sweep.
+
+Prints gap_db, the gain at the code found below that of the best code, with the found and best codes.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+from .measure import MeasureError
+from .post import first_rise
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = ("b3", "b2", "b1", "b0")
+
+
+def calibration_deck(header, netlist, folder, start_code):
+    glue = spice.linked_cosim((ROOT / "bench/cal_ctrl_cosim.spice").read_text(), ROOT, folder)
+    (folder / "cal_ctrl_cosim.spice").write_text(glue)
+    return f"""cal: calibration from start code {start_code}
+.include {header}
+.include {netlist}
+.include {ROOT}/ip/blaze_rx.spice
+.include cal_ctrl_cosim.spice
+.include {ROOT}/bench/chip_sources.spice
+.param start_code={start_code}
+.control
+save v(done) v(b3) v(b2) v(b1) v(b0)
+stop when v(done) > 0.6
+tran 20p 3.2u 0 20p
+let t_end = time[length(time)-1] + 20n
+delete all
+stop when time > $&t_end
+resume
+wrdata cal.txt v(done) v(b3) v(b2) v(b1) v(b0)
+.endc
+.end
+"""
+
+
+def sweep_deck(header, netlist):
+    """The chip in operation (cal_en low, LO off), its bank bits from DC sources, one AC point a code."""
+    lines = [f"cal: LO-off tank gain of every code", f".include {header}", f".include {netlist}", f".include {ROOT}/ip/blaze_rx.spice",
+             "Vdd vdd 0 {vdd}", "Iref 0 iref 20u", "Rref iref 0 2meg",
+             "Vrf_p rfs_p 0 dc 0 ac 0.5", "Vrf_n rfs_n 0 dc 0 ac 0.5 180",
+             "Rrf_p rfs_p rfb_p 50", "Rrf_n rfs_n rfb_n 50", "Cblock_p rfb_p rf_p 100p", "Cblock_n rfb_n rf_n 100p",
+             "Rlo_p lo_p 0 50", "Rlo_n lo_n 0 50", "Vtune vtune_s 0 {vdd/2}", "Rtune vtune_s vtune 1k",
+             *(f"V{bit} {bit}_s 0 0\nR{bit} {bit}_s {bit} 100" for bit in BITS),
+             *(f"V{pin} {pin} 0 0" for pin in ("cal_en", "trk_a", "trk_b", "az", "latch")),
+             "Ccmp cmp 0 5f", "Cif_p if_p 0 0.5p", "Cif_n if_n 0 0.5p",
+             "xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vtune b3 b2 b1 b0 cal_en trk_a trk_b az latch cmp blaze_rx",
+             ".control"]
+    for code in range(16):
+        for index, bit in enumerate(BITS):
+            level = "{vdd}" if code >> (3 - index) & 1 else "0"
+            lines.append(f"alter v{bit} dc = {level}")
+        lines += ["ac lin 1 1.3g 1.3g", "let gain = mag(v(xdut.tank_p) - v(xdut.tank_n)) / 0.5",
+                  f'echo "code_gain {code} $&gain"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def gains_from_log(log):
+    found = dict(re.findall(r"(?m)^code_gain (\d+) (\S+)\s*$", log))
+    if sorted(map(int, found)) != list(range(16)):
+        raise MeasureError(f"the sweep gave gains for codes {sorted(map(int, found))}, not all of 0 to 15")
+    try:
+        return np.array([20 * np.log10(float(found[str(code)])) for code in range(16)])
+    except ValueError as error:
+        raise MeasureError(f"a gain of the sweep is not a number ({error})") from None
+
+
+def found_code(folder, vdd):
+    time, (done, *bits) = measure.read_wrdata(folder / "cal.txt", "rrrrr")
+    first_rise(time, done, vdd / 2)
+    return measure.code_from_levels([bit[-1] for bit in bits], vdd)
+
+
+def main():
+    try:
+        header, netlist, folder = spice.environment_paths()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        start_code = int(os.environ["SIGNOFF_START_CODE"])
+        if not 0 <= start_code <= 15:
+            raise MeasureError(f"start code {start_code} is not one of 0 to 15")
+        # alter takes no parameter, so the supply goes into the sweep deck as a number.
+        spice.run(calibration_deck(header, netlist, folder, start_code), folder, "calibration")
+        code = found_code(folder, vdd)
+        gains = gains_from_log(spice.run(sweep_deck(header, netlist).replace("{vdd}", f"{vdd:g}"), folder, "sweep"))
+        gap = measure.gap_db(gains, code)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"cal: {error}", file=sys.stderr)
+        return 1
+    print(f"gap_db = {gap:.6g}")
+    print(f"found_code = {code}")
+    print(f"best_code = {int(np.argmax(gains))}")
+    print(f"best_gain_db = {gains.max():.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+"""Figures that the benches' data files give, printed as 'name = value' for signoff.
+
+Each subcommand reads the files that its deck wrote into the run folder ($SIGNOFF_DIR) and fails on anything missing.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+
+F_RF, F_LO, F_IF = 1.3e9, 1.16e9, 140e6
+SETTLE = 150e-9
+WINDOW = 100e-9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def first_rise(time, signal, threshold):
+    above = np.nonzero(signal > threshold)[0]
+    if above.size == 0:
+        raise MeasureError("the signal never crosses its threshold")
+    return float(time[above[0]])
+
+
+def mean_over(time, signal, start, stop):
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, time, signal), grid) / (stop - start))
+
+
+# TOP
+
+def top(folder, vdd):
+    time, (intermediate, done, *bits, current) = measure.read_wrdata(folder / "top.txt", "rrrrrrr")
+    t_done = first_rise(time, done, vdd / 2)
+    start, stop = t_done + SETTLE, t_done + SETTLE + WINDOW
+    amplitude = measure.fourier_amplitude(time, intermediate, F_IF, start, stop)
+    levels = [float(np.interp(stop, time, bit)) for bit in bits]
+    return {
+        "cg_db": measure.gain_db(amplitude, measure.available_amplitude(-50)),
+        "idd_ma": mean_over(time, current, start, stop) * 1e3,
+        "code": measure.code_from_levels(levels, vdd),
+        "t_done_us": t_done * 1e6,
+    }
+
+
+# TUNE
+
+def tune(folder, vdd):
+    low, (magnitude_low,) = measure.read_wrdata(folder / "tune_low.txt", "r")
+    high, (magnitude_high,) = measure.read_wrdata(folder / "tune_high.txt", "r")
+    return {"f_min_ghz": measure.resonance(low, magnitude_low) / 1e9,
+            "f_max_ghz": measure.resonance(high, magnitude_high) / 1e9}
+
+
+# NOISE
+
+def noise(folder, vdd):
+    figures = {}
+    for name, file in (("nf_db", "noise_lna.txt"), ("fe_nf_db", "noise_fe.txt")):
+        frequency, (density,) = measure.read_wrdata(folder / file, "r")
+        figures[name] = measure.noise_figure_db(measure.at_frequency(frequency, density, F_RF), 100.0)
+    return figures
+
+
+# S-PARAMETERS
+
+def sparam(folder, vdd):
+    frequency, (impedance,) = measure.read_wrdata(folder / "zin.txt", "c")
+    s11 = measure.s11_from_impedance(impedance)
+    s11_rf = np.interp(F_RF, frequency, s11.real) + 1j * np.interp(F_RF, frequency, s11.imag)
+    frequency, (s11_sp, s21, s12, s22) = measure.read_wrdata(folder / "sparam.txt", "cccc")
+    inside = (frequency >= 0.1e9 * (1 - 1e-9)) & (frequency <= 10e9 * (1 + 1e-9))
+    if frequency[0] > 0.1e9 * (1 + 1e-9) or frequency[-1] < 10e9 * (1 - 1e-9):
+        raise MeasureError("the S-parameter sweep does not span 0.1 to 10 GHz")
+    mu_min, at = measure.least(measure.mu_factor(s11_sp, s21, s12, s22)[inside], frequency[inside])
+    return {"s11_db": float(measure.db20(s11_rf)), "mu_min": mu_min, "mu_min_ghz": at / 1e9}
+
+
+# MIXER
+
+def mixer(folder, vdd):
+    time, (intermediate,) = measure.read_wrdata(folder / "mixer_if.txt", "r")
+    stop = time[-1]
+    amplitude = measure.fourier_amplitude(time, intermediate, F_IF, stop - WINDOW, stop)
+    return {"if_amplitude_mv": amplitude * 1e3}
+
+
+BENCHES = {"top": top, "tune": tune, "noise": noise, "sparam": sparam, "mixer": mixer}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        figures = BENCHES[args.bench](run_folder(), supply())
+    except MeasureError as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+* COILS
+* Lumped coil off the core: the series R gives Q = 7 at 1.3 GHz.
+.subckt coil a b l=4n
+L1 a mid {l}
+R1 mid b {2*3.14159265*1.3e9*l/7}
+.ends coil
+
+.subckt blaze_rx vdd vss rf_p rf_n lo_p lo_n if_p if_n iref vtune b3 b2 b1 b0 cal_en trk_a trk_b az latch cmp
+.param lg=14n ls=1.5n ld=4n
+
+* INPUT AND DEGENERATION COILS
+xlg_p rf_p g_p coil l={lg}
+xlg_n rf_n g_n coil l={lg}
+xls_p s_p vss coil l={ls}
+xls_n s_n vss coil l={ls}
+
+* LOAD COILS
+xld_p vdd tank_p coil l={ld}
+xld_n vdd tank_n coil l={ld}
+
+* BLOCKS
+xbias vdd vss iref cal_en vg_lna vg_mix vb_lo ib_det ib_cmp bias
+xlna vdd vss g_p g_n s_p s_n tank_p tank_n tank_p tank_n vg_lna vtune b3 b2 b1 b0 lna_core
+xmix vdd vss tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo mixer
+xdet vdd vss cal_en tank_p tank_n trk_a trk_b hold_a hold_b ib_det detector
+xcmp vdd vss cal_en hold_a hold_b az latch cmp ib_cmp comparator
+
+* WIRING ESTIMATES
+* Routing from the core to the mixer and detector inputs, and from the pads to the gate coils.
+Cw_tank_p tank_p vss 20f
+Cw_tank_n tank_n vss 20f
+Cw_rf_p rf_p vss 50f
+Cw_rf_n rf_n vss 50f
+Cw_if_p if_p vss 10f
+Cw_if_n if_n vss 10f
+.ends blaze_rx
