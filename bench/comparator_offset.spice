@@ -1,0 +1,101 @@
+comparator input offset after offset storage, with hold capacitors and track switches
+
+.include ../ip/comparator.spice
+
+.param level=0.35 diff=0 vtop={vdd}
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Iib ib 0 20u
+
+* PHASES
+* The preamp inputs follow the holds until 60 ns, as after a previous period. Then one trial period of the climb:
+* A holds the reference through offset storage, B tracks the newer level, and the strobe rises in the middle of the third cycle.
+Vaz az_s 0 pwl(0 0 60n 0 60.3n {vtop} 110n {vtop} 110.3n 0)
+Vtka trk_a_s 0 pwl(0 {vtop} 40n {vtop} 40.3n 0)
+Vtkb trk_b_s 0 pwl(0 {vtop} 40n {vtop} 40.3n 0 110n 0 110.3n {vtop} 160n {vtop} 160.3n 0)
+Vlat latch_s 0 pwl(0 0 185n 0 185.3n {vtop} 210n {vtop} 210.3n 0)
+Ren cal_en vdd 1k
+Raz az_s az 200
+Rtka trk_a_s trk_a 200
+Rtkb trk_b_s trk_b 200
+Rlat latch_s latch 200
+
+* DETECTOR OUTPUT
+* B first holds a level 3 mV off, as a previous trial would leave it, then tracks the reference level less diff.
+Vsa src_a 0 {level}
+Vsb src_b 0 pwl(0 {level-3m} 100n {level-3m} 101n {level-diff})
+Rsa src_a rect_a 5k
+Rsb src_b rect_b 5k
+
+* HOLDS
+* Same track switch and capacitor as each hold of the detector.
+XMta rect_a trk_a hold_a 0 sg13_lv_nmos w=1u l=0.13u
+XMtb rect_b trk_b hold_b 0 sg13_lv_nmos w=1u l=0.13u
+XCha hold_a 0 cap_cmim w=13u l=13u
+XChb hold_b 0 cap_cmim w=13u l=13u
+Cwha hold_a 0 10f
+Cwhb hold_b 0 10f
+
+* COMPARATOR
+xcmp vdd 0 cal_en hold_a hold_b az latch cmp ib comparator
+Ccmp cmp 0 5f
+
+.control
+set num_threads=1
+option noinit
+
+* OFFSET SEARCH
+* cmp is high when hold_a > hold_b, so diff is raised while cmp stays low.
+* Every vector is made before the first run, so that it outlives the run's plot.
+let lo = -4e-3
+let hi = 4e-3
+let mid = 0
+let step = 0
+let offset = 0
+let resolved = 0
+let delay = 0
+while step < 10
+  let mid = (lo + hi) / 2
+  alterparam diff = $&mid
+  reset
+  tran 0.1n 212n
+  meas tran decision find v(cmp) at=209n
+  meas tran supply find v(vdd) at=209n
+  if decision > supply / 2
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let offset = 1000 * (lo + hi) / 2
+echo offset_mv = $&offset
+
+* RESOLUTION AND DELAY
+* One millivolt either side of the trip point must resolve before the reading edge.
+let mid = hi + 1e-3
+alterparam diff = $&mid
+reset
+tran 0.1n 212n
+meas tran high_level find v(cmp) at=209n
+meas tran supply find v(vdd) at=209n
+meas tran delay_high trig v(latch) val=0.5 rise=1 targ v(xcmp.outl) val=0.5 fall=1
+let delay = 1e9 * delay_high
+if high_level > 0.8 * supply
+  let resolved = 1
+end
+let mid = lo - 1e-3
+alterparam diff = $&mid
+reset
+tran 0.1n 212n
+meas tran low_level find v(cmp) at=209n
+meas tran supply find v(vdd) at=209n
+if low_level > 0.2 * supply
+  let resolved = 0
+end
+
+echo resolves_1mv = $&resolved
+echo decision_ns = $&delay
+.endc
+.end

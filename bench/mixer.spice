@@ -1,0 +1,98 @@
+blaze-rx mixer conversion gain, 1.3 GHz to 140 MHz
+
+.include ../ip/mixer.spice
+
+.param arf=0.05
+.param atwo=0
+.param alo=0.894
+
+* SUPPLIES
+Vddmix vddm 0 {vdd}
+Vddbias vddb 0 {vdd}
+
+* TRANSCONDUCTOR BIAS REPLICA
+Ibias vddb rep 115u
+XMrep rep rep rs 0 sg13_lv_nmos w=2.4u l=0.13u ng=1    ; one tenth of a transconductor device
+XRrep rs 0 0 rppd w=0.8u l=0.8u                      ; ten times its degeneration
+XRvg rep vg_mix 0 rppd w=0.5u l=20u
+Cvg vg_mix 0 1p
+
+* LO GATE BIAS
+Ilo vddb lorep 50u
+XMlorep lorep lorep lors 0 sg13_lv_nmos w=4u l=0.13u ng=2    ; one tenth of a switch
+XRlors lors 0 0 rppd w=0.5u l=11u                           ; sets the quad sources near 0.28 V
+XRvb lorep vb_lo 0 rppd w=0.5u l=20u
+Cvb vb_lo 0 1p
+
+* RF SOURCE AT TANK LEVEL, SECOND TONE FOR IIP3
+Vrfp rfp r2p dc 0 sin(0 {arf/2} 1.3g 0 0 0)
+Vrfn rfn r2n dc 0 sin(0 {arf/2} 1.3g 0 0 180)
+Vr2p r2p 0 dc {vdd} sin({vdd} {atwo/2} 1.32g 0 0 0)
+Vr2n r2n 0 dc {vdd} sin({vdd} {atwo/2} 1.32g 0 0 180)
+Rrfp rfp in_p 150
+Rrfn rfn in_n 150
+
+* LO SOURCE, 0 DBM AVAILABLE FROM 100 OHM
+Vlop lop 0 dc 0 sin(0 {alo/2} 1.16g 0 0 0)
+Vlon lon 0 dc 0 sin(0 {alo/2} 1.16g 0 0 180)
+Rlop lop lo_p 50
+Rlon lon lo_n 50
+
+xmix vddm 0 in_p in_n lo_p lo_n if_p if_n vg_mix vb_lo mixer
+
+* IF LOAD
+Clp if_p 0 0.5p
+Cln if_n 0 0.5p
+
+.tran 10p 250n 150n 10p
+
+.control
+set num_threads=1
+
+* SINGLE TONE, WINDOWS 150 TO 250 NS
+run
+linearize v(if_p) v(if_n) v(in_p) v(in_n) i(vddmix)
+let vif = v(if_p) - v(if_n)
+let vin = v(in_p) - v(in_n)
+let win = (time ge 150n) * (time lt 249.999n)
+let norm = mean(win)
+let caif = mean(win * vif * cos(2 * pi * 140e6 * time)) / norm
+let saif = mean(win * vif * sin(2 * pi * 140e6 * time)) / norm
+let aif = 2 * sqrt(caif * caif + saif * saif)
+let carfin = mean(win * vin * cos(2 * pi * 1.3e9 * time)) / norm
+let sarfin = mean(win * vin * sin(2 * pi * 1.3e9 * time)) / norm
+let arfin = 2 * sqrt(carfin * carfin + sarfin * sarfin)
+let gain = 20 * log10(aif / arfin)
+let idd = -1000 * mean(win * i(vddmix)) / norm
+let if_mv = 1000 * aif
+let in_mv = 1000 * arfin
+echo mix_gain_db = $&gain
+echo mix_idd_ma = $&idd
+echo mix_if_mv = $&if_mv
+echo mix_in_mv = $&in_mv
+wrdata mixer_if.txt vif
+
+* TWO TONES OF 200 MV, IM3 AT 120 MHZ
+alterparam arf=0.2
+alterparam atwo=0.2
+reset
+run
+linearize v(if_p) v(if_n) v(in_p) v(in_n)
+let vif = v(if_p) - v(if_n)
+let vin = v(in_p) - v(in_n)
+let win = (time ge 150n) * (time lt 249.999n)
+let norm = mean(win)
+let cafund = mean(win * vif * cos(2 * pi * 140e6 * time)) / norm
+let safund = mean(win * vif * sin(2 * pi * 140e6 * time)) / norm
+let afund = 2 * sqrt(cafund * cafund + safund * safund)
+let caim3 = mean(win * vif * cos(2 * pi * 120e6 * time)) / norm
+let saim3 = mean(win * vif * sin(2 * pi * 120e6 * time)) / norm
+let aim3 = 2 * sqrt(caim3 * caim3 + saim3 * saim3)
+let catone = mean(win * vin * cos(2 * pi * 1.3e9 * time)) / norm
+let satone = mean(win * vin * sin(2 * pi * 1.3e9 * time)) / norm
+let atone = 2 * sqrt(catone * catone + satone * satone)
+let iip3 = atone * sqrt(afund / aim3)
+echo mix_iip3_vpk = $&iip3
+.endc
+
+.end

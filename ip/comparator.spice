@@ -1,0 +1,99 @@
+.subckt comparator vdd vss cal_en inp inn az latch cmp ib
+
+* ENABLE
+XMoff ib cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u                ; parks the mirror off while cal_en is low
+
+* BIAS
+XMpb ib ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2                    ; 20 uA diode at gm/ID about 10
+XMt1 t1 ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2                    ; stage 1 tail, 20 uA
+XMt2 t2 ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2                    ; stage 2 tail, 20 uA
+XMtr vr ib vdd vdd sg13_lv_pmos w=1u l=0.5u                         ; 5 uA into the reset level diode
+XMvr vr vr vss vss sg13_lv_nmos w=4u l=0.5u                         ; weak inversion, vr about 0.3 V
+
+* PHASES
+* Cross-coupled NORs give non-overlapping phases, so the holds are never joined through the switches.
+XMia azb az vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMib azb az vss vss sg13_lv_nmos w=0.3u l=0.13u
+XM1a n1 az vdd vdd sg13_lv_pmos w=0.6u l=0.13u                     ; sense = nor(az, zero)
+XM1b sense zero n1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XM1c sense az vss vss sg13_lv_nmos w=0.3u l=0.13u
+XM1d sense zero vss vss sg13_lv_nmos w=0.3u l=0.13u
+XM2a n2 azb vdd vdd sg13_lv_pmos w=0.6u l=0.13u                    ; zero = nor(azb, sense)
+XM2b zero sense n2 vdd sg13_lv_pmos w=0.6u l=0.13u
+XM2c zero azb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XM2d zero sense vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* INPUT SWITCHES
+* Minimum NMOS switches, each with a half-size dummy on the hold side, so a held level loses no net charge over a cycle.
+XSa inp sense g1p vss sg13_lv_nmos w=0.3u l=0.13u
+XSb inn sense g1n vss sg13_lv_nmos w=0.3u l=0.13u
+XDa inp zero inp vss sg13_lv_nmos w=0.15u l=0.13u
+XDb inn zero inn vss sg13_lv_nmos w=0.15u l=0.13u
+XSz g1p zero g1n vss sg13_lv_nmos w=0.3u l=0.13u                   ; joins the preamp inputs during az
+
+* PREAMP STAGE 1
+XM1p o1n g1p t1 vdd sg13_lv_pmos w=8u l=0.13u ng=4                  ; gm/ID about 20 at 10 uA, 10 fF gate load on the hold
+XM1n o1p g1n t1 vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XR1p o1n vss vss rhigh w=0.5u l=17u                                   ; about 50 k, 0.5 V drop
+XR1n o1p vss vss rhigh w=0.5u l=17u
+
+* OFFSET STORAGE 1
+XC1p o1p g2p cap_cmim w=8.2u l=8.2u                                  ; 100 fF
+XC1n o1n g2n cap_cmim w=8.2u l=8.2u
+XS2p g2p zero vr vss sg13_lv_nmos w=0.3u l=0.13u
+XS2n g2n zero vr vss sg13_lv_nmos w=0.3u l=0.13u
+
+* PREAMP STAGE 2
+XM2p o2n g2p t2 vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XM2n o2p g2n t2 vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XR2p o2n vss vss rhigh w=0.5u l=17u
+XR2n o2p vss vss rhigh w=0.5u l=17u
+
+* OFFSET STORAGE 2
+* The latch inputs are released one phase edge after stage 2, so the charge that stage 2's switches inject is stored too.
+XC2p o2p lp cap_cmim w=8.2u l=8.2u
+XC2n o2n ln cap_cmim w=8.2u l=8.2u
+XS3p lp sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XS3n ln sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* STRONGARM LATCH
+XMlt tail latch vss vss sg13_lv_nmos w=2u l=0.13u
+XMlp dp lp tail vss sg13_lv_nmos w=4u l=0.5u                        ; 3.9 mV offset sigma, small after the preamp gain
+XMln dn ln tail vss sg13_lv_nmos w=4u l=0.5u
+XMcnl outl outr dp vss sg13_lv_nmos w=1u l=0.13u
+XMcnr outr outl dn vss sg13_lv_nmos w=1u l=0.13u
+XMcpl outl outr vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMcpr outr outl vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMrl outl latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMrr outr latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMrdl dp latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMrdr dn latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* OUTPUT BUFFERS
+* Equal inverter loads on both latch outputs. The set-reset gates load them unequally, depending on the last decision.
+XMbla bl outl vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMblb bl outl vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMbra br outr vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMbrb br outr vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* SET-RESET LATCH
+XMsa ns1 br vdd vdd sg13_lv_pmos w=1u l=0.13u                      ; cmp = nor(br, cmpb)
+XMsb cmp cmpb ns1 vdd sg13_lv_pmos w=1u l=0.13u
+XMsc cmp br vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMsd cmp cmpb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMra ns2 bl vdd vdd sg13_lv_pmos w=1u l=0.13u                      ; cmpb = nor(bl, cmp)
+XMrb cmpb cmp ns2 vdd sg13_lv_pmos w=1u l=0.13u
+XMrc cmpb bl vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMrd cmpb cmp vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* WIRING
+Cwg1p g1p vss 2f
+Cwg1n g1n vss 2f
+Cwg2p g2p vss 2f
+Cwg2n g2n vss 2f
+Cwlp lp vss 2f
+Cwln ln vss 2f
+Cwoutl outl vss 2f
+Cwoutr outr vss 2f
+Cwcmp cmp vss 10f                                                    ; route to the logic
+.ends comparator

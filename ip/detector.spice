@@ -1,0 +1,82 @@
+.subckt detector vdd vss cal_en in_p in_n trk_a trk_b hold_a hold_b ib
+
+* ENABLE
+XMeinp en_b cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMeinn en_b cal_en vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMoffp ib cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u     ; parks the mirror off
+XMoffn nb en_b vss vss sg13_lv_nmos w=0.5u l=0.13u       ; grounds the input gates when off
+XMoffr rect en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMfs fd en_b vdd vdd sg13_lv_pmos w=1u l=0.13u             ; follower supply, open when off
+
+* BIAS
+XMpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMpm nb ib vdd vdd sg13_lv_pmos w=2u l=0.5u              ; 20 uA copy
+XMnb nb nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; unit finger of the gain pair
+
+* GAIN STAGE 1
+XCc1p in_p g1p cap_cmim w=5.2u l=5.2u                     ; 40 fF, three times the stage input
+XCc1n in_n g1n cap_cmim w=5.2u l=5.2u
+XRb1p nb g1p vss rhigh w=0.5u l=15u                          ; 40 k, low capacitance
+XRb1n nb g1n vss rhigh w=0.5u l=15u
+XMa1p o1p g1p vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; copy of the bias diode, 23 uA
+XMa1n o1n g1n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRl1p vdd o1p vss rppd w=0.5u l=38u                          ; 20 k
+XRl1n vdd o1n vss rppd w=0.5u l=38u
+
+* GAIN STAGE 2
+XCc2p o1p g2p cap_cmim w=5.2u l=5.2u
+XCc2n o1n g2n cap_cmim w=5.2u l=5.2u
+XRb2p nb g2p vss rhigh w=0.5u l=15u
+XRb2n nb g2n vss rhigh w=0.5u l=15u
+XMa2p o2p g2p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMa2n o2n g2n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRl2p vdd o2p vss rppd w=0.5u l=38u
+XRl2n vdd o2n vss rppd w=0.5u l=38u
+
+* GAIN STAGE 3
+XCc3p o2p g3p cap_cmim w=5.2u l=5.2u
+XCc3n o2n g3n cap_cmim w=5.2u l=5.2u
+XRb3p nb g3p vss rhigh w=0.5u l=15u
+XRb3n nb g3n vss rhigh w=0.5u l=15u
+XMa3p o3p g3p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMa3n o3n g3n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRl3p vdd o3p vss rppd w=0.5u l=38u
+XRl3n vdd o3n vss rppd w=0.5u l=38u
+
+* GAIN STAGE 4
+XCc4p o3p g4p cap_cmim w=5.2u l=5.2u
+XCc4n o3n g4n cap_cmim w=5.2u l=5.2u
+XRb4p nb g4p vss rhigh w=0.5u l=15u
+XRb4n nb g4n vss rhigh w=0.5u l=15u
+XMa4p o4p g4p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMa4n o4n g4n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRl4p vdd o4p vss rppd w=0.5u l=38u
+XRl4n vdd o4n vss rppd w=0.5u l=38u
+
+* RECTIFIER
+XMfp fd o4p rect vss sg13_lv_nmos w=2u l=0.13u
+XMfn fd o4n rect vss sg13_lv_nmos w=2u l=0.13u
+XMbl rect nb vss vss sg13_lv_nmos w=0.5u l=0.13u          ; 5 uA bleed
+XCr rect vss cap_cmim w=8.2u l=8.2u                       ; 100 fF
+
+* TRACK AND HOLD
+XMta rect trk_a hold_a vss sg13_lv_nmos w=1u l=0.13u
+XMtb rect trk_b hold_b vss sg13_lv_nmos w=1u l=0.13u
+XCha hold_a vss cap_cmim w=13u l=13u                      ; 250 fF
+XChb hold_b vss cap_cmim w=13u l=13u
+
+* WIRING
+Cw1p g1p vss 3f
+Cw1n g1n vss 3f
+Cw2p o1p vss 4f
+Cw2n o1n vss 4f
+Cw3p o2p vss 4f
+Cw3n o2n vss 4f
+Cw4p o3p vss 4f
+Cw4n o3n vss 4f
+Cw5p o4p vss 4f
+Cw5n o4n vss 4f
+Cwr rect vss 10f
+Cwha hold_a vss 10f
+Cwhb hold_b vss 10f
+.ends detector

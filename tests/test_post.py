@@ -1,0 +1,77 @@
+import numpy as np
+import pytest
+
+from blaze_rx import cal, measure, post
+from blaze_rx.measure import MeasureError
+
+VDD = 1.2
+
+
+def write_top(path, if_amplitude, done_at, code, current=6e-3):
+    time = np.arange(0, done_at + 300e-9, 20e-12)
+    intermediate = if_amplitude * np.sin(2 * np.pi * 140e6 * time) + 0.02 * np.sin(2 * np.pi * 1.3e9 * time)
+    done = np.where(time > done_at, VDD, 0.0)
+    bits = [np.full_like(time, VDD * (code >> shift & 1)) for shift in (3, 2, 1, 0)]
+    columns = [time, intermediate, time, done]
+    for bit in bits:
+        columns += [time, bit]
+    columns += [time, np.full_like(time, current)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_top_refers_gain_to_the_available_amplitude(tmp_path):
+    # 18 dB above the -50 dBm available amplitude (1.414 mV)
+    write_top(tmp_path / "top.txt", measure.available_amplitude(-50) * 10 ** (18 / 20), 1.0e-6, 9)
+    figures = post.top(tmp_path, VDD)
+    assert figures["cg_db"] == pytest.approx(18, abs=0.02)
+    assert figures["idd_ma"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["code"] == 9
+    assert figures["t_done_us"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_top_without_done_fails(tmp_path):
+    write_top(tmp_path / "top.txt", 0.01, 1e-6, 3)
+    table = np.loadtxt(tmp_path / "top.txt")
+    table[:, 3] = 0.0
+    np.savetxt(tmp_path / "top.txt", table)
+    with pytest.raises(MeasureError):
+        post.top(tmp_path, VDD)
+
+
+def test_top_cut_short_fails(tmp_path):
+    write_top(tmp_path / "top.txt", 0.01, 1e-6, 3)
+    table = np.loadtxt(tmp_path / "top.txt")
+    np.savetxt(tmp_path / "top.txt", table[table[:, 0] < 1.2e-6])
+    with pytest.raises(MeasureError):
+        post.top(tmp_path, VDD)
+
+
+def test_tune_finds_both_peaks(tmp_path):
+    frequency = np.linspace(0.9e9, 1.8e9, 2001)
+    for name, capacitance in (("tune_low.txt", 4.9e-12), ("tune_high.txt", 2.8e-12)):
+        omega = 2j * np.pi * frequency
+        magnitude = np.abs(1 / (1 / 230 + 1 / (omega * 4e-9) + omega * capacitance))
+        np.savetxt(tmp_path / name, np.column_stack([frequency, magnitude]))
+    figures = post.tune(tmp_path, VDD)
+    assert figures["f_min_ghz"] == pytest.approx(1 / (2 * np.pi * np.sqrt(4e-9 * 4.9e-12)) / 1e9, rel=1e-4)
+    assert figures["f_max_ghz"] == pytest.approx(1 / (2 * np.pi * np.sqrt(4e-9 * 2.8e-12)) / 1e9, rel=1e-4)
+
+
+def test_tune_with_a_file_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.tune(tmp_path, VDD)
+
+
+def test_sweep_log_gives_every_code_and_the_gap():
+    log = "\n".join(f"code_gain {code} {10 ** ((20 - abs(code - 6)) / 20):.6e}" for code in range(16))
+    gains = cal.gains_from_log("noise\n" + log + "\n")
+    assert int(np.argmax(gains)) == 6
+    assert measure.gap_db(gains, 8) == pytest.approx(2, abs=1e-4)
+
+
+def test_sweep_log_missing_a_code_fails():
+    log = "\n".join(f"code_gain {code} 1.0" for code in range(15))
+    with pytest.raises(MeasureError):
+        cal.gains_from_log(log)
+    with pytest.raises(MeasureError):
+        cal.gains_from_log(log + "\ncode_gain 15 nan?")

@@ -1,0 +1,51 @@
+# LNA core
+
+The LNA is a differential inductively degenerated cascode. Each input device carries 2 mA, and its gate sits at vg through a 21 k rppd. A MIM from gate to source adds to Cgs, so the input resonates with the gate and source coils at 1.3 GHz while gm·Ls/C stays near 50 ohm a side. The cascode gates sit at vdd. The load is the Ld coil pair, a fixed MIM between tank_p and tank_n, a 4-bit bank and a PMOS varactor pair.
+
+## Ports
+
+| Port | Description |
+|---|---|
+| vdd, vss | supply, cascode gates at vdd |
+| g_p, g_n | input gates, after the gate coils |
+| s_p, s_n | input sources, to the source coils |
+| d_p, d_n | cascode drains, joined to the tank at the top level |
+| tank_p, tank_n | bank and varactor node, to the load coils |
+| vg | gate bias from the replica in the bias block |
+| vtune | varactor control, static, 0 V gives the highest capacitance |
+| b3 to b0 | bank code, b3 is the MSB, a bit at vdd adds its capacitance |
+
+## Coils
+
+| Coil | Value (per side) |
+|---|---|
+| Lg | 12 nH |
+| Ls | 2.1 nH |
+| Ld | 4 nH |
+
+We took Lg below 15 nH because the LNA gain reached 22.7 dB with Lg = 15 nH, which leaves too little of the IIP3 budget. A smaller Lg needs a larger Cgs extension, lowers the input Q and so the gain, and adds less coil noise.
+
+## Bias
+
+The input devices are w=160u l=0.13u ng=80. The bias block's replica (w=8u ng=4, one twentieth) at 100 uA gives vg = 0.560 V and 1.955 mA a side at tt. Exactly 2.0 mA needs vg = 0.562 V. The replica runs at Vds = Vgs while the input device sees about 0.53 V, so the current falls to 1.51 mA a side at ss_cold and 1.64 mA at ss_hot, and rises to 2.28 mA at ff_cold.
+
+## Tuning
+
+Each bank unit is two 101 fF MIMs with an NMOS switch between them, and the switch nodes are held at ground by rhigh when off. Bit n is 2^n repeated units. One unit moves the resonance by about 1.2 %. A unit has a Q of 72 when on (55 at ss_cold) and 7.5 fF of differential capacitance when off.
+
+The varactor is an accumulation-mode PMOS with its gate on the tank and its source, drain and n-well on vtune. It was chosen over an inversion-mode NMOS because its C-V is smoother and less dependent on the threshold, and because the well junction then loads vtune rather than the tank.
+
+## Results
+
+Schematic, with the mixer and detector as loads (detector off, LO off), coils as above.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| tune f_min_ghz | 1.131 | 1.107 | 1.105 | 1.158 |
+| tune f_max_ghz | 1.502 | 1.450 | 1.448 | 1.562 |
+| noise nf_db | 2.50 | 2.23 | 3.24 | 1.82 |
+| noise lna_gain_db | 19.9 | 19.1 | 18.5 | 21.2 |
+| sparam s11_db | -28.5 | | -21.7 | -16.4 |
+| sparam mu_min | 1.0046 | | 1.0051 | 1.0045 |
+
+Note that mu_min falls at 10 GHz, where the tank is nearly reactive and mu tends to 1/|S22| from above.
