@@ -3,7 +3,7 @@
 
 * INPUT BRIDGES
 Ain [clk rst_n cal_start sc3 sc2 sc1 sc0 cmp] [dclk drst dstart dsc3 dsc2 dsc1 dsc0 dcmp] bridge_in
-.model bridge_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
+.model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * LOGIC
 Alogic [dclk drst dstart dsc3 dsc2 dsc1 dsc0 dcmp] [db3 db2 db1 db0 dcal_en dtrk_a dtrk_b daz dlatch ddone] cal_ctrl_vvp

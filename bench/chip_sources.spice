@@ -42,7 +42,7 @@ Rclk clk_s clk 50
 Crst_n rst_n 0 50f
 Vrst rst_s 0 pwl(0 0 40n 0 41n {vdd})
 Rrst rst_s rst_n 50
-Vstart start_s 0 pwl(0 0 110n 0 111n {vdd} 160n {vdd} 161n 0)
+Vstart start_s 0 pwl(0 0 210n 0 211n {vdd} 310n {vdd} 311n 0)
 Rstart start_s cal_start 50
 Cclk clk 0 50f
 Cstart cal_start 0 50f

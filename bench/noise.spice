@@ -117,10 +117,6 @@ reset
 noise v(tank_p, tank_n) vsrc lin 61 1.0e9 1.6e9
 setplot noise1
 wrdata noise_lna.txt inoise_spectrum
-let at_carrier = abs(frequency - 1.3e9) lt 1e6
-let vn2 = mean(at_carrier * inoise_spectrum^2) / mean(at_carrier)
-let nf_db = 10 * log10(1 + vn2 / (4 * 1.380649e-23 * 290 * 100))
-echo nf_db = $&nf_db
 
 * FRONT END WITH THE SWITCHES HELD
 * An estimate: ngspice has no periodic noise analysis, so the quad is frozen in one state and the
@@ -130,9 +126,5 @@ reset
 noise v(if_p, if_n) vsrc lin 61 1.0e9 1.6e9
 setplot noise3
 wrdata noise_fe.txt inoise_spectrum
-let at_carrier = abs(frequency - 1.3e9) lt 1e6
-let vn2 = mean(at_carrier * inoise_spectrum^2) / mean(at_carrier)
-let fe_nf_db = 10 * log10(1 + vn2 / (4 * 1.380649e-23 * 290 * 100))
-echo fe_nf_db = $&fe_nf_db
 .endc
 .end

@@ -69,7 +69,6 @@ Ccmp_b hold_b 0 5f
 
 .control
 set num_threads=1
-set wr_singlescale
 
 * BEST CODE BY LNA GAIN AT 1.3 GHZ
 let best_gain = 0
@@ -110,14 +109,7 @@ echo lna_gain_db = $&lna_gain_db
 reset
 ac lin 901 0.9e9 1.8e9
 let zin = (v(rf_p) - v(rf_n)) / ((i(vport2) - i(vport1)) / 2)
-let zin_re = real(zin)
-let zin_im = imag(zin)
-wrdata zin.txt zin_re zin_im
-let gamma = (zin - 100) / (zin + 100)
-let at_carrier = abs(frequency - 1.3e9) lt 1e3
-let s11_mag = mean(at_carrier * mag(gamma)) / mean(at_carrier)
-let s11_ac_db = 20 * log10(s11_mag)
-echo s11_ac_db = $&s11_ac_db
+wrdata zin.txt zin
 
 * MIXED-MODE S-PARAMETERS AND STABILITY
 alterparam sp_on = 1
@@ -128,17 +120,5 @@ let sdd12 = (s_1_3 - s_1_4 - s_2_3 + s_2_4) / 2
 let sdd21 = (s_3_1 - s_3_2 - s_4_1 + s_4_2) / 2
 let sdd22 = (s_3_3 - s_3_4 - s_4_3 + s_4_4) / 2
 wrdata sparam.txt sdd11 sdd21 sdd12 sdd22
-let delta = sdd11 * sdd22 - sdd12 * sdd21
-let sdd11_conj = real(sdd11) - j(imag(sdd11))
-let mu = (1 - mag(sdd11)^2) / (mag(sdd22 - delta * sdd11_conj) + mag(sdd12 * sdd21))
-let mu_min = vecmin(mu)
-echo mu_min = $&mu_min
-
-alterparam sp_on = 0
-reset
-sp lin 1 1.3e9 1.3e9
-let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2) / 2
-let s11_db = 20 * log10(mag(sdd11))
-echo s11_db = $&s11_db
 .endc
 .end

@@ -1,10 +1,5 @@
 blaze-rx whole chain: calibrate at -30 dBm with the LO off, then convert -50 dBm with the LO on
 .include ../ip/blaze_rx.spice
-.include ../ip/bias.spice
-.include ../ip/lna_core.spice
-.include ../ip/mixer.spice
-.include ../ip/detector.spice
-.include ../ip/comparator.spice
 .include cal_ctrl_cosim.spice
 .include chip_sources.spice
 
@@ -20,6 +15,6 @@ let t_end = t_done + 260n
 delete all
 stop when time > $&t_end
 resume
-wrdata top.txt v(if_p)-v(if_n) v(done) v(b3) v(b2) v(b1) v(b0) -vdd#branch
+wrdata top.txt v(if_p)-v(if_n) v(done) v(b3) v(b2) v(b1) v(b0) vdd#branch
 .endc
 .end

@@ -79,9 +79,6 @@ ac lin 2001 0.9e9 1.8e9
 let z = (v(tank_p) - v(tank_n)) / (i(vsense_p) - i(vsense_n))
 let zmag = mag(z)
 wrdata tune_low.txt zmag
-let peak = zmag eq vecmax(zmag)
-let f_min_ghz = mean(peak * real(frequency)) / mean(peak) / 1e9
-echo f_min_ghz = $&f_min_ghz
 
 * HIGHEST RESONANCE
 alterparam code3=0
@@ -94,8 +91,5 @@ ac lin 2001 0.9e9 1.8e9
 let z = (v(tank_p) - v(tank_n)) / (i(vsense_p) - i(vsense_n))
 let zmag = mag(z)
 wrdata tune_high.txt zmag
-let peak = zmag eq vecmax(zmag)
-let f_max_ghz = mean(peak * real(frequency)) / mean(peak) / 1e9
-echo f_max_ghz = $&f_max_ghz
 .endc
 .end

@@ -47,14 +47,15 @@ def mean_over(time, signal, start, stop):
 # TOP
 
 def top(folder, vdd):
-    time, (intermediate, done, *bits, current) = measure.read_wrdata(folder / "top.txt", "rrrrrrr")
+    # The supply source's branch current flows into its positive node, so the chip draws its negative.
+    time, (intermediate, done, *bits, branch) = measure.read_wrdata(folder / "top.txt", "rrrrrrr")
     t_done = first_rise(time, done, vdd / 2)
     start, stop = t_done + SETTLE, t_done + SETTLE + WINDOW
     amplitude = measure.fourier_amplitude(time, intermediate, F_IF, start, stop)
     levels = [float(np.interp(stop, time, bit)) for bit in bits]
     return {
         "cg_db": measure.gain_db(amplitude, measure.available_amplitude(-50)),
-        "idd_ma": mean_over(time, current, start, stop) * 1e3,
+        "idd_ma": -mean_over(time, branch, start, stop) * 1e3,
         "code": measure.code_from_levels(levels, vdd),
         "t_done_us": t_done * 1e6,
     }

@@ -17,16 +17,22 @@ XMrlna vg_lna vg_lna vss vss sg13_lv_nmos w=8u l=0.13u ng=4    ; 1/20 of the inp
 XCvg_lna vg_lna vss cap_cmim w=20u l=20u                         ; 0.6 pF, filters the replica's noise
 
 * MIXER GATE REPLICA
+* 120 uA into a 1/10 copy of a transconductor device with ten times its degeneration, 1.2 mA a side.
 XMpmix1 vg_mix pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMpmix2 vg_mix pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMrmix vg_mix vg_mix vss vss sg13_lv_nmos w=4u l=0.13u ng=2    ; 40 uA copy of the mixer transconductor
+XMpmix3 vg_mix pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMpmix4 vg_mix pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMpmix5 vg_mix pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMpmix6 vg_mix pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMrmix vg_mix vg_mix mix_s vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ; 1/10 of XMtp in the mixer
+XRrmix mix_s vss vss rppd w=0.8u l=0.8u                         ; ten times the mixer's 35 ohm
 XCvg_mix vg_mix vss cap_cmim w=15u l=15u
 
 * LO SWITCH GATE BIAS
-* A diode stack from 20 uA puts the quad's gates one Vgs above the transconductor drains.
-XMplo vb_lo pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMlo1 vb_lo vb_lo lo_mid vss sg13_lv_nmos w=2u l=0.5u ng=1
-XMlo2 lo_mid lo_mid vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* 50 uA into a 1/10 copy of a switch, over 5.7 k, puts the quad sources near 0.28 V.
+XMplo vb_lo pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=5
+XMrlo vb_lo vb_lo lo_s vss sg13_lv_nmos w=4u l=0.13u ng=2
+XRrlo lo_s vss vss rppd w=0.5u l=11u
 XCvb_lo vb_lo vss cap_cmim w=15u l=15u
 
 * CALIBRATION CURRENTS

@@ -6,7 +6,7 @@ R1 mid b {2*3.14159265*1.3e9*l/7}
 .ends coil
 
 .subckt blaze_rx vdd vss rf_p rf_n lo_p lo_n if_p if_n iref vtune b3 b2 b1 b0 cal_en trk_a trk_b az latch cmp
-.param lg=14n ls=1.5n ld=4n
+.param lg=12n ls=2.1n ld=4n
 
 * INPUT AND DEGENERATION COILS
 xlg_p rf_p g_p coil l={lg}
