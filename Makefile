@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON_BASE ?= /usr/bin/python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -31,8 +32,12 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# bash's time prints each configuration's CPU time (its processes and their children) after its run.
 signoff: venv gmid rtl
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	    TIMEFORMAT="cpu time of $$config: %U s user, %S s system, %R s elapsed"; \
+	    time signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

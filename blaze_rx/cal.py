@@ -25,6 +25,7 @@ def calibration_deck(header, netlist, folder, start_code):
 .include {header}
 .include {netlist}
 .include {ROOT}/ip/blaze_rx.spice
+.include {spice.standard_cells()}
 .include cal_ctrl_cosim.spice
 .include {ROOT}/bench/chip_sources.spice
 .param start_code={start_code}
@@ -79,11 +80,19 @@ def found_code(folder, vdd):
     return measure.code_from_levels([bit[-1] for bit in bits], vdd)
 
 
+def parse_start_code(text):
+    """The start code as signoff passes it ("0" or "0.0"); a fraction or a word is refused."""
+    value = float(text)
+    if value != int(value):
+        raise MeasureError(f"start code {text} is not a whole number")
+    return int(value)
+
+
 def main():
     try:
         header, netlist, folder = spice.environment_paths()
         vdd = float(os.environ["SIGNOFF_VDD"])
-        start_code = int(os.environ["SIGNOFF_START_CODE"])
+        start_code = parse_start_code(os.environ["SIGNOFF_START_CODE"])
         if not 0 <= start_code <= 15:
             raise MeasureError(f"start code {start_code} is not one of 0 to 15")
         # alter takes no parameter, so the supply goes into the sweep deck as a number.

@@ -19,6 +19,17 @@ def environment_paths():
         raise MeasureError(f"{error.args[0]} is not set: run this through signoff") from None
 
 
+def standard_cells():
+    """The kit's standard-cell netlist, for the buffers that drive the blocks from the logic."""
+    try:
+        path = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    except KeyError:
+        raise MeasureError("PDK_ROOT is not set") from None
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    return path
+
+
 def run(deck, folder, name, minutes=30):
     """Run one deck in batch mode; any error line, a non-zero exit or a time-out is a failure."""
     path = folder / f"{name}.sp"

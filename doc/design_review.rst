@@ -21,7 +21,7 @@ The plan was reviewed before any design work, by readers who had only the specif
      - The detector was sized at the tuned swing. The weakest decision is the first step from a far start code (about 35 mV at ss_hot with the coils 5 % high, rising 5.5 %), where a square-law detector gives under 1 mV, near the comparator's offset.
      - serious
      - RF gain ahead of the rectifier, at least 2 mV for that step. Comparator residual offset with hold mismatch at most 0.33 mV, 1 sigma.
-     - Bench detector_step (row det_step) and bench comparator_offset over ten mismatch samples (row cmp_offset). The model's mismatch row from every start code is not built yet.
+     - Bench detector_step (row det_step, at 35, 70, 140 and 250 mV of swing, so that a limiting detector fails too) and bench comparator_offset over ten mismatch samples (row cmp_offset). The model's mismatch row from every start code is not built yet.
    * - R3
      - Tuning percentages were subtracted where they multiply. With the MIM 10 % high the top of the range fell to 1.401 GHz, below 1.404 GHz, at both slow corners.
      - serious

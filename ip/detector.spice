@@ -6,12 +6,12 @@ XMeinn en_b cal_en vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMoffp ib cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u     ; parks the mirror off
 XMoffn nb en_b vss vss sg13_lv_nmos w=0.5u l=0.13u       ; grounds the input gates when off
 XMoffr rect en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMfs fd en_b vdd vdd sg13_lv_pmos w=1u l=0.13u             ; follower supply, open when off
 
 * BIAS
 XMpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u
 XMpm nb ib vdd vdd sg13_lv_pmos w=2u l=0.5u              ; 20 uA copy
 XMnb nb nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; unit finger of the gain pair
+XCnb nb vss cap_cmim w=18u l=18u                          ; 0.5 pF: holds the shared gate bias still at RF and at the chain's common-mode ring
 
 * GAIN STAGE 1
 XCc1p in_p g1p cap_cmim w=5.2u l=5.2u                     ; 40 fF, three times the stage input
@@ -53,11 +53,36 @@ XMa4n o4n g4n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XRl4p vdd o4p vss rppd w=0.5u l=38u
 XRl4n vdd o4n vss rppd w=0.5u l=38u
 
-* RECTIFIER
-XMfp fd o4p rect vss sg13_lv_nmos w=2u l=0.13u
-XMfn fd o4n rect vss sg13_lv_nmos w=2u l=0.13u
-XMbl rect nb vss vss sg13_lv_nmos w=0.5u l=0.13u          ; 5 uA bleed
-XCr rect vss cap_cmim w=8.2u l=8.2u                       ; 100 fF
+* STAGE 4 OUTPUT COUPLING
+* Own bias diode: returned into nb, the stage-4 common mode closed a positive loop through four pseudo-differential stages.
+XMpm5 nb5 ib vdd vdd sg13_lv_pmos w=0.5u l=0.5u           ; 5 uA copy
+XMnb5 nb5 nb5 vss vss sg13_lv_nmos w=0.5u l=0.13u         ; same current density as nb, so the same gate level
+XMoff5 nb5 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XCnb5 nb5 vss cap_cmim w=13u l=13u                        ; 250 fF
+XCc5p o4p g5p cap_cmim w=5.2u l=5.2u
+XCc5n o4n g5n cap_cmim w=5.2u l=5.2u
+XRb5p nb5 g5p vss rhigh w=0.5u l=15u
+XRb5n nb5 g5n vss rhigh w=0.5u l=15u
+
+* RECTIFIER: SUCCESSIVE DETECTION
+* A tap pair at every stage input draws a mean current that rises with its swing and stops rising once the stage
+* before it limits, so the summed current grows about as the log of the tank swing. A peak detector after the
+* last stage alone gave 3.4 mV for the weakest step at tt but 0.3 mV for a 5.5 % step at 140 mV, where the
+* chain limits, and the climb stopped one code short of the peak.
+XMr1p sum g1p vss vss sg13_lv_nmos w=0.5u l=0.13u          ; quarter of a stage device, about 5 uA each at rest
+XMr1n sum g1n vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMr2p sum g2p vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMr2n sum g2n vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMr3p sum g3p vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMr3n sum g3n vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMr4p sum g4p vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMr4n sum g4n vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMr5p sum g5p vss vss sg13_lv_nmos w=1u l=0.13u            ; double weight: sets the step at the weakest swing (2.5 mV at ss_hot)
+XMr5n sum g5n vss vss sg13_lv_nmos w=1u l=0.13u
+XMsd sum sum vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2         ; long diode, low mismatch, takes the summed taps
+XMsc rect sum vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2         ; 1:1 copy into the output resistor
+XRo rect vss vss rppd w=0.5u l=8u                           ; about 4 k: 2.2 to 18 mV a 5.5 % step from 35 to 250 mV of swing, levels 0.22 to 0.47 V at the slow corners
+XCr rect vss cap_cmim w=16u l=16u                           ; 0.38 pF, 1.5 ns with Ro: ripple at 2.6 GHz filtered, settled in a track window
 
 * TRACK AND HOLD
 XMta rect trk_a hold_a vss sg13_lv_nmos w=1u l=0.13u

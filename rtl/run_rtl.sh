@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Builds and runs the cal_ctrl testbenches, then builds the model for d_cosim.
+# Builds and runs the cal_ctrl testbenches. The d_cosim model (build/rtl/cal_ctrl.vvp) is the Makefile's,
+# so that this bench never rewrites it under a transistor bench running beside it.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -16,7 +17,3 @@ grep -E '^unknown_outputs = [0-9]+$' "$build/reset.log"
 iverilog -g2012 -Wall -o "$build/tb_cal_ctrl.vvp" rtl/cal_ctrl.sv rtl/tb_cal_ctrl.sv
 vvp -n "$build/tb_cal_ctrl.vvp" > "$build/climb.log"
 grep -E '^failures = [0-9]+$' "$build/climb.log"
-
-# D_COSIM MODEL
-# ivlng loads the first top-level module, so the vvp holds cal_ctrl alone.
-iverilog -g2012 -o "$build/cal_ctrl.vvp" rtl/cal_ctrl.sv

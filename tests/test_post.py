@@ -75,3 +75,12 @@ def test_sweep_log_missing_a_code_fails():
         cal.gains_from_log(log)
     with pytest.raises(MeasureError):
         cal.gains_from_log(log + "\ncode_gain 15 nan?")
+
+
+def test_start_code_parse():
+    assert cal.parse_start_code("0.0") == 0
+    assert cal.parse_start_code("15") == 15
+    with pytest.raises(MeasureError):
+        cal.parse_start_code("7.5")
+    with pytest.raises(ValueError):
+        cal.parse_start_code("seven")

@@ -19,3 +19,19 @@ Fix: the benches raise cal_start at 210 ns, three clock edges after rst_n rises 
 The top bench wrote `-vdd#branch` to its data file, and ngspice dropped the vector without an error, so the file had one column fewer and the post-processor refused it.
 
 Fix: the deck writes the branch current as it is, and blaze_rx.post negates it to give the chip's supply current.
+
+## Climb stopped one code short of the peak: the detector limited
+
+Bench cal at tt from start code 0 (signoff sim, schematic) stopped at code 4 with the best code 7, a gap of 1.02 dB. The detector was four pseudo-differential gain stages and a peak detector after the last one. It had been sized for the weakest first step (35 mV of swing), but with the −30 dBm tone near the peak the tank swings about 140 mV and the chain limits: bench detector_step at tt gave 3.4 mV for a 5.5 % rise at 35 mV of swing and 0.3 mV at 140 mV, below the comparator's offset. The 0.5 dB rise from code 4 to 5 read as "falls".
+
+Fix: successive detection (ip/detector.spice). A tap pair at each of the five stage inputs draws a mean current that grows with its swing and stops growing once the stage before it limits; their sum, mirrored into a 4 k resistor, grows about as the log of the swing. Row det_step now runs at 35, 70, 140 and 250 mV of swing. Bench detector_step, schematic, `signoff sim` at each corner: the least step was 4.21 mV at tt, 2.16 mV at ss_cold, 2.71 mV at ss_hot and 5.24 mV at ff_cold (each at 250 mV of swing); the largest 18.9 mV (ff_cold, 70 mV).
+
+## Common-mode ring in the detector chain
+
+The first cut of that fix oscillated at ss_cold with no input, at about 50 to 100 MHz and purely in common mode. Pseudo-differential stages have as much common-mode gain as differential gain, and the fifth coupling network returned the fourth stage's common mode into the shared gate bias, closing a positive loop through four inversions.
+
+Fix: the fifth coupling network has its own bias diode with its own capacitor, and the shared bias has 0.5 pF. With no input, the detector_step deck run by hand at ss_cold and ss_hot (outside signoff) gave a step below 0.01 mV.
+
+## Comparator offset storage and a low input level
+
+The log detector's output spans about 0.22 to 0.47 V at the slow corners. At ss_cold the comparator's residual offset, ten mismatch samples (signoff sim comparator_offset --corner ss_cold), was 2.27 mV sigma at a 0.18 V level, 1.19 mV at 0.22 V, 0.53 mV at 0.26 V, 0.30 mV at 0.42 V and 0.37 mV at 0.48 V. The input switches are NMOS, so their channel charge, and its mismatch, grows as the level falls. This is not fixed: at the weakest first step (2.2 mV or more) the decision still has about four sigma, but row cmp_offset at ss_cold stays open in the pending list.

@@ -37,15 +37,14 @@ The varactor is an accumulation-mode PMOS with its gate on the tank and its sour
 
 ## Results
 
-Schematic, with the mixer and detector as loads (detector off, LO off), coils as above.
+Schematic, with the mixer and detector as loads (detector off, LO off), coils as above. From the full `signoff run signoff/blaze_rx.toml` that the README's table also comes from, benches tune, noise and sparam.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| tune f_min_ghz | 1.131 | 1.107 | 1.105 | 1.158 |
-| tune f_max_ghz | 1.502 | 1.450 | 1.448 | 1.562 |
+| tune f_min_ghz | 1.130 | 1.106 | 1.104 | 1.157 |
+| tune f_max_ghz | 1.499 | 1.447 | 1.445 | 1.558 |
 | noise nf_db | 2.50 | 2.23 | 3.24 | 1.82 |
-| noise lna_gain_db | 19.9 | 19.1 | 18.5 | 21.2 |
-| sparam s11_db | -28.5 | | -21.7 | -16.4 |
-| sparam mu_min | 1.0046 | | 1.0051 | 1.0045 |
+| sparam s11_db | −28.6 | −22.4 | −21.5 | −16.4 |
+| sparam mu_min | 1.0045 | 1.0046 | 1.0045 | 1.0044 |
 
-Note that mu_min falls at 10 GHz, where the tank is nearly reactive and mu tends to 1/|S22| from above.
+The least mu sits at 10 GHz, the top of the judged range, and clears 1 by under 0.5 %. We have not yet looked for its cause.
