@@ -29,11 +29,17 @@ Rsa src_a rect_a 5k
 Rsb src_b rect_b 5k
 
 * HOLDS
-* Same track switch and capacitor as each hold of the detector.
-XMta rect_a trk_a hold_a 0 sg13_lv_nmos w=1u l=0.13u
-XMtb rect_b trk_b hold_b 0 sg13_lv_nmos w=1u l=0.13u
-XCha hold_a 0 cap_cmim w=13u l=13u
-XChb hold_b 0 cap_cmim w=13u l=13u
+* Same track switches, inverters and capacitor as each hold of the detector.
+XMtia trk_ab trk_a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMtib trk_ab trk_a 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XMtic trk_bb trk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMtid trk_bb trk_b 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XMta rect_a trk_a hold_a 0 sg13_lv_nmos w=2u l=0.13u
+XMtb rect_b trk_b hold_b 0 sg13_lv_nmos w=2u l=0.13u
+XMtap rect_a trk_ab hold_a vdd sg13_lv_pmos w=8u l=0.13u
+XMtbp rect_b trk_bb hold_b vdd sg13_lv_pmos w=8u l=0.13u
+XCha hold_a 0 cap_cmim w=18.4u l=18.4u
+XChb hold_b 0 cap_cmim w=18.4u l=18.4u
 Cwha hold_a 0 10f
 Cwhb hold_b 0 10f
 

@@ -7,8 +7,8 @@ XMoff ib cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u                ; parks the m
 XMpb ib ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2                    ; 20 uA diode at gm/ID about 10
 XMt1 t1 ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2                    ; stage 1 tail, 20 uA
 XMt2 t2 ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2                    ; stage 2 tail, 20 uA
-XMtr vr ib vdd vdd sg13_lv_pmos w=1u l=0.5u                         ; 5 uA into the reset level diode
-XMvr vr vr vss vss sg13_lv_nmos w=4u l=0.5u                         ; weak inversion, vr about 0.3 V
+XMtr vr ib vdd vdd sg13_lv_pmos w=1u l=0.5u                         ; 5 uA into the reset level resistor
+XRvr vr vss vss rppd w=0.5u l=58u                                    ; 0.15 V: a diode gave 0.4 V at ss_cold and left the stage-2 tail in triode
 
 * PHASES
 * Cross-coupled NORs give non-overlapping phases, so the holds are never joined through the switches.
@@ -24,46 +24,56 @@ XM2c zero azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM2d zero sense vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * INPUT SWITCHES
-* Minimum NMOS switches, each with a half-size dummy on the hold side, so a held level loses no net charge over a cycle.
-XSa inp sense g1p vss sg13_lv_nmos w=0.3u l=0.13u
-XSb inn sense g1n vss sg13_lv_nmos w=0.3u l=0.13u
-XDa inp zero inp vss sg13_lv_nmos w=0.15u l=0.13u
-XDb inn zero inn vss sg13_lv_nmos w=0.15u l=0.13u
-XSz g1p zero g1n vss sg13_lv_nmos w=0.3u l=0.13u                   ; joins the preamp inputs during az
+* Complementary switches, since an NMOS alone barely conducts at a 0.5 V level at ss_cold. Each has a half-size dummy
+* pair on the hold side, so a held level loses no net charge over a cycle.
+XMic senseb sense vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMid senseb sense vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMie zerob zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMif zerob zero vss vss sg13_lv_nmos w=0.3u l=0.13u
+XSa inp sense g1p vss sg13_lv_nmos w=1u l=0.13u
+XSb inn sense g1n vss sg13_lv_nmos w=1u l=0.13u
+XSap inp senseb g1p vdd sg13_lv_pmos w=2u l=0.13u
+XSbp inn senseb g1n vdd sg13_lv_pmos w=2u l=0.13u
+XDa inp zero inp vss sg13_lv_nmos w=0.5u l=0.13u
+XDb inn zero inn vss sg13_lv_nmos w=0.5u l=0.13u
+XDap inp zerob inp vdd sg13_lv_pmos w=1u l=0.13u
+XDbp inn zerob inn vdd sg13_lv_pmos w=1u l=0.13u
+XSz g1p zero g1n vss sg13_lv_nmos w=1u l=0.13u                     ; joins the preamp inputs during az
+XSzp g1p zerob g1n vdd sg13_lv_pmos w=2u l=0.13u
 
 * PREAMP STAGE 1
-XM1p o1n g1p t1 vdd sg13_lv_pmos w=8u l=0.13u ng=4                  ; gm/ID about 20 at 10 uA, 10 fF gate load on the hold
-XM1n o1p g1n t1 vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XR1p o1n vss vss rhigh w=0.5u l=17u                                   ; about 50 k, 0.5 V drop
-XR1n o1p vss vss rhigh w=0.5u l=17u
+XM1p o1n g1p t1 vdd sg13_lv_pmos w=16u l=0.2u ng=8                  ; gain about 7 with the load, 20 fF gate load on the hold
+XM1n o1p g1n t1 vdd sg13_lv_pmos w=16u l=0.2u ng=8
+XR1p o1n vss vss rppd w=0.5u l=96u                                    ; 50 k, 0.5 V drop. rhigh rose 45 % at ss_cold and put the pair in triode
+XR1n o1p vss vss rppd w=0.5u l=96u
 
 * OFFSET STORAGE 1
-XC1p o1p g2p cap_cmim w=8.2u l=8.2u                                  ; 100 fF
-XC1n o1n g2n cap_cmim w=8.2u l=8.2u
+XC1p o1p g2p cap_cmim w=11.6u l=11.6u                                ; 200 fF, ten times the stage-2 gate
+XC1n o1n g2n cap_cmim w=11.6u l=11.6u
 XS2p g2p zero vr vss sg13_lv_nmos w=0.3u l=0.13u
 XS2n g2n zero vr vss sg13_lv_nmos w=0.3u l=0.13u
 
 * PREAMP STAGE 2
-XM2p o2n g2p t2 vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XM2n o2p g2n t2 vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XR2p o2n vss vss rhigh w=0.5u l=17u
-XR2n o2p vss vss rhigh w=0.5u l=17u
+XM2p o2n g2p t2 vdd sg13_lv_pmos w=16u l=0.2u ng=8
+XM2n o2p g2n t2 vdd sg13_lv_pmos w=16u l=0.2u ng=8
+XR2p o2n vss vss rppd w=0.5u l=96u
+XR2n o2p vss vss rppd w=0.5u l=96u
 
 * OFFSET STORAGE 2
 * The latch inputs are released one phase edge after stage 2, so the charge that stage 2's switches inject is stored too.
-XC2p o2p lp cap_cmim w=8.2u l=8.2u
-XC2n o2n ln cap_cmim w=8.2u l=8.2u
+XC2p o2p lp cap_cmim w=11.6u l=11.6u                                 ; 200 fF
+XC2n o2n ln cap_cmim w=11.6u l=11.6u
 XS3p lp sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XS3n ln sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * STRONGARM LATCH
 XMlt tail latch vss vss sg13_lv_nmos w=2u l=0.13u
-XMlp dp lp tail vss sg13_lv_nmos w=4u l=0.5u                        ; 3.9 mV offset sigma, small after the preamp gain
-XMln dn ln tail vss sg13_lv_nmos w=4u l=0.5u
-XMcnl outl outr dp vss sg13_lv_nmos w=1u l=0.13u
-XMcnr outr outl dn vss sg13_lv_nmos w=1u l=0.13u
-XMcpl outl outr vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMcpr outr outl vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMlp dp lp tail vss sg13_lv_nmos w=8u l=0.5u ng=2                   ; latch offset 5 to 10 mV, divided by the preamp gain of about 40
+XMln dn ln tail vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMcnl outl outr dp vss sg13_lv_nmos w=4u l=1u                       ; long cross-coupled pairs: at l=0.13u they set a 13 mV latch offset
+XMcnr outr outl dn vss sg13_lv_nmos w=4u l=1u
+XMcpl outl outr vdd vdd sg13_lv_pmos w=4u l=1u
+XMcpr outr outl vdd vdd sg13_lv_pmos w=4u l=1u
 XMrl outl latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMrr outr latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMrdl dp latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -85,10 +85,18 @@ XRo rect vss vss rppd w=0.5u l=8u                           ; about 4 k: 2.2 to 
 XCr rect vss cap_cmim w=16u l=16u                           ; 0.38 pF, 1.5 ns with Ro: ripple at 2.6 GHz filtered, settled in a track window
 
 * TRACK AND HOLD
-XMta rect trk_a hold_a vss sg13_lv_nmos w=1u l=0.13u
-XMtb rect trk_b hold_b vss sg13_lv_nmos w=1u l=0.13u
-XCha hold_a vss cap_cmim w=13u l=13u                      ; 250 fF
-XChb hold_b vss cap_cmim w=13u l=13u
+* Complementary switches, since an NMOS alone left hold B unsettled at a 0.5 V level at ss_cold. The NMOS stays at
+* 2u because its channel charge mismatch grows at a low level.
+XMtia trk_ab trk_a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMtib trk_ab trk_a vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMtic trk_bb trk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMtid trk_bb trk_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMta rect trk_a hold_a vss sg13_lv_nmos w=2u l=0.13u
+XMtb rect trk_b hold_b vss sg13_lv_nmos w=2u l=0.13u
+XMtap rect trk_ab hold_a vdd sg13_lv_pmos w=8u l=0.13u
+XMtbp rect trk_bb hold_b vdd sg13_lv_pmos w=8u l=0.13u
+XCha hold_a vss cap_cmim w=18.4u l=18.4u                  ; 500 fF, halves the switch charge and its mismatch
+XChb hold_b vss cap_cmim w=18.4u l=18.4u
 
 * WIRING
 Cw1p g1p vss 3f

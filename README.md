@@ -73,7 +73,7 @@ make test    # pytest, then signoff run on each configuration in signoff/
 |---|---|---|---|---|
 | signoff/blaze_rx.toml | 140 min | 1.2 min | 26 min | the full run behind the results table, 8 hardware threads |
 
-The cal bench (eight runs of about 7 minutes) and the top bench (four runs of 7 to 12 minutes) take most of it.
+The cal bench (eight runs of 8 to 15 minutes each, with eight runs sharing the machine) and the top bench (four runs of 8 to 12 minutes) take most of it.
 
 ## Open items
 

@@ -24,7 +24,7 @@ Fix: the deck writes the branch current as it is, and blaze_rx.post negates it t
 
 Bench cal at tt from start code 0 (signoff sim, schematic) stopped at code 4 with the best code 7, a gap of 1.02 dB. The detector was four pseudo-differential gain stages and a peak detector after the last one. It had been sized for the weakest first step (35 mV of swing), but with the −30 dBm tone near the peak the tank swings about 140 mV and the chain limits: bench detector_step at tt gave 3.4 mV for a 5.5 % rise at 35 mV of swing and 0.3 mV at 140 mV, below the comparator's offset. The 0.5 dB rise from code 4 to 5 read as "falls".
 
-Fix: successive detection (ip/detector.spice). A tap pair at each of the five stage inputs draws a mean current that grows with its swing and stops growing once the stage before it limits; their sum, mirrored into a 4 k resistor, grows about as the log of the swing. Row det_step now runs at 35, 70, 140 and 250 mV of swing. Bench detector_step, schematic, `signoff sim` at each corner: the least step was 4.21 mV at tt, 2.16 mV at ss_cold, 2.71 mV at ss_hot and 5.24 mV at ff_cold (each at 250 mV of swing); the largest 18.9 mV (ff_cold, 70 mV).
+Fix: successive detection (ip/detector.spice). A tap pair at each of the five stage inputs draws a mean current that grows with its swing and stops growing once the stage before it limits; their sum, mirrored into a 4 k resistor, grows about as the log of the swing. Row det_step now runs at 35, 70, 140 and 250 mV of swing. Bench detector_step, schematic, `signoff sim` at each corner with the final holds (below): the least step was 4.22 mV at tt, 3.13 mV at ss_cold, 2.70 mV at ss_hot and 5.22 mV at ff_cold (each at 250 mV of swing), and the largest 19.0 mV (ff_cold, 70 mV).
 
 ## Common-mode ring in the detector chain
 
@@ -34,4 +34,13 @@ Fix: the fifth coupling network has its own bias diode with its own capacitor, a
 
 ## Comparator offset storage and a low input level
 
-The log detector's output spans about 0.22 to 0.47 V at the slow corners. At ss_cold the comparator's residual offset, ten mismatch samples (signoff sim comparator_offset --corner ss_cold), was 2.27 mV sigma at a 0.18 V level, 1.19 mV at 0.22 V, 0.53 mV at 0.26 V, 0.30 mV at 0.42 V and 0.37 mV at 0.48 V. The input switches are NMOS, so their channel charge, and its mismatch, grows as the level falls. This is not fixed: at the weakest first step (2.2 mV or more) the decision still has about four sigma, but row cmp_offset at ss_cold stays open in the pending list.
+The log detector's output spans about 0.22 to 0.47 V at the slow corners. At ss_cold the comparator's residual offset, ten mismatch samples (signoff sim comparator_offset --corner ss_cold), was 2.27 mV sigma at a 0.18 V level, 1.19 mV at 0.22 V, 0.53 mV at 0.26 V, 0.30 mV at 0.42 V and 0.37 mV at 0.48 V. The input switches are NMOS, so their channel charge, and its mismatch, grows as the level falls. At tt it was 0.50 mV at 0.35 V.
+
+The switch charge was not the main cause. With the latch's mismatch switched off (mm_ok=0) the tt figure fell to 0.06 mV. The latch had about 13 mV of offset from its 0.13 um cross-coupled pairs, and the preamp passed only 26 to the latch inputs. At ss_cold the rhigh loads rose by about 45 %, which put stage 1 in triode, and the diode that set vr gave 0.4 V, which left the stage-2 tail with 0.1 V. At a 0.5 V level at ss_cold the NMOS switches barely conducted, so hold B did not settle within its track phase and the preamp inputs did not follow the holds.
+
+Fix:
+- The preamp has rppd loads (50 k), 16u/0.2u input pairs and 200 fF storage capacitors, for a gain of about 40 to the latch inputs. vr comes from a 30 k rppd (0.15 V).
+- The latch input pair is 8u/0.5u and the cross-coupled pairs are 4u/1u. The decision takes about 0.5 ns.
+- The comparator's input and zeroing switches, and the detector's track switches, are complementary. The holds are 500 fF, with a 2u NMOS and an 8u PMOS in each track switch.
+
+Ten samples then gave 0.23 mV at tt, 0.28 mV at ss_hot, 0.20 mV at ff_cold (all at 0.35 V) and 0.14, 0.14 and 0.16 mV at ss_cold at 0.22, 0.35 and 0.5 V. The latch's offset after the preamp gain is still the largest part at tt and ss_hot.
