@@ -27,11 +27,11 @@ Every figure below is from the schematic (hand-written SPICE of every analog blo
 | Front-end noise figure, an estimate from .noise with the switches held (dB) | noise | 3.04 | 2.76 | 4.11 | 2.16 | ≤ 6.5 (stretch) |
 | S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −28.6 | −22.4 | −21.5 | −16.4 | ≤ −7 (≤ −10 stretch) |
 | Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0045 | 1.0046 | 1.0045 | 1.0044 | ≥ 1 |
-| Least detector step for a 5.5 % rise, 35 to 250 mV of swing (mV) | detector_step | 4.21 | 2.16 | 2.71 | 5.24 | ≥ 2 (own row) |
-| Comparator residual offset, sigma of 10 mismatch samples (mV) | comparator_offset | 0.50 (missed) | | | | ≤ 0.33 (own row) |
+| Least detector step for a 5.5 % rise, 35 to 250 mV of swing (mV) | detector_step | 4.22 | 3.13 | 2.70 | 5.22 | ≥ 2 (own row) |
+| Comparator residual offset, sigma of 10 mismatch samples (mV) | comparator_offset | 0.23 | | | | ≤ 0.33 (own row) |
 | Unknown outputs after reset, failed checks of the climb bench | rtl | 0, 0 | | | | 0, 0 |
 
-All columns come from one full run, `signoff run signoff/blaze_rx.toml`, as `make test` makes it, on the schematic. The comparator's mismatch run is made at tt only. Blank cells were not run.
+All columns come from one full run, `signoff run signoff/blaze_rx.toml` as `make test` makes it in `.ci/run`, on a clean clone of commit f15dede, on the schematic. The comparator's mismatch run is made at tt only. Blank cells were not run.
 
 ![Tank impedance at both ends of the tuning range, tt, schematic, bench tune](doc/plots/tank_impedance.png)
 ![Tank gain at 1.3 GHz by bank code with the LO off, tt, schematic, bench cal](doc/plots/code_gain.png)
@@ -71,7 +71,7 @@ make test    # pytest, then signoff run on each configuration in signoff/
 
 | Configuration | User CPU | System CPU | Elapsed | Where |
 |---|---|---|---|---|
-| signoff/blaze_rx.toml | 140 min | 1.2 min | 26 min | the full run behind the results table, 8 hardware threads |
+| signoff/blaze_rx.toml | 178 min (10678 s) | 1.5 min (90 s) | 31 min (1881 s) | `.ci/run` on a clean clone of commit f15dede, 8 hardware threads |
 
 The cal bench (eight runs of 8 to 15 minutes each, with eight runs sharing the machine) and the top bench (four runs of 8 to 12 minutes) take most of it.
 
