@@ -1,0 +1,52 @@
+import pytest
+
+from blaze_rx import runs
+from blaze_rx.measure import MeasureError
+
+PRINTOUT = """chain_gain ff_wcs_lv_hot: cg_db=13.6, code=9
+chain_gain ss_bcs_hv_cold: cg_db=21.25, code=7
+row crossing_gain, unmet on the schematic: 13.6 dB (at least 18) at ff_wcs_lv_hot
+Not a sign-off.
+"""
+
+
+def test_figures_by_bench_and_corner():
+    found, rows, errors = runs.parse_printout(PRINTOUT)
+    assert found[("chain_gain", "ff_wcs_lv_hot")] == {"cg_db": 13.6, "code": 9.0}
+    assert found[("chain_gain", "ss_bcs_hv_cold")]["cg_db"] == 21.25
+    assert rows == ["row crossing_gain, unmet on the schematic: 13.6 dB (at least 18) at ff_wcs_lv_hot"]
+    assert errors == []
+
+
+def test_report_lists_every_corner_in_its_order():
+    text, failed = runs.report("Crossings", ["signoff", "sim"], PRINTOUT, ["chain_gain"],
+                               ["ss_bcs_hv_cold", "ff_wcs_lv_hot"], 0)
+    body = text.splitlines()
+    first = body.index("| ss_bcs_hv_cold | 21.25 | 7 |")
+    assert body[first + 1] == "| ff_wcs_lv_hot | 13.6 | 9 |"
+    assert not failed
+
+
+def test_a_run_with_no_figures_is_a_failure():
+    text, failed = runs.report("Crossings", ["signoff", "sim"], PRINTOUT, ["chain_gain"],
+                               ["ff_wcs_lv_hot", "ss_bcs_lv_cold"], 0)
+    assert failed
+    assert "| ss_bcs_lv_cold | no figures (failed) | no figures (failed) |" in text
+    assert "- chain_gain ss_bcs_lv_cold: no figures printed" in text
+
+
+def test_a_nonzero_exit_is_a_failure():
+    _, failed = runs.report("Crossings", ["signoff", "sim"], PRINTOUT, ["chain_gain"],
+                            ["ss_bcs_hv_cold", "ff_wcs_lv_hot"], 1)
+    assert failed
+
+
+def test_a_garbled_figure_fails():
+    with pytest.raises(MeasureError):
+        runs.parse_figures("cg_db=nan-ish")
+    with pytest.raises(MeasureError):
+        runs.parse_figures("cg_db=nan")
+    _, _, errors = runs.parse_printout("chain_gain tt: cg_db=abc\n")
+    assert errors and "cg_db" in errors[0]
+    _, failed = runs.report("Crossings", ["signoff", "sim"], "chain_gain tt: cg_db=abc\n", ["chain_gain"], ["tt"], 0)
+    assert failed

@@ -47,4 +47,4 @@ Schematic, with the mixer and detector as loads (detector off, LO off), coils as
 | sparam s11_db | −28.6 | −22.4 | −21.5 | −16.4 |
 | sparam mu_min | 1.0045 | 1.0046 | 1.0045 | 1.0044 |
 
-The least mu sits at 10 GHz, the top of the judged range, and clears 1 by under 0.5 %. We have not yet looked for its cause.
+The least mu sits at 10 GHz, the top of the judged range, and clears 1 by under 0.5 %. It does not come from a feedback loop. Above a few GHz the two-port is almost unilateral (|S12·S21| is 5e-6 at 10 GHz), and then mu reduces to 1/|S22|. The output port is the tank, whose 2 pF of MIM, varactor and bank capacitance is nearly lossless at 10 GHz, so |S22| is 0.9955 and mu is 1.0045. The input side agrees: mu' (the same factor taken from port 1) is 1.030 there. A small margin on this row therefore measures how lossless the tank is at high frequency, not how close the amplifier is to oscillation. From `signoff sim signoff/blaze_rx.toml sparam --corner tt` on the schematic at commit 4890a9a, with the S-parameters read from its sparam.txt.
