@@ -50,3 +50,27 @@ def test_a_garbled_figure_fails():
     assert errors and "cg_db" in errors[0]
     _, failed = runs.report("Crossings", ["signoff", "sim"], "chain_gain tt: cg_db=abc\n", ["chain_gain"], ["tt"], 0)
     assert failed
+
+
+def write_run(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_per_run_reads_every_sample_folder(tmp_path):
+    write_run(tmp_path / "spec/cal/tt_sample_1", "ngspice noise\ngap_db = 0.31\nfound_code = 8\n")
+    write_run(tmp_path / "spec/cal/tt_sample_2", "gap_db = 1.4\nfound_code = 11\n")
+    found, errors = runs.per_run(tmp_path, "cal")
+    assert errors == []
+    assert found[("cal", "tt_sample_1")] == {"gap_db": 0.31, "found_code": 8.0}
+    assert found[("cal", "tt_sample_2")]["gap_db"] == 1.4
+
+
+def test_per_run_fails_on_a_folder_without_a_log_or_with_a_garbled_figure(tmp_path):
+    (tmp_path / "spec/cal/tt_sample_1").mkdir(parents=True)
+    write_run(tmp_path / "spec/cal/tt_sample_2", "gap_db = one\n")
+    found, errors = runs.per_run(tmp_path, "cal")
+    assert found == {}
+    assert len(errors) == 2
+    text, failed = runs.report("Mismatch", ["signoff"], "", ["cal"], ["tt_sample_1", "tt_sample_2"], 0, found, errors)
+    assert failed and "no run.log" in text and "gap_db" in text
