@@ -2,9 +2,10 @@ SHELL := /bin/bash
 PYTHON_BASE ?= /usr/bin/python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top venv gmid rtl test pytest signoff clean
+.PHONY: all top venv gmid rtl layout layout-plot test pytest signoff clean
 
 all: top
 
@@ -27,13 +28,24 @@ build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/cal_ctrl.sv
 
+# The kit's PCells run under KLayout's own Python; gdstk places and wires them in the venv.
+layout: build/gds/lna_core.gds
+build/pcells/.done: layout/pcells.py
+	$(PYTHON_EXE) layout/pcells.py build/pcells
+	touch $@
+build/gds/lna_core.gds: layout/lna_core.py build/pcells/.done $(VENV)/.done
+	$(PYTHON) layout/lna_core.py build/pcells $@
+
+layout-plot: build/gds/lna_core.gds
+	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
+
 test: pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # bash's time prints each configuration's CPU time (its processes and their children) after its run.
-signoff: venv gmid rtl
+signoff: venv gmid rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	    TIMEFORMAT="cpu time of $$config: %U s user, %S s system, %R s elapsed"; \
 	    time signoff run $$config || status=1; \

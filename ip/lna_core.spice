@@ -5,14 +5,20 @@ XRgp vg g_p vss rppd w=0.5u l=40u          ; 21 k, costs 0.04 dB of noise figure
 XRgn vg g_n vss rppd w=0.5u l=40u
 
 * INPUT PAIR
-XM1p xp g_p s_p vss sg13_lv_nmos w=160u l=0.13u ng=80   ; 12 uA/um at 2 mA: gm/ID 12, fT 15 GHz
-XM1n xn g_n s_n vss sg13_lv_nmos w=160u l=0.13u ng=80
+* Each side is drawn as two halves in a p n n p row for a common centroid, so it is listed as two devices.
+XM1pa xp g_p s_p vss sg13_lv_nmos w=80u l=0.13u ng=40   ; 160u a side, 12 uA/um at 2 mA: gm/ID 12, fT 15 GHz
+XM1pb xp g_p s_p vss sg13_lv_nmos w=80u l=0.13u ng=40
+XM1na xn g_n s_n vss sg13_lv_nmos w=80u l=0.13u ng=40
+XM1nb xn g_n s_n vss sg13_lv_nmos w=80u l=0.13u ng=40
 XCgp g_p s_p cap_cmim w=24.2u l=24.2u      ; 0.88 pF, resonates with Lg + Ls at 1.3 GHz, gm*Ls/C near 50 ohm
 XCgn g_n s_n cap_cmim w=24.2u l=24.2u
 
 * CASCODE
-XM2p d_p vdd xp vss sg13_lv_nmos w=80u l=0.13u ng=40     ; 24 uA/um: gm/ID 10, fT 24 GHz, half the drain cap of a full copy
-XM2n d_n vdd xn vss sg13_lv_nmos w=80u l=0.13u ng=40
+* Halves in the same p n n p order as the input pair.
+XM2pa d_p vdd xp vss sg13_lv_nmos w=40u l=0.13u ng=20    ; 80u a side, 24 uA/um: gm/ID 10, fT 24 GHz, half the drain cap of a full copy
+XM2pb d_p vdd xp vss sg13_lv_nmos w=40u l=0.13u ng=20
+XM2na d_n vdd xn vss sg13_lv_nmos w=40u l=0.13u ng=20
+XM2nb d_n vdd xn vss sg13_lv_nmos w=40u l=0.13u ng=20
 
 * FIXED TANK CAPACITANCE
 XCf tank_p tank_n cap_cmim w=26.5u l=26.5u ; 1.05 pF, puts code 0 at the low-C end near 1.50 GHz
@@ -40,15 +46,6 @@ Xu3f tank_p tank_n b3 vss lna_bank_unit
 Xu3g tank_p tank_n b3 vss lna_bank_unit
 Xu3h tank_p tank_n b3 vss lna_bank_unit
 
-* WIRING
-Cwgp g_p vss 20f       ; gate route from the pad side
-Cwgn g_n vss 20f
-Cwxp xp vss 15f        ; input drain to cascode source
-Cwxn xn vss 15f
-Cwdp d_p vss 20f       ; cascode drain to tank
-Cwdn d_n vss 20f
-Cwtp tank_p vss 40f    ; tank bus along bank and varactor
-Cwtn tank_n vss 40f
 .ends lna_core
 
 .subckt lna_bank_unit tank_p tank_n bit vss
@@ -57,6 +54,4 @@ XCb tank_n xb cap_cmim w=8.2u l=8.2u
 XMs xa bit xb vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit Q 72 on (55 at ss_cold), 7.5 fF differential off
 XRa xa vss vss rhigh w=0.5u l=50u           ; about 140 k, sets the switch DC when off
 XRb xb vss vss rhigh w=0.5u l=50u
-Cwa xa vss 2f          ; switch node
-Cwb xb vss 2f
 .ends lna_bank_unit

@@ -1,0 +1,76 @@
+blaze-rx LNA core load resonance at both ends of the tuning range
+
+.include ../ip/blaze_rx.spice
+.include ../ip/bias.spice
+.include ../ip/lna_core.spice
+
+.param code3=1 code2=1 code1=1 code0=1 tune=0
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Iref vdd iref 20u
+xbias vdd 0 iref 0 vg_lna vg_mix vb_lo ib_det ib_cmp bias
+
+* RF SOURCE, 100 OHM DIFFERENTIAL, DC-BLOCKED
+Vsrc src_p src_n dc 0 ac 1
+Rsrc_p src_p port_p 50
+Rsrc_n src_n port_n 50
+Rref_p src_p 0 1G
+Rref_n src_n 0 1G
+Cblk_p port_p rf_p 1n
+Cblk_n port_n rf_n 1n
+
+* COILS
+xlg_p rf_p g_p coil l=12n
+xlg_n rf_n g_n coil l=12n
+xls_p s_p 0 coil l=2.1n
+xls_n s_n 0 coil l=2.1n
+xld_p vdd tank_p coil l=4n
+xld_n vdd tank_n coil l=4n
+
+* CODE AND VTUNE
+Vb3 b3_src 0 {vdd*code3}
+Vb2 b2_src 0 {vdd*code2}
+Vb1 b1_src 0 {vdd*code1}
+Vb0 b0_src 0 {vdd*code0}
+Rb3 b3_src b3 1k
+Rb2 b2_src b2 1k
+Rb1 b1_src b1 1k
+Rb0 b0_src b0 1k
+Vtune vtune_src 0 {vdd*tune}
+Rtune vtune_src vtune 10k
+
+* CORE WITH DRAIN CURRENT SENSE
+Vsense_p d_p tank_p 0
+Vsense_n d_n tank_n 0
+xlna vdd 0 g_p g_n s_p s_n d_p d_n tank_p tank_n vg_lna vtune b3 b2 b1 b0 lna_core
+
+.control
+set num_threads=1
+save v(tank_p) v(tank_n) i(vsense_p) i(vsense_n)
+
+* LOWEST RESONANCE
+alterparam code3=1
+alterparam code2=1
+alterparam code1=1
+alterparam code0=1
+alterparam tune=0
+reset
+ac lin 2001 0.9e9 1.9e9
+let z = (v(tank_p) - v(tank_n)) / (i(vsense_p) - i(vsense_n))
+let zmag = mag(z)
+wrdata tune_low.txt zmag
+
+* HIGHEST RESONANCE
+alterparam code3=0
+alterparam code2=0
+alterparam code1=0
+alterparam code0=0
+alterparam tune=1
+reset
+ac lin 2001 0.9e9 1.9e9
+let z = (v(tank_p) - v(tank_n)) / (i(vsense_p) - i(vsense_n))
+let zmag = mag(z)
+wrdata tune_high.txt zmag
+.endc
+.end

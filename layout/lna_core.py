@@ -1,0 +1,360 @@
+"""Draw lna_core from the kit's devices with straight wires (build/gds/lna_core.gds)."""
+
+import math
+import os
+import sys
+
+import gdstk
+
+# LAYERS
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}  # VIA[n] joins metal n and n + 1
+POLY = (5, 0)
+CONTACT = (6, 0)
+NWELL = (31, 0)
+TEXT = 25
+PIN = 2
+
+# RULES
+VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE = 0.19, 0.22, 0.06
+TOP_VIA_SIZE, TOP_VIA_SPACE = 0.42, 0.42
+TOP_VIA_M5, TOP_VIA_TM1 = 0.1, 0.42
+PAD_MIN = 0.42  # square landing pads keep every metal above its minimum area
+BUS = 0.6
+STRIP = 0.21  # source and drain Metal1 widened so that a Via1 fits
+STUB = 0.4
+
+# FLOORPLAN
+ROW_GAP = 1.0
+BANK_ORDER = [1, 2, 2, 3, 3, 3, 3, 0, 3, 3, 3, 3, 2, 2, 1]  # bottom to top, MSB units in the middle
+UNIT_PITCH = 10.4
+BIT_X = {3: -11.2, 2: -11.9, 1: -12.6, 0: -13.3}
+VSS_X = 56.0
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Core:
+    def __init__(self, pcells):
+        self.lib = gdstk.Library("lna_core", unit=1e-6, precision=1e-9)
+        self.cell = self.lib.new_cell("lna_core")
+        self.devices = {}
+        for name in sorted(os.listdir(pcells)):
+            if name.endswith(".gds"):
+                source = gdstk.read_gds(os.path.join(pcells, name))
+                device = source.top_level()[0]
+                self.lib.add(device)
+                self.devices[device.name] = device
+
+    # PRIMITIVES
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def metal(self, level, x0, y0, x1, y1):
+        self.rect(METAL[level], x0, y0, x1, y1)
+
+    def place(self, name, x, y, mirror=False, rotation=0.0):
+        """Place a device; mirror flips it about its own vertical axis before the rotation."""
+        if mirror:
+            reference = gdstk.Reference(self.devices[name], (x, y), math.pi - rotation, x_reflection=True)
+        else:
+            reference = gdstk.Reference(self.devices[name], (x, y), rotation)
+        self.cell.add(reference)
+        return reference
+
+    @staticmethod
+    def boxes(reference, layer):
+        found = set()
+        for polygon in reference.get_polygons(layer=layer[0], datatype=layer[1]):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.add((snap(x0), snap(y0), snap(x1), snap(y1)))
+        return sorted(found)
+
+    def via_array(self, level, x, y, columns=1, rows=1):
+        """Via array of one cut level centred on (x, y); returns its half extents."""
+        size, space = (TOP_VIA_SIZE, TOP_VIA_SPACE) if level == 5 else (VIA_SIZE, VIA_SPACE)
+        width = columns * size + (columns - 1) * space
+        height = rows * size + (rows - 1) * space
+        for column in range(columns):
+            for row in range(rows):
+                left = x - width / 2 + column * (size + space)
+                bottom = y - height / 2 + row * (size + space)
+                self.rect(VIA[level], left, bottom, left + size, bottom + size)
+        return width / 2, height / 2
+
+    def stack(self, x, y, low, high, columns=1, rows=1):
+        """Vias from metal low to metal high at (x, y), with landing pads on the metals between and at the ends."""
+        for level in range(low, high):
+            half_w, half_h = self.via_array(level, x, y, columns, rows)
+            for metal_level in (level, level + 1):
+                if level == 5:
+                    margin = TOP_VIA_M5 if metal_level == 5 else TOP_VIA_TM1
+                else:
+                    margin = VIA_ENCLOSURE
+                pad_w = max(half_w + margin, PAD_MIN / 2)
+                pad_h = max(half_h + margin, PAD_MIN / 2)
+                self.metal(metal_level, x - pad_w, y - pad_h, x + pad_w, y + pad_h)
+
+    def label(self, level, x, y, text):
+        layer = METAL[level][0]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=TEXT))
+
+    # TRANSISTORS
+    def transistor(self, name, x, y, mirror, gate_side, rails=True):
+        """Place a multi-finger MOS with its gate bar; sources (even strips) reach a lower Metal2 rail, drains an upper one."""
+        reference = self.place(name, x, y, mirror)
+        strips = [b for b in self.boxes(reference, METAL[1]) if b[3] - b[1] > 1.0]
+        fingers = [b for b in self.boxes(reference, POLY)]
+        top = max(b[3] for b in strips)
+        bottom = min(b[1] for b in strips)
+        height = top - bottom
+
+        # widened strips
+        for x0, y0, x1, y1 in strips:
+            middle = (x0 + x1) / 2
+            self.metal(1, middle - STRIP / 2, bottom, middle + STRIP / 2, top)
+
+        # rails
+        half = (height - 0.22) / 2
+        spans = {"low": (bottom, bottom + half), "high": (top - half, top)} if rails else {}
+        rails = {}
+        for side, (y0, y1) in spans.items():
+            members = [s for index, s in enumerate(strips) if (index % 2 == 0) == (side == "low")]
+            left = min(s[0] for s in members) - 0.1
+            right = max(s[2] for s in members) + 0.1
+            self.metal(2, left, y0, right, y1)
+            rails[side] = (left, y0, right, y1)
+            count = max(1, int((y1 - y0 - 0.1 + VIA_SPACE) / (VIA_SIZE + VIA_SPACE)))
+            pitch = VIA_SIZE + VIA_SPACE
+            first = (y0 + y1) / 2 - (count - 1) * pitch / 2
+            for strip in members:
+                middle = (strip[0] + strip[2]) / 2
+                for k in range(count):
+                    self.via_array(1, middle, first + k * pitch)
+
+        # gate bar
+        left = min(f[0] for f in fingers) - 0.1
+        right = max(f[2] for f in fingers) + 0.1
+        if gate_side == "top":
+            poly = (top + 0.15, top + 0.55)
+            cut = (top + 0.30, top + 0.46)
+            wire = (top + 0.25, top + 0.51)
+        else:
+            poly = (bottom - 0.55, bottom - 0.15)
+            cut = (bottom - 0.46, bottom - 0.30)
+            wire = (bottom - 0.51, bottom - 0.25)
+        self.rect(POLY, left, poly[0], right, poly[1])
+        for f in fingers:
+            middle = (f[0] + f[2]) / 2
+            self.rect(CONTACT, middle - 0.08, cut[0], middle + 0.08, cut[1])
+        self.metal(1, left, wire[0], right, wire[1])
+        gate = (left, wire[0], right, wire[1])
+        return reference, rails, gate
+
+    def rail_stub(self, rail, x, to_y, bus_level=3):
+        """Metal2 from a rail to a bus at to_y, with the via up to the bus."""
+        x0, y0, x1, y1 = rail
+        start = y0 + 0.1 if to_y > y1 else y1 - 0.1
+        self.metal(2, x - STUB / 2, start, x + STUB / 2, to_y)
+        self.stack(x, to_y, 2, bus_level, columns=2)
+
+    def gate_stub(self, gate, x, to_y, bus_level=3):
+        """Metal1 from a gate bar to a bus at to_y, with the vias up to the bus."""
+        x0, y0, x1, y1 = gate
+        start = (y0 + y1) / 2
+        self.metal(1, x - STUB / 2, start, x + STUB / 2, to_y)
+        self.stack(x, to_y, 1, bus_level, columns=2)
+
+    def bus(self, y, x0, x1, level=3):
+        self.metal(level, x0, y - BUS / 2, x1, y + BUS / 2)
+
+
+def draw(core):
+    # INPUT PAIR AND CASCODES
+    # p n n p along both rows: each side's two halves share the row's centre as centroid.
+    sides = ["p", "n", "n", "p"]
+    input_width = 40 * 0.51 + 0.3
+    row_width = 4 * input_width + 3 * ROW_GAP
+    centres = [-row_width / 2 + input_width / 2 + i * (input_width + ROW_GAP) for i in range(4)]
+    cascode_width = 20 * 0.51 + 0.3
+
+    s_bus = {"p": -1.6, "n": -3.0}
+    g_bus = {"p": -4.4, "n": -5.8}
+    x_bus = {"p": 5.0, "n": 6.4}
+    d_bus = {"p": 13.0, "n": 14.4}
+    vdd_bus = 15.8
+    input_y, cascode_y = 0.0, 9.4
+
+    for i, (side, centre) in enumerate(zip(sides, centres)):
+        mirror = centre > 0
+        origin = centre + (input_width / 2 if mirror else -input_width / 2)
+        _, rails, gate = core.transistor("dev_input", origin, input_y, mirror, "bottom")
+        for dx in (-6.0, 0.0, 6.0):
+            core.rail_stub(rails["low"], centre + dx, s_bus[side])
+            core.rail_stub(rails["high"], centre + dx, x_bus[side])
+        for dx in (-8.0, 0.0, 8.0):
+            core.gate_stub(gate, centre + dx, g_bus[side])
+
+        origin = centre + (cascode_width / 2 if mirror else -cascode_width / 2)
+        _, rails, gate = core.transistor("dev_cascode", origin, cascode_y, mirror, "top")
+        for dx in (-3.0, 3.0):
+            core.rail_stub(rails["low"], centre + dx, x_bus[side])
+            core.rail_stub(rails["high"], centre + dx, d_bus[side])
+        core.gate_stub(gate, centre, vdd_bus)
+
+    edge = row_width / 2 + 0.5
+    core.bus(s_bus["p"], -48.6, edge)
+    core.bus(s_bus["n"], -edge, 48.6)
+    core.bus(g_bus["p"], -77.5, edge)
+    core.bus(g_bus["n"], -edge, 77.5)
+    for side in "pn":
+        core.bus(x_bus[side], -edge, edge)
+        core.bus(d_bus[side], -edge, edge)
+    core.bus(vdd_bus, -edge, edge)
+    core.label(3, 0, vdd_bus, "vdd")
+    for side in "pn":
+        sign = -1 if side == "p" else 1
+        core.label(3, sign * 45.0, s_bus[side], "s_" + side)
+        core.label(3, sign * 45.0, g_bus[side], "g_" + side)
+        core.label(3, sign * 30.0, d_bus[side], "d_" + side)
+
+    # SUBSTRATE TIES AND VSS
+    for tie_y in (2.8, 7.6):
+        tie = core.place("dev_ptap_row", -43.0, tie_y)
+        core.metal(1, -VSS_X - 0.5, tie_y + 0.2, VSS_X + 0.5, tie_y + 0.8)
+        for sign in (-1, 1):
+            core.stack(sign * VSS_X, tie_y + 0.5, 1, 2, columns=2)
+
+    # GATE RESISTORS
+    gate_res_y = -8.0
+    for side in "pn":
+        sign = -1 if side == "p" else 1
+        mirror = side == "n"
+        reference = core.place("dev_rgate", sign * 1.5, gate_res_y, mirror, math.pi / 2)
+        pads = sorted(core.boxes(reference, METAL[1]), key=lambda b: abs(b[0]))
+        near, far = pads[0], pads[-1]
+        far_x = (far[0] + far[2]) / 2
+        core.metal(1, far[0] - 0.05, far[1], far[2] + 0.05, g_bus[side])
+        core.stack(far_x, g_bus[side], 1, 3, columns=2)
+        core.metal(1, near[0], near[1], -near[0] if side == "p" else near[2], near[3])
+    core.label(1, 0.0, gate_res_y + 0.25, "vg")
+
+    # GATE CAPACITORS
+    for side in "pn":
+        sign = -1 if side == "p" else 1
+        mirror = side == "n"
+        left = 48.3 + 24.2
+        reference = core.place("dev_cgs", sign * left, -12.0, mirror)
+        (bx0, by0, bx1, by1), = core.boxes(reference, METAL[5])
+        (tx0, ty0, tx1, ty1), = core.boxes(reference, METAL[6])
+        inner = bx1 if side == "p" else bx0
+        core.stack(inner + sign * 0.3, s_bus[side], 3, 5)
+        outer_plate = tx0 if side == "p" else tx1
+        pad_x = sign * 76.2
+        core.metal(6, outer_plate - sign * 0.5, g_bus[side] - 1.0, pad_x + sign * 0.9, g_bus[side] + 1.0)
+        core.stack(pad_x, g_bus[side], 3, 6)
+
+    # VARACTORS
+    ntap_y = 17.5
+    varactor_y = 19.5
+    core.place("dev_ntap_row", -39.0, ntap_y)
+    core.rect(NWELL, -40.0, ntap_y - 0.6, 40.0, varactor_y + 5.6)
+    core.label(1, 0.0, ntap_y + 0.5, "vtune")
+    varactor_width = 42 * 0.88 + 0.3
+    for side in "pn":
+        sign = -1 if side == "p" else 1
+        mirror = side == "n"
+        origin = -1.0 - varactor_width if side == "p" else 1.0 + varactor_width
+        reference, rails, gate = core.transistor("dev_varactor", origin, varactor_y, mirror, "top",
+                                                 rails=False)
+        for x0, y0, x1, y1 in [b for b in core.boxes(reference, METAL[1]) if b[3] - b[1] > 1.0]:
+            middle = (x0 + x1) / 2
+            core.metal(1, middle - STRIP / 2, ntap_y + 0.5, middle + STRIP / 2, y0)
+        for k in range(6):
+            x = sign * (4.0 + k * 6.4)
+            core.stack(x, gate[1] + PAD_MIN / 2, 1, 6)  # pad clear of the strips
+
+    # FIXED CAPACITOR
+    cf_y = 28.0
+    reference = core.place("dev_cfix", -13.25, cf_y)
+    (bx0, by0, bx1, by1), = core.boxes(reference, METAL[5])
+    core.metal(6, -38.0, varactor_y - 0.5, -1.0, cf_y + 2.0)
+    core.metal(6, 1.0, varactor_y - 0.5, 38.0, cf_y - 1.8)
+    core.metal(6, 15.0, varactor_y - 0.5, 38.0, cf_y + 6.0)
+    core.metal(5, bx1 - 0.5, cf_y, 18.0, cf_y + 6.0)
+    core.stack(16.6, cf_y + 3.0, 5, 6, columns=2, rows=2)
+
+    # BANK
+    bank_y = cf_y + 26.5 + 5.0
+    tank_n_start = cf_y + 26.5 + 1.8
+    core.metal(5, 2.2, by1 - 0.5, 9.6, bank_y - 0.8)
+    core.stack(5.9, (tank_n_start + bank_y - 0.8) / 2 + 0.2, 5, 6, columns=4, rows=1)
+    top = bank_y + len(BANK_ORDER) * UNIT_PITCH
+    core.metal(6, -9.68, cf_y + 20.0, -2.12, top)
+    core.metal(6, 2.12, tank_n_start, 9.68, top)
+    core.label(6, -6.0, top - 2.0, "tank_p")
+    core.label(6, 6.0, top - 2.0, "tank_n")
+
+    for index, bit in enumerate(BANK_ORDER):
+        base = bank_y + index * UNIT_PITCH
+        bank_unit(core, base, bit)
+
+    for bit, x in BIT_X.items():
+        core.metal(3, x - 0.15, bank_y, x + 0.15, top)
+        core.label(3, x, bank_y + 0.5, "b%d" % bit)
+
+    for sign in (-1, 1):
+        core.metal(2, sign * VSS_X - 0.5, 2.8, sign * VSS_X + 0.5, top)
+    core.label(2, -VSS_X, 20.0, "vss")
+
+
+def bank_unit(core, base, bit):
+    # switch
+    origin = -(10 * 0.51 + 0.3) / 2
+    reference, rails, gate = core.transistor("dev_switch", origin, base + 4.0, False, "top")
+
+    # capacitors: plates on the tank, bottoms on the switch nodes
+    core.place("dev_cunit", -10.0, base + 1.1)
+    core.place("dev_cunit", 10.0, base + 1.1, mirror=True)
+    low, high = rails["low"], rails["high"]
+    core.metal(2, -3.5, low[1], low[2], low[3])
+    core.metal(2, high[0], high[1], 3.5, high[3])
+    core.stack(-1.4, (low[1] + low[3]) / 2, 2, 5)
+    core.stack(1.4, (high[1] + high[3]) / 2, 2, 5)
+
+    # resistors to vss
+    for sign, rail in ((-1, low), (1, high)):
+        reference = core.place("dev_rbank", sign * 3.6, base + 0.75, sign > 0, math.pi / 2)
+        pads = sorted(core.boxes(reference, METAL[1]), key=lambda b: abs(b[0]))
+        near, far = pads[0], pads[-1]
+        near_x = (near[0] + near[2]) / 2
+        core.metal(2, near_x - 0.2, near[1], near_x + 0.2, rail[3])
+        core.stack(near_x, (near[1] + near[3]) / 2, 1, 2)
+        core.metal(1, far[0], far[1], far[2], base + 2.8)
+
+    # tie and vss line
+    core.place("dev_ptap_unit", -0.5, base + 2.05)
+    core.metal(1, -VSS_X - 0.5, base + 2.3, VSS_X + 0.5, base + 2.8)
+    for sign in (-1, 1):
+        core.stack(sign * VSS_X, base + 2.55, 1, 2, columns=2)
+
+    # gate to its bit line
+    x = BIT_X[bit]
+    core.metal(1, x, gate[1], gate[0] + 0.5, gate[3])
+    core.stack(x, (gate[1] + gate[3]) / 2, 1, 3)
+
+
+def main():
+    pcells, output = sys.argv[1], sys.argv[2]
+    core = Core(pcells)
+    draw(core)
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    core.lib.write_gds(output)
+
+
+if __name__ == "__main__":
+    main()
