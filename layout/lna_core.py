@@ -1,5 +1,3 @@
-"""Draw lna_core from the kit's devices with straight wires (build/gds/lna_core.gds)."""
-
 import math
 import os
 import sys
@@ -23,6 +21,7 @@ PAD_MIN = 0.42  # square landing pads keep every metal above its minimum area
 BUS = 0.6
 STRIP = 0.21  # source and drain Metal1 widened so that a Via1 fits
 STUB = 0.4
+RAIL = 0.33
 
 # FLOORPLAN
 ROW_GAP = 1.0
@@ -104,23 +103,22 @@ class Core:
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=TEXT))
 
     # TRANSISTORS
-    def transistor(self, name, x, y, mirror, gate_side, rails=True):
+    def transistor(self, name, x, y, mirror, gate_side, with_rails=True):
         """Place a multi-finger MOS with its gate bar; sources (even strips) reach a lower Metal2 rail, drains an upper one."""
         reference = self.place(name, x, y, mirror)
         strips = [b for b in self.boxes(reference, METAL[1]) if b[3] - b[1] > 1.0]
-        fingers = [b for b in self.boxes(reference, POLY)]
+        fingers = self.boxes(reference, POLY)
         top = max(b[3] for b in strips)
         bottom = min(b[1] for b in strips)
-        height = top - bottom
 
-        # widened strips
-        for x0, y0, x1, y1 in strips:
+        # strips widened for Via1
+        for x0, y0, x1, y1 in strips if with_rails else []:
             middle = (x0 + x1) / 2
             self.metal(1, middle - STRIP / 2, bottom, middle + STRIP / 2, top)
 
-        # rails
-        half = (height - 0.22) / 2
-        spans = {"low": (bottom, bottom + half), "high": (top - half, top)} if rails else {}
+        # Rails are single via rows at the finger ends, so that each crosses the other terminal's
+        # strips only briefly. The bank's off state is sensitive to the coupling between its switch nodes.
+        spans = {"low": (bottom, bottom + RAIL), "high": (top - RAIL, top)} if with_rails else {}
         rails = {}
         for side, (y0, y1) in spans.items():
             members = [s for index, s in enumerate(strips) if (index % 2 == 0) == (side == "low")]
@@ -128,13 +126,8 @@ class Core:
             right = max(s[2] for s in members) + 0.1
             self.metal(2, left, y0, right, y1)
             rails[side] = (left, y0, right, y1)
-            count = max(1, int((y1 - y0 - 0.1 + VIA_SPACE) / (VIA_SIZE + VIA_SPACE)))
-            pitch = VIA_SIZE + VIA_SPACE
-            first = (y0 + y1) / 2 - (count - 1) * pitch / 2
             for strip in members:
-                middle = (strip[0] + strip[2]) / 2
-                for k in range(count):
-                    self.via_array(1, middle, first + k * pitch)
+                self.via_array(1, (strip[0] + strip[2]) / 2, (y0 + y1) / 2)
 
         # gate bar
         left = min(f[0] for f in fingers) - 0.1
@@ -175,7 +168,7 @@ class Core:
 
 def draw(core):
     # INPUT PAIR AND CASCODES
-    # p n n p along both rows: each side's two halves share the row's centre as centroid.
+    # Both rows run p n n p, so that the two halves of each side share the row's centre as centroid.
     sides = ["p", "n", "n", "p"]
     input_width = 40 * 0.51 + 0.3
     row_width = 4 * input_width + 3 * ROW_GAP
@@ -189,7 +182,7 @@ def draw(core):
     vdd_bus = 15.8
     input_y, cascode_y = 0.0, 9.4
 
-    for i, (side, centre) in enumerate(zip(sides, centres)):
+    for side, centre in zip(sides, centres):
         mirror = centre > 0
         origin = centre + (input_width / 2 if mirror else -input_width / 2)
         _, rails, gate = core.transistor("dev_input", origin, input_y, mirror, "bottom")
@@ -224,7 +217,7 @@ def draw(core):
 
     # SUBSTRATE TIES AND VSS
     for tie_y in (2.8, 7.6):
-        tie = core.place("dev_ptap_row", -43.0, tie_y)
+        core.place("dev_ptap_row", -43.0, tie_y)
         core.metal(1, -VSS_X - 0.5, tie_y + 0.2, VSS_X + 0.5, tie_y + 0.8)
         for sign in (-1, 1):
             core.stack(sign * VSS_X, tie_y + 0.5, 1, 2, columns=2)
@@ -270,7 +263,7 @@ def draw(core):
         mirror = side == "n"
         origin = -1.0 - varactor_width if side == "p" else 1.0 + varactor_width
         reference, rails, gate = core.transistor("dev_varactor", origin, varactor_y, mirror, "top",
-                                                 rails=False)
+                                                 with_rails=False)
         for x0, y0, x1, y1 in [b for b in core.boxes(reference, METAL[1]) if b[3] - b[1] > 1.0]:
             middle = (x0 + x1) / 2
             core.metal(1, middle - STRIP / 2, ntap_y + 0.5, middle + STRIP / 2, y0)
@@ -317,7 +310,7 @@ def bank_unit(core, base, bit):
     origin = -(10 * 0.51 + 0.3) / 2
     reference, rails, gate = core.transistor("dev_switch", origin, base + 4.0, False, "top")
 
-    # capacitors: plates on the tank, bottoms on the switch nodes
+    # capacitors, top plates on the tank
     core.place("dev_cunit", -10.0, base + 1.1)
     core.place("dev_cunit", 10.0, base + 1.1, mirror=True)
     low, high = rails["low"], rails["high"]

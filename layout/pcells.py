@@ -1,5 +1,3 @@
-"""Write each kit device that lna_core needs to its own GDS, for layout/lna_core.py to place."""
-
 import os
 import sys
 
@@ -41,7 +39,6 @@ def main():
     folder = sys.argv[1]
     os.makedirs(folder, exist_ok=True)
 
-    # One PCell per layout object: the kit's library misbehaves when several share one.
     for name, (pcell, params) in DEVICES.items():
         write(name, pcell, params, folder)
 

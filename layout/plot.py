@@ -1,5 +1,3 @@
-"""Draw a picture of the lna_core GDS (doc/plots/lna_core_layout.png)."""
-
 import sys
 
 import gdstk

@@ -1,0 +1,84 @@
+# LNA core layout
+
+The core is drawn by `layout/lna_core.py` from the kit's own PCells. `layout/pcells.py` runs each PCell once under KLayout's Python and writes it to `build/pcells/`, and gdstk places the devices and adds every wire as a straight rectangle. `make layout` writes `build/gds/lna_core.gds`, and `make layout-plot` redraws `doc/plots/lna_core_layout.png`. The coils stay off the core, as in the chain's netlist.
+
+![lna_core layout, drawn from build/gds/lna_core.gds](plots/lna_core_layout.png)
+
+## Floorplan
+
+The p side lies left of the vertical axis at x = 0 and the n side right of it. From the bottom up:
+
+- Gate resistors (rppd, 0.5u x 40u), lying along x with their vg ends joined on the axis.
+- Gate and source buses on Metal3, then the input row: four halves of 80u ng=40 in the order p n n p.
+- A ptap row, the xp and xn buses, a second ptap row, then the cascode row: four halves of 40u ng=20, each centred over the input half of its side.
+- The d_p, d_n and vdd buses, the ntap row on vtune, and the two varactors (210u/0.5u ng=42), mirrored in one n-well.
+- The fixed capacitor (26.5u MIM) centred on the axis.
+- The bank: 15 units stacked along the axis, each with Ca left and Cb right of the switch.
+
+The Cgs capacitors (24.2u) sit at the two outer edges beside the input row. The tank nets run up the bank as two TopMetal1 spines over the unit capacitors' top plates, and vss runs as two Metal2 spines at x = ±56 um that collect every ptap. The bank's bit lines run on Metal3 at the left of the bank.
+
+Every transistor has a poly gate bar with one contact per finger. Sources reach a Metal2 rail at one end of the fingers and drains a rail at the other end, each rail a single via row. Metal2 stubs carry the rails to the Metal3 buses, and Metal1 stubs carry the gate bars. Only the nets of one side cross the other side's buses, and always on another metal.
+
+| Port | Metal | Place |
+|---|---|---|
+| g_p, g_n, s_p, s_n | Metal3 | buses below the input row |
+| d_p, d_n, vdd | Metal3 | buses above the cascode row |
+| vg | Metal1 | joined ends of the gate resistors |
+| vtune | Metal1 | ntap row under the varactors |
+| tank_p, tank_n | TopMetal1 | spines over the bank |
+| b3, b2, b1, b0 | Metal3 | bit lines left of the bank |
+| vss | Metal2 | spines at x = ±56 um |
+
+## Matching
+
+- Each input device is drawn as two halves in a p n n p row, so both sides share the row's centre as centroid. The netlist lists the halves as two devices a side (XM1pa and XM1pb, for example), which LVS merges.
+- The cascodes follow the same order and are split the same way.
+- The bank units are stacked in the order 1 2 2 3 3 3 3 0 3 3 3 3 2 2 1 from the bottom. The eight MSB units fill the middle, and the single LSB unit sits at the exact centre because 15 units cannot be mirrored otherwise.
+- The Cgs capacitors, the varactors, the unit capacitors and the bank resistors are mirror images about the axis.
+
+Two asymmetries remain. The fixed capacitor's bottom plate (Metal5) is tank_n, which gives tank_n about 7 fF more to vss than tank_p. Every switch gate also reaches its bit line on the p side. Both are small against the tank's 3 pF a side.
+
+## Results
+
+From `signoff run signoff/lna_core.toml` on the layout of this commit (all checks pass, the planted fault is caught by LVS):
+
+| Figure | Value |
+|---|---|
+| DRC, kit deck (density and antennas not run) | 0 errors |
+| LVS | unique match after netgen merges parallel fingers |
+| Area | 35,356 um² (155.0 um x 228.1 um) |
+| Wiring capacitance, C extraction | 830 fF in all |
+| tank_p, tank_n | 70 fF, 77 fF (25 fF of each to vtune) |
+| d_p, d_n | 23 fF, 26 fF |
+| Each bank switch node | 8.0 fF, of which 3.2 fF to the unit's other node |
+
+The row core_tuning_high (bench/core_tune.spice) judges the core alone with the coils, the bias block and a source, but no mixer or detector, at code 0 and vtune at vdd, against the limit of tuning_high (at least 1.404 GHz). The schematic column is from `signoff sim signoff/lna_core.toml core_tune --corner C --schematic`, with the wire estimates already removed from the netlist.
+
+| Corner | f_max extracted (GHz) | f_max schematic (GHz) |
+|---|---|---|
+| tt | 1.492 | 1.532 |
+| ss_cold | 1.440 | |
+| ss_hot | 1.438 | 1.475 |
+| ff_cold | 1.553 | |
+
+The chain's tune bench now runs on the extracted core. From `signoff sim signoff/blaze_rx.toml tune --corner C` it gives f_min 1.133 GHz and f_max 1.477 GHz at tt, and f_min 1.106 GHz and f_max 1.424 GHz at ss_hot. The schematic with the estimated wire loads gave 1.130 and 1.499 GHz at tt, and 1.104 and 1.445 GHz at ss_hot. The top of the range loses about 21 MHz, because the bank's off state is sensitive to the capacitance of its switch nodes (estimated at 2 fF, extracted at 8 fF) and the tank carries more wiring than the 60 fF a side that was estimated. The bottom of the range barely moves, since at code 15 the switches are on and those nodes no longer count.
+
+The noise bench on the extracted core gives an LNA noise figure of 2.54 dB at tt (`signoff sim signoff/blaze_rx.toml noise --corner tt`), against 2.50 dB on the schematic with estimated wire loads. Neither bench was run at the other corners on the extracted core, and top, sparam and cal were not run on it.
+
+## Failures met
+
+### The Cgs bottom plates were left open
+
+LVS found each Cgs bottom plate (Metal5) on a net of its own. The via stack from the source bus was placed 0.3 um outside the plate's inner edge instead of inside it, because the sign of the offset was wrong. It now lands inside the plate.
+
+### Varactor gate pads too close to the strips
+
+DRC (M1.b, 0.18 um) flagged the Metal1 landing pads of the varactor gate stacks. A pad of 0.42 um centred on the gate bar reached within 0.17 um of the source and drain strips. The pads now sit on the bar's upper edge.
+
+### TopMetal1 too close to the fixed capacitor
+
+DRC (TM1.b, 1.64 um) flagged the tank_n plate and spine next to the fixed capacitor. The 26.5u MIM's PCell draws its TopMetal1 plate only 0.02 um inside the MIM, where the 8.2u unit's is 0.32 um inside, so the spacing planned from the unit was 0.3 um short. The tank_n TopMetal1 now keeps 1.64 um from the plate as drawn.
+
+### Rails over the fingers loaded the bank's off state
+
+The first layout ran each Metal2 rail over half of the finger, across every strip of the other terminal. The extraction then gave 4.3 fF between a bank switch's two nodes, and core f_max at tt was 1.487 GHz. With single via rows at the finger ends it is 3.2 fF and 1.492 GHz.
