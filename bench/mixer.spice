@@ -11,18 +11,22 @@ Vddmix vddm 0 {vdd}
 Vddbias vddb 0 {vdd}
 
 * TRANSCONDUCTOR BIAS REPLICA
-Ibias vddb rep 115u
+Ibias vddb rep 100u
 XMrep rep rep rs 0 sg13_lv_nmos w=2.4u l=0.13u ng=1    ; one tenth of a transconductor device
 XRrep rs 0 0 rppd w=0.8u l=0.8u                      ; ten times its degeneration
 XRvg rep vg_mix 0 rppd w=0.5u l=20u
 Cvg vg_mix 0 1p
 
 * LO GATE BIAS
-Ilo vddb lorep 50u
-XMlorep lorep lorep lors 0 sg13_lv_nmos w=4u l=0.13u ng=2    ; one tenth of a switch
-XRlors lors 0 0 rppd w=0.5u l=11u                           ; sets the quad sources near 0.28 V
-XRvb lorep vb_lo 0 rppd w=0.5u l=20u
+* The bias block's switch copy between two rppd, hung from the mixer's supply.
+XRtlo vddb vb_lo 0 rppd w=0.5u l=8u
+XMlorep vb_lo vb_lo lors 0 sg13_lv_nmos w=7.5u l=0.13u ng=3
+XRlors lors 0 0 rppd w=0.5u l=11u
 Cvb vb_lo 0 1p
+
+* BLEEDER BIAS
+Ibleed vb_bleed 0 40u
+XMbld vb_bleed vb_bleed vddb vddb sg13_lv_pmos w=2u l=0.5u    ; one tenth of a bleeder
 
 * RF SOURCE AT TANK LEVEL, SECOND TONE FOR IIP3
 Vrfp rfp r2p dc 0 sin(0 {arf/2} 1.3g 0 0 0)
@@ -38,7 +42,7 @@ Vlon lon 0 dc 0 sin(0 {alo/2} 1.16g 0 0 180)
 Rlop lop lo_p 50
 Rlon lon lo_n 50
 
-xmix vddm 0 in_p in_n lo_p lo_n if_p if_n vg_mix vb_lo mixer
+xmix vddm 0 in_p in_n lo_p lo_n if_p if_n vg_mix vb_lo vb_bleed mixer
 
 * IF LOAD
 Clp if_p 0 0.5p

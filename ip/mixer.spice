@@ -1,4 +1,4 @@
-.subckt mixer vdd vss in_p in_n lo_p lo_n if_p if_n vg_mix vb_lo
+.subckt mixer vdd vss in_p in_n lo_p lo_n if_p if_n vg_mix vb_lo vb_bleed
 
 * RF COUPLING AND TRANSCONDUCTOR BIAS
 XCip in_p gp cap_cmim w=11.5u l=11.5u      ; 200 fF, ten times the degenerated gate load
@@ -11,6 +11,12 @@ XMtp xp gp sp vss sg13_lv_nmos w=24u l=0.13u ng=8    ; 1 mA at gm/ID 8, low Vov 
 XMtn xn gn sn vss sg13_lv_nmos w=24u l=0.13u ng=8
 XRsp sp vss vss rppd w=8u l=0.8u           ; 35 ohm, gm*Rs about 0.3 for 0.57 V IIP3
 XRsn sn vss vss rppd w=8u l=0.8u
+
+* BLEEDERS
+* 0.4 mA of each transconductor's 1.0 mA comes from vdd here rather than through the quad and load, which
+* leaves the quad and transconductor their headroom at 1.08 V with worst-case sheet resistance.
+XMbp xp vb_bleed vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XMbn xn vb_bleed vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 
 * LO COUPLING AND SWITCH BIAS
 XClp lo_p lp cap_cmim w=16u l=16u          ; 380 fF against 90 fF of switch gates

@@ -1,0 +1,95 @@
+"""Command bench chain_gain: the chain's conversion gain at the best code, with no climb.
+
+An AC sweep with the LO off ranks the codes by tank gain, then the chain converts -50 dBm at the best code.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+from .measure import MeasureError
+from .post import F_IF, F_LO, F_RF, SETTLE, WINDOW
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = ("b3", "b2", "b1", "b0")
+
+
+def chip(header, netlist, vdd, code, lo_on):
+    """The chain in operation (cal_en low), with the track switches held on so the holds have a DC path."""
+    a_op = measure.available_amplitude(-50)
+    a_lo = measure.available_amplitude(0) if lo_on else 0.0
+    levels = [vdd if code >> (3 - index) & 1 else 0.0 for index in range(4)]
+    return [f".include {header}", f".include {netlist}", f".include {ROOT}/ip/blaze_rx.spice",
+            "Vdd vdd 0 {vdd}", "Iref 0 iref 20u", "Rref iref 0 2meg",
+            f"Vrf_p rfs_p 0 dc 0 ac 0.5 sin(0 {a_op:.6g} {F_RF:g} 0 0 0)",
+            f"Vrf_n rfs_n 0 dc 0 ac 0.5 180 sin(0 {a_op:.6g} {F_RF:g} 0 0 180)",
+            "Rrf_p rfs_p rfb_p 50", "Rrf_n rfs_n rfb_n 50", "Cblock_p rfb_p rf_p 100p", "Cblock_n rfb_n rf_n 100p",
+            f"Vlo_p los_p 0 dc 0 sin(0 {a_lo:.6g} {F_LO:g} 0 0 0)",
+            f"Vlo_n los_n 0 dc 0 sin(0 {a_lo:.6g} {F_LO:g} 0 0 180)",
+            "Rlo_p los_p lo_p 50", "Rlo_n los_n lo_n 50",
+            "Vtune vtune_s 0 {vdd/2}", "Rtune vtune_s vtune 1k",
+            *(f"V{bit} {bit}_s 0 {level:g}\nR{bit} {bit}_s {bit} 100" for bit, level in zip(BITS, levels)),
+            "Vcal_en cal_en 0 0", "Vtrk_a trk_a 0 {vdd}", "Vtrk_b trk_b 0 {vdd}", "Vaz az 0 0", "Vlatch latch 0 0",
+            "Ccmp cmp 0 5f", "Cif_p if_p 0 0.5p", "Cif_n if_n 0 0.5p",
+            "xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vtune b3 b2 b1 b0 cal_en trk_a trk_b az latch cmp blaze_rx"]
+
+
+def sweep_deck(header, netlist, vdd):
+    # alter takes no parameter, so the bit levels go in as numbers.
+    lines = ["chain_gain: LO-off tank gain of every code", *chip(header, netlist, vdd, 0, False), ".control"]
+    for code in range(16):
+        for index, bit in enumerate(BITS):
+            lines.append(f"alter v{bit} dc = {vdd if code >> (3 - index) & 1 else 0:g}")
+        lines += ["ac lin 1 1.3g 1.3g", "let gain = mag(v(xdut.tank_p) - v(xdut.tank_n)) / 0.5",
+                  f'echo "code_gain {code} $&gain"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def conversion_deck(header, netlist, vdd, code):
+    stop = SETTLE + WINDOW
+    return "\n".join([f"chain_gain: conversion at code {code}", *chip(header, netlist, vdd, code, True), ".control",
+                      "save v(if_p) v(if_n)", f"tran 20p {stop:g} 0 20p",
+                      "wrdata chain.txt v(if_p)-v(if_n)", ".endc", ".end", ""])
+
+
+def best_code(log):
+    found = dict(re.findall(r"(?m)^code_gain (\d+) (\S+)\s*$", log))
+    if sorted(map(int, found)) != list(range(16)):
+        raise MeasureError(f"the sweep gave gains for codes {sorted(map(int, found))}, not all of 0 to 15")
+    try:
+        gains = np.array([float(found[str(code)]) for code in range(16)])
+    except ValueError as error:
+        raise MeasureError(f"a gain of the sweep is not a number ({error})") from None
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise MeasureError("a gain of the sweep is not a positive number")
+    return int(np.argmax(gains))
+
+
+def conversion_gain(folder):
+    time, (intermediate,) = measure.read_wrdata(folder / "chain.txt", "r")
+    stop = SETTLE + WINDOW
+    amplitude = measure.fourier_amplitude(time, intermediate, F_IF, stop - WINDOW, stop)
+    return measure.gain_db(amplitude, measure.available_amplitude(-50))
+
+
+def main():
+    try:
+        header, netlist, folder = spice.environment_paths()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        code = best_code(spice.run(sweep_deck(header, netlist, vdd).replace("{vdd}", f"{vdd:g}"), folder, "sweep"))
+        spice.run(conversion_deck(header, netlist, vdd, code).replace("{vdd}", f"{vdd:g}"), folder, "conversion")
+        gain = conversion_gain(folder)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"chain_gain: {error}", file=sys.stderr)
+        return 1
+    print(f"cg_db = {gain:.6g}")
+    print(f"best_code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
