@@ -1,10 +1,10 @@
 .subckt bias vdd vss iref cal_en vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp
 
 * REFERENCE
-* Long devices, so the mirrors copy 20 uA with little channel-length error.
-XMref iref iref vss vss sg13_lv_nmos w=4u l=4u ng=2            ; 20 uA at gm/ID about 14
+* Long devices: at l=1u the copies' spread of Vds moved their currents by up to 8 %.
+XMref iref iref vss vss sg13_lv_nmos w=4u l=4u ng=2            ; 20 uA
 XMsrc pgate iref vss vss sg13_lv_nmos w=4u l=4u ng=2           ; 20 uA into the PMOS diode
-XMpd pgate pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8        ; PMOS diode, 20 uA
+XMpd pgate pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8          ; PMOS diode, 20 uA, wide so the copies stay saturated at 0.23 V
 
 * LNA GATE REPLICA
 * A 1/20 copy of one input device under a 1/20 copy of its cascode, gate at vdd, so the copy sits at the input
@@ -19,8 +19,8 @@ XMplna5 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 XMplna6 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 XMclna d_lna vdd xr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2     ; 1/20 of the cascode
 XMrlna xr_lna vg_lna sr_lna vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 1/20 of the input device
-XRdlna sr_lna vss vss rppd w=8u l=1.2u                          ; twenty times the source coil's 2.45 ohm
-XRsh d_lna vg_lna vss rppd w=0.5u l=18u                         ; 10 k level shift
+XRdlna sr_lna vss vss rppd w=8u l=1.2u                          ; 48 ohm, twenty times the source coil's 2.45 ohm
+XRsh d_lna vg_lna vss rppd w=0.5u l=18u                         ; 9.3 k level shift
 XMsh vg_lna iref vss vss sg13_lv_nmos w=4.3u l=4u ng=2          ; 21.5 uA
 XCvg_lna vg_lna vss cap_cmim w=20u l=20u                         ; 0.6 pF, filters the replica's noise
 
@@ -32,7 +32,7 @@ XMpmix2 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 XMpmix3 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 XMpmix4 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 XMpmix5 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMcmix vg_mix vb_lo xr_mix vss sg13_lv_nmos w=12.5u l=0.13u ng=5 ; 100 uA at the switches' 300 uA in 40 um
+XMcmix vg_mix vb_lo xr_mix vss sg13_lv_nmos w=12.5u l=0.13u ng=5 ; 100 uA in 12.5 um, as 300 uA in a 40 um switch
 XMrmix xr_mix vg_mix mix_s vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ; 1/10 of XMtp in the mixer
 XRrmix mix_s vss vss rppd w=0.8u l=0.8u                         ; ten times the mixer's 35 ohm
 XCvg_mix vg_mix vss cap_cmim w=15u l=15u
@@ -41,15 +41,15 @@ XCvg_mix vg_mix vss cap_cmim w=15u l=15u
 * A switch copy hung from vdd between two rppd: the quad's sources sit at a fixed fraction of vdd less a switch
 * Vgs, so they rise with the supply and fall with the switch threshold. The loads' drop no longer grows
 * with sheet resistance because the bleeders carry 40 % of the mixer current.
-XRtlo vdd vb_lo vss rppd w=0.5u l=8u                              ; 4.5 k
-XMrlo vb_lo vb_lo lo_s vss sg13_lv_nmos w=7.5u l=0.13u ng=3       ; switch current density at 60 uA
-XRrlo lo_s vss vss rppd w=0.5u l=11u                              ; 6 k
+XRtlo vdd vb_lo vss rppd w=0.5u l=8u                              ; 4.2 k
+XMrlo vb_lo vb_lo lo_s vss sg13_lv_nmos w=7.5u l=0.13u ng=3       ; switch current density at about 57 uA
+XRrlo lo_s vss vss rppd w=0.5u l=11u                              ; 5.7 k
 XCvb_lo vb_lo vss cap_cmim w=15u l=15u
 
 * BLEEDER BIAS
 * 40 uA into a 1/10 copy of a mixer bleeder, so each bleeder carries 0.4 mA.
-XMbln vb_bleed iref vss vss sg13_lv_nmos w=8u l=4u ng=4
-XMbld vb_bleed vb_bleed vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMbln vb_bleed iref vss vss sg13_lv_nmos w=8u l=4u ng=4           ; 40 uA
+XMbld vb_bleed vb_bleed vdd vdd sg13_lv_pmos w=2u l=0.5u           ; 1/10 of a bleeder
 XCvb_bleed vb_bleed vdd cap_cmim w=15u l=15u
 
 * CALIBRATION CURRENTS

@@ -31,7 +31,7 @@ XMs3 if_n lp xn vss sg13_lv_nmos w=40u l=0.13u ng=16
 XMs4 if_p ln xn vss sg13_lv_nmos w=40u l=0.13u ng=16
 
 * LOADS
-XRlp_load vdd if_p vss rppd w=2u l=4.5u    ; 620 ohm, 0.6 V drop leaves the quad 0.2 V at ss_cold
+XRlp_load vdd if_p vss rppd w=2u l=4.5u    ; 620 ohm, 0.37 V drop at the 0.6 mA left after the bleeders
 XRln_load vdd if_n vss rppd w=2u l=4.5u
 
 * WIRING

@@ -44,3 +44,31 @@ Fix:
 - The comparator's input and zeroing switches, and the detector's track switches, are complementary. The holds are 500 fF, with a 2u NMOS and an 8u PMOS in each track switch.
 
 Ten samples then gave 0.23 mV at tt, 0.28 mV at ss_hot, 0.20 mV at ff_cold (all at 0.35 V) and 0.14, 0.14 and 0.16 mV at ss_cold at 0.22, 0.35 and 0.5 V. The latch's offset after the preamp gain is still the largest part at tt and ss_hot.
+
+## LNA current off by up to a quarter: replica at Vds = Vgs
+
+The LNA's gate bias came from a 1/20 copy of one input device, diode-connected, so the copy ran at Vds = Vgs while the input device sat under its cascode at vdd less a cascode Vgs. At ss, 1.08 V, −40 °C that is 0.37 V against 0.64 V, and bench bias_current (schematic, hand run of the first cut) gave 1.49 mA a side at ss_cold, 1.63 mA at ss_hot and 2.26 mA at ff_cold against 2.0 mA. The reference mirrors added their own error: the copies of the 20 uA reference ran at Vds from 0.44 to 0.77 V, so the replica current spread from 95 to 115 uA.
+
+Fix (ip/bias.spice):
+- The copy sits under a 1/20 copy of the cascode with its gate at vdd, so its drain follows the input device's. Tied straight to the gate, the cascode copy fell into triode at the fast corners, where vg lies below the input device's drain. The gate is therefore taken 0.2 V below the copy's drain through 9.3 k and a 21.5 uA sink.
+- A 1/20 copy of the source coil's resistance sits under the copy.
+- The reference devices are l=4u (NMOS) and l=2u (PMOS), and the PMOS copies are wide, so they stay saturated at 0.23 V.
+
+Bench bias_current, schematic, `signoff sim`: 2.005 mA at tt, 1.837 at ss_cold, 1.897 at ss_hot, 2.124 at ff_cold. At the crossings it spans 1.839 (ss, 1.08 V, −40 °C) to 2.197 mA (ff, 1.32 V, 85 °C, worst-case passives), which is within the 10 % row but with 0.1 % to spare at that crossing. The remaining spread is the PMOS copies' Vds, which follows the supply.
+
+## Mixer quad in triode at fast devices, low supply and worst-case resistors
+
+The top bench at ff, 1.08 V, 85 °C with worst-case passives gave 13.6 dB of conversion gain. Both quad bias and load drop rose with sheet resistance while the supply stayed low, and bench bias_current put the quad at 0.10 V of Vds and the transconductor at 0.23 V, both below their saturation voltages (0.21 and 0.26 V). Bench chain_gain on that design gave 16.1 dB at that crossing. With 1.08 V, 0.7 V of load drop and 35 mV of degeneration, 0.33 V is left for two devices that need 0.47 V, so moving the quad bias alone could not mend it.
+
+Fix:
+- A PMOS bleeder on each transconductor drain (ip/mixer.spice) carries 0.4 mA of its 1.0 mA, so the loads drop 0.37 V.
+- The quad's gate bias is a switch copy hung from vdd between 4.2 k and 5.7 k of rppd (ip/bias.spice). The quad's sources then sit at a fixed fraction of vdd less a switch Vgs, so they rise with the supply.
+- The transconductor replica sits under a switch copy at the quad's current density, so it runs at the transconductor's own drain voltage. The mixer current a side is 1.0 mA. The bias block's older comment gave 1.2 mA, the mixer's 1 mA, and the chip drew 0.93 to 1.17 mA.
+
+Bench bias_current, schematic: the mixer current a side spans 0.972 to 1.080 mA over the four corners and the crossings, the least quad Vds is 0.29 V (ff, 1.08 V, 85 °C, worst-case passives) and the least transconductor Vds is 0.21 V (ss, 1.08 V, −40 °C). Bench chain_gain at that crossing gives 22.6 dB.
+
+## No operating point at ss, 1.32 V, −40 °C with best-case passives
+
+The top bench stopped before time zero at that crossing. An op deck of the chip, built up block by block, converged with the bias and LNA, and with the mixer added. With the detector added it needed the transient operating point, and with the logic in d_cosim that failed too. The cause is nodes with no DC path while cal_en is low. The detector's holds (hold_a, hold_b) connect only to capacitors and to track switches that are off. In the comparator with az low, the stage-2 storage nodes (g2p, g2n) and the latch inputs (lp, ln) hang on switches that are off, and with az high the preamp inputs (g1p, g1n) do instead. The kit's MOS models add no gmin there, so at cold, slow corners the leakage that defines these nodes falls far below the solver's tolerance. Tying those six nodes to ground through 1 TΩ in a scratch deck (not in the product) let the top bench's operating point converge at once at that crossing, with vg_lna at 0.645 V.
+
+Fix, not yet made because it belongs to the detector and comparator: while cal_en is low, each of these nodes needs a switch to a defined level (holds to rect, which is grounded then, g2p and g2n to vr, lp and ln to vdd, g1p and g1n to the holds). Holding the track switches and az high in the idle state of the logic would not be enough, because g1p and g1n float whenever az is high. Benches bias_current and chain_gain hold the track switches on, and converge without gmin or source stepping at the four corners and the ten crossings.

@@ -27,7 +27,16 @@ We took Lg below 15 nH because the LNA gain reached 22.7 dB with Lg = 15 nH, whi
 
 ## Bias
 
-The input devices are w=160u l=0.13u ng=80. The bias block's replica (w=8u ng=4, one twentieth) at 100 uA gives vg = 0.560 V and 1.955 mA a side at tt. Exactly 2.0 mA needs vg = 0.562 V. The replica runs at Vds = Vgs while the input device sees about 0.53 V, so the current falls to 1.51 mA a side at ss_cold and 1.64 mA at ss_hot, and rises to 2.28 mA at ff_cold.
+The input devices are w=160u l=0.13u ng=80. The bias block sets vg from a 1/20 copy of one input device under a 1/20 copy of its cascode, with the cascode copy's gate at vdd, so the copy runs at the input device's own drain voltage. The gate sits 0.2 V below the copy's drain, which keeps the cascode copy saturated at the fast corners. A 48 ohm rppd under the copy stands for the source coil's resistance.
+
+Bench bias_current (schematic, `signoff sim signoff/blaze_rx.toml bias_current --corner C`) gives the current a side below.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| LNA current a side (mA) | 2.005 | 1.837 | 1.897 | 2.124 |
+| vg (V) | 0.562 | 0.655 | 0.593 | 0.541 |
+
+At the crossings it spans 1.839 mA (ss, 1.08 V, −40 °C) to 2.197 mA (ff, 1.32 V, 85 °C, worst-case passives).
 
 ## Tuning
 
