@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top venv gmid rtl layout layout-plot test pytest signoff clean
+.PHONY: all top venv gmid rtl layout layout-plot test pytest signoff mismatch clean
 
 all: top
 
@@ -50,6 +50,12 @@ signoff: venv gmid rtl layout
 	    TIMEFORMAT="cpu time of $$config: %U s user, %S s system, %R s elapsed"; \
 	    time signoff run $$config || status=1; \
 	done; exit $$status
+
+# Whole-chain mismatch of the climb, outside CI, written to doc/mismatch.md.
+mismatch: venv gmid rtl layout
+	$(PYTHON) -m blaze_rx.runs --config runs/mismatch.toml --bench cal --corner tt --per-run \
+	    --option=-j --option=6 --folder build/mismatch \
+	    --title "Calibration over mismatch" --out doc/mismatch.md
 
 clean:
 	rm -rf build
