@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top venv gmid rtl layout layout-plot test pytest signoff mismatch clean
+.PHONY: all top venv gmid rtl layout layout-plot test pytest signoff crossings mismatch clean
 
 all: top
 
@@ -50,6 +50,15 @@ signoff: venv gmid rtl layout
 	    TIMEFORMAT="cpu time of $$config: %U s user, %S s system, %R s elapsed"; \
 	    time signoff run $$config || status=1; \
 	done; exit $$status
+
+# Each block's short bench once at every crossing, outside CI, written to doc/crossings.md.
+CROSSINGS := ss_lv_cold ff_lv_hot ss_bcs_lv_cold ss_bcs_lv_hot ss_bcs_hv_cold ss_bcs_hv_hot \
+    ff_wcs_lv_cold ff_wcs_lv_hot ff_wcs_hv_cold ff_wcs_hv_hot
+CROSSING_BENCHES := bias_current tune mixer detector_step comparator_offset chain_gain
+crossings: venv gmid rtl layout
+	$(PYTHON) -m blaze_rx.runs --config signoff/crossings.toml $(addprefix --bench ,$(CROSSING_BENCHES)) \
+	    $(addprefix --corner ,$(CROSSINGS)) --option=-j --option=6 --folder build/crossings \
+	    --title "Crossings" --out doc/crossings.md
 
 # Whole-chain mismatch of the climb, outside CI, written to doc/mismatch.md.
 mismatch: venv gmid rtl layout
