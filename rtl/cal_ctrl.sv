@@ -19,7 +19,7 @@ module cal_ctrl (
   typedef enum logic [1:0] {
     OFF,        // not calibrating
     SETTLE,     // first period after cal_en rises, nothing measured
-    REFERENCE,  // start code tracked on hold A
+    REFERENCE,  // start code tracked on both holds
     TRIAL       // neighbour code tracked on the free hold, then compared
   } state_t;
 
@@ -35,16 +35,27 @@ module cal_ctrl (
 
   // INPUT CLEANUP
   // A cmp or cal_start that is not a clean 1 (or 0) takes the else branch, so X or Z can only read as "falls".
-  logic start_now, cmp_high, cmp_low;
+  logic start_in, cmp_high, cmp_low;
 
   always_comb begin
-    if (cal_start == 1'b1) start_now = 1'b1;
-    else                   start_now = 1'b0;
+    if (cal_start == 1'b1) start_in = 1'b1;
+    else                   start_in = 1'b0;
     if (cmp == 1'b1) cmp_high = 1'b1;
     else             cmp_high = 1'b0;
     if (cmp == 1'b0) cmp_low = 1'b1;
     else             cmp_low = 1'b0;
   end
+
+  // START SYNCHRONIZER
+  // Both stages come out of reset high, so a request held through reset shows no rising edge and starts nothing.
+  logic [1:0] start_sync;
+  logic       start_now;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) start_sync <= 2'b11;
+    else          start_sync <= {start_sync[0], start_in};
+
+  assign start_now = start_sync[1];
 
   // STATE
   state_t     state, state_next;
@@ -132,6 +143,8 @@ module cal_ctrl (
   end
 
   // REGISTERS
+  // The reference period tracks hold B too. Left at its power-up level, hold B pulled the comparator's joined
+  // inputs away from hold A in the first offset storage, and hold A then lost charge to them at the first decision.
   logic latch_window, latch_arm;
 
   always_ff @(posedge clk or negedge reset_n)
@@ -165,7 +178,7 @@ module cal_ctrl (
       cal_en       <= cal_en_next;
       az           <= (state_next == REFERENCE || state_next == TRIAL) && phase_next == 2'd0;
       trk_a        <= (state_next == REFERENCE || state_next == TRIAL) && phase_next == 2'd1 && !trial_on_b_next;
-      trk_b        <= (state_next == REFERENCE || state_next == TRIAL) && phase_next == 2'd1 && trial_on_b_next;
+      trk_b        <= (state_next == REFERENCE || (state_next == TRIAL && trial_on_b_next)) && phase_next == 2'd1;
       latch_window <= state_next == TRIAL && phase_next == 2'd2;
     end
 

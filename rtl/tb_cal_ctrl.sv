@@ -4,6 +4,7 @@
 module tb_cal_ctrl;
 
   localparam int MAX_CYCLES = 54;
+  localparam int START_LATENCY = 3;  // synchronizer and accept, rising edges from the pulse to cal_en
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -44,6 +45,8 @@ module tb_cal_ctrl;
   int checks = 0;
   int last_code = -1;
   bit busy_watch = 1'b0;
+  int tracks = 0;                  // track pulses since cal_en rose
+  bit fresh_a, fresh_b;            // hold tracked since cal_en rose
 
   task automatic fail(input string message);
     failures++;
@@ -53,7 +56,7 @@ module tb_cal_ctrl;
   always @(posedge clk) begin
     if ((^{b, cal_en, trk_a, trk_b, az, latch, done}) === 1'bx && rst_n === 1'b1)
       fail($sformatf("unknown output %b %b%b%b%b%b%b", b, cal_en, trk_a, trk_b, az, latch, done));
-    if (trk_a && trk_b) fail("both holds track");
+    if (trk_a && trk_b && tracks != 1) fail("both holds track outside the reference period");
     if (az && (trk_a || trk_b)) fail("offset storage during track");
     if (busy_watch && last_code >= 0 && (b > last_code + 2 || b + 2 < last_code))
       fail($sformatf("code jumped from %0d to %0d", last_code, b));
@@ -62,6 +65,25 @@ module tb_cal_ctrl;
 
   always @(posedge latch)
     if (trk_a || trk_b || az) fail("strobe during track or offset storage");
+
+  // Every offset storage ahead of a decision joins two levels held in this climb, the first one included.
+  // A hold left at an older level pulls the comparator's joined inputs away from the reference.
+  always @(posedge cal_en) begin
+    tracks  = 0;
+    fresh_a = 1'b0;
+    fresh_b = 1'b0;
+  end
+
+  wire tracking = trk_a || trk_b;
+
+  always @(posedge tracking) begin
+    tracks++;
+    if (trk_a) fresh_a = 1'b1;
+    if (trk_b) fresh_b = 1'b1;
+  end
+
+  always @(posedge az)
+    if (tracks > 0 && (!fresh_a || !fresh_b)) fail("offset storage with a hold not tracked in this climb");
 
   // The first period after cal_en rises must be idle.
   always @(posedge cal_en) begin
@@ -98,9 +120,16 @@ module tb_cal_ctrl;
 
   task automatic climb(input int start, input int expect_low, input int expect_high, input string name);
     int cycles = 0;
+    int latency = 1;
     start_code = start[3:0];
     @(negedge clk) cal_start = 1'b1;
     @(negedge clk) cal_start = 1'b0;
+    while (cal_en !== 1'b1 && latency <= START_LATENCY) begin
+      @(posedge clk);
+      #1;
+      latency++;
+    end
+    if (latency != START_LATENCY) fail($sformatf("%s: start took %0d edges", name, latency));
     last_code = b;
     busy_watch = 1'b1;
     while (done !== 1'b1 && cycles <= MAX_CYCLES + 4) begin
