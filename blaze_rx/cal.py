@@ -44,14 +44,19 @@ wrdata cal.txt v(done) v(b3) v(b2) v(b1) v(b0)
 
 
 def sweep_deck(header, netlist):
-    """The chip in operation (cal_en low, LO off), its bank bits from DC sources, one AC point a code."""
+    """The chip in operation (cal_en low, LO off), its bank bits from DC sources, one AC point a code.
+
+    The track switches are held on, so the holds and the comparator's inputs sit on the detector's output in the
+    operating point rather than float.
+    """
     lines = [f"cal: LO-off tank gain of every code", f".include {header}", f".include {netlist}", f".include {ROOT}/ip/blaze_rx.spice",
              "Vdd vdd 0 {vdd}", "Iref 0 iref 20u", "Rref iref 0 2meg",
              "Vrf_p rfs_p 0 dc 0 ac 0.5", "Vrf_n rfs_n 0 dc 0 ac 0.5 180",
              "Rrf_p rfs_p rfb_p 50", "Rrf_n rfs_n rfb_n 50", "Cblock_p rfb_p rf_p 100p", "Cblock_n rfb_n rf_n 100p",
              "Rlo_p lo_p 0 50", "Rlo_n lo_n 0 50", "Vtune vtune_s 0 {vdd/2}", "Rtune vtune_s vtune 1k",
              *(f"V{bit} {bit}_s 0 0\nR{bit} {bit}_s {bit} 100" for bit in BITS),
-             *(f"V{pin} {pin} 0 0" for pin in ("cal_en", "trk_a", "trk_b", "az", "latch")),
+             *(f"V{pin} {pin} 0 0" for pin in ("cal_en", "az", "latch")),
+             *(f"V{pin} {pin} 0 {{vdd}}" for pin in ("trk_a", "trk_b")),
              "Ccmp cmp 0 5f", "Cif_p if_p 0 0.5p", "Cif_n if_n 0 0.5p",
              "xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vtune b3 b2 b1 b0 cal_en trk_a trk_b az latch cmp blaze_rx",
              ".control"]

@@ -84,3 +84,12 @@ def test_start_code_parse():
         cal.parse_start_code("7.5")
     with pytest.raises(ValueError):
         cal.parse_start_code("seven")
+
+
+def test_sweep_deck_holds_the_track_switches_on():
+    sources = {line.split()[0]: line.split()[1:] for line in cal.sweep_deck("header", "cells").splitlines()
+               if line.startswith("V")}
+    assert sources["Vtrk_a"] == ["trk_a", "0", "{vdd}"]
+    assert sources["Vtrk_b"] == ["trk_b", "0", "{vdd}"]
+    for pin in ("cal_en", "az", "latch"):
+        assert sources[f"V{pin}"] == [pin, "0", "0"]
