@@ -158,8 +158,17 @@ module tb_cal_ctrl;
   initial begin
     cmp_unknown = 1'b0;
     peaked(8);
+
+    // a request held high through reset starts nothing
+    cal_start = 1'b1;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
+    repeat (10) begin
+      @(negedge clk);
+      if (cal_en !== 1'b0) fail("request held through reset started a climb");
+    end
+    checks++;
+    cal_start = 1'b0;
     repeat (3) @(negedge clk);
 
     // start codes 0, 15 and mid, peaks at the ends, beyond them and mid-range
