@@ -44,3 +44,25 @@ Fix:
 - The comparator's input and zeroing switches, and the detector's track switches, are complementary. The holds are 500 fF, with a 2u NMOS and an 8u PMOS in each track switch.
 
 Ten samples then gave 0.23 mV at tt, 0.28 mV at ss_hot, 0.20 mV at ff_cold (all at 0.35 V) and 0.14, 0.14 and 0.16 mV at ss_cold at 0.22, 0.35 and 0.5 V. The latch's offset after the preamp gain is still the largest part at tt and ss_hot.
+
+## First decision biased toward the trial
+
+Bench cal at tt from start code 10 (`signoff sim signoff/blaze_rx.toml cal --corner tt --at start_code=10`, schematic, commit 4890a9a) stopped at code 11 with the best code 7, a gap of 1.22 dB. Hold B was never tracked before the first trial, so it sat near 0 V. In the first trial's offset storage the comparator's joined inputs settled halfway between hold A and hold B, and when sense reconnected them, hold A shared charge with about 20 fF of input node and fell by a few millivolts while hold B was tracked fresh. Every first trial therefore looked better than the reference by that much. From codes 0 and 15 the bias pointed the climb the right way, so row cal_gap did not see it, and the comparator bench started hold B only 3 mV off.
+
+Bench comparator_climb follows the climb's own phases from power-up holds and searches the rise of each trial at which the climb reads "improved". With the old phases (hold B tracked only in its trial) it gave a first decision offset of −4.65 mV, against a least detector step of 2 mV. That run was made by hand in ngspice on the deck that signoff wrote for comparator_climb at tt (schematic, no mismatch), with hold B's track pulse in the reference period removed.
+
+Fix: the reference period tracks both holds (rtl/cal_ctrl.sv), so the first offset storage joins two equal levels. The logic bench now fails an offset storage with a hold not tracked in the climb. After the fix, on the schematic at tt:
+
+| Run | Command | Result |
+|---|---|---|
+| cal from start code 10 | `signoff sim signoff/blaze_rx.toml cal --corner tt --at start_code=10` | code 7, best 7, gap 0 dB |
+| cal from start code 0 | `signoff sim signoff/blaze_rx.toml cal --corner tt --at start_code=0` | code 7, best 7, gap 0 dB |
+| cal from start code 15 | `signoff sim signoff/blaze_rx.toml cal --corner tt --at start_code=15` | code 7, best 7, gap 0 dB |
+| comparator_climb, no mismatch | `signoff sim signoff/blaze_rx.toml comparator_climb --corner tt` | first decision 0.16 mV, second −0.08 mV |
+| comparator_climb, 10 samples | `signoff sim signoff/blaze_rx.toml comparator_climb --corner tt --samples 10` | first decision mean 0.08 mV, sigma 0.17 mV, largest magnitude 0.38 mV; second mean −0.02 mV, sigma 0.17 mV, largest magnitude 0.32 mV |
+
+signoff has no statistic for the mean of a figure (its "mean" is the yield of a 0/1 figure), so rows cmp_climb_first_bias and cmp_climb_second_bias bound the magnitude in every sample at 1 mV, which bounds the mean too.
+
+## Detector ring guarded by a row
+
+The common-mode ring of the detector chain (above) had been checked by hand at two corners only. Bench detector_quiet runs the detector with no tone for 1.5 us and prints the output's peak-to-peak from 1 to 1.5 us (row det_quiet, at most 0.2 mV, a tenth of the least step that det_step allows). On the schematic it gave 0 mV at tt, ss_cold, ss_hot and ff_cold (`signoff sim signoff/blaze_rx.toml detector_quiet --corner C`). Run by hand in ngspice on the deck that signoff wrote for detector_quiet, set to ss_cold, with the fifth coupling network returned into the shared bias again, it gave 213 mV of ripple at the output and 893 mV at the stage-4 common mode, so the row catches that loop.
