@@ -51,7 +51,7 @@ Bench cal at tt from start code 10 (`signoff sim signoff/blaze_rx.toml cal --cor
 
 Bench comparator_climb follows the climb's own phases from power-up holds and searches the rise of each trial at which the climb reads "improved". With the old phases (hold B tracked only in its trial) it gave a first decision offset of −4.65 mV, against a least detector step of 2 mV. That run was made by hand in ngspice on the deck that signoff wrote for comparator_climb at tt (schematic, no mismatch), with hold B's track pulse in the reference period removed.
 
-Fix: the reference period tracks both holds (rtl/cal_ctrl.sv), so the first offset storage joins two equal levels. The logic bench now fails an offset storage with a hold not tracked in the climb. After the fix, on the schematic at tt:
+Fix: the reference period tracks both holds (rtl/cal_ctrl.sv), so the first offset storage joins two equal levels. The logic bench now fails an offset storage with a hold not tracked in the climb. After the fix (commit be0f459), on the schematic at tt:
 
 | Run | Command | Result |
 |---|---|---|
