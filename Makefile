@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top venv gmid rtl layout layout-plot test pytest signoff crossings mismatch clean
+.PHONY: all top venv gmid rtl layout extract layout-plot test pytest signoff crossings mismatch clean
 
 all: top
 
@@ -36,6 +36,12 @@ build/pcells/.done: layout/pcells.py
 build/gds/lna_core.gds: layout/lna_core.py build/pcells/.done $(VENV)/.done
 	$(PYTHON) layout/lna_core.py build/pcells $@
 
+# Magic's extraction writes every gate finger as its own transistor; the chain benches simulate the merged copy.
+extract: build/extracted/lna_core_merged.spice
+build/extracted/lna_core_merged.spice: build/gds/lna_core.gds ip/lna_core.spice layout/merge_fingers.py $(VENV)/.done
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
+
 layout-plot: build/gds/lna_core.gds
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
 
@@ -45,7 +51,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # bash's time prints each configuration's CPU time (its processes and their children) after its run.
-signoff: venv gmid rtl layout
+signoff: venv gmid rtl layout extract
 	@status=0; for config in $(CONFIGS); do \
 	    TIMEFORMAT="cpu time of $$config: %U s user, %S s system, %R s elapsed"; \
 	    time signoff run $$config || status=1; \
@@ -55,13 +61,13 @@ signoff: venv gmid rtl layout
 CROSSINGS := ss_lv_cold ff_lv_hot ss_bcs_lv_cold ss_bcs_lv_hot ss_bcs_hv_cold ss_bcs_hv_hot \
     ff_wcs_lv_cold ff_wcs_lv_hot ff_wcs_hv_cold ff_wcs_hv_hot
 CROSSING_BENCHES := bias_current tune mixer detector_step comparator_offset chain_gain
-crossings: venv gmid rtl layout
+crossings: venv gmid rtl layout extract
 	$(PYTHON) -m blaze_rx.runs --config signoff/crossings.toml $(addprefix --bench ,$(CROSSING_BENCHES)) \
 	    $(addprefix --corner ,$(CROSSINGS)) --option=-j --option=6 --folder build/crossings \
 	    --title "Crossings" --out doc/crossings.md
 
 # Whole-chain mismatch of the climb, outside CI, written to doc/mismatch.md.
-mismatch: venv gmid rtl layout
+mismatch: venv gmid rtl layout extract
 	$(PYTHON) -m blaze_rx.runs --config runs/mismatch.toml --bench cal --corner tt --per-run \
 	    --option=-j --option=6 --folder build/mismatch \
 	    --title "Calibration over mismatch" --out doc/mismatch.md

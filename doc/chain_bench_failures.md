@@ -72,6 +72,7 @@ Bench bias_current, schematic: the mixer current a side spans 0.972 to 1.080 mA 
 The top bench stopped before time zero at that crossing. An op deck of the chip, built up block by block, converged with the bias and LNA, and with the mixer added. With the detector added it needed the transient operating point, and with the logic in d_cosim that failed too. The cause is nodes with no DC path while cal_en is low. The detector's holds (hold_a, hold_b) connect only to capacitors and to track switches that are off. In the comparator with az low, the stage-2 storage nodes (g2p, g2n) and the latch inputs (lp, ln) hang on switches that are off, and with az high the preamp inputs (g1p, g1n) do instead. The kit's MOS models add no gmin there, so at cold, slow corners the leakage that defines these nodes falls far below the solver's tolerance. Tying those six nodes to ground through 1 TΩ in a scratch deck (not in the product) let the top bench's operating point converge at once at that crossing, with vg_lna at 0.645 V.
 
 Fix, not yet made because it belongs to the detector and comparator: while cal_en is low, each of these nodes needs a switch to a defined level (holds to rect, which is grounded then, g2p and g2n to vr, lp and ln to vdd, g1p and g1n to the holds). Holding the track switches and az high in the idle state of the logic would not be enough, because g1p and g1n float whenever az is high. Benches bias_current and chain_gain hold the track switches on, and converge without gmin or source stepping at the four corners and the ten crossings.
+
 ## First decision biased toward the trial
 
 Bench cal at tt from start code 10 (`signoff sim signoff/blaze_rx.toml cal --corner tt --at start_code=10`, schematic, commit 4890a9a) stopped at code 11 with the best code 7, a gap of 1.22 dB. Hold B was never tracked before the first trial, so it sat near 0 V. In the first trial's offset storage the comparator's joined inputs settled halfway between hold A and hold B, and when sense reconnected them, hold A shared charge with about 20 fF of input node and fell by a few millivolts while hold B was tracked fresh. Every first trial therefore looked better than the reference by that much. From codes 0 and 15 the bias pointed the climb the right way, so row cal_gap did not see it, and the comparator bench started hold B only 3 mV off.
