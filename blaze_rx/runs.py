@@ -14,6 +14,9 @@ from pathlib import Path
 from .measure import MeasureError
 
 LOG_FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$", re.M)
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)"
+# A figure printed several times in a run, or over samples, is summarised as low..high (sigma s).
+SUMMARY = re.compile(rf"^{NUMBER}(?:\.\.{NUMBER})?(?:\(sigma {NUMBER}\))?$", re.I)
 RUN_LINE = re.compile(r"^(?P<bench>[A-Za-z_][\w]*) (?P<where>[^:\s][^:]*): (?P<figures>\S.*)$")
 ROW_LINE = re.compile(r"^row \S+")
 
@@ -24,12 +27,13 @@ def parse_figures(text):
         name, equals, value = item.partition("=")
         if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name):
             raise MeasureError(f"not a figure: {item!r}")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"figure {name} is not a number: {value!r}") from None
-        if not math.isfinite(figures[name]):
+        match = SUMMARY.match(value)
+        if not match:
+            raise MeasureError(f"figure {name} is not a number: {value!r}")
+        numbers = [float(number) for number in match.groups() if number is not None]
+        if not all(math.isfinite(number) for number in numbers):
             raise MeasureError(f"figure {name} is not finite: {value!r}")
+        figures[name] = numbers[0] if value == match[1] else value
     return figures
 
 
@@ -83,7 +87,8 @@ def table(bench, wheres, runs):
     for where in wheres:
         figures = runs.get((bench, where))
         cells = ["no figures (failed)"] * max(len(names), 1) if figures is None else [
-            f"{figures[name]:.4g}" if name in figures else "not printed" for name in names]
+            (f"{figures[name]:.4g}" if isinstance(figures[name], float) else figures[name])
+            if name in figures else "not printed" for name in names]
         lines.append(f"| {where} | " + " | ".join(cells) + " |")
     return lines
 

@@ -72,3 +72,63 @@ The plan was reviewed before any design work, by readers who had only the specif
      - serious
      - The benches top, tune, noise, sparam and the model's reference run use the extracted lna_core in the main configuration. Until the core is drawn those rows stay pending, and the schematic carries estimated wire loads.
      - Not built yet (the lna_core layout), listed as pending.
+
+Review of the chain as first built
+----------------------------------
+
+A second review read the chain as first built, with the results of its first full run, and ran the two serious circuit findings on the schematic. Its cases are R10 to R18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Hold B was never tracked before the first trial, so the first decision of a climb leaned toward "the trial is better" by a few millivolts. From start code 10 at tt the climb stopped at code 11, 1.22 dB below the best code 7.
+     - serious
+     - The reference period tracks both holds, so the first offset storage joins two equal levels.
+     - Row cal_gap_start10 (cal bench from start code 10 at tt). Bench comparator_climb in the climb's own phases from power-up holds, rows on the sigma and on every sample's magnitude of the first and second decision offsets, ten samples. A logic bench check fails an offset storage with a hold not tracked in the climb.
+   * - R11
+     - With fast devices, worst-case passives and 1.08 V the mixer quad fell into triode, and the chain gave 13.6 dB.
+     - serious
+     - PMOS bleeders carry 0.4 mA of each transconductor's 1.0 mA, and the quad's gate bias is a switch copy hung from vdd, so it follows the supply.
+     - Row crossing_gain in the crossings configuration (bench chain_gain at ten crossings, that one included).
+   * - R12
+     - CI time was at its aim before the layout, the model and the faults.
+     - minor
+     - The chain benches simulate the extracted core with each device's fingers merged. The comparator benches run at a 0.5 ns step. Crossings and faults run short benches only. The whole-chain mismatch run is a make target outside CI.
+     - CPU time of each configuration in the README.
+   * - R13
+     - The LNA's bias replica ran at Vds = Vgs, so the current a side ranged from 1.51 to 2.28 mA over the corners.
+     - serious
+     - The replica sits under a copy of the cascode, at the input device's own drain voltage. The mixer replica sits under a switch copy likewise.
+     - Rows lna_current and mix_current (bench bias_current) at every corner and crossing. Planted fault lna_replica_half_width.
+   * - R14
+     - The cal sweep deck left the holds and the comparator inputs floating.
+     - minor
+     - The sweep deck holds both track switches on.
+     - pytest case on the sweep deck.
+   * - R15
+     - cal_start reached the climb's state with no synchronizer.
+     - minor
+     - Two flops, reset high, so a request held through reset starts nothing.
+     - Logic bench cases (start latency, request held through reset).
+   * - R16
+     - The detector's common-mode loop, which once rang, was guarded by no row.
+     - minor
+     - An own bench runs the detector with no input.
+     - Row det_quiet at every corner and crossing.
+   * - R17
+     - The least stability factor clears 1 by 0.45 %.
+     - minor
+     - The cause is stated in the LNA notes: above a few GHz the two-port is almost unilateral, so mu is 1/|S22| of the nearly lossless tank port.
+     - Row lna_stability on the extracted core.
+   * - R18
+     - At ss, 1.32 V, −40 °C with best-case passives the chain had no operating point.
+     - serious
+     - Nodes of the detector and comparator with no DC path while cal_en is low are parked on defined levels.
+     - Crossings configuration (every bench at that crossing converges), and one top bench run there, recorded in the chain failure notes.

@@ -74,3 +74,11 @@ def test_per_run_fails_on_a_folder_without_a_log_or_with_a_garbled_figure(tmp_pa
     assert len(errors) == 2
     text, failed = runs.report("Mismatch", ["signoff"], "", ["cal"], ["tt_sample_1", "tt_sample_2"], 0, found, errors)
     assert failed and "no run.log" in text and "gap_db" in text
+
+
+def test_a_summarised_figure_keeps_its_range_and_a_broken_range_fails():
+    figures = runs.parse_figures("decision=3.1326e-09..1.08, offset_mv=-0.21484..-0.18359(sigma 0.0221), step_mv=5.944")
+    assert figures == {"decision": "3.1326e-09..1.08", "offset_mv": "-0.21484..-0.18359(sigma 0.0221)", "step_mv": 5.944}
+    for garbled in ("decision=1..", "decision=1..2..3", "offset_mv=1..2(sigma x)", "decision=nan..1"):
+        with pytest.raises(MeasureError):
+            runs.parse_figures(garbled)

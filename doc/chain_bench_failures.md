@@ -94,3 +94,16 @@ signoff has no statistic for the mean of a figure (its "mean" is the yield of a 
 ## Detector ring guarded by a row
 
 The common-mode ring of the detector chain (above) had been checked by hand at two corners only. Bench detector_quiet runs the detector with no tone for 1.5 us and prints the output's peak-to-peak from 1 to 1.5 us (row det_quiet, at most 0.2 mV, a tenth of the least step that det_step allows). On the schematic it gave 0 mV at tt, ss_cold, ss_hot and ff_cold (`signoff sim signoff/blaze_rx.toml detector_quiet --corner C`). Run by hand in ngspice on the deck that signoff wrote for detector_quiet, set to ss_cold, with the fifth coupling network returned into the shared bias again, it gave 213 mV of ripple at the output and 893 mV at the stage-4 common mode, so the row catches that loop.
+
+## CPU of the top bench: a looser tolerance moves the gain
+
+The top bench takes about 8 CPU minutes at tt, most of it in the climb at steps near 10 ps, which the truncation error sets, not the 20 ps ceiling. We tried to cut it on the schematic at tt (`signoff sim signoff/blaze_rx.toml top --corner tt`, commit 4890a9a, one change at a time in the deck):
+
+| Change | CPU | Code | cg_db |
+|---|---|---|---|
+| none (reltol 1e-4, step ceiling 20 ps) | 8 min 5 s | 9 | 22.509 |
+| step ceiling 50 ps | 8 min 4 s | 9 | 22.509 |
+| reltol 3e-4 | 6 min 26 s | 9 | 22.377 |
+| reltol 1e-3 | 3 min 37 s | 9 | 22.279 |
+
+The code holds, but the gain moves by 0.13 and 0.23 dB, over the 0.05 dB that we allow, so the top bench keeps reltol 1e-4. The cal bench keeps it too: a decision there rests on steps of about 2 mV at hold levels near 0.5 V, where reltol 1e-3 allows 0.5 mV of error. Each check of a looser cal deck would take nine runs of 10 to 20 CPU minutes. The CPU saved in this issue comes from the merged fingers of the extracted core, from the comparator benches' 0.5 ns step, and from keeping the crossings and the faults on short benches.

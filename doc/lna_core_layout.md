@@ -65,6 +65,12 @@ The chain's tune bench now runs on the extracted core. From `signoff sim signoff
 
 The noise bench on the extracted core gives an LNA noise figure of 2.54 dB at tt (`signoff sim signoff/blaze_rx.toml noise --corner tt`), against 2.50 dB on the schematic with estimated wire loads. Neither bench was run at the other corners on the extracted core, and top, sparam and cal were not run on it.
 
+## Simulated netlist
+
+Magic writes every gate finger as its own transistor, nearly 500 in the core, and the chain benches then ran about five times slower than on the schematic (bench chain_gain at tt took over 3 CPU minutes against under a minute). `make extract` therefore runs `signoff extract` and `layout/merge_fingers.py`, which joins the fingers of each device into one instance with the total width, ng equal to the finger count, and the drain and source areas and perimeters of all its fingers. Every parasitic capacitor of Magic's netlist is kept. Both configurations name the merged netlist as `extracted`, and in `signoff run signoff/lna_core.toml` it passes LVS and pex against the schematic.
+
+The merged netlist is the form the kit's models expect for a multi-finger PCell. They divide the outer fringe capacitance by ng, so Magic's one-finger devices carry it once per finger and read about 1.4 % lower in frequency. Bench core_tune on Magic's own netlist gave f_max 1.492 GHz at tt and 1.438 GHz at ss_hot, and on the merged one 1.513 and 1.456 GHz (`signoff sim` of each, at the commit that added the merge). Both meet 1.404 GHz.
+
 ## Failures met
 
 ### The Cgs bottom plates were left open
