@@ -44,26 +44,28 @@ Gains are referred to the available amplitude of the 100 ohm source, half its op
 
 | Block | File | Content |
 |---|---|---|
-| bias | ip/bias.spice | PMOS mirrors from `iref`, replica diodes for the LNA and mixer gates, LO bias, calibration-gated sinks |
-| lna_core | ip/lna_core.spice | input pair, cascode, 4-bit bank with its switches, varactor pair |
-| mixer | ip/mixer.spice | AC-coupled tail-less NMOS transconductor pair, switching quad, rppd loads, LO coupling and bias |
+| bias | ip/bias.spice | PMOS mirrors from `iref`, cascoded replicas for the LNA and mixer gates at their devices' own drain voltages, LO bias that follows vdd, bleeder bias, calibration-gated sinks |
+| lna_core | ip/lna_core.spice, layout/lna_core.py | input pair, cascode, 4-bit bank with its switches, varactor pair; drawn from the kit's PCells, DRC and LVS clean |
+| mixer | ip/mixer.spice | AC-coupled tail-less NMOS transconductor pair, PMOS bleeders, switching quad, rppd loads, LO coupling and bias |
 | detector | ip/detector.spice | five-stage limiting chain with a rectifier tap at each stage input, summed and mirrored into a resistor, two hold capacitors with track switches |
 | comparator | ip/comparator.spice | two preamp stages with output offset storage, StrongARM latch |
 | cal_ctrl | rtl/cal_ctrl.sv | hill-climb, phases, start code, done |
 | top level | ip/blaze_rx.spice | the blocks and the three coil pairs |
 
-The design notes are in `doc/`: the LNA core (`doc/lna_core.md`), the review table of the plan (`doc/design_review.rst`) and the failures met on the way with their causes and fixes.
+The design notes are in `doc/`: the LNA core (`doc/lna_core.md`) and its layout (`doc/lna_core_layout.md`), the review tables (`doc/design_review.rst`), the runs at the crossings (`doc/crossings.md`) and over mismatch (`doc/mismatch.md`), and the failures met on the way with their causes and fixes.
 
 ## Set-up and use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command, see `signoff help`), ngspice 45 with d_cosim, Icarus Verilog, GNU make and Python 3 with venv. The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`.
+The project needs these tools on the PATH: `signoff` (the sign-off command, see `signoff help`), ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, GNU make and Python 3 with venv. KLayout's own Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) runs the kit's PCells. The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`.
 
 ```
 make         # Python environment, gm/ID tables, the logic for d_cosim, then the top bench at tt
 make test    # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make` runs `signoff sim signoff/blaze_rx.toml top --corner tt`, the whole chain calibrating and then converting. `make test` runs `signoff run signoff/blaze_rx.toml` in full: every bench at tt, ss_cold, ss_hot and ff_cold, and the comparator over ten fixed-seed mismatch samples. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and is not a sign-off.
+Other targets: `make layout` draws `build/gds/lna_core.gds`, `make extract` writes the extracted core that the benches simulate, `make crossings` runs each block's short bench at the ten crossings into `doc/crossings.md`, and `make mismatch` runs the cal bench over five mismatch samples from start codes 0 and 10 into `doc/mismatch.md`. The last two take 5 and about 30 minutes and are not part of CI.
+
+`make` runs `signoff sim signoff/blaze_rx.toml top --corner tt`, the whole chain calibrating and then converting. `make test` runs three configurations in full. `signoff/blaze_rx.toml` holds the specification's rows and our own: every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, and the comparator over ten fixed-seed mismatch samples. `signoff/lna_core.toml` checks the drawn core (DRC, LVS, extraction) with one row on the core alone. `signoff/crossings.toml` runs the short benches at the ten crossings of the specification's ranges beyond its four corners. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and is not a sign-off.
 
 ## CPU time
 
@@ -88,9 +90,14 @@ These are not built yet and stand in `signoff/pending`, which CI prints: the Ver
 | tune | bench/tune.spice | `f_min_ghz`, `f_max_ghz`: load resonance at code 15 and vtune 0, and at code 0 and vtune at vdd |
 | noise | bench/noise.spice | `nf_db` (LNA), `fe_nf_db` (front end, an estimate from .noise with the mixer switches held) |
 | sparam | bench/sparam.spice | `s11_db` at 1.3 GHz, `mu_min` from 0.1 to 10 GHz |
+| chain_gain | `python -m blaze_rx.chain` | `cg_db`: best code by an AC sweep with the LO off, then conversion at that code, no climb |
+| bias_current | bench/bias_current.spice | `lna_ma`, `mix_ma`: currents a side at the operating point |
+| core_tune | bench/core_tune.spice | `f_max_ghz` of the core alone with its coils (signoff/lna_core.toml) |
 | mixer | bench/mixer.spice | mixer alone |
 | detector_step | bench/detector_step.spice | `step_mv`: detector change for a 5.5 % rise of the swing |
+| detector_quiet | bench/detector_quiet.spice | `ripple_mv`: detector output with no input |
 | comparator_offset | bench/comparator_offset.spice | `offset_mv` after storage, with hold mismatch |
+| comparator_climb | bench/comparator_climb.spice | offsets of the first and second decisions in the climb's own phases |
 | rtl | `bash rtl/run_rtl.sh` | `unknown_outputs`, `failures` of the Icarus benches |
 
 Measurement code is in `blaze_rx/` and its tests in `tests/`.
