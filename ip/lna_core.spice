@@ -21,7 +21,7 @@ XM2na d_n vdd xn vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM2nb d_n vdd xn vss sg13_lv_nmos w=40u l=0.13u ng=20
 
 * FIXED TANK CAPACITANCE
-XCf tank_p tank_n cap_cmim w=26.5u l=26.5u ; 1.05 pF, puts code 0 at the low-C end near 1.50 GHz
+XCf tank_p tank_n cap_cmim w=26.4u l=26.4u ; 1.04 pF, puts code 0 at the low-C end near 1.50 GHz
 
 * VARACTOR
 * Accumulation-mode PMOS, gate on the tank and channel and n-well on vtune. It gives a smoother C-V than an
@@ -49,9 +49,9 @@ Xu3h tank_p tank_n b3 vss lna_bank_unit
 .ends lna_core
 
 .subckt lna_bank_unit tank_p tank_n bit vss
-XCa tank_p xa cap_cmim w=8.2u l=8.2u        ; 101 fF, 1.2 % of frequency per unit
-XCb tank_n xb cap_cmim w=8.2u l=8.2u
-XMs xa bit xb vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit Q 72 on (55 at ss_cold), 7.5 fF differential off
+XCa tank_p xa cap_cmim w=8.6u l=8.6u        ; 111 fF, 1.3 % of frequency per unit, sized for code 15 at low vdd and best-case MIMs
+XCb tank_n xb cap_cmim w=8.6u l=8.6u
+XMs xa bit xb vss sg13_lv_nmos w=20u l=0.13u ng=10   ; unit Q about 65 on (50 at ss_cold), 7.5 fF differential off
 XRa xa vss vss rhigh w=0.5u l=50u           ; about 140 k, sets the switch DC when off
 XRb xb vss vss rhigh w=0.5u l=50u
 .ends lna_bank_unit

@@ -26,7 +26,10 @@ RAIL = 0.33
 # FLOORPLAN
 ROW_GAP = 1.0
 BANK_ORDER = [1, 2, 2, 3, 3, 3, 3, 0, 3, 3, 3, 3, 2, 2, 1]  # bottom to top, MSB units in the middle
-UNIT_PITCH = 10.4
+UNIT_SIDE = 8.6  # bank unit MIM side, as in pcells.py and the schematic
+FIX_SIDE = 26.4  # fixed tank MIM side
+UNIT_PITCH = UNIT_SIDE + 2.2
+UNIT_X = 1.8 + UNIT_SIDE  # outer edge of a unit MIM from the axis
 BIT_X = {3: -11.2, 2: -11.9, 1: -12.6, 0: -13.3}
 VSS_X = 56.0
 
@@ -273,7 +276,7 @@ def draw(core):
 
     # FIXED CAPACITOR
     cf_y = 28.0
-    reference = core.place("dev_cfix", -13.25, cf_y)
+    reference = core.place("dev_cfix", -FIX_SIDE / 2, cf_y)
     (bx0, by0, bx1, by1), = core.boxes(reference, METAL[5])
     core.metal(6, -38.0, varactor_y - 0.5, -1.0, cf_y + 2.0)
     core.metal(6, 1.0, varactor_y - 0.5, 38.0, cf_y - 1.8)
@@ -282,13 +285,16 @@ def draw(core):
     core.stack(16.6, cf_y + 3.0, 5, 6, columns=2, rows=2)
 
     # BANK
-    bank_y = cf_y + 26.5 + 5.0
-    tank_n_start = cf_y + 26.5 + 1.8
+    bank_y = cf_y + FIX_SIDE + 5.0
+    tank_n_start = cf_y + FIX_SIDE + 1.8
     core.metal(5, 2.2, by1 - 0.5, 9.6, bank_y - 0.8)
     core.stack(5.9, (tank_n_start + bank_y - 0.8) / 2 + 0.2, 5, 6, columns=4, rows=1)
     top = bank_y + len(BANK_ORDER) * UNIT_PITCH
-    core.metal(6, -9.68, cf_y + 20.0, -2.12, top)
-    core.metal(6, 2.12, tank_n_start, 9.68, top)
+    # The spines follow the unit's TopMetal1 plate, because the PCell's inset of that plate changes with the MIM size.
+    plate = [p for p in core.devices["dev_cunit"].polygons if (p.layer, p.datatype) == METAL[6]]
+    (plate_x0, _), (plate_x1, _) = plate[0].bounding_box()
+    core.metal(6, -UNIT_X + plate_x0, cf_y + 20.0, -UNIT_X + plate_x1, top)
+    core.metal(6, UNIT_X - plate_x1, tank_n_start, UNIT_X - plate_x0, top)
     core.label(6, -6.0, top - 2.0, "tank_p")
     core.label(6, 6.0, top - 2.0, "tank_n")
 
@@ -311,8 +317,8 @@ def bank_unit(core, base, bit):
     reference, rails, gate = core.transistor("dev_switch", origin, base + 4.0, False, "top")
 
     # capacitors, top plates on the tank
-    core.place("dev_cunit", -10.0, base + 1.1)
-    core.place("dev_cunit", 10.0, base + 1.1, mirror=True)
+    core.place("dev_cunit", -UNIT_X, base + 1.1)
+    core.place("dev_cunit", UNIT_X, base + 1.1, mirror=True)
     low, high = rails["low"], rails["high"]
     core.metal(2, -3.5, low[1], low[2], low[3])
     core.metal(2, high[0], high[1], 3.5, high[3])

@@ -40,7 +40,7 @@ At the crossings it spans 1.839 mA (ss, 1.08 V, −40 °C) to 2.197 mA (ff, 1.32
 
 ## Tuning
 
-Each bank unit is two 101 fF MIMs with an NMOS switch between them, and the switch nodes are held at ground by rhigh when off. Bit n is 2^n repeated units. One unit moves the resonance by about 1.2 %. A unit has a Q of 72 when on (55 at ss_cold) and 7.5 fF of differential capacitance when off.
+Each bank unit is two 111 fF MIMs (8.6u) with an NMOS switch between them, and the switch nodes are held at ground by rhigh when off. Bit n is 2^n repeated units. One unit moves the resonance by about 1.3 %. A unit has about 7.5 fF of differential capacitance when off. Its Q when on was 72 (55 at ss_cold) with 101 fF MIMs, and scales to about 65 (50 at ss_cold) with the larger ones, since the switch resistance is unchanged. The MIM size is set by the bottom of the range at 1.08 V and best-case MIMs, as described in the layout note.
 
 The varactor is an accumulation-mode PMOS with its gate on the tank and its source, drain and n-well on vtune. It was chosen over an inversion-mode NMOS because its C-V is smoother and less dependent on the threshold, and because the well junction then loads vtune rather than the tank.
 
