@@ -39,8 +39,8 @@ build/gds/lna_core.gds: layout/lna_core.py build/pcells/.done $(VENV)/.done
 # Magic's extraction writes every gate finger as its own transistor; the chain benches simulate the merged copy.
 extract: build/extracted/lna_core_merged.spice
 build/extracted/lna_core_merged.spice: build/gds/lna_core.gds ip/lna_core.spice layout/merge_fingers.py $(VENV)/.done
-	signoff extract signoff/lna_core.toml lna_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
+	signoff extract -D merged= --to build/extracted/magic signoff/lna_core.toml lna_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/lna_core.spice $@
 
 layout-plot: build/gds/lna_core.gds
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
