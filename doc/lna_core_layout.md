@@ -120,4 +120,4 @@ The unit pitch grew from 10.4 to 10.8 um and the core by 6 um in height. The PCe
 
 ### make extract fails on the project's own netlist
 
-With `extracted` set in a configuration, `signoff extract` checks that file against the schematic and against Magic's capacitance, then writes it back as `build/extracted/lna_core.spice` instead of Magic's netlist. `make extract` therefore fails in a fresh clone (the merged file does not exist yet) and after any layout change (layout/merge_fingers.py then gets the merged netlist and stops at its first merged device). The merged netlist of this layout was made from Magic's netlist written by `signoff extract` with a copy of the core configuration that leaves out `extracted`, followed by layout/merge_fingers.py. The Makefile still runs the old sequence.
+With `extracted` set in a configuration, `signoff extract` checks that file against the schematic and against Magic's capacitance, then writes it back as `build/extracted/lna_core.spice` instead of Magic's netlist. `make extract` therefore fails in a fresh clone (the merged file does not exist yet) and after any layout change (layout/merge_fingers.py then gets the merged netlist and stops at its first merged device). The merged netlist of this layout was made from Magic's netlist written by `signoff extract` with a copy of the core configuration that leaves out `extracted`, followed by layout/merge_fingers.py. `signoff/lna_core.toml` now names the merged netlist through a variable, and `make extract` runs `signoff extract -D merged=` into `build/extracted/magic/`, so it reads Magic's own netlist in a fresh clone and after every layout change.
