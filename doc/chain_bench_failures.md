@@ -107,3 +107,21 @@ The top bench takes about 8 CPU minutes at tt, most of it in the climb at steps 
 | reltol 1e-3 | 3 min 37 s | 9 | 22.279 |
 
 The code holds, but the gain moves by 0.13 and 0.23 dB, over the 0.05 dB that we allow, so the top bench keeps reltol 1e-4. The cal bench keeps it too: a decision there rests on steps of about 2 mV at hold levels near 0.5 V, where reltol 1e-3 allows 0.5 mV of error. Each check of a looser cal deck would take nine runs of 10 to 20 CPU minutes. The CPU saved in this issue comes from the merged fingers of the extracted core, from the comparator benches' 0.5 ns step, and from keeping the crossings and the faults on short benches.
+
+## Detector step at the crossings: a bias that tracks gm·R is not enough
+
+At ss_bcs_lv_hot (ss devices, best-case passives, 1.08 V, 85 C) the detector step is 1.18 mV at the 35 mV swing, under the 2 mV of row det_step. The chain's gain at 1.3 GHz falls with heat and with low sheet resistance while ib stays at 20 uA. A small-signal run of the schematic detector (ngspice by hand, op and one AC point, ideal 20 uA into ib) gave a differential gain from the input to the stage-4 output of 9.2 at tt, 4.8 at ss_bcs_lv_hot and 16.4 at ff_wcs_hv_cold.
+
+We replaced the detector's fixed nb current by a constant-gm loop (an NMOS beta multiplier of four to one with an rppd source resistor and a start-up kick from the ib copy, all cut while cal_en is low). With long (0.5 um) loop devices the gain stayed between 7.8 and 18.6 over the four corners and ten crossings. The step then moved from the small swing to the large one. At ss_bcs_lv_hot the current that lifts the 35 mV step lowers the load's drain level, so stage 1 enters triode at the 250 mV swing and tap 2 stops adding to the step:
+
+| Bias | 35 mV step | 250 mV step | Level at 250 mV |
+|---|---|---|---|
+| ib fixed at 20 uA (commit 5bbe017) | 1.18 mV | 3.30 mV | 0.33 V |
+| loop, source resistor 4.5 um | 2.81 mV | 1.50 mV | 0.37 V |
+| loop, source resistor 5.5 um | 1.95 mV | 2.20 mV | 0.35 V |
+
+With the 5.5 um resistor the 35 mV step at ss_bcs_lv_cold also fell to 1.96 mV, because the loop's current falls in the cold. All figures are from the schematic, `signoff sim signoff/crossings.toml detector_step --corner C --at arf=0.035,0.25 -j 2`. At ss_bcs_lv_hot the sum of the two steps stays near 4.2 to 4.5 mV whatever the current, so no bias level gives both ends 2 mV with margin there. The bias change was not kept. Closing this needs a change to the stages themselves, for example more headroom in stage 1 at 1.08 V or a lower stage-1 current than the later stages, so that the top of the detection range no longer rests on the shared bias.
+
+## LNA current at ff_wcs_hv_hot
+
+Row lna_current reads 2.197 mA at ff_wcs_hv_hot against a limit of 2.2 mA, and 1.837 mA at ss_cold against 1.8 mA, a spread of 0.36 mA where 3 % margin on both sides leaves 0.28 mA. Most of the spread follows the supply. From ff_wcs_lv_hot to ff_wcs_hv_hot the LNA current rises 8.8 % (2.020 to 2.197 mA), of which 4.4 % is the replica's own current (drop across its 48 ohm source resistor, 5.08 to 5.31 mV) and the rest is the LNA rising against its replica. Doubling the length of every PMOS copy and of the diode (64 um by 4 um) moved ss_cold to 1.868 mA and ff_wcs_hv_hot to 2.189 mA only, and the supply step still gave 8.2 %, so the PMOS copies are not the main path. A cascode on the copies has no room at 1.08 V (0.39 V across them at ff_wcs_lv_hot). This was not changed. All figures are from `signoff sim signoff/crossings.toml bias_current` and `signoff sim signoff/blaze_rx.toml bias_current` on the schematic (the LNA core as extracted), the split by hand in ngspice on the decks that signoff wrote.
