@@ -29,7 +29,9 @@ Rsa src_a rect_a 5k
 Rsb src_b rect_b 5k
 
 * HOLDS
-* Same track switches, inverters and capacitor as each hold of the detector.
+* Same track switches, inverters, parking switch and capacitor as each hold of the detector.
+XMeinp en_b cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMeinn en_b cal_en 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XMtia trk_ab trk_a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMtib trk_ab trk_a 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XMtic trk_bb trk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -38,6 +40,8 @@ XMta rect_a trk_a hold_a 0 sg13_lv_nmos w=2u l=0.13u
 XMtb rect_b trk_b hold_b 0 sg13_lv_nmos w=2u l=0.13u
 XMtap rect_a trk_ab hold_a vdd sg13_lv_pmos w=8u l=0.13u
 XMtbp rect_b trk_bb hold_b vdd sg13_lv_pmos w=8u l=0.13u
+XMpka hold_a en_b rect_a 0 sg13_lv_nmos w=0.15u l=0.13u
+XMpkb hold_b en_b rect_b 0 sg13_lv_nmos w=0.15u l=0.13u
 XCha hold_a 0 cap_cmim w=18.4u l=18.4u
 XChb hold_b 0 cap_cmim w=18.4u l=18.4u
 Cwha hold_a 0 10f

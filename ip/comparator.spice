@@ -1,6 +1,8 @@
 .subckt comparator vdd vss cal_en inp inn az latch cmp ib
 
 * ENABLE
+XMeinp en_b cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMeinn en_b cal_en vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMoff ib cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u                ; parks the mirror off while cal_en is low
 
 * BIAS
@@ -65,6 +67,17 @@ XC2p o2p lp cap_cmim w=11.6u l=11.6u                                 ; 200 fF
 XC2n o2n ln cap_cmim w=11.6u l=11.6u
 XS3p lp sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XS3n ln sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* STORAGE NODE PARKING
+* While cal_en is low the preamp inputs, stage-2 gates and latch inputs are tied to the holds, vr and vdd. Their
+* phase switches leave g1p and g1n floating with az high and the other four with az low, and the operating point
+* found no solution at ss, 1.32 V, -40 C. Minimum size, and off with a negative or zero Vgs during calibration.
+XPg1p g1p en_b inp vss sg13_lv_nmos w=0.15u l=0.13u
+XPg1n g1n en_b inn vss sg13_lv_nmos w=0.15u l=0.13u
+XPg2p g2p en_b vr vss sg13_lv_nmos w=0.15u l=0.13u
+XPg2n g2n en_b vr vss sg13_lv_nmos w=0.15u l=0.13u
+XPlp lp cal_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XPln ln cal_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * STRONGARM LATCH
 XMlt tail latch vss vss sg13_lv_nmos w=2u l=0.13u

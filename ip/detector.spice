@@ -98,6 +98,13 @@ XMtbp rect trk_bb hold_b vdd sg13_lv_pmos w=8u l=0.13u
 XCha hold_a vss cap_cmim w=18.4u l=18.4u                  ; 500 fF, halves the switch charge and its mismatch
 XChb hold_b vss cap_cmim w=18.4u l=18.4u
 
+* HOLD PARKING
+* The holds are tied to rect, which is grounded, while cal_en is low. With only off track switches on them the
+* operating point found no solution at ss, 1.32 V, -40 C. Minimum size, and with rect on the far side the switch
+* sits at Vds near zero and a negative Vgs in every hold phase, so it leaks far less than the track switch.
+XMpka hold_a en_b rect vss sg13_lv_nmos w=0.15u l=0.13u
+XMpkb hold_b en_b rect vss sg13_lv_nmos w=0.15u l=0.13u
+
 * WIRING
 Cw1p g1p vss 3f
 Cw1n g1n vss 3f

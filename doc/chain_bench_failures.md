@@ -71,4 +71,29 @@ Bench bias_current, schematic: the mixer current a side spans 0.972 to 1.080 mA 
 
 The top bench stopped before time zero at that crossing. An op deck of the chip, built up block by block, converged with the bias and LNA, and with the mixer added. With the detector added it needed the transient operating point, and with the logic in d_cosim that failed too. The cause is nodes with no DC path while cal_en is low. The detector's holds (hold_a, hold_b) connect only to capacitors and to track switches that are off. In the comparator with az low, the stage-2 storage nodes (g2p, g2n) and the latch inputs (lp, ln) hang on switches that are off, and with az high the preamp inputs (g1p, g1n) do instead. The kit's MOS models add no gmin there, so at cold, slow corners the leakage that defines these nodes falls far below the solver's tolerance. Tying those six nodes to ground through 1 TΩ in a scratch deck (not in the product) let the top bench's operating point converge at once at that crossing, with vg_lna at 0.645 V.
 
-Fix, not yet made because it belongs to the detector and comparator: while cal_en is low, each of these nodes needs a switch to a defined level (holds to rect, which is grounded then, g2p and g2n to vr, lp and ln to vdd, g1p and g1n to the holds). Holding the track switches and az high in the idle state of the logic would not be enough, because g1p and g1n float whenever az is high. Benches bias_current and chain_gain hold the track switches on, and converge without gmin or source stepping at the four corners and the ten crossings.
+Holding the track switches and az high in the idle state of the logic would not be enough, because g1p and g1n float whenever az is high. Benches bias_current and chain_gain hold the track switches on, and converge without gmin or source stepping at the four corners and the ten crossings.
+
+Fix: every one of the six nodes is parked by a minimum-size switch (0.15u/0.13u) while cal_en is low.
+- In the detector the holds go to rect, which XMoffr grounds then. The NMOS switches take en_b.
+- The comparator has its own cal_en inverter. g1p and g1n go to the holds (inp, inn), g2p and g2n to vr, both through NMOS switches on en_b, and lp and ln to vdd through PMOS switches on cal_en.
+- Bench comparator_offset repeats the detector's holds, so it has the same inverter and parking switches.
+
+During calibration every parking switch is off with a negative or zero Vgs, and it toggles only at the edges of cal_en, so it injects no charge within a trial. A hold's switch has rect on its far side, which sits at the hold's level after a track phase.
+
+Results are from the schematic with the drawn LNA core extracted, each from one `signoff sim` run of the bench at that corner (`-j 1`). The crossing has no corner in signoff/blaze_rx.toml, so its runs used a scratch configuration with the same cells, options and benches and a corner ss_bcs_hv_cold (ss, 1.32 V, −40 °C, best-case resistors, capacitors and HBTs). The "before" figures are the same commands on the commit ahead of the fix.
+
+| Bench, figure | Corner | Before | After |
+|---|---|---|---|
+| top, operating point | ss_bcs_hv_cold | no solution | converged by dynamic gmin stepping, no transient operating point |
+| top, cg_db | tt | 23.634 dB | 23.634 dB |
+| top, idd_ma | tt | 6.535 mA | 6.535 mA |
+| top, code | tt | 9 | 9 |
+| chain_gain, cg_db | ss_bcs_hv_cold | not run | 25.13 dB (code 11) |
+| detector_step, step_mv | tt | not run | 5.173, 12.31, 6.356, 4.222 mV |
+| detector_step, step_mv | ss_hot | 2.778, 6.955, 4.381, 2.703 mV | 2.778, 6.955, 4.381, 2.703 mV |
+| comparator_offset, offset_mv sigma of 10 | tt | 0.232 mV | 0.262 mV |
+| comparator_offset, offset_mv sigma of 10 | ss_cold | not run | 0.142 mV |
+
+The detector_step values are at arf = 35, 70, 140 and 250 mV. At the crossing the operating point put the holds at 77 nV, g1p at 80 nV, g2p at 37 nV and lp at 1.32 V, and the calibration reached done.
+
+The added devices change the order of the mismatch draws, so the ten comparator samples are new ones and the sigma moved within its sampling spread (about a quarter for ten samples). Without mismatch (the run's deck by hand at tt with the typical models) the offset went from −0.191 to −0.145 mV.
