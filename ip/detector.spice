@@ -64,6 +64,24 @@ XCc5n o4n g5n cap_cmim w=5.2u l=5.2u
 XRb5p nb5 g5p vss rhigh w=0.5u l=15u
 XRb5n nb5 g5n vss rhigh w=0.5u l=15u
 
+* GAIN STAGE 5
+* At 35 mV of swing only the last taps move. With four stages the gain to the last tap fell to 4.8 at ss devices,
+* best-case passives and 85 C, and the step there to 1.2 mV, so a fifth stage feeds a sixth tap.
+XMa5p o5p g5p vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; nb5 has the diode's current density, so 23 uA as in stages 1 to 4
+XMa5n o5n g5n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRl5p vdd o5p vss rppd w=0.5u l=38u
+XRl5n vdd o5n vss rppd w=0.5u l=38u
+
+* STAGE 5 OUTPUT COUPLING
+XMpm6 nb6 ib vdd vdd sg13_lv_pmos w=0.5u l=0.5u           ; own diode, so no common-mode path back into nb5
+XMnb6 nb6 nb6 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMoff6 nb6 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XCnb6 nb6 vss cap_cmim w=13u l=13u
+XCc6p o5p g6p cap_cmim w=5.2u l=5.2u
+XCc6n o5n g6n cap_cmim w=5.2u l=5.2u
+XRb6p nb6 g6p vss rhigh w=0.5u l=15u
+XRb6n nb6 g6n vss rhigh w=0.5u l=15u
+
 * RECTIFIER: SUCCESSIVE DETECTION
 * A tap pair at every stage input draws a mean current that rises with its swing and stops rising once the stage
 * before it limits, so the summed current grows about as the log of the tank swing. A peak detector after the
@@ -77,12 +95,14 @@ XMr3p sum g3p vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMr3n sum g3n vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMr4p sum g4p vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMr4n sum g4n vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMr5p sum g5p vss vss sg13_lv_nmos w=1u l=0.13u            ; double weight: sets the step at the weakest swing (2.5 mV at ss_hot)
-XMr5n sum g5n vss vss sg13_lv_nmos w=1u l=0.13u
-XMsd sum sum vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2         ; long diode, low mismatch, takes the summed taps
-XMsc rect sum vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2         ; 1:1 copy into the output resistor
-XRo rect vss vss rppd w=0.5u l=8u                           ; about 4 k: 2.2 to 18 mV a 5.5 % step from 35 to 250 mV of swing, levels 0.22 to 0.47 V at the slow corners
-XCr rect vss cap_cmim w=16u l=16u                           ; 0.38 pF, 1.5 ns with Ro: ripple at 2.6 GHz filtered, settled in a track window
+XMr5p sum g5p vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMr5n sum g5n vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMr6p sum g6p vss vss sg13_lv_nmos w=1u l=0.13u            ; double weight: sets the step at the weakest swing
+XMr6n sum g6n vss vss sg13_lv_nmos w=1u l=0.13u
+XMsd sum sum vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8        ; 16 um: at 4 um and 250 mV of swing it left the tap drains at 0.1 V, in triode at every peak
+XMsc rect sum vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8        ; 1:1 copy into the output resistor
+XRo rect vss vss rppd w=0.5u l=5u                           ; about 2.6 k: keeps the level at 250 mV of swing near 0.55 V at ss_cold
+XCr rect vss cap_cmim w=20u l=20u                           ; 0.59 pF, 1.5 ns with Ro: ripple at 2.6 GHz filtered, settled in a track window
 
 * TRACK AND HOLD
 * Complementary switches, since an NMOS alone left hold B unsettled at a 0.5 V level at ss_cold. The NMOS stays at
@@ -109,6 +129,8 @@ Cw4p o3p vss 4f
 Cw4n o3n vss 4f
 Cw5p o4p vss 4f
 Cw5n o4n vss 4f
+Cw6p o5p vss 4f
+Cw6n o5n vss 4f
 Cwr rect vss 10f
 Cwha hold_a vss 10f
 Cwhb hold_b vss 10f

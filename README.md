@@ -47,7 +47,7 @@ Gains are referred to the available amplitude of the 100 ohm source, half its op
 | bias | ip/bias.spice | PMOS mirrors from `iref`, cascoded replicas for the LNA and mixer gates at their devices' own drain voltages, LO bias that follows vdd, bleeder bias, calibration-gated sinks |
 | lna_core | ip/lna_core.spice, layout/lna_core.py | input pair, cascode, 4-bit bank with its switches, varactor pair; drawn from the kit's PCells, DRC and LVS clean |
 | mixer | ip/mixer.spice | AC-coupled tail-less NMOS transconductor pair, PMOS bleeders, switching quad, rppd loads, LO coupling and bias |
-| detector | ip/detector.spice | five-stage limiting chain with a rectifier tap at each stage input, summed and mirrored into a resistor, two hold capacitors with track switches |
+| detector | ip/detector.spice | five-stage limiting chain with a rectifier tap at each stage input and at its output, summed and mirrored into a resistor, two hold capacitors with track switches |
 | comparator | ip/comparator.spice | two preamp stages with output offset storage, StrongARM latch |
 | cal_ctrl | rtl/cal_ctrl.sv | hill-climb, phases, start code, done |
 | top level | ip/blaze_rx.spice | the blocks and the three coil pairs |

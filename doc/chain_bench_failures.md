@@ -122,6 +122,39 @@ We replaced the detector's fixed nb current by a constant-gm loop (an NMOS beta 
 
 With the 5.5 um resistor the 35 mV step at ss_bcs_lv_cold also fell to 1.96 mV, because the loop's current falls in the cold. All figures are from the schematic, `signoff sim signoff/crossings.toml detector_step --corner C --at arf=0.035,0.25 -j 2`. At ss_bcs_lv_hot the sum of the two steps stays near 4.2 to 4.5 mV whatever the current, so no bias level gives both ends 2 mV with margin there. The bias change was not kept. Closing this needs a change to the stages themselves, for example more headroom in stage 1 at 1.08 V or a lower stage-1 current than the later stages, so that the top of the detection range no longer rests on the shared bias.
 
+We count the constant-gm bias above as attempt 1. The later attempts changed the stages, the taps and the output only, with ib still an ideal 20 uA. Figures are the step at 35 and 250 mV of swing, from the schematic, `signoff sim signoff/crossings.toml detector_step --corner C --at arf=0.035,0.25 -j 2` (ss_hot and tt from `signoff/blaze_rx.toml`).
+
+- Attempt 2, a fifth gain stage. A copy of stage 4 (20 k loads, 23 uA, biased from nb5) feeds a sixth tap through its own coupling network and bias diode nb6. Tap 6 takes the double weight and tap 5 drops to single weight. At ss_bcs_lv_hot the 35 mV step rose to 2.72 mV, but the 250 mV step fell from 3.30 to 2.13 mV (level 0.22 and 0.36 V). A hand ngspice run of the deck that signoff wrote, with a 0 V source in each tap's drain, showed why: at 250 mV the mean current of tap 6 falls by 0.37 uA for the 5.5 % rise while its peak-to-peak swing stays at 1.33 V. A 10 k load on stage 5 changed this little (0.33 uA).
+- Attempt 3, more weight on the early taps, which only add at large swings. Tap 2 doubled gave 2.45 and 2.25 mV at ss_bcs_lv_hot and 4.96 and 2.01 mV at ss_hot. Doubling tap 1 as well lowered both ends again (2.25 and 2.15 mV, and 4.48 and 1.96 mV at ss_hot). Added tap current lowered every step, which pointed at the summing mirror rather than the chain.
+- Attempt 4, a wider summing diode. The hand run put the sum node at 0.10 V at ss_bcs_lv_hot and 250 mV: the 4 um PMOS diode and its copy needed almost 1 V of gate to source voltage for about 100 uA, so every tap sat in triode at its peak, and the last taps, with the largest swing, lost current as the swing grew. With both mirror devices at 16 um (0.5 um long) and taps 1 and 2 back at single weight, the steps became 3.56 and 7.55 mV at ss_bcs_lv_hot (level 0.27 and 0.56 V) and 8.23 and 5.94 mV at ss_hot (0.37 and 0.69 V). The levels were now too high for the comparator.
+- Attempt 5, a smaller output resistor. Ro at 5.6 um (about 2.9 k) left the 250 mV level at 0.63 V at ss_cold, 0.58 V at ss_lv_cold and 0.78 V at ss_bcs_hv_cold. Bench comparator_offset at ss_cold with two mismatch samples (`signoff sim signoff/blaze_rx.toml comparator_offset --corner ss_cold --at level=0.5,0.6,0.7 --samples 2 -j 2`) gave offsets of −0.58 and −0.29 mV at a 0.5 V level, 0.07 and 0.25 mV at 0.6 V, and 1.01 and 2.36 mV at 0.7 V, so we keep the slow low-supply levels near 0.55 V at most. Ro is now 5 um (about 2.6 k) with Cr at 0.59 pF, so the output time constant stays at 1.5 ns.
+
+With attempt 5 the least step over the ten crossings is 2.29 mV (ss_bcs_lv_hot, 35 mV) and the highest level 0.94 V (ff_wcs_hv_cold, 250 mV), from `signoff sim signoff/crossings.toml detector_step --corner ss_lv_cold,ff_lv_hot,ss_bcs_lv_cold,ss_bcs_lv_hot,ss_bcs_hv_cold,ss_bcs_hv_hot,ff_wcs_lv_cold,ff_wcs_lv_hot,ff_wcs_hv_cold,ff_wcs_hv_hot --at arf=0.035,0.07,0.14,0.25 -j 2` on the schematic:
+
+| Crossing | 35 mV | 70 mV | 140 mV | 250 mV | Level at 35 mV | Level at 250 mV |
+|---|---|---|---|---|---|---|
+| ss_lv_cold | 8.76 mV | 7.01 mV | 5.98 mV | 4.28 mV | 0.29 V | 0.54 V |
+| ff_lv_hot | 4.81 mV | 7.57 mV | 6.15 mV | 5.20 mV | 0.26 V | 0.50 V |
+| ss_bcs_lv_cold | 7.69 mV | 7.16 mV | 5.94 mV | 5.43 mV | 0.23 V | 0.48 V |
+| ss_bcs_lv_hot | 2.29 mV | 6.06 mV | 6.18 mV | 5.16 mV | 0.17 V | 0.37 V |
+| ss_bcs_hv_cold | 13.61 mV | 10.06 mV | 8.78 mV | 7.70 mV | 0.35 V | 0.71 V |
+| ss_bcs_hv_hot | 5.04 mV | 10.18 mV | 8.50 mV | 7.22 mV | 0.23 V | 0.54 V |
+| ff_wcs_lv_cold | 9.75 mV | 7.25 mV | 5.62 mV | 4.96 mV | 0.39 V | 0.65 V |
+| ff_wcs_lv_hot | 6.33 mV | 7.62 mV | 5.90 mV | 4.96 mV | 0.30 V | 0.54 V |
+| ff_wcs_hv_cold | 13.30 mV | 9.54 mV | 7.17 mV | 5.52 mV | 0.60 V | 0.94 V |
+| ff_wcs_hv_hot | 12.25 mV | 10.36 mV | 8.17 mV | 6.85 mV | 0.43 V | 0.78 V |
+
+At the four corners the least step rose from 2.70 mV (ss_hot, 250 mV) to 4.09 mV (ss_cold, 250 mV), from `signoff sim signoff/blaze_rx.toml detector_step --corner tt,ss_cold,ss_hot,ff_cold --at arf=0.035,0.07,0.14,0.25 -j 2` on the schematic:
+
+| Corner | 35 mV | 70 mV | 140 mV | 250 mV | Level at 35 mV | Level at 250 mV |
+|---|---|---|---|---|---|---|
+| tt | 9.87 mV | 9.08 mV | 7.36 mV | 6.31 mV | 0.31 V | 0.62 V |
+| ss_cold | 8.53 mV | 6.63 mV | 5.18 mV | 4.09 mV | 0.34 V | 0.57 V |
+| ss_hot | 5.35 mV | 6.82 mV | 5.50 mV | 4.65 mV | 0.24 V | 0.46 V |
+| ff_cold | 15.54 mV | 11.71 mV | 9.42 mV | 7.88 mV | 0.41 V | 0.81 V |
+
+The 35 mV step at ss_bcs_lv_hot keeps the least margin. Its level (0.17 V) stays below the bottom of the comparator's input range (about 0.22 V), as it was before these changes (0.18 V). The detector's supply current at 35 mV of swing rose from 309 to 422 uA at ss_bcs_lv_hot, and it is 536 uA at tt (872 uA at 250 mV), mostly the fifth stage and the taps that now rectify. Row det_quiet gives 0 mV of ripple at the four corners and at most 0.0001 mV at the ten crossings (`signoff sim CONFIG detector_quiet --corner C -j 2`). Signoff took the 0.0001 mV for a figure without its unit prefix and left the row unmeasured, so the bench lists ripple_mv in as_printed.
+
 ## LNA current at ff_wcs_hv_hot
 
 Row lna_current reads 2.197 mA at ff_wcs_hv_hot against a limit of 2.2 mA, and 1.837 mA at ss_cold against 1.8 mA, a spread of 0.36 mA where 3 % margin on both sides leaves 0.28 mA. Most of the spread follows the supply. From ff_wcs_lv_hot to ff_wcs_hv_hot the LNA current rises 8.8 % (2.020 to 2.197 mA), of which 4.4 % is the replica's own current (drop across its 48 ohm source resistor, 5.08 to 5.31 mV) and the rest is the LNA rising against its replica. Doubling the length of every PMOS copy and of the diode (64 um by 4 um) moved ss_cold to 1.868 mA and ff_wcs_hv_hot to 2.189 mA only, and the supply step still gave 8.2 %, so the PMOS copies are not the main path. A cascode on the copies has no room at 1.08 V (0.39 V across them at ff_wcs_lv_hot). This was not changed. All figures are from `signoff sim signoff/crossings.toml bias_current` and `signoff sim signoff/blaze_rx.toml bias_current` on the schematic (the LNA core as extracted), the split by hand in ngspice on the decks that signoff wrote.
