@@ -69,15 +69,15 @@ XRb5n nb5 g5n vss rhigh w=0.5u l=15u
 * best-case passives and 85 C, and the step there to 1.2 mV, so a fifth stage feeds a sixth tap.
 XMa5p o5p g5p vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; nb5 has the diode's current density, so 23 uA as in stages 1 to 4
 XMa5n o5n g5n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRl5p vdd o5p vss rppd w=0.5u l=38u
+XRl5p vdd o5p vss rppd w=0.5u l=38u                          ; 20 k as in stages 1 to 4, 10 k gave a smaller step at 35 mV
 XRl5n vdd o5n vss rppd w=0.5u l=38u
 
 * STAGE 5 OUTPUT COUPLING
 XMpm6 nb6 ib vdd vdd sg13_lv_pmos w=0.5u l=0.5u           ; own diode, so no common-mode path back into nb5
-XMnb6 nb6 nb6 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMnb6 nb6 nb6 vss vss sg13_lv_nmos w=0.5u l=0.13u         ; same current density as nb5
 XMoff6 nb6 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-XCnb6 nb6 vss cap_cmim w=13u l=13u
-XCc6p o5p g6p cap_cmim w=5.2u l=5.2u
+XCnb6 nb6 vss cap_cmim w=13u l=13u                        ; 250 fF as on nb5
+XCc6p o5p g6p cap_cmim w=5.2u l=5.2u                      ; 40 fF as on the other couplings
 XCc6n o5n g6n cap_cmim w=5.2u l=5.2u
 XRb6p nb6 g6p vss rhigh w=0.5u l=15u
 XRb6n nb6 g6n vss rhigh w=0.5u l=15u
