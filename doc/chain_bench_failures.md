@@ -153,7 +153,7 @@ At the four corners the least step rose from 2.70 mV (ss_hot, 250 mV) to 4.09 mV
 | ss_hot | 5.35 mV | 6.82 mV | 5.50 mV | 4.65 mV | 0.24 V | 0.46 V |
 | ff_cold | 15.54 mV | 11.71 mV | 9.42 mV | 7.88 mV | 0.41 V | 0.81 V |
 
-The 35 mV step at ss_bcs_lv_hot keeps the least margin. Its level (0.17 V) stays below the bottom of the comparator's input range (about 0.22 V), as it was before these changes (0.18 V). The detector's supply current at 35 mV of swing rose from 309 to 422 uA at ss_bcs_lv_hot, and it is 536 uA at tt (872 uA at 250 mV), mostly the fifth stage and the taps that now rectify. Row det_quiet gives 0 mV of ripple at the four corners and at most 0.0001 mV at the ten crossings (`signoff sim CONFIG detector_quiet --corner C -j 2`). Signoff took the 0.0001 mV for a figure without its unit prefix and left the row unmeasured, so the bench lists ripple_mv in as_printed.
+The 35 mV step at ss_bcs_lv_hot keeps the least margin. Its level (0.17 V) stays below the bottom of the comparator's input range (about 0.22 V), as it was before these changes (0.18 V). The detector's supply current at 35 mV of swing rose from 309 to 422 uA at ss_bcs_lv_hot, and it is 536 uA at tt (872 uA at 250 mV), mostly the fifth stage and the taps that now rectify. Row det_quiet gives 0 mV of ripple at the four corners and at most 0.0001 mV at the ten crossings (`signoff sim CONFIG detector_quiet --corner C -j 2`). Signoff took the 0.0001 mV for a figure without its unit prefix and left the row unmeasured, so the bench lists ripple_mv in as_printed. The climb still finds the best code at tt: from start code 10 it found code 7, the best swept code, 0 dB below its 20.26 dB (`signoff sim signoff/blaze_rx.toml cal --corner tt --at start_code=10 -j 1`, schematic).
 
 ## LNA current at ff_wcs_hv_hot
 
