@@ -6,16 +6,19 @@ comparator input offset after offset storage, with hold capacitors and track swi
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Iib ib 0 20u
+Iib ib 0 pwl(0 0 10n 0 10.1n 20u)          ; bias block sink, on with cal_en
 
 * PHASES
+* cal_en rises at 10 ns, as in the chip: with it high and az low at time zero, the stage-2 storage nodes and the
+* latch inputs would have no DC path in the operating point.
 * The preamp inputs follow the holds until 60 ns, as after a previous period. Then one trial period of the climb:
 * A holds the reference through offset storage, B tracks the newer level, and the strobe rises in the middle of the third cycle.
 Vaz az_s 0 pwl(0 0 60n 0 60.3n {vtop} 110n {vtop} 110.3n 0)
 Vtka trk_a_s 0 pwl(0 {vtop} 40n {vtop} 40.3n 0)
 Vtkb trk_b_s 0 pwl(0 {vtop} 40n {vtop} 40.3n 0 110n 0 110.3n {vtop} 160n {vtop} 160.3n 0)
 Vlat latch_s 0 pwl(0 0 185n 0 185.3n {vtop} 210n {vtop} 210.3n 0)
-Ren cal_en vdd 1k
+Ven en_s 0 pwl(0 0 10n 0 10.3n {vtop})
+Ren en_s cal_en 1k
 Raz az_s az 200
 Rtka trk_a_s trk_a 200
 Rtkb trk_b_s trk_b 200

@@ -5,8 +5,8 @@ blaze-rx whole chain: calibrate at -30 dBm with the LO off, then convert -50 dBm
 
 .param start_code=8
 
-* The operating point needs gmin stepping and fails at ss, 1.32 V, -40 C with best-case passives, because the
-* detector's holds and the comparator's storage nodes have no DC path while the logic idles (cal_en low).
+* The operating point needs ngspice's dynamic gmin stepping. The detector and comparator park their storage
+* nodes while cal_en is low, so it converges at every corner and crossing without a transient operating point.
 
 .control
 save v(if_p) v(if_n) v(done) v(b3) v(b2) v(b1) v(b0) vdd#branch

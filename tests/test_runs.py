@@ -82,3 +82,17 @@ def test_a_summarised_figure_keeps_its_range_and_a_broken_range_fails():
     for garbled in ("decision=1..", "decision=1..2..3", "offset_mv=1..2(sigma x)", "decision=nan..1"):
         with pytest.raises(MeasureError):
             runs.parse_figures(garbled)
+
+
+def test_swept_runs_are_listed_under_their_corner():
+    printout = ("detector_step tt arf=0.035: step_mv=9.87\n"
+                "detector_step tt arf=0.25: step_mv=6.31\n"
+                "detector_step ss_hot arf=0.035: step_mv=5.35\n")
+    text, failed = runs.report("Crossings", ["signoff"], printout, ["detector_step"], ["tt", "ss_hot", "ss_cold"], 0)
+    assert "| tt arf=0.035 | 9.87 |" in text and "| tt arf=0.25 | 6.31 |" in text
+    assert "| ss_hot arf=0.035 | 5.35 |" in text
+    assert "| ss_cold | no figures (failed) |" in text
+    assert failed and "- detector_step ss_cold: no figures printed" in text
+    # a corner whose name begins another corner's does not take its runs
+    _, failed = runs.report("Crossings", ["signoff"], "tune ss_bcs_lv_cold: f_min_ghz=1.18\n", ["tune"], ["ss"], 0)
+    assert failed

@@ -183,3 +183,7 @@ The 35 mV step at ss_bcs_lv_hot keeps the least margin. Its level (0.17 V) stays
 ## LNA current at ff_wcs_hv_hot
 
 Row lna_current reads 2.197 mA at ff_wcs_hv_hot against a limit of 2.2 mA, and 1.837 mA at ss_cold against 1.8 mA, a spread of 0.36 mA where 3 % margin on both sides leaves 0.28 mA. Most of the spread follows the supply. From ff_wcs_lv_hot to ff_wcs_hv_hot the LNA current rises 8.8 % (2.020 to 2.197 mA), of which 4.4 % is the replica's own current (drop across its 48 ohm source resistor, 5.08 to 5.31 mV) and the rest is the LNA rising against its replica. Doubling the length of every PMOS copy and of the diode (64 um by 4 um) moved ss_cold to 1.868 mA and ff_wcs_hv_hot to 2.189 mA only, and the supply step still gave 8.2 %, so the PMOS copies are not the main path. A cascode on the copies has no room at 1.08 V (0.39 V across them at ff_wcs_lv_hot). This was not changed. All figures are from `signoff sim signoff/crossings.toml bias_current` and `signoff sim signoff/blaze_rx.toml bias_current` on the schematic (the LNA core as extracted), the split by hand in ngspice on the decks that signoff wrote.
+
+## Comparator bench with no operating point at ss, 1.32 V, −40 °C, best-case passives
+
+`make crossings` found bench comparator_offset with no operating point at ss_bcs_hv_cold: dynamic and true gmin stepping, source stepping and the transient operating point all failed. The bench held cal_en high from time zero while az was low, so the comparator's parking switches were off and its stage-2 storage nodes and latch inputs had no DC path, the case that the parking switches mend in the chip. The bench now starts as the chip does, with cal_en and the bias sink rising at 10 ns. `signoff sim signoff/crossings.toml comparator_offset --corner ss_bcs_hv_cold` then gave an offset of −0.285 mV, resolving 1 mV, and at tt with no mismatch −0.176 mV (schematic).
