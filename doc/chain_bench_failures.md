@@ -88,12 +88,15 @@ Results are from the schematic with the drawn LNA core extracted, each from one 
 | top, cg_db | tt | 23.634 dB | 23.634 dB |
 | top, idd_ma | tt | 6.535 mA | 6.535 mA |
 | top, code | tt | 9 | 9 |
+| top, cg_db | ss_bcs_hv_cold | no value | 25.26 dB |
+| top, idd_ma | ss_bcs_hv_cold | no value | 6.528 mA |
+| top, code | ss_bcs_hv_cold | no value | 10 |
 | chain_gain, cg_db | ss_bcs_hv_cold | not run | 25.13 dB (code 11) |
 | detector_step, step_mv | tt | not run | 5.173, 12.31, 6.356, 4.222 mV |
 | detector_step, step_mv | ss_hot | 2.778, 6.955, 4.381, 2.703 mV | 2.778, 6.955, 4.381, 2.703 mV |
 | comparator_offset, offset_mv sigma of 10 | tt | 0.232 mV | 0.262 mV |
 | comparator_offset, offset_mv sigma of 10 | ss_cold | not run | 0.142 mV |
 
-The detector_step values are at arf = 35, 70, 140 and 250 mV. At the crossing the operating point put the holds at 77 nV, g1p at 80 nV, g2p at 37 nV and lp at 1.32 V, and the calibration reached done.
+The detector_step values are at arf = 35, 70, 140 and 250 mV. At the crossing the operating point put the holds at 77 nV, g1p at 80 nV, g2p at 37 nV and lp at 1.32 V, and the calibration reached done after 0.98 us. The top run at that crossing takes about 37 CPU minutes on this machine.
 
 The added devices change the order of the mismatch draws, so the ten comparator samples are new ones and the sigma moved within its sampling spread (about a quarter for ten samples). Without mismatch (the run's deck by hand at tt with the typical models) the offset went from −0.191 to −0.145 mV.
