@@ -97,7 +97,7 @@ Results are from the schematic with the drawn LNA core extracted, each from one 
 | comparator_offset, offset_mv sigma of 10 | tt | 0.232 mV | 0.262 mV |
 | comparator_offset, offset_mv sigma of 10 | ss_cold | not run | 0.142 mV |
 
-The detector_step values are at arf = 35, 70, 140 and 250 mV. At the crossing the operating point put the holds at 77 nV, g1p at 80 nV, g2p at 37 nV and lp at 1.32 V, and the calibration reached done after 0.98 us. The top run at that crossing takes about 37 CPU minutes on this machine.
+The detector_step values are at arf = 35, 70, 140 and 250 mV. At the crossing the operating point put the holds at 77 nV, g1p at 80 nV, g2p at 37 nV and lp at 1.32 V, and the calibration reached done after 0.98 us. The top run at that crossing took about 37 CPU minutes, on Magic's one-finger netlist of the core before its fingers were merged.
 
 The added devices change the order of the mismatch draws, so the ten comparator samples are new ones and the sigma moved within its sampling spread (about a quarter for ten samples). Without mismatch (the run's deck by hand at tt with the typical models) the offset went from −0.191 to −0.145 mV.
 
