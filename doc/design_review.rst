@@ -101,7 +101,7 @@ A second review read the chain as first built, with the results of its first ful
      - CI time was at its aim before the layout, the model and the faults.
      - minor
      - The chain benches simulate the extracted core with each device's fingers merged. The comparator benches run at a 0.5 ns step. Crossings and faults run short benches only. The whole-chain mismatch run is a make target outside CI.
-     - CPU time of each configuration in the README.
+     - CPU time of each configuration and bench in the README. Not met: CI took 59 minutes on a clean clone of commit fba927b (the main configuration 48.5), partly while sharing the machine with the mismatch runs. A looser tolerance moved the gain by more than 0.05 dB, so it was not taken.
    * - R13
      - The LNA's bias replica ran at Vds = Vgs, so the current a side ranged from 1.51 to 2.28 mA over the corners.
      - serious

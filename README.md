@@ -12,31 +12,38 @@ blaze-rx is a 1.3 GHz receiver front end for IHP SG13G2 (sg13_lv devices at 1.2 
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE of every analog block, the logic in d_cosim with Icarus, estimated wire loads, lumped coils of Q 7). None is from the model or an extracted layout, since neither exists yet. The run that made each column is named under the table.
+The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icarus. The LNA core is drawn, and every bench simulates its extracted netlist (Magic's capacitance extraction with the fingers of each device merged). The bias, mixer, detector and comparator are schematics, so signoff labels these rows "met on the schematic" and notes those four blocks as "simulated from the SPICE netlist, with no layout extracted". Coils are lumped with a Q of 7. Nothing below comes from the model, which is not built yet.
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|---|---|
-| Conversion gain, 1.3 GHz to 140 MHz, after calibration (dB) | top | 22.51 | 22.28 | 19.62 | 25.28 | ≥ 18 |
-| Supply current in operation (mA) | top | 6.43 | 5.22 | 5.51 | 7.35 | ≤ 10 at tt |
-| Code found from start code 8 | top | 9 | 5 | 4 | 11 | |
-| Calibrated gain below the best code, from codes 0 and 15 (dB) | cal | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ≤ 1 |
-| Code found from codes 0 and 15, and best swept code | cal | 7, 7, 7 | 5, 5, 5 | 4, 4, 4 | 11, 11, 11 | |
-| Lowest load peak, code 15 (GHz) | tune | 1.130 | 1.106 | 1.104 | 1.157 | ≤ 1.196 |
-| Highest load peak, code 0 (GHz) | tune | 1.499 | 1.447 | 1.445 | 1.558 | ≥ 1.404 |
-| LNA noise figure at 1.3 GHz (dB) | noise | 2.50 | 2.23 | 3.24 | 1.82 | ≤ 4.5 |
-| Front-end noise figure, an estimate from .noise with the switches held (dB) | noise | 3.04 | 2.76 | 4.11 | 2.16 | ≤ 6.5 (stretch) |
-| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −28.6 | −22.4 | −21.5 | −16.4 | ≤ −7 (≤ −10 stretch) |
-| Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0045 | 1.0046 | 1.0045 | 1.0044 | ≥ 1 |
-| Least detector step for a 5.5 % rise, 35 to 250 mV of swing (mV) | detector_step | 4.22 | 3.13 | 2.70 | 5.22 | ≥ 2 (own row) |
-| Comparator residual offset, sigma of 10 mismatch samples (mV) | comparator_offset | 0.23 | | | | ≤ 0.33 (own row) |
+| Conversion gain, 1.3 GHz to 140 MHz, after calibration (dB) | top | 24.62 | 25.27 | 22.99 | 25.67 | ≥ 18 |
+| Supply current in operation (mA) | top | 6.54 | 6.08 | 6.20 | 6.89 | ≤ 10 at tt |
+| Code found from start code 8 | top | 7 | 4 | 4 | 10 | |
+| Calibrated gain below the best code, from codes 0 and 15 (dB) | cal | 0, 0 | 0, 0.05 | 0, 0 | 0, 0 | ≤ 1 |
+| Code found from codes 0 and 15, and best swept code | cal | 7, 7, 7 | 5, 4, 5 | 4, 4, 4 | 10, 10, 10 | |
+| Calibrated gain below the best code from code 10 (dB), code found | cal | 0, 7 | | | | ≤ 1 (own row) |
+| Lowest load peak, code 15 (GHz) | tune | 1.122 | 1.097 | 1.095 | 1.151 | ≤ 1.196 |
+| Highest load peak, code 0 (GHz) | tune | 1.499 | 1.447 | 1.445 | 1.560 | ≥ 1.404 |
+| LNA noise figure at 1.3 GHz (dB) | noise | 2.41 | 2.02 | 3.00 | 1.82 | ≤ 4.5 |
+| Front-end noise figure, an estimate from .noise with the switches held (dB) | noise | 3.04 | 2.56 | 3.86 | 2.27 | ≤ 6.5 (stretch) |
+| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −20.7 | −26.6 | −36.7 | −14.0 | ≤ −7 (≤ −10 stretch) |
+| Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0051 | 1.0052 | 1.0050 | 1.0048 | ≥ 1 |
+| LNA current a side (mA) | bias_current | 2.005 | 1.837 | 1.896 | 2.124 | 1.8 to 2.2 (own row) |
+| Mixer current a side (mA) | bias_current | 1.031 | 0.972 | 0.976 | 1.080 | 0.9 to 1.1 (own row) |
+| Least detector step for a 5.5 % rise, 35 to 250 mV of swing (mV) | detector_step | 6.31 | 4.14 | 4.65 | 7.88 | ≥ 2 (own row) |
+| Detector ripple with no input (mV) | detector_quiet | 0 | 0 | 0 | 0 | ≤ 0.2 (own row) |
+| Comparator residual offset, sigma of 10 mismatch samples (mV) | comparator_offset | 0.28 | | | | ≤ 0.33 (own row) |
+| First and second decision offsets in the climb's phases, sigma of 10 samples (mV) | comparator_climb | 0.17, 0.18 | | | | ≤ 0.33 (own rows) |
+| Largest first and second decision offset of the 10 samples (mV) | comparator_climb | 0.37, 0.30 | | | | ≤ 1 (own rows) |
 | Unknown outputs after reset, failed checks of the climb bench | rtl | 0, 0 | | | | 0, 0 |
 
-All columns come from one full run, `signoff run signoff/blaze_rx.toml` as `make test` makes it in `.ci/run`, on a clean clone of commit f15dede, on the schematic. The comparator's mismatch run is made at tt only. Blank cells were not run.
+All columns come from one full run, `signoff run signoff/blaze_rx.toml` as `make test` makes it in `.ci/run`, on a clean clone of commit fba927b. The comparator's mismatch runs are made at tt only. Blank cells were not run. The drawn core's own configuration passes (`signoff run signoff/lna_core.toml`: DRC clean, LVS match, 36,270 um², 829 fF of wiring), and the short benches at the ten crossings are in `doc/crossings.md`.
 
-![Tank impedance at both ends of the tuning range, tt, schematic, bench tune](doc/plots/tank_impedance.png)
-![Tank gain at 1.3 GHz by bank code with the LO off, tt, schematic, bench cal](doc/plots/code_gain.png)
+![Tank impedance at both ends of the tuning range, tt, extracted core, bench tune](doc/plots/tank_impedance.png)
+![Tank gain at 1.3 GHz by bank code with the LO off, tt, extracted core, bench cal](doc/plots/code_gain.png)
+![Drawn LNA core](doc/plots/lna_core_layout.png)
 
-The plots are generated by `python -m blaze_rx.plots build/signoff/blaze_rx/spec/tune/tt build/signoff/blaze_rx/spec/cal/tt_start_code_0 doc/plots` from the same run.
+The first two plots are generated from the same run by `python -m blaze_rx.plots build/signoff/blaze_rx/spec/tune/tt build/signoff/blaze_rx/spec/cal/tt_start_code_0 doc/plots`. The layout plot is drawn by `make layout-plot`.
 
 Gains are referred to the available amplitude of the 100 ohm source, half its open-circuit voltage, so a poor input match lowers the reported gain.
 
@@ -48,7 +55,7 @@ Gains are referred to the available amplitude of the 100 ohm source, half its op
 | lna_core | ip/lna_core.spice, layout/lna_core.py | input pair, cascode, 4-bit bank with its switches, varactor pair; drawn from the kit's PCells, DRC and LVS clean |
 | mixer | ip/mixer.spice | AC-coupled tail-less NMOS transconductor pair, PMOS bleeders, switching quad, rppd loads, LO coupling and bias |
 | detector | ip/detector.spice | five-stage limiting chain with a rectifier tap at each stage input and at its output, summed and mirrored into a resistor, two hold capacitors with track switches |
-| comparator | ip/comparator.spice | two preamp stages with output offset storage, StrongARM latch |
+| comparator | ip/comparator.spice | two preamp stages with output offset storage, StrongARM latch, storage nodes parked while cal_en is low |
 | cal_ctrl | rtl/cal_ctrl.sv | hill-climb, phases, start code, done |
 | top level | ip/blaze_rx.spice | the blocks and the three coil pairs |
 
@@ -69,17 +76,31 @@ Other targets: `make layout` draws `build/gds/lna_core.gds`, `make extract` writ
 
 ## CPU time
 
-`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts).
+`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts). From `.ci/run` on a clean clone of commit fba927b, 8 hardware threads, with an empty HOME:
 
-| Configuration | User CPU | System CPU | Elapsed | Where |
-|---|---|---|---|---|
-| signoff/blaze_rx.toml | 178 min (10678 s) | 1.5 min (90 s) | 31 min (1881 s) | `.ci/run` on a clean clone of commit f15dede, 8 hardware threads |
+| Configuration | User CPU | System CPU | Elapsed |
+|---|---|---|---|
+| signoff/blaze_rx.toml | 277 min (16616 s) | 1.7 min (104 s) | 48.5 min (2913 s) |
+| signoff/crossings.toml | 43 min (2581 s) | 0.3 min (17 s) | 10.0 min (600 s) |
+| signoff/lna_core.toml | 0.4 min (25 s) | 0 min (1 s) | 0.2 min (11 s) |
 
-The cal bench (eight runs of 8 to 15 minutes each, with eight runs sharing the machine) and the top bench (four runs of 8 to 12 minutes) take most of it.
+The whole `.ci/run` took 59 minutes, over the 35 minutes that we aim for. Its last 24 minutes shared the machine with six runs of `make mismatch`, so the second half of the main configuration and the crossings ran slower than they would alone. Each bench's time below is the span of its run folder's files in that run, with one ngspice thread a run and up to eight runs at once:
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| cal | 9 (four corners from codes 0 and 15, tt from code 10) | 14 to 29 min |
+| top | 4 | 18 to 22 min |
+| detector_step | 16 | 40 to 50 s |
+| comparator_climb | 10 samples | 35 s |
+| comparator_offset | 10 samples | 30 s |
+| noise, sparam, tune, detector_quiet, bias_current | 4 each | 0 to 7 s |
+| chain_gain (crossings) | 10 | about 1 min alone, more while sharing |
+
+The cal and top benches take 95 % of the CPU. The extracted core made them slower (bench top at tt took 8 CPU minutes on the schematic and 15 on the extracted core), and a looser tolerance moves the gain too far (see the chain failure notes), so cutting CI time back under its aim stays open.
 
 ## Open items
 
-These are not built yet and stand in `signoff/pending`, which CI prints: the Verilog-A model with its rows (calibration from every start code with coil spread and mismatch, IIP3, agreement with the transistors), the OpenROAD flow of cal_ctrl, the drawn and extracted lna_core, the planted faults, the datasheet, a mismatch run of the whole chain and the block benches at the crossings of the specification's ranges. Until lna_core is drawn, the rows that bind on the extracted core (conversion gain, tuning, noise figure, S11) are judged on the schematic with estimated wire loads.
+These are not built yet and stand in `signoff/pending`, which CI prints: the Verilog-A model with its rows (calibration from every start code with coil spread and mismatch, IIP3, agreement with the transistors), the OpenROAD flow of cal_ctrl, the two planted faults that come with the model and the logic, and the datasheet. CI time is over its aim (above). Thin margins that hold today: the LNA current at ff, 1.32 V, 85 °C with worst-case passives (2.197 mA against 2.2 mA, `doc/crossings.md`), the least stability factor (1.0048, whose cause is in `doc/lna_core.md`) and the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV).
 
 ## Benches
 

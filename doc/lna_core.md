@@ -46,14 +46,15 @@ The varactor is an accumulation-mode PMOS with its gate on the tank and its sour
 
 ## Results
 
-Schematic, with the mixer and detector as loads (detector off, LO off), coils as above. From the full `signoff run signoff/blaze_rx.toml` that the README's table also comes from, benches tune, noise and sparam.
+Extracted core (merged fingers), with the mixer and detector as schematic loads (detector off, LO off), coils as above. From the full `signoff run signoff/blaze_rx.toml` on a clean clone of commit fba927b that the README's table also comes from, benches tune, noise, sparam and bias_current.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| tune f_min_ghz | 1.130 | 1.106 | 1.104 | 1.157 |
-| tune f_max_ghz | 1.499 | 1.447 | 1.445 | 1.558 |
-| noise nf_db | 2.50 | 2.23 | 3.24 | 1.82 |
-| sparam s11_db | −28.6 | −22.4 | −21.5 | −16.4 |
-| sparam mu_min | 1.0045 | 1.0046 | 1.0045 | 1.0044 |
+| tune f_min_ghz | 1.122 | 1.097 | 1.095 | 1.151 |
+| tune f_max_ghz | 1.499 | 1.447 | 1.445 | 1.560 |
+| noise nf_db | 2.41 | 2.02 | 3.00 | 1.82 |
+| sparam s11_db | −20.7 | −26.6 | −36.7 | −14.0 |
+| sparam mu_min | 1.0051 | 1.0052 | 1.0050 | 1.0048 |
+| bias_current lna_ma | 2.005 | 1.837 | 1.896 | 2.124 |
 
 The least mu sits at 10 GHz, the top of the judged range, and clears 1 by under 0.5 %. It does not come from a feedback loop. Above a few GHz the two-port is almost unilateral (|S12·S21| is 5e-6 at 10 GHz), and then mu reduces to 1/|S22|. The output port is the tank, whose 2 pF of MIM, varactor and bank capacitance is nearly lossless at 10 GHz, so |S22| is 0.9955 and mu is 1.0045. The input side agrees: mu' (the same factor taken from port 1) is 1.030 there. A small margin on this row therefore measures how lossless the tank is at high frequency, not how close the amplifier is to oscillation. From `signoff sim signoff/blaze_rx.toml sparam --corner tt` on the schematic at commit 4890a9a, with the S-parameters read from its sparam.txt.
