@@ -64,13 +64,15 @@ CROSSING_BENCHES := bias_current tune mixer detector_step detector_quiet compara
 crossings: venv gmid rtl layout extract
 	$(PYTHON) -m blaze_rx.runs --config signoff/crossings.toml $(addprefix --bench ,$(CROSSING_BENCHES)) \
 	    $(addprefix --corner ,$(CROSSINGS)) --option=-j --option=6 --folder build/crossings \
-	    --title "Crossings" --out doc/crossings.md
+	    --title "Crossings" --out doc/crossings.md \
+	    --about "The LNA core is its extracted layout (make extract); the other blocks are schematics, which signoff reports as on the schematic."
 
 # Whole-chain mismatch of the climb, outside CI, written to doc/mismatch.md.
 mismatch: venv gmid rtl layout extract
 	$(PYTHON) -m blaze_rx.runs --config runs/mismatch.toml --bench cal --corner tt --per-run \
 	    --option=-j --option=6 --folder build/mismatch \
-	    --title "Calibration over mismatch" --out doc/mismatch.md
+	    --title "Calibration over mismatch" --out doc/mismatch.md \
+	    --about "Five fixed-seed mismatch samples at tt from start codes 0 and 10. The LNA core is its extracted layout (make extract); the other blocks are schematics."
 
 clean:
 	rm -rf build
