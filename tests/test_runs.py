@@ -96,3 +96,14 @@ def test_swept_runs_are_listed_under_their_corner():
     # a corner whose name begins another corner's does not take its runs
     _, failed = runs.report("Crossings", ["signoff"], "tune ss_bcs_lv_cold: f_min_ghz=1.18\n", ["tune"], ["ss"], 0)
     assert failed
+
+
+def test_per_run_reads_a_command_bench_log(tmp_path):
+    folder = tmp_path / "spec/cal/tt_start_code_10_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("gap_db = 0\nfound_code = 7\nbest_code = 7\n")
+    found, errors = runs.per_run(tmp_path, "cal")
+    assert errors == [] and found[("cal", "tt_start_code_10_sample_1")] == {"gap_db": 0.0, "found_code": 7.0,
+                                                                             "best_code": 7.0}
+    text, failed = runs.report("Mismatch", ["signoff"], "", ["cal"], ["tt_start_code_10_sample_1"], 0, found, errors)
+    assert not failed and "read from each run's logs" in text
