@@ -125,7 +125,6 @@ def main(argv=None):
     parser.add_argument("--config", required=True)
     parser.add_argument("--bench", action="append", required=True)
     parser.add_argument("--corner", action="append", required=True)
-    parser.add_argument("--where", action="append", help="run labels as printed, when they differ from the corners")
     parser.add_argument("--per-run", action="store_true",
                         help="read each run folder's logs, one line a sample, in place of the printed summary")
     parser.add_argument("--option", action="append", default=[], help="one more argument for signoff sim")
@@ -147,14 +146,14 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "printout.txt").write_text(printout)
         (folder / "status.txt").write_text(f"{status}\n")
-    runs, errors, wheres = None, [], args.where or args.corner
+    runs, errors, wheres = None, [], args.corner
     if args.per_run:
         runs = {}
         for bench in args.bench:
             found, missed = per_run(args.folder, bench)
             runs.update(found)
             errors += missed
-        wheres = args.where or sorted({where for _, where in runs}) or args.corner
+        wheres = sorted({where for _, where in runs}) or args.corner
     text, failed = report(args.title, command, printout, args.bench, wheres, status, runs, errors, args.about)
     Path(args.out).write_text(text)
     print(text)
