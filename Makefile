@@ -50,11 +50,24 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# bash's time prints each configuration's CPU time (its processes and their children) after its run.
+# The main configuration runs in front. The others run beside it at a lower priority, so that they take the
+# cores that its last long climbs leave idle; their printouts follow the main one's. bash's time prints each
+# configuration's CPU time (its processes and their children) after its run.
+MAIN_CONFIG := signoff/blaze_rx.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 signoff: venv gmid rtl layout extract
-	@status=0; for config in $(CONFIGS); do \
-	    TIMEFORMAT="cpu time of $$config: %U s user, %S s system, %R s elapsed"; \
-	    time signoff run $$config || status=1; \
+	@mkdir -p build/side; rm -f build/side/*.log build/side/*.status; status=0; \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( TIMEFORMAT="cpu time of $$config: %U s user, %S s system, %R s elapsed"; \
+	      time nice -n 10 signoff run $$config; echo $$? > build/side/$$name.status ) > build/side/$$name.log 2>&1 & \
+	done; \
+	TIMEFORMAT="cpu time of $(MAIN_CONFIG): %U s user, %S s system, %R s elapsed"; \
+	time signoff run $(MAIN_CONFIG) || status=1; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/side/$$name.log; \
+	    [ "$$(cat build/side/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed or did not finish"; status=1; }; \
 	done; exit $$status
 
 # Each block's short bench once at every crossing, outside CI, written to doc/crossings.md.

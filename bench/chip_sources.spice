@@ -1,3 +1,10 @@
+* INTEGRATION
+* The climb carries a 1.3 GHz tone for about 2 us. Trapezoidal integration does not damp the LC tank as Gear does,
+* and at reltol 2e-4 it takes about 1.7 times fewer steps than Gear at 1e-4. At the four corners every climb ended at
+* the code that the AC sweep ranks best ("Whole-chain bench failures", section "CI time"). This card overrides the
+* configuration's options.
+.option method=trap reltol=2e-4
+
 * SIGNALS
 .param f_rf=1.3g f_lo=1.16g
 * Available amplitudes into a matched 100 ohm load, equal to each side's open-circuit amplitude.

@@ -134,7 +134,44 @@ The top bench takes about 8 CPU minutes at tt, most of it in the climb at steps 
 | reltol 3e-4 | 6 min 26 s | 9 | 22.377 |
 | reltol 1e-3 | 3 min 37 s | 9 | 22.279 |
 
-The code holds, but the gain moves by 0.13 and 0.23 dB, over the 0.05 dB that we allow, so the top bench keeps reltol 1e-4. The cal bench keeps it too: a decision there rests on steps of about 2 mV at hold levels near 0.5 V, where reltol 1e-3 allows 0.5 mV of error. Each check of a looser cal deck would take nine runs of 10 to 20 CPU minutes. The CPU saved in this issue comes from the merged fingers of the extracted core, from the comparator benches' 0.5 ns step, and from keeping the crossings and the faults on short benches.
+The code holds, but the gain moves by 0.13 and 0.23 dB, over the 0.05 dB that we allow, so the top bench keeps reltol 1e-4. The cal bench keeps it too: a decision there rests on steps of about 2 mV at hold levels near 0.5 V, where reltol 1e-3 allows 0.5 mV of error. Each check of a looser cal deck would take nine runs of 10 to 20 CPU minutes. (The climbs later moved to the trapezoidal rule; see the next section.) The CPU saved in this issue comes from the merged fingers of the extracted core, from the comparator benches' 0.5 ns step, and from keeping the crossings and the faults on short benches.
+
+## CI time: Gear's step-dependent damping, and the order of the long runs
+
+CI on a clean clone of commit fba927b took 59 minutes against the 35 that we aim for; the main configuration alone took 48.5, 95 % of its CPU in the 13 climbs of benches top and cal. Counted in ngspice (`rusage all` on the first 400 ns of top at tt, the deck that signoff wrote in that run), 82 % of the time goes into the matrix load (device evaluation), at steps near 9 ps that the truncation error sets, with 31 % of the time points rejected. The extracted core is not the cause: the same 400 ns with the schematic core took as long (232 against 217 s, three runs at a time; 1292 against 1312 equations). ngspice lowers trtol from 7 to 1 whenever a circuit holds XSPICE devices, as the logic's bridges are.
+
+Runs of the whole top bench at tt on that deck, one ngspice thread each, three or four at a time on the machine (so the CPU times compare only roughly):
+
+| Integration | Time points | CPU | Code | cg_db |
+|---|---|---|---|---|
+| Gear, reltol 1e-4 (as in CI) | 142,951 | 708 s | 7 | 24.6214 |
+| Gear, reltol 1e-4, KLU solver | 142,954 | 798 s | 7 | 24.6214 |
+| Gear, reltol 1e-4, trtol 2 (`set xtrtol=2`) | 111,284 | 637 s | 7 | 24.5789 |
+| Gear, reltol 2e-4 | 111,289 | 633 s | 7 | 24.5787 |
+| Gear, reltol 1e-4, trtol 7 | 81,131 | 365 s | 6 | 24.5927 |
+| trapezoidal, reltol 1e-4 | 98,855 | 607 s | 7 | 24.6546 |
+| trapezoidal, reltol 2e-4 | 78,230 | 413 s | 7 | 24.6591 |
+| trapezoidal, reltol 1e-4, trtol 2 | 78,213 | 427 s | 7 | 24.6591 |
+
+Gear's gain falls as its steps grow (24.621, 24.579, and code 6 at trtol 7, where the steps reach the 20 ps ceiling), as numerical damping of the tank would make it; the trapezoidal rule gives 24.655 and 24.659 dB at reltol 1e-4 and 2e-4, 0.004 dB apart. The climbing decks (bench top and the cal bench's calibration deck, through `bench/chip_sources.spice`) now run the trapezoidal rule at reltol 2e-4; every other bench keeps the configuration's Gear at 1e-4.
+
+The 13 climbs were run again with that change (`signoff sim signoff/blaze_rx.toml top cal -j 8`, 8 runs at a time) against the CI run of fba927b:
+
+| Run | Gear, reltol 1e-4 (CI of fba927b) | trapezoidal, reltol 2e-4 |
+|---|---|---|
+| top tt | code 7, 24.6214 dB | code 7, 24.6591 dB |
+| top ss_cold | code 4, 25.2733 dB | code 5, 25.2999 dB |
+| top ss_hot | code 4, 22.9932 dB | code 4, 23.0241 dB |
+| top ff_cold | code 10, 25.6656 dB | code 10, 25.6906 dB |
+| cal tt from 0, 15, 10 | code 7, gap 0 | code 7, gap 0 |
+| cal ss_cold from 0 | code 5, gap 0 | code 5, gap 0 |
+| cal ss_cold from 15 | code 4, gap 0.055 dB | code 5, gap 0 |
+| cal ss_hot from 0, 15 | code 4, gap 0 | code 4, gap 0 |
+| cal ff_cold from 0, 15 | code 10, gap 0 | code 10, gap 0 |
+
+Where the code holds, the gain moves by 0.025 to 0.038 dB. Two climbs at ss_cold changed their code, both from 4 to 5, the code that the AC sweep ranks best (codes 4 and 5 differ by 0.055 dB there). The 13 climbs took 22 minutes with 8 at a time; in the CI run of fba927b each took 14 to 29 minutes.
+
+signoff starts runs in the order of the rows. In the CI run of fba927b the own row cal_gap_start10 came after the short benches, so its climb started at minute 30 and the last long runs ended alone. It is now the first own row. `make test` also runs the crossings and lna_core configurations beside the main one at a lower priority (`nice -n 10`), so that they take the cores that the last climbs leave idle.
 
 ## Detector step at the crossings: a bias that tracks gm·R is not enough
 
