@@ -100,8 +100,8 @@ A second review read the chain as first built, with the results of its first ful
    * - R12
      - CI time was at its aim before the layout, the model and the faults.
      - minor
-     - The chain benches simulate the extracted core with each device's fingers merged. The comparator benches run at a 0.5 ns step. Crossings and faults run short benches only. The whole-chain mismatch run is a make target outside CI.
-     - CPU time of each configuration and bench in the README. Not met: CI took 59 minutes on a clean clone of commit fba927b (the main configuration 48.5), partly while sharing the machine with the mismatch runs. A looser tolerance moved the gain by more than 0.05 dB, so it was not taken.
+     - The chain benches simulate the extracted core with each device's fingers merged. The comparator benches run at a 0.5 ns step. Crossings and faults run short benches only. The whole-chain mismatch run is a make target outside CI. The climbs (benches top and cal) integrate by the trapezoidal rule at reltol 2e-4: Gear's gain fell as its steps grew, and a looser Gear moved the gain by more than 0.05 dB. The long start-code-10 climb is the first own row, and the crossings and lna_core configurations run beside the main one at a lower priority.
+     - CPU time of each configuration and bench in the README. CI on a clean clone of commit b25fb77 took 23.8 minutes (59 on fba927b). Against Gear at 1e-4, the 13 climbs kept their codes except two at ss_cold, which moved from code 4 to the swept best code 5, and the gain moved by 0.025 to 0.038 dB (whole-chain failure notes, section "CI time").
    * - R13
      - The LNA's bias replica ran at Vds = Vgs, so the current a side ranged from 1.51 to 2.28 mA over the corners.
      - serious

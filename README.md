@@ -16,11 +16,11 @@ The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icar
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|---|---|
-| Conversion gain, 1.3 GHz to 140 MHz, after calibration (dB) | top | 24.62 | 25.27 | 22.99 | 25.67 | ≥ 18 |
-| Supply current in operation (mA) | top | 6.54 | 6.08 | 6.20 | 6.89 | ≤ 10 at tt |
-| Code found from start code 8 | top | 7 | 4 | 4 | 10 | |
-| Calibrated gain below the best code, from codes 0 and 15 (dB) | cal | 0, 0 | 0, 0.05 | 0, 0 | 0, 0 | ≤ 1 |
-| Code found from codes 0 and 15, and best swept code | cal | 7, 7, 7 | 5, 4, 5 | 4, 4, 4 | 10, 10, 10 | |
+| Conversion gain, 1.3 GHz to 140 MHz, after calibration (dB) | top | 24.66 | 25.30 | 23.02 | 25.69 | ≥ 18 |
+| Supply current in operation (mA) | top | 6.54 | 6.08 | 6.21 | 6.89 | ≤ 10 at tt |
+| Code found from start code 8 | top | 7 | 5 | 4 | 10 | |
+| Calibrated gain below the best code, from codes 0 and 15 (dB) | cal | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ≤ 1 |
+| Code found from codes 0 and 15, and best swept code | cal | 7, 7, 7 | 5, 5, 5 | 4, 4, 4 | 10, 10, 10 | |
 | Calibrated gain below the best code from code 10 (dB), code found | cal | 0, 7 | | | | ≤ 1 (own row) |
 | Lowest load peak, code 15 (GHz) | tune | 1.122 | 1.097 | 1.095 | 1.151 | ≤ 1.196 |
 | Highest load peak, code 0 (GHz) | tune | 1.499 | 1.447 | 1.445 | 1.560 | ≥ 1.404 |
@@ -37,7 +37,7 @@ The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icar
 | Largest first and second decision offset of the 10 samples (mV) | comparator_climb | 0.37, 0.30 | | | | ≤ 1 (own rows) |
 | Unknown outputs after reset, failed checks of the climb bench | rtl | 0, 0 | | | | 0, 0 |
 
-All columns come from one full run, `signoff run signoff/blaze_rx.toml` as `make test` makes it in `.ci/run`, on a clean clone of commit fba927b. The comparator's mismatch runs are made at tt only. Blank cells were not run. The drawn core's own configuration passes (`signoff run signoff/lna_core.toml`: DRC clean, LVS match, 36,270 um², 829 fF of wiring), and the short benches at the ten crossings are in `doc/crossings.md`.
+All columns come from one full run, `signoff run signoff/blaze_rx.toml` as `make test` makes it in `.ci/run`, on a clean clone of commit b25fb77. The climbs of benches top and cal integrate by the trapezoidal rule at reltol 2e-4, every other bench by Gear at reltol 1e-4 (see the whole-chain failure notes, section "CI time"). The comparator's mismatch runs are made at tt only. Blank cells were not run. The drawn core's own configuration passes (`signoff run signoff/lna_core.toml`: DRC clean, LVS match, 36,270 um², 829 fF of wiring), and the short benches at the ten crossings are in `doc/crossings.md`.
 
 ![Tank impedance at both ends of the tuning range, tt, extracted core, bench tune](doc/plots/tank_impedance.png)
 ![Tank gain at 1.3 GHz by bank code with the LO off, tt, extracted core, bench cal](doc/plots/code_gain.png)
@@ -70,37 +70,39 @@ make         # Python environment, gm/ID tables, the logic for d_cosim, then the
 make test    # pytest, then signoff run on each configuration in signoff/
 ```
 
-Other targets: `make layout` draws `build/gds/lna_core.gds`, `make extract` writes the extracted core that the benches simulate, `make crossings` runs each block's short bench at the ten crossings into `doc/crossings.md`, and `make mismatch` runs the cal bench over five mismatch samples from start codes 0 and 10 into `doc/mismatch.md`. The last two take 5 and about 30 minutes and are not part of CI.
+Other targets: `make layout` draws `build/gds/lna_core.gds`, `make extract` writes the extracted core that the benches simulate, `make crossings` runs each block's short bench at the ten crossings into `doc/crossings.md`, and `make mismatch` runs the cal bench over five mismatch samples from start codes 0 and 10 into `doc/mismatch.md`. They are not part of CI.
 
-`make` runs `signoff sim signoff/blaze_rx.toml top --corner tt`, the whole chain calibrating and then converting. `make test` runs three configurations in full. `signoff/blaze_rx.toml` holds the specification's rows and our own: every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, and the comparator over ten fixed-seed mismatch samples. `signoff/lna_core.toml` checks the drawn core (DRC, LVS, extraction) with one row on the core alone. `signoff/crossings.toml` runs the short benches at the ten crossings of the specification's ranges beyond its four corners. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and is not a sign-off.
+`make` runs `signoff sim signoff/blaze_rx.toml top --corner tt`, the whole chain calibrating and then converting. `make test` runs three configurations in full: the main one in front, the other two beside it at a lower priority, so that they use the cores that its last long runs leave idle; their printouts follow the main one's. `signoff/blaze_rx.toml` holds the specification's rows and our own: every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, and the comparator over ten fixed-seed mismatch samples. `signoff/lna_core.toml` checks the drawn core (DRC, LVS, extraction) with one row on the core alone. `signoff/crossings.toml` runs the short benches at the ten crossings of the specification's ranges beyond its four corners. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and is not a sign-off.
 
 ## CPU time
 
-`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts). From `.ci/run` on a clean clone of commit fba927b, 8 hardware threads, with an empty HOME:
+`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts). From `.ci/run` on a clean clone of commit b25fb77, 8 hardware threads, with an empty HOME, which took 23.8 minutes in all:
 
 | Configuration | User CPU | System CPU | Elapsed |
 |---|---|---|---|
-| signoff/blaze_rx.toml | 277 min (16616 s) | 1.7 min (104 s) | 48.5 min (2913 s) |
-| signoff/crossings.toml | 43 min (2581 s) | 0.3 min (17 s) | 10.0 min (600 s) |
-| signoff/lna_core.toml | 0.4 min (25 s) | 0 min (1 s) | 0.2 min (11 s) |
+| signoff/blaze_rx.toml | 182 min (10917 s) | 1.4 min (82 s) | 23.4 min (1404 s) |
+| signoff/crossings.toml, beside it at lower priority | 38 min (2303 s) | 0.3 min (19 s) | 23.2 min (1394 s) |
+| signoff/lna_core.toml, beside it at lower priority | 0.6 min (39 s) | 0.1 min (3 s) | 2.6 min (154 s) |
 
-The whole `.ci/run` took 59 minutes, over the 35 minutes that we aim for. Its last 24 minutes shared the machine with six runs of `make mismatch`, so the second half of the main configuration and the crossings ran slower than they would alone. Each bench's time below is the span of its run folder's files in that run, with one ngspice thread a run and up to eight runs at once:
+Each bench's time below is the span of its run folder's files in that run, with one ngspice thread a run and up to eight runs of a configuration at once:
 
-| Bench | Runs | Time a run |
-|---|---|---|
-| cal | 9 (four corners from codes 0 and 15, tt from code 10) | 14 to 29 min |
-| top | 4 | 18 to 22 min |
-| detector_step | 16 | 40 to 50 s |
-| comparator_climb | 10 samples | 35 s |
-| comparator_offset | 10 samples | 30 s |
-| noise, sparam, tune, detector_quiet, bias_current | 4 each | 0 to 7 s |
-| chain_gain (crossings) | 10 | about 1 min alone, more while sharing |
+| Configuration | Bench | Runs | Time a run |
+|---|---|---|---|
+| blaze_rx | cal | 9 (four corners from codes 0 and 15, tt from code 10) | 7.8 to 14.0 min |
+| blaze_rx | top | 4 | 8.6 to 10.4 min |
+| blaze_rx | detector_step | 16 | 41 to 49 s |
+| blaze_rx | comparator_climb | 10 samples | 35 to 41 s |
+| blaze_rx | comparator_offset | 10 samples | 31 to 34 s |
+| blaze_rx | noise, sparam, tune, detector_quiet, bias_current | 4 each | 0 to 10 s |
+| crossings | chain_gain | 10 | 8.1 to 13.2 min, at the lower priority while the climbs ran |
+| crossings | detector_step | 40 | 0.7 to 5.7 min, likewise |
+| crossings | detector_quiet, tune, bias_current | 10 each | 0 to 55 s |
 
-The cal and top benches take 95 % of the CPU. The extracted core made them slower (bench top at tt took 8 CPU minutes on the schematic and 15 on the extracted core), and a looser tolerance moves the gain too far (see the chain failure notes), so cutting CI time back under its aim stays open.
+By these spans the climbs of top and cal take about three quarters of the main configuration's CPU. In the CI run of commit fba927b, with Gear at reltol 1e-4 and the configurations one after another, CI took 59 minutes (48.5 for the main configuration); the comparison of the two integrations is in the whole-chain failure notes.
 
 ## Open items
 
-These are not built yet and stand in `signoff/pending`, which CI prints: the Verilog-A model with its rows (calibration from every start code with coil spread and mismatch, IIP3, agreement with the transistors), the OpenROAD flow of cal_ctrl, the two planted faults that come with the model and the logic, and the datasheet. CI time is over its aim (above). Thin margins that hold today: the LNA current at ff, 1.32 V, 85 °C with worst-case passives (2.197 mA against 2.2 mA, `doc/crossings.md`), the least stability factor (1.0048, whose cause is in `doc/lna_core.md`) and the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV).
+These are not built yet and stand in `signoff/pending`, which CI prints: the Verilog-A model with its rows (calibration from every start code with coil spread and mismatch, IIP3, agreement with the transistors), the OpenROAD flow of cal_ctrl, the two planted faults that come with the model and the logic, and the datasheet. Thin margins that hold today: the LNA current at ff, 1.32 V, 85 °C with worst-case passives (2.197 mA against 2.2 mA, `doc/crossings.md`), the least stability factor (1.0048, whose cause is in `doc/lna_core.md`) and the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV).
 
 ## Benches
 

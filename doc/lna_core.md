@@ -46,7 +46,7 @@ The varactor is an accumulation-mode PMOS with its gate on the tank and its sour
 
 ## Results
 
-Extracted core (merged fingers), with the mixer and detector as schematic loads (detector off, LO off), coils as above. From the full `signoff run signoff/blaze_rx.toml` on a clean clone of commit fba927b that the README's table also comes from, benches tune, noise, sparam and bias_current.
+Extracted core (merged fingers), with the mixer and detector as schematic loads (detector off, LO off), coils as above. From the full `signoff run signoff/blaze_rx.toml` on a clean clone of commit b25fb77 that the README's table also comes from, benches tune, noise, sparam and bias_current (the same figures as in the run of fba927b).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
