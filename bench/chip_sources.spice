@@ -1,8 +1,8 @@
 * INTEGRATION
 * The climb carries a 1.3 GHz tone for about 2 us. Trapezoidal integration does not damp the LC tank as Gear does,
-* and at reltol 2e-4 it takes about 1.7 times fewer steps than Gear at 1e-4. At the four corners every climb ended at
-* the code that the AC sweep ranks best ("Whole-chain bench failures", section "CI time"). This card overrides the
-* configuration's options.
+* and at reltol 2e-4 it takes about 1.8 times fewer time points than Gear at 1e-4. At the four corners every climb
+* ended at the code that the AC sweep ranks best ("Whole-chain bench failures", section "CI time"). This card
+* overrides the configuration's options.
 .option method=trap reltol=2e-4
 
 * SIGNALS
