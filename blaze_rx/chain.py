@@ -18,15 +18,29 @@ ROOT = Path(__file__).resolve().parent.parent
 BITS = ("b3", "b2", "b1", "b0")
 
 
-def chip(header, netlist, vdd, code, lo_on):
-    """The chain in operation (cal_en low), with the track switches held on so the holds have a DC path."""
-    a_op = measure.available_amplitude(-50)
+def rf_sources(tones):
+    """Each side's source as one sine a tone in series, the first carrying the AC drive."""
+    lines = []
+    for side, phase in (("p", 0), ("n", 180)):
+        for index, (amplitude, frequency) in enumerate(tones):
+            top = f"rfs_{side}" if index == 0 else f"rfs{index}_{side}"
+            bottom = f"rfs{index + 1}_{side}" if index + 1 < len(tones) else "0"
+            ac = f"ac 0.5 {phase}" if index == 0 else ""
+            lines.append(f"Vrf{index}_{side} {top} {bottom} dc 0 {ac} sin(0 {amplitude:.6g} {frequency:g} 0 0 {phase})")
+    return lines
+
+
+def chip(header, netlist, vdd, code, lo_on, tones=None):
+    """The chain in operation (cal_en low), with the track switches held on so the holds have a DC path.
+
+    tones lists each RF tone's available amplitude and frequency, by default -50 dBm at 1.3 GHz.
+    """
+    tones = tones or [(measure.available_amplitude(-50), F_RF)]
     a_lo = measure.available_amplitude(0) if lo_on else 0.0
     levels = [vdd if code >> (3 - index) & 1 else 0.0 for index in range(4)]
     return [f".include {header}", f".include {netlist}", f".include {ROOT}/ip/blaze_rx.spice",
             "Vdd vdd 0 {vdd}", "Iref 0 iref 20u", "Rref iref 0 2meg",
-            f"Vrf_p rfs_p 0 dc 0 ac 0.5 sin(0 {a_op:.6g} {F_RF:g} 0 0 0)",
-            f"Vrf_n rfs_n 0 dc 0 ac 0.5 180 sin(0 {a_op:.6g} {F_RF:g} 0 0 180)",
+            *rf_sources(tones),
             "Rrf_p rfs_p rfb_p 50", "Rrf_n rfs_n rfb_n 50", "Cblock_p rfb_p rf_p 100p", "Cblock_n rfb_n rf_n 100p",
             f"Vlo_p los_p 0 dc 0 sin(0 {a_lo:.6g} {F_LO:g} 0 0 0)",
             f"Vlo_n los_n 0 dc 0 sin(0 {a_lo:.6g} {F_LO:g} 0 0 180)",

@@ -1,0 +1,153 @@
+"""Model parameters from block simulations."""
+
+import math
+
+import numpy as np
+
+from .measure import MeasureError
+
+F_TONE = 1.3e9
+COIL_Q = 7.0
+
+
+def coil(inductance_per_side):
+    """Differential series inductance and resistance of a coil pair with Q = 7 at 1.3 GHz."""
+    inductance = 2 * inductance_per_side
+    return inductance, 2 * math.pi * F_TONE * inductance / COIL_Q
+
+
+def drain_source(voltages, currents):
+    """Split the drain currents of every code into one source current and the drain's own admittance.
+
+    The current through the drain port is i = i0 - y v, since the cascode's drain capacitance and conductance
+    sit ahead of the port and carry a current that follows the tank's swing. Returns i0, y and the largest
+    residual relative to |i0|.
+    """
+    voltages, currents = np.asarray(voltages, complex), np.asarray(currents, complex)
+    if voltages.shape != currents.shape or voltages.size < 3 or np.any(voltages == 0):
+        raise MeasureError("the drain split needs three non-zero swings or more, each with its current")
+    design = np.column_stack([np.ones_like(voltages), -voltages])
+    (source, admittance), *_ = np.linalg.lstsq(design, currents, rcond=None)
+    if source == 0:
+        raise MeasureError("the drain split found no source current")
+    residual = float(np.max(np.abs(design @ np.array([source, admittance]) - currents)) / abs(source))
+    return complex(source), complex(admittance), residual
+
+
+def tank_shunt(frequency, voltage, current, inductance, resistance):
+    """Conductance and capacitance of the tank without its coils, from v / i at one frequency.
+
+    The current is the source current into the tank, the voltage the tank's differential swing.
+    """
+    if not (current != 0 and voltage != 0 and frequency > 0):
+        raise MeasureError("the tank's voltage, current and frequency must be non-zero")
+    omega = 2 * math.pi * frequency
+    admittance = current / voltage - 1 / (resistance + 1j * omega * inductance)
+    conductance, capacitance = admittance.real, admittance.imag / omega
+    if conductance <= 0 or capacitance <= 0:
+        raise MeasureError(f"tank shunt of {conductance:.3g} S and {capacitance:.3g} F is not a lossy capacitor")
+    return float(conductance), float(capacitance)
+
+
+def bank_weights(values):
+    """Fixed part and the weights of bits 3 to 0 that fit the 16 codes' values by least squares.
+
+    Returns the fixed part, the four weights (MSB first) and the largest residual.
+    """
+    values = np.asarray(values, float)
+    if values.shape != (16,) or not np.all(np.isfinite(values)):
+        raise MeasureError("bank fit needs 16 finite values, one a code")
+    bits = np.array([[code >> shift & 1 for shift in (3, 2, 1, 0)] for code in range(16)], float)
+    design = np.hstack([np.ones((16, 1)), bits])
+    solution, *_ = np.linalg.lstsq(design, values, rcond=None)
+    residual = float(np.max(np.abs(design @ solution - values)))
+    return float(solution[0]), [float(weight) for weight in solution[1:]], residual
+
+
+def varactor(tunes, capacitances, middle):
+    """Slope and curvature of the tank capacitance against vtune about its middle, through three points."""
+    tunes, capacitances = np.asarray(tunes, float), np.asarray(capacitances, float)
+    if tunes.shape != (3,) or capacitances.shape != (3,) or len(set(tunes)) != 3:
+        raise MeasureError("the varactor fit needs three distinct vtune points")
+    curvature, slope, _ = np.polyfit(tunes - middle, capacitances, 2)
+    return float(slope), float(curvature)
+
+
+def detector_law(swings, levels, reference, degree=4):
+    """Coefficients d0, d1, ... of level = sum of dk u^k with u = ln(swing / reference), by least squares.
+
+    A successive-detection detector is logarithmic in its middle and flattens at both ends; a quartic in u
+    follows it to about 1 mV over 20 to 320 mV. The law must rise over the whole range of swings, or the climb
+    would read a better code as worse. Returns the coefficients, lowest order first, and the largest residual.
+    """
+    swings, levels = np.asarray(swings, float), np.asarray(levels, float)
+    if swings.shape != levels.shape or swings.size < degree + 2:
+        raise MeasureError(f"the detector law needs {degree + 2} swings or more, each with a level")
+    if np.any(swings <= 0) or not np.all(np.isfinite(levels)):
+        raise MeasureError("swings must be positive and levels finite")
+    u = np.log(swings / reference)
+    coefficients = np.polyfit(u, levels, degree)
+    grid = np.linspace(u.min(), u.max(), 200)
+    if np.any(np.polyval(np.polyder(coefficients), grid) <= 0):
+        raise MeasureError(f"the detector's level does not rise over {swings.min():.3g} to {swings.max():.3g} V")
+    residual = float(np.max(np.abs(np.polyval(coefficients, u) - levels)))
+    return [float(value) for value in coefficients[::-1]], residual
+
+
+def cubic_term(amplitude, fundamental, intermod, gain_fundamental=1.0, gain_intermod=1.0):
+    """Input-referred cubic term k3 (1/V^2) of y = x + k3 x^3 from a two-tone test of equal tones.
+
+    amplitude is each input tone's amplitude; fundamental and intermod are output amplitudes, and the two gains
+    are the linear filter's magnitudes at their frequencies, which are divided out. The term is taken as
+    compressive, so it is negative.
+    """
+    if not (amplitude > 0 and fundamental > 0 and intermod > 0 and gain_fundamental > 0 and gain_intermod > 0):
+        raise MeasureError("a two-tone fit needs positive amplitudes and gains")
+    ratio = (intermod / gain_intermod) / (fundamental / gain_fundamental)
+    return -4 * ratio / (3 * amplitude**2)
+
+
+def intercept_amplitude(k3):
+    """Input amplitude at which the extrapolated third-order product equals the fundamental."""
+    if k3 == 0 or not math.isfinite(k3):
+        raise MeasureError("a zero cubic term has no intercept")
+    return math.sqrt(4 / (3 * abs(k3)))
+
+
+def decision_offsets(first, second, period):
+    """Comparator offset and hold droop from the climb's first and second decision offsets.
+
+    The first decision's trial is on hold B and the second's on hold A, and each offset is the rise of the trial
+    at which the decision turns. A fixed comparator offset (hold A less hold B) moves the two in opposite
+    directions, and the droop of the older hold over one code period moves both alike. Returns the offset in V
+    and the droop in V/s.
+    """
+    if not period > 0:
+        raise MeasureError("the code period must be positive")
+    return (second - first) / 2, -(first + second) / 2 / period
+
+
+def commutation_fundamental(lo_amplitude, switch_voltage, points=4096):
+    """Fundamental amplitude of tanh(a sin(t) / v), the quad's smooth commutation, for a sine LO."""
+    if not (lo_amplitude > 0 and switch_voltage > 0):
+        raise MeasureError("the LO amplitude and switch voltage must be positive")
+    angle = 2 * np.pi * np.arange(points) / points
+    return float(2 * np.mean(np.tanh(lo_amplitude * np.sin(angle) / switch_voltage) * np.sin(angle)))
+
+
+def rc_gain(resistance, capacitance, frequency):
+    return resistance / abs(1 + 2j * math.pi * frequency * resistance * capacitance)
+
+
+def iip3_dbm(tone_dbm, fundamental, intermod):
+    """Input IP3 from each tone's available power and the output amplitudes of a fundamental and its product."""
+    if not (fundamental > 0 and intermod > 0):
+        raise MeasureError("IIP3 needs positive output amplitudes")
+    return tone_dbm + 10 * math.log10(fundamental / intermod)
+
+
+def slope(low_dbm, low_amplitude, high_dbm, high_amplitude):
+    """dB of output per dB of input between two levels."""
+    if not (low_amplitude > 0 and high_amplitude > 0) or high_dbm == low_dbm:
+        raise MeasureError("a slope needs two levels and positive amplitudes")
+    return 20 * math.log10(high_amplitude / low_amplitude) / (high_dbm - low_dbm)

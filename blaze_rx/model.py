@@ -1,0 +1,484 @@
+"""Command bench model: block simulations at the corner, the Verilog-A model's parameters, then the model's runs.
+
+Figures, every one from the model (model/blaze_rx.va) with parameters from this run's block simulations:
+gap_db (calibration from every start code with the coils at -5, 0 and +5 %), and at the corners iip3_dbm and
+cg_err_db (model against the transistors at the same corner and code).
+
+A mismatch sample (SIGNOFF_SEED set) simulates again only what mismatch moves in the calibration: the tank
+response of every code, the detector's transfer and the comparator's decisions in the climb's own sequence. The
+third-order terms and the mixer's gain are not simulated there, since they do not enter the calibration.
+"""
+
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import chain, fit, measure, spice
+from .measure import MeasureError
+from .post import first_rise
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = ("b3", "b2", "b1", "b0")
+F_RF, F_LO, F_IF = 1.3e9, 1.16e9, 140e6
+CODE_PERIOD = 150e-9
+COIL_SHIFTS = (-0.05, 0.0, 0.05)
+LD = 4e-9                                   # load coil a side, as in ip/blaze_rx.spice
+LO_SWITCH = 0.1                             # quad commutation width, the switches' overdrive
+IF_LOAD = (1240.0, 0.28e-12)                # differential: two 620 ohm loads, 0.5 pF pins with routing and drains
+TANK_FREQUENCIES = tuple(1.28e9 + 10e6 * step for step in range(7))
+DETECTOR_SWINGS = (0.02, 0.03, 0.045, 0.067, 0.1, 0.15, 0.225, 0.32)
+DETECTOR_STEP = 60e-9
+TWO_TONE_LNA_DBM = -25.0
+MIXER_SINGLE, MIXER_TWO = 0.02, 0.06        # tank-level amplitudes for gain and for intermodulation
+IIP3_LEVELS_DBM = (-40.0, -34.0)
+
+
+def bit_levels(code, vdd):
+    return [vdd if code >> (3 - index) & 1 else 0.0 for index in range(4)]
+
+
+# BLOCK SIMULATIONS
+
+def sensed_top(text):
+    """ip/blaze_rx.spice's top level with the LNA's drains joined to the tank through zero-volt sources.
+
+    The copy lets the tank deck read the drain current, so the tank's load impedance is its voltage over that
+    current. It fails if the LNA's instance line is not found as expected.
+    """
+    match = re.search(r"(?ms)^\.subckt blaze_rx .*?^\.ends blaze_rx", text)
+    if not match:
+        raise MeasureError("ip/blaze_rx.spice holds no subcircuit blaze_rx")
+    body = match[0]
+    joined = re.compile(r"(?m)^(xlna vdd vss g_p g_n s_p s_n) tank_p tank_n (tank_p tank_n .*lna_core)$")
+    if len(joined.findall(body)) != 1:
+        raise MeasureError("the LNA's instance line in ip/blaze_rx.spice is not the expected one")
+    body = joined.sub(r"\1 d_p d_n \2\nVsense_p d_p tank_p 0\nVsense_n d_n tank_n 0", body)
+    return body.replace(".subckt blaze_rx ", ".subckt blaze_rx_sensed ", 1).replace(".ends blaze_rx", ".ends blaze_rx_sensed")
+
+
+def tank_deck(header, netlist, vdd):
+    """AC response of every code at four frequencies near the tone, and of code 8 at three vtune levels."""
+    sensed = sensed_top((ROOT / "ip/blaze_rx.spice").read_text())
+    lines = ["model: tank response of every code", *chain.chip(header, netlist, vdd, 0, False), sensed]
+    lines = [line.replace(" blaze_rx", " blaze_rx_sensed") if line.startswith("xdut ") else line for line in lines]
+    lines.append(".control")
+    points = ["vdd/2"] * 16 + ["0", "vdd"]
+    codes = list(range(16)) + [8, 8]
+    for index, (code, tune) in enumerate(zip(codes, points)):
+        for bit, level in zip(BITS, bit_levels(code, vdd)):
+            lines.append(f"alter v{bit} dc = {level:g}")
+        tune_level = {"vdd/2": vdd / 2, "0": 0.0, "vdd": vdd}[tune]
+        lines += [f"alter vtune dc = {tune_level:g}",
+                  f"ac lin {len(TANK_FREQUENCIES)} {TANK_FREQUENCIES[0]:g} {TANK_FREQUENCIES[-1]:g}",
+                  "let vt = v(xdut.tank_p) - v(xdut.tank_n)",
+                  "let it = (i(v.xdut.vsense_p) - i(v.xdut.vsense_n)) / 2",
+                  f"wrdata tank{index}.txt vt it"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def tank_response(folder):
+    """Per code and vtune point: shunt conductance and capacitance at 1.3 GHz; the gain at each frequency.
+
+    Returns the shunts, the gains, the source current per volt of available amplitude and the drain split's
+    largest residual.
+    """
+    inductance, resistance = fit.coil(LD)
+    at, drive = TANK_FREQUENCIES.index(F_RF), 0.5
+    voltages, currents, gains = [], [], []
+    for index in range(18):
+        frequency, (voltage, current) = measure.read_wrdata(folder / f"tank{index}.txt", "cc")
+        if not np.allclose(frequency, TANK_FREQUENCIES, rtol=1e-6, atol=0):
+            raise MeasureError(f"tank{index}.txt does not hold the frequencies {TANK_FREQUENCIES}")
+        voltages.append(voltage[at])
+        currents.append(current[at])
+        gains.append(np.abs(voltage) / drive)
+    source, admittance, residual = fit.drain_source(voltages[:16], currents[:16])
+    shunts = [fit.tank_shunt(F_RF, voltage, source, inductance, resistance) for voltage in voltages]
+    return shunts, np.array(gains), abs(source) / drive, residual
+
+
+def detector_deck(header, netlist, vdd):
+    """The detector alone, tracking on hold A through a staircase of tank swings, each held 60 ns."""
+    steps = []
+    for index, amplitude in enumerate(DETECTOR_SWINGS):
+        start = (index + 1) * DETECTOR_STEP
+        steps.append(f"{start:g} {amplitude:g} {start + DETECTOR_STEP - 1e-12:g} {amplitude:g}")
+    stop = (len(DETECTOR_SWINGS) + 1) * DETECTOR_STEP
+    staircase = f"pwl(time, 0, 0, {DETECTOR_STEP - 1e-12:g}, 0, " + ", ".join(s.replace(" ", ", ") for s in steps) + ")"
+    return f"""model: detector transfer
+.include {header}
+.include {netlist}
+Vdd vdd 0 {vdd:g}
+Iib ib 0 pwl(0 0 10n 0 10.1n 20u)
+Ven en_s 0 pwl(0 0 10n 0 10.1n {vdd:g})
+Vta ta_s 0 pwl(0 0 20n 0 20.1n {vdd:g})
+Ren en_s cal_en 200
+Rta ta_s trk_a 200
+Rtb trk_b 0 200
+* Steps fall on zero crossings: 60 ns is 78 periods of the tone.
+Brfp rfp 0 V = {vdd:g} + 0.5 * {staircase} * sin(2 * pi * {F_RF:g} * time)
+Brfn rfn 0 V = {vdd:g} - 0.5 * {staircase} * sin(2 * pi * {F_RF:g} * time)
+Rrfp rfp in_p 150
+Rrfn rfn in_n 150
+Ctkp in_p 0 50f
+Ctkn in_n 0 50f
+xdet vdd 0 cal_en in_p in_n trk_a trk_b hold_a hold_b ib detector
+Ccmpa hold_a 0 10f
+Ccmpb hold_b 0 10f
+.control
+save v(in_p) v(in_n) v(hold_a)
+tran 10p {stop:g} 0 10p
+wrdata detector.txt v(in_p)-v(in_n) v(hold_a)
+.endc
+.end
+"""
+
+
+def detector_levels(folder):
+    """Each step's swing (Fourier amplitude over its last 50 ns) and hold level (mean of its last 10 ns)."""
+    time, (swing, hold) = measure.read_wrdata(folder / "detector.txt", "rr")
+    swings, levels = [], []
+    for index in range(len(DETECTOR_SWINGS)):
+        end = (index + 2) * DETECTOR_STEP
+        swings.append(measure.fourier_amplitude(time, swing, F_RF, end - 50e-9, end))
+        window = (time >= end - 10e-9) & (time <= end)
+        if window.sum() < 3:
+            raise MeasureError(f"detector.txt has too few points before {end:g} s")
+        levels.append(float(np.mean(hold[window])))
+    return np.array(swings), np.array(levels)
+
+
+def comparator_deck(header, netlist):
+    """bench/comparator_climb.spice on this run's cells, with the preamp gain read at the first decision."""
+    text = (ROOT / "bench/comparator_climb.spice").read_text()
+    include = ".include ../ip/comparator.spice"
+    if text.count(include) != 1 or text.count("\n.endc") != 1:
+        raise MeasureError("bench/comparator_climb.spice is not laid out as expected")
+    gain = """
+* PREAMP GAIN
+* The last run holds a 5 mV rise on B at the first decision, read at the latch inputs just before the strobe.
+meas tran lat_p find v(xcmp.lp) at=434n
+meas tran lat_n find v(xcmp.ln) at=434n
+let cmp_gain = abs(lat_p - lat_n) / abs(5e-3 - first / 1000)
+echo cmp_gain = $&cmp_gain
+.endc"""
+    return text.replace(include, f".include {header}\n.include {netlist}").replace("\n.endc", gain)
+
+
+def figure(log, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+    if len(found) != 1:
+        raise MeasureError(f"the log holds {len(found)} values of {name}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def lna_two_tone_deck(header, netlist, vdd, code):
+    amplitude = measure.available_amplitude(TWO_TONE_LNA_DBM)
+    tones = [(amplitude, 1.30e9), (amplitude, 1.32e9)]
+    stop = chain.SETTLE + chain.WINDOW
+    return "\n".join([f"model: LNA two tones at code {code}", *chain.chip(header, netlist, vdd, code, False, tones),
+                      ".control", "save v(xdut.tank_p) v(xdut.tank_n)", f"tran 20p {stop:g} 0 20p",
+                      "wrdata lna_two_tone.txt v(xdut.tank_p)-v(xdut.tank_n)", ".endc", ".end", ""])
+
+
+def lna_cubic(folder, gains):
+    """The LNA's input-referred cubic term from the tank's tones, with the tank's own response divided out."""
+    time, (tank,) = measure.read_wrdata(folder / "lna_two_tone.txt", "r")
+    stop = chain.SETTLE + chain.WINDOW
+    amplitude = {f: measure.fourier_amplitude(time, tank, f, stop - chain.WINDOW, stop) for f in TANK_FREQUENCIES[::2]}
+    gain = dict(zip(TANK_FREQUENCIES, gains))
+    terms = [fit.cubic_term(measure.available_amplitude(TWO_TONE_LNA_DBM), amplitude[f_fund], amplitude[f_im],
+                            gain[f_fund], gain[f_im]) for f_fund, f_im in ((1.30e9, 1.28e9), (1.32e9, 1.34e9))]
+    return float(np.mean(terms))
+
+
+def mixer_deck(header, netlist, vdd, amplitude, second):
+    """The mixer with the chip's bias, fed at tank level through 150 ohm a side, the LO at 0 dBm."""
+    a_lo = measure.available_amplitude(0)
+    return f"""model: mixer at {amplitude:g} V a tone
+.include {header}
+.include {netlist}
+Vdd vdd 0 {vdd:g}
+Iref 0 iref 20u
+Rref iref 0 2meg
+xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp bias
+Vrfp rfp r2p dc 0 sin(0 {amplitude / 2:g} 1.3g 0 0 0)
+Vrfn rfn r2n dc 0 sin(0 {amplitude / 2:g} 1.3g 0 0 180)
+Vr2p r2p 0 dc {vdd:g} sin({vdd:g} {second / 2:g} 1.32g 0 0 0)
+Vr2n r2n 0 dc {vdd:g} sin({vdd:g} {second / 2:g} 1.32g 0 0 180)
+Rrfp rfp in_p 150
+Rrfn rfn in_n 150
+Vlop lop 0 dc 0 sin(0 {a_lo:.6g} 1.16g 0 0 0)
+Vlon lon 0 dc 0 sin(0 {a_lo:.6g} 1.16g 0 0 180)
+Rlop lop lo_p 50
+Rlon lon lo_n 50
+xmix vdd 0 in_p in_n lo_p lo_n if_p if_n vg_mix vb_lo vb_bleed mixer
+Cifp if_p 0 0.5p
+Cifn if_n 0 0.5p
+.control
+save v(in_p) v(in_n) v(if_p) v(if_n)
+tran 10p 250n 0 10p
+wrdata mixer.txt v(in_p)-v(in_n) v(if_p)-v(if_n)
+.endc
+.end
+"""
+
+
+def mixer_tones(folder, frequencies_in, frequencies_if):
+    time, (tank, intermediate) = measure.read_wrdata(folder / "mixer.txt", "rr")
+    start, stop = 150e-9, 250e-9
+    return ([measure.fourier_amplitude(time, tank, f, start, stop) for f in frequencies_in],
+            [measure.fourier_amplitude(time, intermediate, f, start, stop) for f in frequencies_if])
+
+
+# MODEL
+
+def model_cards(parameters, coil_shift=0.0):
+    tank = {key: parameters[key] for key in ("vdd", "gm", "l_coil", "r_coil", "c_fixed", "c_b3", "c_b2", "c_b1",
+                                             "c_b0", "g_fixed", "g_b3", "g_b2", "g_b1", "g_b0", "vtune_mid",
+                                             "c_var1", "c_var2")}
+    tank["coil_shift"] = coil_shift
+    text = " ".join(f"{key}={value:.9g}" for key, value in tank.items())
+    envelope = " ".join(f"{key}={parameters[key]:.9g}" for key in ("a_tone", "det_ref", "det_0", "det_1", "det_2", "det_3", "det_4",
+                                                                   "droop", "vos", "cmp_gain"))
+    lna = f"k3={parameters['lna_k3']:.9g}" if "lna_k3" in parameters else ""
+    mixer = " ".join(f"{key}={parameters[name]:.9g}" for key, name in (
+        ("gm", "mix_gm"), ("k3", "mix_k3"), ("v_switch", "lo_switch"), ("r_load", "r_if"), ("c_load", "c_if"))
+        if name in parameters)
+    return (f".model lna lna_tank {text} {lna}\n"
+            f".model env cal_envelope {text} {envelope}\n"
+            f".model mix mixer_core {mixer}\n")
+
+
+def code_sources(code, vdd, prefix=""):
+    return "\n".join(f"V{prefix}{bit} {prefix}{bit} 0 {level:g}" for bit, level in zip(BITS, bit_levels(code, vdd)))
+
+
+def carrier_deck(parameters, code, vdd, tones, stop, name):
+    """The carrier view: a 100 ohm source into the LNA and tank, the mixer with its LO, the IF load."""
+    sources, node = [], "src"
+    for index, (amplitude, frequency) in enumerate(tones):
+        bottom = f"src{index + 1}" if index + 1 < len(tones) else "0"
+        sources.append(f"Vrf{index} {node} {bottom} dc 0 sin(0 {2 * amplitude:.9g} {frequency:.10g})")
+        node = bottom
+    return "\n".join([f"model: carrier view, {name}", model_cards(parameters), *sources, "Rsrc src in 100",
+                      code_sources(code, vdd), f"Vtune vtune 0 {vdd / 2:g}",
+                      f"Vlo lo 0 dc 0 sin(0 {measure.available_amplitude(0):.6g} {F_LO:g})",
+                      "Nlna in tank b3 b2 b1 b0 vtune lna", "Nmix tank lo if mix", ".control", "save v(if) v(tank)",
+                      f"tran 20p {stop:g} 0 20p", f"wrdata {name}.txt v(if) v(tank)", ".endc", ".end", ""])
+
+
+def envelope_climb_deck(folder, parameters, coil_shift, start_code, vdd):
+    glue = spice.linked_cosim((ROOT / "bench/cal_ctrl_cosim.spice").read_text(), ROOT, folder)
+    bridges = f"""model: envelope climb from code {start_code}, coils {100 * coil_shift:+g} %
+{model_cards(parameters, coil_shift)}
+Vclk clk 0 pulse(0 {vdd:g} 25n 100p 100p 24.9n 50n)
+Vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd:g})
+Vstart cal_start 0 pwl(0 0 210n 0 210.1n {vdd:g})
+{code_sources(start_code, vdd, "s")}
+Vtune vtune 0 {vdd / 2:g}
+* The comparator is continuous: a single threshold at half the supply samples it.
+Ain [clk rst_n cal_start sb3 sb2 sb1 sb0 cmp] [dclk drst dstart dsc3 dsc2 dsc1 dsc0 dcmp] bridge_in
+.model bridge_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p
+Alogic [dclk drst dstart dsc3 dsc2 dsc1 dsc0 dcmp] [db3 db2 db1 db0 dcal_en dtrk_a dtrk_b daz dlatch ddone] cal_ctrl_vvp
+{re.search(r"(?m)^\.model cal_ctrl_vvp .*$", glue)[0]}
+Aout [db3 db2 db1 db0 dcal_en dtrk_a dtrk_b daz dlatch ddone] [b3 b2 b1 b0 cal_en trk_a trk_b az latch done] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p
+Nenv b3 b2 b1 b0 vtune cal_en trk_a trk_b cmp swing det hold_a hold_b env
+.control
+save v(done) v(b3) v(b2) v(b1) v(b0) v(swing)
+tran 0.2n 3.2u 0 0.5n
+wrdata climb.txt v(done) v(b3) v(b2) v(b1) v(b0) v(swing)
+.endc
+.end
+"""
+    return bridges
+
+
+def envelope_sweep_deck(parameters, vdd):
+    """Every code at every coil value, in one operating point: the swing node is the tank swing at the tone."""
+    lines = ["model: envelope sweep of every code"]
+    for shift_index, shift in enumerate(COIL_SHIFTS):
+        lines.append(model_cards(parameters, shift).replace("env cal_envelope", f"env{shift_index} cal_envelope")
+                     .split("\n")[1])
+    lines += [f"Vtune vtune 0 {vdd / 2:g}", "Voff off 0 0"]
+    for code in range(16):
+        lines.append(code_sources(code, vdd, f"c{code}"))
+        for shift_index in range(len(COIL_SHIFTS)):
+            tag = f"{shift_index}_{code}"
+            bits = " ".join(f"c{code}{bit}" for bit in BITS)
+            lines.append(f"Nenv{tag} {bits} vtune off off off cmp{tag} swing{tag} det{tag} ha{tag} hb{tag} env{shift_index}")
+    lines += [".control", "op"]
+    lines += [f'echo "swing {s} {c} $&v(swing{s}_{c})"' for s in range(len(COIL_SHIFTS)) for c in range(16)]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def sweep_swings(log):
+    found = re.findall(r"(?m)^swing (\d) (\d+) (\S+)\s*$", log)
+    table = np.full((len(COIL_SHIFTS), 16), np.nan)
+    for shift, code, value in found:
+        try:
+            table[int(shift), int(code)] = float(value)
+        except ValueError:
+            raise MeasureError(f"swing {value} is not a number") from None
+    if len(found) != table.size or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise MeasureError("the envelope sweep did not give a positive swing for every code and coil value")
+    return table
+
+
+def climb_code(path, vdd):
+    """The code that a climb ends on; a climb that never raises done is an error."""
+    time, (done, *bits, _) = measure.read_wrdata(path, "rrrrrr")
+    first_rise(time, done, vdd / 2)
+    return int(measure.code_from_levels([bit[-1] for bit in bits], vdd))
+
+
+def worst_gap(swings, found):
+    """The largest gap over every (coil, start code) climb, with where it was found."""
+    worst = (-1.0, None)
+    for (shift, start), code in found.items():
+        gap = measure.gap_db(20 * np.log10(swings[shift]), code)
+        if gap > worst[0]:
+            worst = (gap, (shift, start, code))
+    if worst[1] is None:
+        raise MeasureError("no climb to judge")
+    return worst
+
+
+# PARAMETERS
+
+def calibration_parameters(folder, header, netlist, vdd):
+    """Tank, detector and comparator parameters: everything that the envelope view needs."""
+    spice.run(tank_deck(header, netlist, vdd), folder, "tank")
+    shunts, gains, transconductance, drain_residual = tank_response(folder)
+    inductance, resistance = fit.coil(LD)
+    g_fixed, g_bits, _ = fit.bank_weights([g for g, _ in shunts[:16]])
+    c_fixed, c_bits, c_residual = fit.bank_weights([c for _, c in shunts[:16]])
+    c_var1, c_var2 = fit.varactor([0.0, vdd / 2, vdd], [shunts[16][1], shunts[8][1], shunts[17][1]], vdd / 2)
+
+    spice.run(detector_deck(header, netlist, vdd), folder, "detector")
+    swings, levels = detector_levels(folder)
+    law, det_residual = fit.detector_law(swings, levels, 0.1)
+
+    log = spice.run(comparator_deck(header, netlist), folder, "comparator")
+    first, second = figure(log, "first_offset_mv") * 1e-3, figure(log, "second_offset_mv") * 1e-3
+    vos, droop = fit.decision_offsets(first, second, CODE_PERIOD)
+
+    parameters = {"vdd": vdd, "gm": transconductance, "l_coil": inductance, "r_coil": resistance,
+                  "c_fixed": c_fixed, **dict(zip(("c_b3", "c_b2", "c_b1", "c_b0"), c_bits)),
+                  "g_fixed": g_fixed, **dict(zip(("g_b3", "g_b2", "g_b1", "g_b0"), g_bits)),
+                  "vtune_mid": vdd / 2, "c_var1": c_var1, "c_var2": c_var2,
+                  "a_tone": measure.available_amplitude(-30), "det_ref": 0.1,
+                  **{f"det_{order}": value for order, value in enumerate(law)}, "droop": droop, "vos": vos, "cmp_gain": figure(log, "cmp_gain")}
+    checks = {"bank_residual_ff": c_residual * 1e15, "detector_residual_mv": det_residual * 1e3,
+              "drain_residual": drain_residual,
+              "first_offset_mv": first * 1e3, "second_offset_mv": second * 1e3}
+    return parameters, checks, gains
+
+
+def calibration_gap(folder, parameters, vdd):
+    log = spice.run(envelope_sweep_deck(parameters, vdd), folder, "sweep")
+    swings = sweep_swings(log)
+    if swings.min() < DETECTOR_SWINGS[0] or swings.max() > DETECTOR_SWINGS[-1]:
+        raise MeasureError(f"tank swings of {swings.min():.3g} to {swings.max():.3g} V leave the detector's fitted "
+                           f"range of {DETECTOR_SWINGS[0]:g} to {DETECTOR_SWINGS[-1]:g} V")
+    found = {}
+    for shift_index, shift in enumerate(COIL_SHIFTS):
+        for start in range(16):
+            spice.run(envelope_climb_deck(folder, parameters, shift, start, vdd), folder, "climb")
+            found[shift_index, start] = climb_code(folder / "climb.txt", vdd)
+    return worst_gap(swings, found), swings, found
+
+
+def carrier_figures(folder, header, netlist, vdd, parameters, gains):
+    """LNA and mixer terms, the transistors' conversion gain, the model's conversion gain and IIP3."""
+    code = int(np.argmax(gains[:16, TANK_FREQUENCIES.index(F_RF)]))
+    spice.run(lna_two_tone_deck(header, netlist, vdd, code), folder, "lna_two_tone")
+    parameters["lna_k3"] = lna_cubic(folder, gains[code])
+
+    spice.run(mixer_deck(header, netlist, vdd, MIXER_SINGLE, 0.0), folder, "mixer_gain")
+    (tank,), (intermediate,) = mixer_tones(folder, [F_RF], [F_IF])
+    mixer_gain = intermediate / tank
+    spice.run(mixer_deck(header, netlist, vdd, MIXER_TWO, MIXER_TWO), folder, "mixer_two_tone")
+    tanks, ifs = mixer_tones(folder, [1.30e9, 1.32e9], [120e6, 140e6, 160e6, 180e6])
+    r_if, c_if = IF_LOAD
+    load = {f: fit.rc_gain(r_if, c_if, f) for f in (120e6, 140e6, 160e6, 180e6)}
+    mix_k3 = float(np.mean([fit.cubic_term(np.mean(tanks), ifs[1], ifs[0], load[140e6], load[120e6]),
+                            fit.cubic_term(np.mean(tanks), ifs[2], ifs[3], load[160e6], load[180e6])]))
+    c1 = fit.commutation_fundamental(measure.available_amplitude(0), LO_SWITCH)
+    parameters.update({"mix_gm": mixer_gain / (load[140e6] * c1 / 2), "mix_k3": mix_k3, "lo_switch": LO_SWITCH,
+                       "r_if": r_if, "c_if": c_if})
+
+    spice.run(chain.conversion_deck(header, netlist, vdd, code).replace("{vdd}", f"{vdd:g}"), folder, "conversion")
+    transistor_db = chain.conversion_gain(folder)
+
+    a_op = measure.available_amplitude(-50)
+    stop = chain.SETTLE + chain.WINDOW
+    spice.run(carrier_deck(parameters, code, vdd, [(a_op, F_RF)], stop, "carrier"), folder, "carrier")
+    time, (intermediate, _) = measure.read_wrdata(folder / "carrier.txt", "rr")
+    model_db = measure.gain_db(measure.fourier_amplitude(time, intermediate, F_IF, stop - chain.WINDOW, stop), a_op)
+
+    products = {}
+    for level in IIP3_LEVELS_DBM:
+        amplitude = measure.available_amplitude(level)
+        name = f"two_tone_{-level:g}dbm"
+        spice.run(carrier_deck(parameters, code, vdd, [(amplitude, 1.300e9), (amplitude, 1.301e9)], 1.2e-6, name),
+                  folder, name)
+        time, (intermediate, _) = measure.read_wrdata(folder / f"{name}.txt", "rr")
+        tones = {f: measure.fourier_amplitude(time, intermediate, f, 0.2e-6, 1.2e-6) for f in (139e6, 140e6, 141e6, 142e6)}
+        products[level] = (np.mean([tones[140e6], tones[141e6]]), np.mean([tones[139e6], tones[142e6]]))
+    low, high = IIP3_LEVELS_DBM
+    im3_slope = fit.slope(low, products[low][1], high, products[high][1])
+    iip3 = fit.iip3_dbm(low, *products[low])
+    return {"code": int(code), "transistor_db": transistor_db, "model_db": model_db, "iip3_dbm": iip3,
+            "im3_slope": im3_slope, "mixer_gain_db": 20 * math.log10(mixer_gain)}
+
+
+def main():
+    try:
+        header, netlist, folder = spice.environment_paths()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        sample = os.environ.get("SIGNOFF_SEED", "") != ""
+        parameters, checks, gains = calibration_parameters(folder, header, netlist, vdd)
+        (gap, (shift, start, code)), swings, found = calibration_gap(folder, parameters, vdd)
+        carrier = None if sample else carrier_figures(folder, header, netlist, vdd, parameters, gains)
+        record = {"parameters": parameters, "checks": checks, "coil_shifts": COIL_SHIFTS,
+                  "swings_v": swings.tolist(), "found": {f"{s} {c}": k for (s, c), k in found.items()},
+                  "carrier": carrier}
+        (folder / "model.json").write_text(json.dumps(record, indent=1))
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print("Figures from the Verilog-A model, with parameters from this run's block simulations")
+    print(f"gap_db = {gap:.6g}")
+    print(f"gap_coil_pct = {100 * COIL_SHIFTS[shift]:g}")
+    print(f"gap_start_code = {start}")
+    print(f"gap_found_code = {code}")
+    for name, value in checks.items():
+        print(f"{name} = {value:.6g}")
+    print(f"vos_mv = {parameters['vos'] * 1e3:.6g}")
+    if carrier:
+        print(f"iip3_dbm = {carrier['iip3_dbm']:.6g}")
+        print(f"im3_slope = {carrier['im3_slope']:.6g}")
+        print(f"cg_err_db = {abs(carrier['model_db'] - carrier['transistor_db']):.6g}")
+        print(f"cg_model_db = {carrier['model_db']:.6g}")
+        print(f"cg_transistor_db = {carrier['transistor_db']:.6g}")
+        print(f"cg_code = {carrier['code']}")
+        print(f"mixer_gain_db = {carrier['mixer_gain_db']:.6g}")
+        print(f"lna_iip3_dbm = {20 * math.log10(fit.intercept_amplitude(parameters['lna_k3']) / measure.available_amplitude(0)):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
