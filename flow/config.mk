@@ -17,7 +17,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # Hold margin 0.05: at 0.1 the repair also put delay cells between the stages of both synchronisers
-# (hold slack 0.135 ns); at 0.05 only the input paths get them (hold slack 0.066 ns, slow corner untouched).
+# (hold slack 0.135 ns); at 0.05 only the input paths get them (hold slack 0.066 ns, setup unchanged).
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
