@@ -244,6 +244,12 @@ def mixer_tones(folder, frequencies_in, frequencies_if):
 
 # MODEL
 
+def tone_pair(time, signal, fundamentals, products, start, stop):
+    """Mean amplitude of the two fundamentals and of the two third-order products over a window."""
+    amplitude = [measure.fourier_amplitude(time, signal, f, start, stop) for f in (*fundamentals, *products)]
+    return float(np.mean(amplitude[:2])), float(np.mean(amplitude[2:]))
+
+
 def model_cards(parameters, coil_shift=0.0):
     tank = {key: parameters[key] for key in ("vdd", "gm", "l_coil", "r_coil", "c_fixed", "c_b3", "c_b2", "c_b1",
                                              "c_b0", "g_fixed", "g_b3", "g_b2", "g_b1", "g_b0", "vtune_mid",
@@ -436,8 +442,7 @@ def carrier_figures(folder, header, netlist, vdd, parameters, gains):
         spice.run(carrier_deck(parameters, code, vdd, [(amplitude, 1.300e9), (amplitude, 1.301e9)], 1.2e-6, name),
                   folder, name)
         time, (intermediate, _) = measure.read_wrdata(folder / f"{name}.txt", "rr")
-        tones = {f: measure.fourier_amplitude(time, intermediate, f, 0.2e-6, 1.2e-6) for f in (139e6, 140e6, 141e6, 142e6)}
-        products[level] = (np.mean([tones[140e6], tones[141e6]]), np.mean([tones[139e6], tones[142e6]]))
+        products[level] = tone_pair(time, intermediate, (140e6, 141e6), (139e6, 142e6), 0.2e-6, 1.2e-6)
     low, high = IIP3_LEVELS_DBM
     im3_slope = fit.slope(low, products[low][1], high, products[high][1])
     iip3 = fit.iip3_dbm(low, *products[low])

@@ -1,7 +1,3 @@
-# ORFS configuration of cal_ctrl (rtl/cal_ctrl.sv) for ihp-sg13g2. Run by flow/run_flow.sh.
-# Traps taken from 'signoff help closing' (every kit, ihp-sg13g2): both Liberty corners with a hold margin,
-# clock-tree leaves of 8 at most with a root buffer distance, tracks on the cells' grid, fill without decaps.
-
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 

@@ -1,4 +1,3 @@
-# cal_ctrl: one 20 MHz clock. Read by the flow (SDC_FILE) and by flow/sta.tcl after routing.
 current_design cal_ctrl
 
 set clk_period 50.0

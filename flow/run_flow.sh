@@ -1,10 +1,4 @@
 #!/usr/bin/env bash
-# Takes cal_ctrl (rtl/cal_ctrl.sv) through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2, times the routed
-# design at the slow and the fast Liberty corner with a 5 percent derate (flow/sta.tcl), and prints
-#   setup_slack_ns = X   worst setup slack after routing, slow corner
-#   hold_slack_ns = Y    worst hold slack after routing, fast corner
-#   violations = N       detailed-route DRC count plus check_antennas' net violations after routing
-# Products go to $SIGNOFF_DIR when set, else build/flow. Any failed step or unread figure: message on stderr, exit 1.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

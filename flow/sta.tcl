@@ -1,7 +1,3 @@
-# Times the routed cal_ctrl at the slow and the fast Liberty corner, 5 percent derate, with the flow's SPEF.
-# Run by flow/run_flow.sh: openroad -exit -no_init flow/sta.tcl, with FLOW_RESULTS, FLOW_SDC and the Liberty
-# lists in the environment. Prints 'setup_slack_ns = X' and 'hold_slack_ns = Y'; any failure is an error.
-
 proc need {path} {
   if {![file readable $path]} { error "flow/sta.tcl: missing $path" }
   return $path

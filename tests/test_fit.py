@@ -1,0 +1,123 @@
+import math
+
+import numpy as np
+import pytest
+
+from blaze_rx import fit
+from blaze_rx.measure import MeasureError
+
+OMEGA = 2 * math.pi * 1.3e9
+BITS = np.array([[code >> shift & 1 for shift in (3, 2, 1, 0)] for code in range(16)], float)
+
+
+def test_coil_pair_is_twice_one_side_with_q_of_7():
+    inductance, resistance = fit.coil(4e-9)
+    assert inductance == pytest.approx(8e-9)
+    assert OMEGA * inductance / resistance == pytest.approx(7.0)
+
+
+def test_drain_source_recovers_source_and_drain_admittance():
+    rng = np.random.default_rng(3)
+    voltages = 0.1 * np.exp(1j * rng.uniform(-1, 1, 16)) * rng.uniform(0.5, 1.5, 16)
+    source, admittance = 1e-3 + 2e-4j, 2e-5 + 3e-4j
+    found_source, found_admittance, residual = fit.drain_source(voltages, source - admittance * voltages)
+    assert found_source == pytest.approx(source, rel=1e-9)
+    assert found_admittance == pytest.approx(admittance, rel=1e-9)
+    assert residual < 1e-9
+
+
+def test_drain_source_refuses_a_zero_swing():
+    with pytest.raises(MeasureError):
+        fit.drain_source([0.1, 0.0, 0.2], [1e-3, 1e-3, 1e-3])
+
+
+def test_tank_shunt_removes_the_coil():
+    inductance, resistance = fit.coil(4e-9)
+    conductance, capacitance = 1e-4, 1.9e-12
+    admittance = conductance + 1j * OMEGA * capacitance + 1 / (resistance + 1j * OMEGA * inductance)
+    voltage = 0.12 + 0.03j
+    found = fit.tank_shunt(1.3e9, voltage, voltage * admittance, inductance, resistance)
+    assert found == pytest.approx((conductance, capacitance), rel=1e-9)
+
+
+def test_tank_shunt_refuses_a_current_of_the_wrong_sign():
+    inductance, resistance = fit.coil(4e-9)
+    admittance = 1e-4 + 1j * OMEGA * 1.9e-12 + 1 / (resistance + 1j * OMEGA * inductance)
+    with pytest.raises(MeasureError):
+        fit.tank_shunt(1.3e9, 0.1, -0.1 * admittance, inductance, resistance)
+
+
+def test_bank_weights_are_msb_first():
+    weights = [0.38e-12, 0.19e-12, 0.095e-12, 0.047e-12]
+    values = 1.5e-12 + BITS @ weights
+    fixed, found, residual = fit.bank_weights(values)
+    assert fixed == pytest.approx(1.5e-12)
+    assert found == pytest.approx(weights)
+    assert residual < 1e-20
+
+
+def test_bank_weights_need_sixteen_codes():
+    with pytest.raises(MeasureError):
+        fit.bank_weights(np.ones(15))
+
+
+def test_varactor_through_three_points():
+    tunes = [0.0, 0.6, 1.2]
+    caps = [2e-12 - 0.3e-12 * (t - 0.6) + 0.4e-12 * (t - 0.6) ** 2 for t in tunes]
+    assert fit.varactor(tunes, caps, 0.6) == pytest.approx((-0.3e-12, 0.4e-12))
+
+
+def test_detector_law_recovers_a_quartic_in_log_swing():
+    swings = np.geomspace(0.02, 0.32, 8)
+    u = np.log(swings / 0.1)
+    law = [0.5, 0.15, -0.02, -0.01, 0.002]
+    levels = sum(value * u**order for order, value in enumerate(law))
+    found, residual = fit.detector_law(swings, levels, 0.1)
+    assert found == pytest.approx(law, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_detector_law_refuses_a_falling_level():
+    swings = np.geomspace(0.02, 0.32, 8)
+    with pytest.raises(MeasureError):
+        fit.detector_law(swings, 0.6 - 0.1 * np.log(swings / 0.1), 0.1)
+
+
+def test_detector_law_refuses_too_few_points():
+    with pytest.raises(MeasureError):
+        fit.detector_law([0.02, 0.05, 0.1, 0.2, 0.3], [0.2, 0.3, 0.4, 0.5, 0.6], 0.1)
+
+
+def test_cubic_term_from_a_two_tone_test():
+    k3, amplitude = -2.0, 0.05
+    fundamental = 3.0 * amplitude
+    intermod = 0.8 * 0.75 * abs(k3) * amplitude**3
+    assert fit.cubic_term(amplitude, fundamental, intermod, 3.0, 0.8) == pytest.approx(k3)
+
+
+def test_intercept_amplitude_of_a_known_cubic():
+    assert fit.intercept_amplitude(-4 / (3 * 0.2**2)) == pytest.approx(0.2)
+    with pytest.raises(MeasureError):
+        fit.intercept_amplitude(0.0)
+
+
+def test_decision_offsets_split_offset_and_droop():
+    offset, droop, period = 0.1e-3, 200.0, 150e-9
+    first = -offset - droop * period
+    second = offset - droop * period
+    assert fit.decision_offsets(first, second, period) == pytest.approx((offset, droop))
+    # the two decisions swapped give the opposite offset, the same droop
+    assert fit.decision_offsets(second, first, period) == pytest.approx((-offset, droop))
+
+
+def test_commutation_fundamental_limits():
+    assert fit.commutation_fundamental(10.0, 0.01) == pytest.approx(4 / math.pi, rel=1e-3)
+    assert fit.commutation_fundamental(1e-3, 1.0) == pytest.approx(1e-3, rel=1e-4)
+
+
+def test_iip3_and_slope():
+    assert fit.iip3_dbm(-40.0, 1e-2, 1e-5) == pytest.approx(-10.0)
+    assert fit.slope(-40.0, 1e-6, -30.0, 10 ** (30 / 20) * 1e-6) == pytest.approx(3.0)
+    assert fit.slope(-30.0, 10 ** (30 / 20) * 1e-6, -40.0, 1e-6) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        fit.iip3_dbm(-40.0, 1e-2, 0.0)

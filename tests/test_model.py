@@ -1,0 +1,122 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from blaze_rx import fit, measure, model
+from blaze_rx.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_sensed_top_joins_the_drains_through_sources():
+    sensed = model.sensed_top((ROOT / "ip/blaze_rx.spice").read_text())
+    assert ".subckt blaze_rx_sensed " in sensed and sensed.rstrip().endswith(".ends blaze_rx_sensed")
+    assert "Vsense_p d_p tank_p 0" in sensed and "Vsense_n d_n tank_n 0" in sensed
+    assert "s_p s_n d_p d_n tank_p tank_n vg_lna" in sensed
+
+
+def test_sensed_top_refuses_an_unknown_lna_line():
+    text = (ROOT / "ip/blaze_rx.spice").read_text().replace("xlna vdd vss", "xlna vss vdd")
+    with pytest.raises(MeasureError):
+        model.sensed_top(text)
+
+
+def test_figure_reads_one_value():
+    assert model.figure("a = 1\nfirst_offset_mv = -0.25\n", "first_offset_mv") == -0.25
+    with pytest.raises(MeasureError):
+        model.figure("first_offset_mv = 1\nfirst_offset_mv = 2\n", "first_offset_mv")
+    with pytest.raises(MeasureError):
+        model.figure("first_offset_mv = nan\n", "first_offset_mv")
+
+
+def sweep_log(table):
+    return "".join(f"swing {s} {c} {table[s][c]:g}\n" for s in range(3) for c in range(16))
+
+
+def test_sweep_swings_reads_every_code_and_coil():
+    table = np.arange(1, 49, dtype=float).reshape(3, 16) * 1e-3
+    assert np.allclose(model.sweep_swings(sweep_log(table)), table)
+
+
+def test_sweep_swings_refuses_a_missing_code():
+    log = sweep_log(np.ones((3, 16))).replace("swing 2 15 1\n", "")
+    with pytest.raises(MeasureError):
+        model.sweep_swings(log)
+
+
+def test_worst_gap_in_both_orders():
+    swings = np.ones((3, 16))
+    swings[:, 7] = 2.0                          # best code 7, 6 dB above the rest
+    swings[:, 6] = 10 ** (-0.5 / 20) * 2.0      # code 6 half a dB below it
+    found = {(0, 0): 7, (1, 3): 6, (2, 15): 5}
+    gap, where = model.worst_gap(swings, found)
+    assert gap == pytest.approx(20 * math.log10(2.0)) and where == (2, 15, 5)
+    gap, where = model.worst_gap(swings, dict(reversed(list(found.items()))))
+    assert where == (2, 15, 5)
+    found = {(0, 0): 6, (1, 3): 7}
+    assert model.worst_gap(swings, found) == (pytest.approx(0.5), (0, 0, 6))
+    assert model.worst_gap(swings, dict(reversed(list(found.items())))) == (pytest.approx(0.5), (0, 0, 6))
+
+
+def write_climb(path, done, bits):
+    time = np.linspace(0, 3e-6, 4)
+    columns = [time]
+    for vector in (done, *bits, [0.1] * 4):
+        columns += [time, np.asarray(vector, float)]
+    np.savetxt(path, np.column_stack(columns[1:]))
+
+
+def test_climb_code_reads_the_bits_after_done(tmp_path):
+    write_climb(tmp_path / "climb.txt", [0, 0, 1.2, 1.2], [[0] * 4, [0, 0, 1.2, 1.2], [1.2] * 4, [0, 1.2, 1.2, 0]])
+    assert model.climb_code(tmp_path / "climb.txt", 1.2) == 6
+
+
+def test_climb_code_fails_without_done(tmp_path):
+    write_climb(tmp_path / "climb.txt", [0] * 4, [[0] * 4] * 4)
+    with pytest.raises(MeasureError):
+        model.climb_code(tmp_path / "climb.txt", 1.2)
+    with pytest.raises(MeasureError):
+        model.climb_code(tmp_path / "missing.txt", 1.2)
+
+
+def test_tone_pair_of_known_tones():
+    time = np.linspace(0, 1e-6, 20001)
+    signal = 0.3 * np.sin(2 * np.pi * 10e6 * time) + 0.1 * np.cos(2 * np.pi * 11e6 * time) \
+        + 2e-3 * np.sin(2 * np.pi * 9e6 * time)
+    assert model.tone_pair(time, signal, (10e6, 11e6), (9e6, 12e6), 0, 1e-6) == pytest.approx((0.2, 1e-3), rel=1e-4)
+
+
+def test_model_cubic_intercept(tmp_path):
+    """The mixer's transconductor alone (LO held high) with a pure cubic of known intercept, two tones."""
+    intercept = 0.2
+    k3 = -4 / (3 * intercept**2)
+    osdi = tmp_path / "blaze_rx.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/blaze_rx.va"), "-o", str(osdi)], check=True, capture_output=True)
+    amplitude = intercept / 10
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    (tmp_path / "cubic.sp").write_text(f"""cubic intercept
+.model mix mixer_core gm=1m k3={k3:.9g} v_switch=0.1 r_load=1k c_load=1f
+Vin in 0 dc 0 sin(0 {amplitude:g} 10meg) 
+Vin2 in2 in dc 0 sin(0 {amplitude:g} 11meg)
+Vlo lo 0 1
+Nmix in2 lo out mix
+.control
+tran 1n 1u 0 1n
+wrdata cubic.txt v(out) v(in2)
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "cubic.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    time, (output, _) = measure.read_wrdata(tmp_path / "cubic.txt", "rr")
+    fundamental, product = model.tone_pair(time, output, (10e6, 11e6), (9e6, 12e6), 0, 1e-6)
+    tone_dbm = 10 * math.log10(amplitude**2 / (2 * 100 * 1e-3))
+    # y = x + k3 x^3 with two tones of amplitude a: each fundamental is a (1 + 9/4 k3 a^2), each product 3/4 |k3| a^3,
+    # so the extrapolation from this level lies 0.13 dB below the 0.2 V intercept.
+    expected_dbm = tone_dbm + 10 * math.log10((1 + 2.25 * k3 * amplitude**2) / (0.75 * abs(k3) * amplitude**2))
+    assert expected_dbm == pytest.approx(10 * math.log10(intercept**2 / (2 * 100 * 1e-3)) - 0.13, abs=0.01)
+    assert fit.iip3_dbm(tone_dbm, fundamental, product) == pytest.approx(expected_dbm, abs=0.02)
