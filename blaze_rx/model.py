@@ -458,9 +458,14 @@ def main():
         parameters, checks, gains = calibration_parameters(folder, header, netlist, vdd)
         (gap, (shift, start, code)), swings, found = calibration_gap(folder, parameters, vdd)
         carrier = None if sample else carrier_figures(folder, header, netlist, vdd, parameters, gains)
+        tank_db = 20 * np.log10(gains[:16, TANK_FREQUENCIES.index(F_RF)])
         record = {"parameters": parameters, "checks": checks, "coil_shifts": COIL_SHIFTS,
                   "swings_v": swings.tolist(), "found": {f"{s} {c}": k for (s, c), k in found.items()},
-                  "carrier": carrier}
+                  "transistor_tank_gain_db": tank_db.tolist(), "carrier": carrier}
+        if carrier:
+            # conversion gain of every code at nominal coils: the model's tank gain and the mixer block's gain
+            model_tank_db = 20 * np.log10(swings[COIL_SHIFTS.index(0.0)] / parameters["a_tone"])
+            record["model_cg_by_code_db"] = (model_tank_db + carrier["mixer_gain_db"]).tolist()
         (folder / "model.json").write_text(json.dumps(record, indent=1))
     except (MeasureError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
