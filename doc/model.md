@@ -1,0 +1,51 @@
+# Verilog-A model of the chain
+
+The model (`model/blaze_rx.va`, compiled by OpenVAF) stands in for the transistors where a carrier-level run would be too long: calibration from every start code with the coils spread, over mismatch, and a two-tone test on a 1 MHz grid. It has two views. Every voltage and current in it is differential.
+
+## Carrier view
+
+`lna_tank` is the LNA and its load. The input is a matched 100 ohm port. A transconductance `gm` with a cubic term `k3` drives the tank, which is the coil pair (series L and R, Q of 7 at 1.3 GHz, scaled together by `coil_shift`) in parallel with a conductance and a capacitance. Both follow the bank bits through four binary-weighted branches, and the capacitance follows `vtune` through a quadratic about its middle. A bit's weight is a smooth step of its voltage, so the bank can switch inside a transient.
+
+`mixer_core` is the transconductor with its own cubic term, commutated by `tanh(v_lo / v_switch)`, into an RC load at the IF. The transconductance is set so that the conversion gain equals the mixer block's.
+
+## Envelope view
+
+`cal_envelope` computes the tank swing at the calibration tone directly from the same tank equations, since the tank settles within a few ns of a code step and a 150 ns code period needs no carrier. The detector's level is a quartic in the log of the swing, behind a 2 ns RC. Each hold tracks through a switch while its track phase is high and droops at a fixed rate otherwise, and both holds are parked on the detector output while `cal_en` is low. The comparator is continuous: its output is half the supply plus a tanh of the hold difference less its offset, times its preamp gain. `cal_ctrl` runs in d_cosim as in the transistor benches and samples the comparator through one threshold at half the supply.
+
+## Parameters
+
+The command bench `model` simulates the blocks through signoff's header and cells at the corner, so the LNA core is its extraction:
+
+| Block run | Deck | Parameters |
+|---|---|---|
+| Tank of every code | the top level with zero-volt sources between the LNA's drains and the tank, AC at 1.28 to 1.34 GHz, codes 0 to 15 at mid `vtune`, code 8 at 0 and vdd | `gm`, shunt G and C of every code, bank weights, varactor slope and curvature |
+| Detector | the detector alone, tracking on hold A through eight swings from 20 to 320 mV, 60 ns each | detector law |
+| Comparator | bench `comparator_climb` on the run's cells, with the latch inputs read before the first strobe | offset, hold droop, preamp gain |
+| LNA two tones | the chip with the LO off at the best code, 1.30 and 1.32 GHz at -25 dBm each | LNA `k3` |
+| Mixer | the mixer with the chip's bias, 20 mV at 1.3 GHz, then 60 mV at 1.30 and 1.32 GHz | mixer gain and `k3` |
+| Conversion | bench `chain_gain`'s conversion at the best code, -50 dBm | the transistors' conversion gain |
+
+A few points need care:
+- The current through the drain port carries the cascode's own drain admittance, so it falls as the swing rises. A least-squares split of the 16 codes' currents into one source current and one drain admittance leaves a residual of about 2e-8 of the source current. Taking the drain current as the source instead gave a 13 % spread of `gm` over the codes and put the model's best code one step off.
+- The two decision offsets of the comparator bench are the rise of the trial at which the decision turns, with the trial on hold B and then on hold A. A fixed offset moves them in opposite directions, while the droop of the older hold over one code period moves both alike, so the two figures give both parameters.
+- The third-order terms are taken as compressive. The IF load of the mixer model (1240 ohm, 0.28 pF) and its commutation width (0.1 V) are design values, and only the shape of the IF response across 120 to 180 MHz depends on them.
+- A quadratic in the log of the swing left 12 mV of residual against the detector's eight points and a cubic 7 mV. The quartic leaves 1 to 2 mV. The bench fails if the law does not rise over the fitted range, or if a model swing leaves that range.
+
+## Runs and figures
+
+From the parameters the bench runs the model:
+- Calibration from every start code 0 to 15 with the coils at -5, 0 and +5 %, 48 climbs in d_cosim, each against an operating-point sweep of the model's 16 codes at the same coils. `gap_db` is the worst gap, and the bench prints where it was found.
+- Conversion gain at the best code at -50 dBm, 100 ns window, against the transistors' (`cg_err_db`).
+- Two tones at 1.300 and 1.301 GHz at -40 and -34 dBm, 1 us coherent window after 200 ns. IIP3 comes from the -40 dBm run, and the slope of the products between the two levels (2.99 to 3.00 at the four corners) shows that the third-order slope holds there.
+
+A mismatch sample simulates again only the tank, the detector and the comparator, which are what the climb reads, and runs the 48 climbs. The third-order terms and the mixer's gain do not enter the calibration and are not simulated there.
+
+One run at a corner takes about 4 CPU minutes, a mismatch sample about 2.
+
+| Figure (model, parameters from block runs on the extracted core) | tt | ss_cold | ss_hot | ff_cold | Specification |
+|---|---|---|---|---|---|
+| Calibrated gap, every start code, coils -5/0/+5 % (dB) | 0 | 0.004 | 0.001 | 0 | ≤ 1 |
+| IIP3, two tones 1 MHz apart (dBm) | -12.2 | -13.6 | -12.5 | -11.7 | ≥ -20 |
+| Conversion gain, model against transistors (dB) | 0.20 | 0.25 | 0.18 | 0.15 | ≤ 1 |
+
+These come from `signoff sim signoff/blaze_rx.toml model` at commit 589ec5a (tt) and with the detector's quartic law (the other corners). The CI run's figures are in the README.
