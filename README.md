@@ -102,7 +102,7 @@ By these spans the climbs of top and cal take about three quarters of the main c
 
 ## Open items
 
-These are not built yet and stand in `signoff/pending`, which CI prints: the Verilog-A model with its rows (calibration from every start code with coil spread and mismatch, IIP3, agreement with the transistors), the OpenROAD flow of cal_ctrl, the two planted faults that come with the model and the logic, and the datasheet. Thin margins that hold today: the LNA current at ff, 1.32 V, 85 °C with worst-case passives (2.197 mA against 2.2 mA, `doc/crossings.md`), the least stability factor (1.0048, whose cause is in `doc/lna_core.md`) and the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV).
+These are not built yet and stand in `signoff/pending`, which CI prints: the Verilog-A model with its rows (calibration from every start code with coil spread and mismatch, IIP3, agreement with the transistors), the OpenROAD flow of cal_ctrl, the planted fault that comes with the model, and the datasheet. The logic fault is built (`tests/faults/cal_step_end_swapped.patch`, caught by row rtl_bench). Thin margins that hold today: the LNA current at ff, 1.32 V, 85 °C with worst-case passives (2.197 mA against 2.2 mA, `doc/crossings.md`), the least stability factor (1.0048, whose cause is in `doc/lna_core.md`) and the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV).
 
 ## Benches
 
@@ -121,6 +121,21 @@ These are not built yet and stand in `signoff/pending`, which CI prints: the Ver
 | detector_quiet | bench/detector_quiet.spice | `ripple_mv`: detector output with no input |
 | comparator_offset | bench/comparator_offset.spice | `offset_mv` after storage, with hold mismatch |
 | comparator_climb | bench/comparator_climb.spice | offsets of the first and second decisions in the climb's own phases |
-| rtl | `bash rtl/run_rtl.sh` | `unknown_outputs`, `failures` of the Icarus benches |
+| rtl | `bash rtl/run_rtl.sh` | `unknown_outputs` of the reset test, `failures` of the table cases in Icarus and of the model cases in ngspice |
 
 Measurement code is in `blaze_rx/` and its tests in `tests/`.
+
+### Model cases of the rtl bench
+
+After the Icarus benches, `python -m blaze_rx.rtl_model` runs cal_ctrl in d_cosim against the model's envelope view (`cal_envelope`), with the comparator sampled by a single threshold at half the supply. The cases use parameter sets near those of the model bench at tt:
+
+| Case | Set-up | Start codes |
+|---|---|---|
+| from_0, from_15, from_8 | typical tank, peak at code 7 | 0, 15, 8 |
+| beyond_0_from_15, beyond_0_from_0 | c_fixed 1.98 pF, swing rising all the way to code 0 | 15, 0 |
+| beyond_15_from_0, beyond_15_from_15 | c_fixed 0.99 pF, swing rising all the way to code 15 | 0, 15 |
+| weak_offset_up, weak_offset_down | 1 mV tone, every swing under the detector's floor, vos at +0.3 and −0.3 mV | 8 |
+
+Each case first sweeps its own 16 codes by an operating point. A case whose levels do not give a clear answer (steps below twice the decision offset, or a weak tone whose steps are not under a tenth of vos) stops the bench as an error. The climb then fails a check when done does not rise within 54 clocks of the accepted start, when cal_en does not fall on the same edge as done, when the final code is not the swept best code, or when the code, sampled on every falling clock edge, holds an undefined bit or steps by more than two. In the weak cases the final code must lie within one step of the start code instead. Every failed check prints a line naming its case. `failures` is the sum of `table_failures` and `model_failures`.
+
+The model cases use `build/model/blaze_rx.osdi` and `build/rtl/cal_ctrl.vvp`, so the bench needs `make model` and `make rtl`, and it stops when the logic build is older than `rtl/cal_ctrl.sv`. They run in `$SIGNOFF_DIR` (or `build/rtl/model_cases`), one ngspice thread at a time, in about 4 s of CPU.
