@@ -1,0 +1,108 @@
+"""The datasheet's electrical characteristics from the values.csv that a signoff run leaves.
+
+python -m blaze_rx.datasheet VALUES_CSV prints the table in Markdown: typical (tt), least and greatest over the
+four corners (or over the mismatch samples), and where each figure comes from.
+"""
+
+import csv
+import math
+import sys
+from pathlib import Path
+
+from .measure import MeasureError
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+TRANSISTORS = "transistors, extracted LNA core"
+
+# row, parameter, unit, source
+ROWS = (
+    ("conversion_gain", "Conversion gain, 1.3 GHz to 140 MHz, after calibration", "dB", TRANSISTORS),
+    ("supply_current", "Supply current in operation", "mA", TRANSISTORS),
+    ("cal_gap", "Calibrated gain below the best code, start codes 0 and 15", "dB", TRANSISTORS),
+    ("model_cal_gap", "Calibrated gain below the best code, every start code, coils -5 to +5 %", "dB", "model"),
+    ("model_cal_gap_mismatch", "The same over 10 mismatch samples at tt", "dB", "model"),
+    ("tuning_low", "Lowest load peak, code 15, vtune 0", "GHz", TRANSISTORS),
+    ("tuning_high", "Highest load peak, code 0, vtune at vdd", "GHz", TRANSISTORS),
+    ("lna_nf", "LNA noise figure at 1.3 GHz", "dB", TRANSISTORS),
+    ("frontend_nf_estimate", "Front-end noise figure, an estimate from .noise", "dB", TRANSISTORS),
+    ("s11", "S11 at 1.3 GHz, 100 ohm differential", "dB", TRANSISTORS),
+    ("lna_stability", "Least stability factor mu, 0.1 to 10 GHz", "", TRANSISTORS),
+    ("iip3", "Input IP3, two tones 1 MHz apart at 1.3 GHz", "dBm", "model"),
+    ("model_agreement", "Conversion gain, model against transistors", "dB", "model and transistors"),
+    ("det_step", "Detector change for a 5.5 % swing rise, 35 to 250 mV", "mV", "transistors"),
+    ("cmp_offset", "Comparator offset after storage, sigma of 10 samples", "mV", "transistors"),
+    ("flow_setup", "Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate", "ns", "routed logic"),
+    ("flow_hold", "Hold slack of cal_ctrl, fast corner, 5 % derate", "ns", "routed logic"),
+)
+
+
+def read_values(path):
+    """Every value of the file by row, as (where, value) pairs; a garbled line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path}: no row, where and value columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise MeasureError(f"{path}: value {line['value']!r} of row {line['row']} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}: row {line['row']} holds a value that is not finite")
+            values.setdefault(line["row"], []).append((line["where"], value))
+    return values
+
+
+def corner_of(where):
+    """The corner of a 'where' entry: 'ss_hot', 'tt sample 3' and 'tt start_code=0' give ss_hot, tt and tt."""
+    return where.split()[0] if where else ""
+
+
+def summary(entries):
+    """Least and greatest of the tt entries, least and greatest of every entry at the four corners, and those
+    corners. A row with several tt entries (start codes, samples) gives its range at tt as the typical value."""
+    kept = [(corner_of(where), value) for where, value in entries if corner_of(where) in CORNERS]
+    if not kept:
+        raise MeasureError("no value at the four corners")
+    typical = [value for corner, value in kept if corner == "tt"]
+    if not typical:
+        raise MeasureError("no value at tt")
+    values = [value for _, value in kept]
+    return min(typical), max(typical), min(values), max(values), sorted({corner for corner, _ in kept})
+
+
+def number(value):
+    return f"{value:.4g}".replace("-", "−")
+
+
+def table(values):
+    lines = ["| Parameter | Minimum | Typical (tt) | Maximum | Unit | Corners | From |", "|---|---|---|---|---|---|---|"]
+    for row, parameter, unit, source in ROWS:
+        if row not in values:
+            raise MeasureError(f"row {row} has no value in the run")
+        low_typical, high_typical, least, greatest, corners = summary(values[row])
+        typical = number(low_typical) if low_typical == high_typical else f"{number(low_typical)} to {number(high_typical)}"
+        lines.append(f"| {parameter} | {number(least)} | {typical} | {number(greatest)} | {unit} | "
+                     f"{', '.join(corner for corner in CORNERS if corner in corners)} | {source} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m blaze_rx.datasheet VALUES_CSV", file=sys.stderr)
+        return 2
+    try:
+        print(table(read_values(argv[0])))
+    except MeasureError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+import pytest
+
+from blaze_rx import datasheet
+from blaze_rx.measure import MeasureError
+
+
+def write(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+def test_summary_of_corners_and_typical():
+    entries = [("ss_hot", 23.0), ("tt", 24.7), ("ff_cold", 25.7), ("ss_cold", 25.3)]
+    assert datasheet.summary(entries)[:4] == (24.7, 24.7, 23.0, 25.7)
+    assert datasheet.summary(list(reversed(entries)))[:4] == (24.7, 24.7, 23.0, 25.7)
+
+
+def test_summary_of_start_codes_and_samples_at_tt():
+    entries = [("tt start_code=0", 0.2), ("tt start_code=15", 0.0), ("ss_hot start_code=0", 0.5), ("crossing", 9.0)]
+    low, high, least, greatest, corners = datasheet.summary(entries)
+    assert (low, high, least, greatest) == (0.0, 0.2, 0.0, 0.5)
+    assert corners == ["ss_hot", "tt"]
+    assert datasheet.summary([("tt sample 2", 0.3), ("tt sample 1", 0.1)])[:4] == (0.1, 0.3, 0.1, 0.3)
+
+
+def test_summary_needs_tt():
+    with pytest.raises(MeasureError):
+        datasheet.summary([("ss_hot", 1.0)])
+
+
+def test_read_values_refuses_a_garbled_value(tmp_path):
+    path = write(tmp_path / "values.csv", ["iip3,tt,-12.2,dBm,schematic", "iip3,ss_hot,n/a,dBm,schematic"])
+    with pytest.raises(MeasureError):
+        datasheet.read_values(path)
+    with pytest.raises(MeasureError):
+        datasheet.read_values(tmp_path / "missing.csv")
+
+
+def test_table_refuses_a_missing_row(tmp_path):
+    values = datasheet.read_values(write(tmp_path / "values.csv", ["iip3,tt,-12.2,dBm,schematic"]))
+    assert values == {"iip3": [("tt", -12.2)]}
+    with pytest.raises(MeasureError):
+        datasheet.table(values)
+
+
+def test_table_prints_every_row(tmp_path):
+    lines = [f"{row},{corner},{index + 1},x,schematic" for index, (row, *_) in enumerate(datasheet.ROWS)
+             for corner in datasheet.CORNERS]
+    text = datasheet.table(datasheet.read_values(write(tmp_path / "values.csv", lines)))
+    assert len(text.splitlines()) == 2 + len(datasheet.ROWS)
+    assert "| Input IP3, two tones 1 MHz apart at 1.3 GHz | 12 | 12 | 12 | dBm | tt, ss_cold, ss_hot, ff_cold | model |" in text
