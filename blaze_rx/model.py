@@ -467,26 +467,21 @@ def main():
             model_tank_db = 20 * np.log10(swings[COIL_SHIFTS.index(0.0)] / parameters["a_tone"])
             record["model_cg_by_code_db"] = (model_tank_db + carrier["mixer_gain_db"]).tolist()
         (folder / "model.json").write_text(json.dumps(record, indent=1))
+        figures = {"gap_db": gap, "gap_coil_pct": 100 * COIL_SHIFTS[shift], "gap_start_code": start,
+                   "gap_found_code": code, **checks, "vos_mv": parameters["vos"] * 1e3}
+        if carrier:
+            lna_iip3 = fit.intercept_amplitude(parameters["lna_k3"]) / measure.available_amplitude(0)
+            figures.update({"iip3_dbm": carrier["iip3_dbm"], "im3_slope": carrier["im3_slope"],
+                            "cg_err_db": abs(carrier["model_db"] - carrier["transistor_db"]),
+                            "cg_model_db": carrier["model_db"], "cg_transistor_db": carrier["transistor_db"],
+                            "cg_code": carrier["code"], "mixer_gain_db": carrier["mixer_gain_db"],
+                            "lna_iip3_dbm": 20 * math.log10(lna_iip3)})
     except (MeasureError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print("Figures from the Verilog-A model, with parameters from this run's block simulations")
-    print(f"gap_db = {gap:.6g}")
-    print(f"gap_coil_pct = {100 * COIL_SHIFTS[shift]:g}")
-    print(f"gap_start_code = {start}")
-    print(f"gap_found_code = {code}")
-    for name, value in checks.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"vos_mv = {parameters['vos'] * 1e3:.6g}")
-    if carrier:
-        print(f"iip3_dbm = {carrier['iip3_dbm']:.6g}")
-        print(f"im3_slope = {carrier['im3_slope']:.6g}")
-        print(f"cg_err_db = {abs(carrier['model_db'] - carrier['transistor_db']):.6g}")
-        print(f"cg_model_db = {carrier['model_db']:.6g}")
-        print(f"cg_transistor_db = {carrier['transistor_db']:.6g}")
-        print(f"cg_code = {carrier['code']}")
-        print(f"mixer_gain_db = {carrier['mixer_gain_db']:.6g}")
-        print(f"lna_iip3_dbm = {20 * math.log10(fit.intercept_amplitude(parameters['lna_k3']) / measure.available_amplitude(0)):.6g}")
     return 0
 
 
