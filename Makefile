@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top venv gmid rtl model layout extract layout-plot test pytest signoff crossings mismatch clean
+.PHONY: all top venv gmid rtl model layout extract layout-plot plots test pytest signoff crossings mismatch clean
 
 all: top
 
@@ -49,6 +49,10 @@ build/extracted/lna_core_merged.spice: build/gds/lna_core.gds ip/lna_core.spice 
 
 layout-plot: build/gds/lna_core.gds
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
+
+# Datasheet plots from the run folders of the last signoff run of the main configuration.
+plots: venv
+	$(PYTHON) -m blaze_rx.plots build/signoff/blaze_rx/spec doc/plots
 
 test: pytest signoff
 
