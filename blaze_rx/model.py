@@ -33,7 +33,10 @@ IF_LOAD = (1240.0, 0.28e-12)                # differential: two 620 ohm loads, 0
 TANK_FREQUENCIES = tuple(1.28e9 + 10e6 * step for step in range(7))
 DETECTOR_SWINGS = (0.02, 0.03, 0.045, 0.067, 0.1, 0.15, 0.225, 0.32)
 DETECTOR_STEP = 60e-9
-TWO_TONE_LNA_DBM = -25.0
+# The tank's products are read from ngspice's time points by linear interpolation. Its error, which follows the
+# beat through the step sizes, sits near -55 dBc at 14 ps steps, so the tones are strong enough to put the
+# products 20 dB above it and still 15 dB below the LNA's intercept.
+TWO_TONE_LNA_DBM = -20.0
 MIXER_SINGLE, MIXER_TWO = 0.02, 0.06        # tank-level amplitudes for gain and for intermodulation
 IIP3_LEVELS_DBM = (-40.0, -34.0)
 

@@ -124,18 +124,3 @@ These are not built yet and stand in `signoff/pending`, which CI prints: the Ver
 | rtl | `bash rtl/run_rtl.sh` | `unknown_outputs` of the reset test, `failures` of the table cases in Icarus and of the model cases in ngspice |
 
 Measurement code is in `blaze_rx/` and its tests in `tests/`.
-
-### Model cases of the rtl bench
-
-After the Icarus benches, `python -m blaze_rx.rtl_model` runs cal_ctrl in d_cosim against the model's envelope view (`cal_envelope`), with the comparator sampled by a single threshold at half the supply. The cases use parameter sets near those of the model bench at tt:
-
-| Case | Set-up | Start codes |
-|---|---|---|
-| from_0, from_15, from_8 | typical tank, peak at code 7 | 0, 15, 8 |
-| beyond_0_from_15, beyond_0_from_0 | c_fixed 1.98 pF, swing rising all the way to code 0 | 15, 0 |
-| beyond_15_from_0, beyond_15_from_15 | c_fixed 0.99 pF, swing rising all the way to code 15 | 0, 15 |
-| weak_offset_up, weak_offset_down | 1 mV tone, every swing under the detector's floor, vos at +0.3 and −0.3 mV | 8 |
-
-Each case first sweeps its own 16 codes by an operating point. A case whose levels do not give a clear answer (steps below twice the decision offset, or a weak tone whose steps are not under a tenth of vos) stops the bench as an error. The climb then fails a check when done does not rise within 54 clocks of the accepted start, when cal_en does not fall on the same edge as done, when the final code is not the swept best code, or when the code, sampled on every falling clock edge, holds an undefined bit or steps by more than two. In the weak cases the final code must lie within one step of the start code instead. Every failed check prints a line naming its case. `failures` is the sum of `table_failures` and `model_failures`.
-
-The model cases use `build/model/blaze_rx.osdi` and `build/rtl/cal_ctrl.vvp`, so the bench needs `make model` and `make rtl`, and it stops when the logic build is older than `rtl/cal_ctrl.sv`. They run in `$SIGNOFF_DIR` (or `build/rtl/model_cases`), one ngspice thread at a time, in about 4 s of CPU.

@@ -21,7 +21,7 @@ The command bench `model` simulates the blocks through signoff's header and cell
 | Tank of every code | the top level with zero-volt sources between the LNA's drains and the tank, AC at 1.28 to 1.34 GHz, codes 0 to 15 at mid `vtune`, code 8 at 0 and vdd | `gm`, shunt G and C of every code, bank weights, varactor slope and curvature |
 | Detector | the detector alone, tracking on hold A through eight swings from 20 to 320 mV, 60 ns each | detector law |
 | Comparator | bench `comparator_climb` on the run's cells, with the latch inputs read before the first strobe | offset, hold droop, preamp gain |
-| LNA two tones | the chip with the LO off at the best code, 1.30 and 1.32 GHz at -25 dBm each | LNA `k3` |
+| LNA two tones | the chip with the LO off at the best code, 1.30 and 1.32 GHz at -20 dBm each | LNA `k3` |
 | Mixer | the mixer with the chip's bias, 20 mV at 1.3 GHz, then 60 mV at 1.30 and 1.32 GHz | mixer gain and `k3` |
 | Conversion | bench `chain_gain`'s conversion at the best code, -50 dBm | the transistors' conversion gain |
 
@@ -29,6 +29,7 @@ A few points need care:
 - The current through the drain port carries the cascode's own drain admittance, so it falls as the swing rises. A least-squares split of the 16 codes' currents into one source current and one drain admittance leaves a residual of about 2e-8 of the source current. Taking the drain current as the source instead gave a 13 % spread of `gm` over the codes and put the model's best code one step off.
 - The two decision offsets of the comparator bench are the rise of the trial at which the decision turns, with the trial on hold B and then on hold A. A fixed offset moves them in opposite directions, while the droop of the older hold over one code period moves both alike, so the two figures give both parameters.
 - The third-order terms are taken as compressive. The IF load of the mixer model (1240 ohm, 0.28 pF) and its commutation width (0.1 V) are design values, and only the shape of the IF response across 120 to 180 MHz depends on them.
+- The LNA's products at the tank are read from ngspice's time points by linear interpolation, whose error follows the 20 MHz beat through the step sizes and lands on the product frequencies. At 14 ps steps it sits near -55 dBc. At -25 dBm a tone the products were at that level and gave an LNA IIP3 of +2 dBm. At -35 dBm they fell only 8 dB, and with 5 ps steps they fell 7 dB more, to where a cubic with an intercept of -4.4 dBm puts them. At -15 dBm, 20 dB above the error, the same run gave -4.5 dBm. The bench now uses -20 dBm. The mixer's products lie at the IF, where the error is far smaller, and its `k3` came out within 3 % at 30, 60 and 120 mV a tone.
 - A quadratic in the log of the swing left 12 mV of residual against the detector's eight points and a cubic 7 mV. The quartic leaves 1 to 2 mV. The bench fails if the law does not rise over the fitted range, or if a model swing leaves that range.
 
 ## Runs and figures
@@ -49,3 +50,18 @@ One run at a corner takes about 4 CPU minutes, a mismatch sample about 2.
 | Conversion gain, model against transistors (dB) | 0.20 | 0.25 | 0.18 | 0.15 | ≤ 1 |
 
 These come from `signoff sim signoff/blaze_rx.toml model` at commit 589ec5a (tt) and with the detector's quartic law (the other corners). The CI run's figures are in the README.
+
+## Logic bench around the model
+
+After the Icarus benches, `python -m blaze_rx.rtl_model` runs cal_ctrl in d_cosim against the model's envelope view (`cal_envelope`), with the comparator sampled by a single threshold at half the supply. The cases use parameter sets near those of the model bench at tt:
+
+| Case | Set-up | Start codes |
+|---|---|---|
+| from_0, from_15, from_8 | typical tank, peak at code 7 | 0, 15, 8 |
+| beyond_0_from_15, beyond_0_from_0 | c_fixed 1.98 pF, swing rising all the way to code 0 | 15, 0 |
+| beyond_15_from_0, beyond_15_from_15 | c_fixed 0.99 pF, swing rising all the way to code 15 | 0, 15 |
+| weak_offset_up, weak_offset_down | 1 mV tone, every swing under the detector's floor, vos at +0.3 and −0.3 mV | 8 |
+
+Each case first sweeps its own 16 codes by an operating point. A case whose levels do not give a clear answer (steps below twice the decision offset, or a weak tone whose steps are not under a tenth of vos) stops the bench as an error. The climb then fails a check when done does not rise within 54 clocks of the accepted start, when cal_en does not fall on the same edge as done, when the final code is not the swept best code, or when the code, sampled on every falling clock edge, holds an undefined bit or steps by more than two. In the weak cases the final code must lie within one step of the start code instead. Every failed check prints a line naming its case. `failures` is the sum of `table_failures` and `model_failures`.
+
+The model cases use `build/model/blaze_rx.osdi` and `build/rtl/cal_ctrl.vvp`, so the bench needs `make model` and `make rtl`, and it stops when the logic build is older than `rtl/cal_ctrl.sv`. They run in `$SIGNOFF_DIR` (or `build/rtl/model_cases`), one ngspice thread at a time, in about 4 s of CPU.

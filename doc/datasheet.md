@@ -1,0 +1,55 @@
+# blaze-rx: 1.3 GHz receiver front end with a self-tuning load
+
+blaze-rx converts a 1.3 GHz carrier to a 140 MHz IF for a satellite-navigation receiver in IHP SG13G2, on sg13_lv devices at 1.2 V. A differential inductively degenerated cascode LNA drives an NMOS Gilbert mixer with a 1.16 GHz LO. The LNA's load is an LC tank whose capacitance is a 4-bit cap_cmim bank (about 1.2 % in frequency a step) and a MOS varactor on a static pin. Before use the chain tunes itself. With the LO off and a −30 dBm tone at the input, a successive-detection detector measures the tank swing at each bank code, a comparator with output offset storage compares it with the held level of the previous code, and the hill-climb `cal_ctrl` keeps the best code. The conversion gain then stays within 1 dB of the best code's over process, supply from 1.08 to 1.32 V, temperature from −40 to 85 °C, mismatch and coil spread.
+
+```
+ rf_p/n ─ Lg ─┬─ lna_core ────────────────────── tank ─ AC ─▶ mixer ─▶ if_p/n
+ (100 ohm)    │  input pair, cascode          Ld ┤ bank b[3:0]   ▲ lo_p/n
+              Ls                                 ┤ varactor      │ (1.16 GHz, off in calibration)
+                                                 └─▶ detector ─▶ hold A / hold B ─▶ comparator ─▶ cal_ctrl ─▶ b[3:0]
+ iref ─▶ bias ─▶ every gate bias and tail current            clk 20 MHz, rst_n, cal_start, start_code ─┘
+```
+
+The coils (Lg 12 nH, Ls 2.1 nH, Ld 4 nH a side) are lumped models with a Q of 7 at 1.3 GHz outside the drawn core.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| rf_p, rf_n | input | 100 ohm differential RF input, DC-blocked on the board |
+| lo_p, lo_n | input | 1.16 GHz LO, 0 dBm available from 100 ohm differential, AC-coupled inside the mixer |
+| if_p, if_n | output | 140 MHz IF, for a load of 0.5 pF a side |
+| iref | input | 20 µA reference current into an NMOS diode |
+| vtune | input | static varactor control, 0 V to vdd (0 V gives the lowest frequency) |
+| clk | input | 20 MHz calibration clock |
+| rst_n | input | asynchronous reset, active low, synchronised inside |
+| cal_start | input | a rising edge after reset starts a calibration |
+| start_code[3:0] | input | bank code before the first calibration and the climb's first code |
+| done | output | high from the end of a calibration until the next accepted start |
+
+The bank code `b[3:0]`, the phases `cal_en`, `trk_a`, `trk_b`, `az`, `latch` and the decision `cmp` run between `cal_ctrl` and the analog blocks, through kit buffers (sg13g2_buf_2).
+
+## Calibration
+
+The calibration tone is −30 dBm at 1.3 GHz with the LO off. A calibration runs as follows:
+1. After reset the bank follows `start_code` and `cal_en` is low, so the detector and comparator draw no current.
+2. A rising edge of `cal_start` (two clock cycles of synchronisation) raises `cal_en` and loads the start code. A start while a climb runs is ignored, and `rst_n` aborts a climb.
+3. Each code takes a code period of three clock cycles (150 ns). In the first cycle the bank settles and the comparator stores its offset (`az`), in the second the free hold tracks the detector, and in the third it holds while the latch fires half a cycle later. The decision is read on the next edge.
+4. The first code period only settles. In the second both holds track the start code.
+5. The climb tries one step up, or down from code 15. While a step improves it goes on. When a step falls it returns to the last better code and stops. If the very first step falls it returns to the start code and climbs the other way, unless that is an end code. The code never leaves 0 to 15.
+6. At the end `cal_en` falls and `done` rises, and the code holds until the next accepted start.
+
+A climb takes at most 18 code periods, 54 clock cycles or 2.7 µs from the start. In the top bench at tt it took RUN_CLIMB_TT from `cal_start` to `done` (start code 8, found code 7).
+
+## Electrical characteristics
+
+ELECTRICAL_TABLE
+
+The table was printed by `python -m blaze_rx.datasheet build/signoff/blaze_rx/spec/values.csv` from the run named below. Transistor figures simulate the extracted LNA core, with the bias, mixer, detector and comparator as schematics with estimated wire loads. Model figures come from the Verilog-A model (model/blaze_rx.va), whose parameters the model bench takes from block simulations at the same corner. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, worst-case passives), ss_hot (1.08 V, 85 °C, worst-case passives) and ff_cold (1.32 V, −40 °C, best-case passives). The crossings of the ranges beyond these four are in the crossings report.
+
+RUN_NAME
+
+## Curves
+
+PLOTS
