@@ -73,25 +73,23 @@ def varactor(tunes, capacitances, middle):
     return float(slope), float(curvature)
 
 
-def detector_law(swings, levels, reference, degree=4):
-    """Coefficients d0, d1, ... of level = sum of dk u^k with u = ln(swing / reference), by least squares.
+def detector_law(swings, levels):
+    """The detector's transfer as its measured points, which the model joins by straight lines in ln(swing).
 
-    A successive-detection detector is logarithmic in its middle and flattens at both ends; a quartic in u
-    follows it to about 1 mV over 20 to 320 mV. The law must rise over the whole range of swings, or the climb
-    would read a better code as worse. Returns the coefficients, lowest order first, and the largest residual.
+    A polynomial in ln(swing) overshot at the ends: a quartic fell between the two lowest points of one mismatch
+    sample although every measured step rose. The levels must rise from each swing to the next, or the climb would
+    read a better code as worse. Returns the swings and the levels.
     """
     swings, levels = np.asarray(swings, float), np.asarray(levels, float)
-    if swings.shape != levels.shape or swings.size < degree + 2:
-        raise MeasureError(f"the detector law needs {degree + 2} swings or more, each with a level")
-    if np.any(swings <= 0) or not np.all(np.isfinite(levels)):
+    if swings.shape != levels.shape or swings.size < 2:
+        raise MeasureError("the detector law needs two swings or more, each with a level")
+    if np.any(swings <= 0) or not np.all(np.isfinite(levels)) or not np.all(np.isfinite(swings)):
         raise MeasureError("swings must be positive and levels finite")
-    u = np.log(swings / reference)
-    coefficients = np.polyfit(u, levels, degree)
-    grid = np.linspace(u.min(), u.max(), 200)
-    if np.any(np.polyval(np.polyder(coefficients), grid) <= 0):
+    if np.any(np.diff(swings) <= 0):
+        raise MeasureError("the swings must rise")
+    if np.any(np.diff(levels) <= 0):
         raise MeasureError(f"the detector's level does not rise over {swings.min():.3g} to {swings.max():.3g} V")
-    residual = float(np.max(np.abs(np.polyval(coefficients, u) - levels)))
-    return [float(value) for value in coefficients[::-1]], residual
+    return [float(value) for value in swings], [float(value) for value in levels]
 
 
 def cubic_term(amplitude, fundamental, intermod, gain_fundamental=1.0, gain_intermod=1.0):

@@ -259,7 +259,8 @@ def model_cards(parameters, coil_shift=0.0):
                                              "c_var1", "c_var2")}
     tank["coil_shift"] = coil_shift
     text = " ".join(f"{key}={value:.9g}" for key, value in tank.items())
-    envelope = " ".join(f"{key}={parameters[key]:.9g}" for key in ("a_tone", "det_ref", "det_0", "det_1", "det_2", "det_3", "det_4",
+    detector = [f"det_{kind}{index}" for kind in "sl" for index in range(len(DETECTOR_SWINGS))]
+    envelope = " ".join(f"{key}={parameters[key]:.9g}" for key in ("a_tone", *detector,
                                                                    "droop", "vos", "cmp_gain"))
     lna = f"k3={parameters['lna_k3']:.9g}" if "lna_k3" in parameters else ""
     mixer = " ".join(f"{key}={parameters[name]:.9g}" for key, name in (
@@ -378,7 +379,7 @@ def calibration_parameters(folder, header, netlist, vdd):
 
     spice.run(detector_deck(header, netlist, vdd), folder, "detector")
     swings, levels = detector_levels(folder)
-    law, det_residual = fit.detector_law(swings, levels, 0.1)
+    law_swings, law_levels = fit.detector_law(swings, levels)
 
     log = spice.run(comparator_deck(header, netlist), folder, "comparator")
     first, second = figure(log, "first_offset_mv") * 1e-3, figure(log, "second_offset_mv") * 1e-3
@@ -388,9 +389,10 @@ def calibration_parameters(folder, header, netlist, vdd):
                   "c_fixed": c_fixed, **dict(zip(("c_b3", "c_b2", "c_b1", "c_b0"), c_bits)),
                   "g_fixed": g_fixed, **dict(zip(("g_b3", "g_b2", "g_b1", "g_b0"), g_bits)),
                   "vtune_mid": vdd / 2, "c_var1": c_var1, "c_var2": c_var2,
-                  "a_tone": measure.available_amplitude(-30), "det_ref": 0.1,
-                  **{f"det_{order}": value for order, value in enumerate(law)}, "droop": droop, "vos": vos, "cmp_gain": figure(log, "cmp_gain")}
-    checks = {"bank_residual_ff": c_residual * 1e15, "detector_residual_mv": det_residual * 1e3,
+                  "a_tone": measure.available_amplitude(-30),
+                  **{f"det_s{index}": value for index, value in enumerate(law_swings)},
+                  **{f"det_l{index}": value for index, value in enumerate(law_levels)}, "droop": droop, "vos": vos, "cmp_gain": figure(log, "cmp_gain")}
+    checks = {"bank_residual_ff": c_residual * 1e15, "detector_least_step_mv": float(np.min(np.diff(levels))) * 1e3,
               "drain_residual": drain_residual,
               "first_offset_mv": first * 1e3, "second_offset_mv": second * 1e3}
     return parameters, checks, gains
@@ -399,9 +401,10 @@ def calibration_parameters(folder, header, netlist, vdd):
 def calibration_gap(folder, parameters, vdd):
     log = spice.run(envelope_sweep_deck(parameters, vdd), folder, "sweep")
     swings = sweep_swings(log)
-    if swings.min() < DETECTOR_SWINGS[0] or swings.max() > DETECTOR_SWINGS[-1]:
-        raise MeasureError(f"tank swings of {swings.min():.3g} to {swings.max():.3g} V leave the detector's fitted "
-                           f"range of {DETECTOR_SWINGS[0]:g} to {DETECTOR_SWINGS[-1]:g} V")
+    low, high = parameters["det_s0"], parameters[f"det_s{len(DETECTOR_SWINGS) - 1}"]
+    if swings.min() < low or swings.max() > high:
+        raise MeasureError(f"tank swings of {swings.min():.3g} to {swings.max():.3g} V leave the detector's measured "
+                           f"range of {low:.3g} to {high:.3g} V")
     found = {}
     for shift_index, shift in enumerate(COIL_SHIFTS):
         for start in range(16):

@@ -20,14 +20,17 @@ EDGE_SKEW = 1e-9                            # cal_en and done leave the logic on
 SIGNALS = ("clk", "cal_start", "cal_en", "done", "b3", "b2", "b1", "b0")
 
 # TYPICAL PARAMETERS
-# The model bench at tt, rounded to four digits. Its detector law is a cubic, so det_4 is 0.
+# The model bench at tt, rounded to four digits.
 TYPICAL = {
     "vdd": VDD, "gm": 23.48e-3, "l_coil": 8e-9, "r_coil": 9.335,
     "c_fixed": 1.507e-12, "c_b3": 377.9e-15, "c_b2": 188.9e-15, "c_b1": 94.41e-15, "c_b0": 47.24e-15,
     "g_fixed": 101.4e-6, "g_b3": 39.33e-6, "g_b2": 19.67e-6, "g_b1": 9.860e-6, "g_b0": 4.917e-6,
     "vtune_mid": 0.6, "c_var1": -329.8e-15, "c_var2": 375.8e-15,
-    "a_tone": 14.14e-3, "det_ref": 0.1, "det_0": 0.4906, "det_1": 0.1626, "det_2": -18.25e-3, "det_3": -10.96e-3,
-    "det_4": 0.0, "droop": -208.3, "vos": -0.1172e-3, "cmp_gain": 32.69,
+    "a_tone": 14.14e-3, "droop": -208.3, "vos": -0.1172e-3, "cmp_gain": 32.69,
+    **{f"det_s{index}": swing for index, swing in enumerate(
+        (19.87e-3, 29.80e-3, 44.70e-3, 66.56e-3, 99.34e-3, 149.0e-3, 223.5e-3, 317.9e-3))},
+    **{f"det_l{index}": level for index, level in enumerate(
+        (0.2299, 0.2792, 0.3533, 0.4272, 0.4924, 0.5491, 0.5995, 0.6402))},
 }
 
 

@@ -6,6 +6,7 @@
 // conductance and capacitance, and the bank four binary-weighted branches switched by smooth bit levels.
 
 `define BIT(v) (0.5 + 0.5 * tanh(((v) - vdd / 2) / bit_edge))
+`define RAMP(u, a, b) min(max(((u) - ln(a)) / (ln(b) - ln(a)), 0), 1)
 
 // CARRIER VIEW: LNA AND TANK
 module lna_tank(in, tank, b3, b2, b1, b0, vtune);
@@ -106,10 +107,11 @@ module cal_envelope(b3, b2, b1, b0, vtune, cal_en, trk_a, trk_b, cmp, swing, det
   parameter real vtune_mid = 0.6;
   parameter real c_var1 = 0, c_var2 = 0;
 
-  // detector level = det_0 + det_1 * u + ... + det_4 * u^4, u = ln(swing / det_ref)
-  parameter real det_ref = 0.1;
-  parameter real det_0 = 0.4, det_1 = 0.1, det_2 = 0, det_3 = 0, det_4 = 0;
-  parameter real swing_floor = 20m;         // the cubic holds from 20 to 320 mV
+  // detector transfer: the level at eight swings, straight in ln(swing) between them, flat outside
+  parameter real det_s0 = 20m, det_s1 = 30m, det_s2 = 45m, det_s3 = 67m;
+  parameter real det_s4 = 100m, det_s5 = 150m, det_s6 = 225m, det_s7 = 320m;
+  parameter real det_l0 = 0.23, det_l1 = 0.28, det_l2 = 0.35, det_l3 = 0.43;
+  parameter real det_l4 = 0.49, det_l5 = 0.55, det_l6 = 0.60, det_l7 = 0.64;
   parameter real tau_det = 2n;              // detector output RC
   parameter real c_hold = 0.5p;
   parameter real r_track = 2k;              // track switch on
@@ -147,8 +149,12 @@ module cal_envelope(b3, b2, b1, b0, vtune, cal_en, trk_a, trk_b, cmp, swing, det
 
     // DETECTOR
     enable = `BIT(V(cal_en));
-    u = ln(max(s, swing_floor) / det_ref);
-    level = enable * (det_0 + u * (det_1 + u * (det_2 + u * (det_3 + u * det_4))));
+    u = ln(s);
+    level = det_l0 + (det_l1 - det_l0) * `RAMP(u, det_s0, det_s1) + (det_l2 - det_l1) * `RAMP(u, det_s1, det_s2)
+            + (det_l3 - det_l2) * `RAMP(u, det_s2, det_s3) + (det_l4 - det_l3) * `RAMP(u, det_s3, det_s4)
+            + (det_l5 - det_l4) * `RAMP(u, det_s4, det_s5) + (det_l6 - det_l5) * `RAMP(u, det_s5, det_s6)
+            + (det_l7 - det_l6) * `RAMP(u, det_s6, det_s7);
+    level = enable * level;
     I(det) <+ (V(det) - level) / 1k + ddt(tau_det / 1k * V(det));
 
     // HOLDS

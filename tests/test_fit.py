@@ -67,25 +67,26 @@ def test_varactor_through_three_points():
     assert fit.varactor(tunes, caps, 0.6) == pytest.approx((-0.3e-12, 0.4e-12))
 
 
-def test_detector_law_recovers_a_quartic_in_log_swing():
+def test_detector_law_keeps_rising_points():
     swings = np.geomspace(0.02, 0.32, 8)
-    u = np.log(swings / 0.1)
-    law = [0.5, 0.15, -0.02, -0.01, 0.002]
-    levels = sum(value * u**order for order, value in enumerate(law))
-    found, residual = fit.detector_law(swings, levels, 0.1)
-    assert found == pytest.approx(law, abs=1e-9)
-    assert residual < 1e-9
+    levels = 0.5 + 0.15 * np.log(swings / 0.1)
+    found_swings, found_levels = fit.detector_law(swings, levels)
+    assert found_swings == pytest.approx(list(swings)) and found_levels == pytest.approx(list(levels))
 
 
-def test_detector_law_refuses_a_falling_level():
+def test_detector_law_refuses_a_falling_step():
     swings = np.geomspace(0.02, 0.32, 8)
+    levels = 0.5 + 0.15 * np.log(swings / 0.1)
+    levels[3] = levels[2] - 1e-4
     with pytest.raises(MeasureError):
-        fit.detector_law(swings, 0.6 - 0.1 * np.log(swings / 0.1), 0.1)
+        fit.detector_law(swings, levels)
+    with pytest.raises(MeasureError):
+        fit.detector_law(swings[::-1], levels[::-1])
 
 
-def test_detector_law_refuses_too_few_points():
+def test_detector_law_refuses_a_missing_level():
     with pytest.raises(MeasureError):
-        fit.detector_law([0.02, 0.05, 0.1, 0.2, 0.3], [0.2, 0.3, 0.4, 0.5, 0.6], 0.1)
+        fit.detector_law([0.02, 0.05, 0.1], [0.2, 0.3])
 
 
 def test_cubic_term_from_a_two_tone_test():

@@ -56,21 +56,22 @@ Gains are referred to the available amplitude of the 100 ohm source, half its op
 | mixer | ip/mixer.spice | AC-coupled tail-less NMOS transconductor pair, PMOS bleeders, switching quad, rppd loads, LO coupling and bias |
 | detector | ip/detector.spice | five-stage limiting chain with a rectifier tap at each stage input and at its output, summed and mirrored into a resistor, two hold capacitors with track switches |
 | comparator | ip/comparator.spice | two preamp stages with output offset storage, StrongARM latch, storage nodes parked while cal_en is low |
-| cal_ctrl | rtl/cal_ctrl.sv | hill-climb, phases, start code, done |
+| cal_ctrl | rtl/cal_ctrl.sv, flow/ | hill-climb, phases, start code, done; through the kit's OpenROAD flow at 20 MHz |
+| model | model/blaze_rx.va | Verilog-A model of the chain: carrier view (LNA and tank, mixer) and envelope view for calibration |
 | top level | ip/blaze_rx.spice | the blocks and the three coil pairs |
 
 The design notes are in `doc/`: the LNA core (`doc/lna_core.md`) and its layout (`doc/lna_core_layout.md`), the review tables (`doc/design_review.rst`), the runs at the crossings (`doc/crossings.md`) and over mismatch (`doc/mismatch.md`), and the failures met on the way with their causes and fixes.
 
 ## Set-up and use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command, see `signoff help`), ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, GNU make and Python 3 with venv. KLayout's own Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) runs the kit's PCells. The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`.
+The project needs these tools on the PATH: `signoff` (the sign-off command, see `signoff help`), ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD, Yosys, GNU make and Python 3 with venv, and OpenROAD-flow-scripts in `$FLOW_HOME`. KLayout's own Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) runs the kit's PCells. The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`.
 
 ```
 make         # Python environment, gm/ID tables, the logic for d_cosim, then the top bench at tt
 make test    # pytest, then signoff run on each configuration in signoff/
 ```
 
-Other targets: `make layout` draws `build/gds/lna_core.gds`, `make extract` writes the extracted core that the benches simulate, `make crossings` runs each block's short bench at the ten crossings into `doc/crossings.md`, and `make mismatch` runs the cal bench over five mismatch samples from start codes 0 and 10 into `doc/mismatch.md`. They are not part of CI.
+Other targets: `make model` compiles the Verilog-A model into `build/model/blaze_rx.osdi`, `make plots` draws the datasheet's curves from the last `signoff run` of the main configuration, `make layout` draws `build/gds/lna_core.gds`, `make extract` writes the extracted core that the benches simulate, `make crossings` runs each block's short bench at the ten crossings into `doc/crossings.md`, and `make mismatch` runs the cal bench over five mismatch samples from start codes 0 and 10 into `doc/mismatch.md`. They are not part of CI.
 
 `make` runs `signoff sim signoff/blaze_rx.toml top --corner tt`, the whole chain calibrating and then converting. `make test` runs three configurations in full: the main one in front, the other two beside it at a lower priority, so that they use the cores that its last long runs leave idle; their printouts follow the main one's. `signoff/blaze_rx.toml` holds the specification's rows and our own: every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, and the comparator over ten fixed-seed mismatch samples. `signoff/lna_core.toml` checks the drawn core (DRC, LVS, extraction) with one row on the core alone. `signoff/crossings.toml` runs the short benches at the ten crossings of the specification's ranges beyond its four corners. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and is not a sign-off.
 
@@ -121,6 +122,8 @@ These are not built yet and stand in `signoff/pending`, which CI prints: the Ver
 | detector_quiet | bench/detector_quiet.spice | `ripple_mv`: detector output with no input |
 | comparator_offset | bench/comparator_offset.spice | `offset_mv` after storage, with hold mismatch |
 | comparator_climb | bench/comparator_climb.spice | offsets of the first and second decisions in the climb's own phases |
-| rtl | `bash rtl/run_rtl.sh` | `unknown_outputs` of the reset test, `failures` of the table cases in Icarus and of the model cases in ngspice |
+| model | `python -m blaze_rx.model` | `gap_db`, `iip3_dbm`, `cg_err_db`: block runs at the corner, the model's parameters, then the model's calibration from every start code at three coil values, its two-tone test and its conversion gain against the transistors' (`doc/model.md`) |
+| rtl | `bash rtl/run_rtl.sh` | `unknown_outputs` of the reset test, `failures` of the table cases in Icarus and of the model cases in ngspice (`doc/model.md`) |
+| flow | `bash flow/run_flow.sh` | `setup_slack_ns`, `hold_slack_ns`, `violations` of cal_ctrl after the kit's OpenROAD flow (`doc/flow.md`) |
 
 Measurement code is in `blaze_rx/` and its tests in `tests/`.

@@ -52,4 +52,18 @@ RUN_NAME
 
 ## Curves
 
-PLOTS
+Each curve is drawn by `make plots` (`python -m blaze_rx.plots build/signoff/blaze_rx/spec doc/plots`) from the run named above, and the layout by `make layout-plot`.
+
+![Conversion gain and tank gain by bank code at the four corners](plots/cg_by_code.png)
+
+The model's conversion gain at each code (solid) is its envelope view's tank gain at 1.3 GHz plus the mixer block's conversion gain. The dashed curves are the transistors' AC tank gain. The calibration keeps the code at the top of each solid curve.
+
+![Tank impedance at both ends of the tuning range](plots/tuning.png)
+
+![IF spectrum in operation at tt](plots/if_spectrum.png)
+
+![Two-tone IF output of the model at tt](plots/two_tone.png)
+
+![Bank code during calibration at the four corners](plots/calibration.png)
+
+![Drawn LNA core](plots/lna_core_layout.png)

@@ -10,7 +10,7 @@ The model (`model/blaze_rx.va`, compiled by OpenVAF) stands in for the transisto
 
 ## Envelope view
 
-`cal_envelope` computes the tank swing at the calibration tone directly from the same tank equations, since the tank settles within a few ns of a code step and a 150 ns code period needs no carrier. The detector's level is a quartic in the log of the swing, behind a 2 ns RC. Each hold tracks through a switch while its track phase is high and droops at a fixed rate otherwise, and both holds are parked on the detector output while `cal_en` is low. The comparator is continuous: its output is half the supply plus a tanh of the hold difference less its offset, times its preamp gain. `cal_ctrl` runs in d_cosim as in the transistor benches and samples the comparator through one threshold at half the supply.
+`cal_envelope` computes the tank swing at the calibration tone directly from the same tank equations, since the tank settles within a few ns of a code step and a 150 ns code period needs no carrier. The detector's level is its measured transfer at eight swings, joined by straight lines in the log of the swing and flat outside them, behind a 2 ns RC. Each hold tracks through a switch while its track phase is high and droops at a fixed rate otherwise, and both holds are parked on the detector output while `cal_en` is low. The comparator is continuous: its output is half the supply plus a tanh of the hold difference less its offset, times its preamp gain. `cal_ctrl` runs in d_cosim as in the transistor benches and samples the comparator through one threshold at half the supply.
 
 ## Parameters
 
@@ -29,8 +29,8 @@ A few points need care:
 - The current through the drain port carries the cascode's own drain admittance, so it falls as the swing rises. A least-squares split of the 16 codes' currents into one source current and one drain admittance leaves a residual of about 2e-8 of the source current. Taking the drain current as the source instead gave a 13 % spread of `gm` over the codes and put the model's best code one step off.
 - The two decision offsets of the comparator bench are the rise of the trial at which the decision turns, with the trial on hold B and then on hold A. A fixed offset moves them in opposite directions, while the droop of the older hold over one code period moves both alike, so the two figures give both parameters.
 - The third-order terms are taken as compressive. The IF load of the mixer model (1240 ohm, 0.28 pF) and its commutation width (0.1 V) are design values, and only the shape of the IF response across 120 to 180 MHz depends on them.
-- The LNA's products at the tank are read from ngspice's time points by linear interpolation, whose error follows the 20 MHz beat through the step sizes and lands on the product frequencies. At 14 ps steps it sits near -55 dBc. At -25 dBm a tone the products were at that level and gave an LNA IIP3 of +2 dBm. At -35 dBm they fell only 8 dB, and with 5 ps steps they fell 7 dB more, to where a cubic with an intercept of -4.4 dBm puts them. At -15 dBm, 20 dB above the error, the same run gave -4.5 dBm. The bench now uses -20 dBm. The mixer's products lie at the IF, where the error is far smaller, and its `k3` came out within 3 % at 30, 60 and 120 mV a tone.
-- A quadratic in the log of the swing left 12 mV of residual against the detector's eight points and a cubic 7 mV. The quartic leaves 1 to 2 mV. The bench fails if the law does not rise over the fitted range, or if a model swing leaves that range.
+- The LNA's products at the tank are read from ngspice's time points by linear interpolation, whose error follows the 20 MHz beat through the step sizes and lands on the product frequencies. At 14 ps steps it sits near -55 dBc. At -25 dBm a tone the products were at that level and gave an LNA IIP3 of +2 dBm. At -35 dBm they fell only 8 dB, and with 5 ps steps they fell 7 dB more, to where a cubic with an intercept of -4.4 dBm puts them. At -15 dBm, 20 dB above the error, the same run gave -4.5 dBm. The bench now uses -20 dBm, where the LNA's intercept came out at -2.1 dBm at tt. Over these levels the LNA's term moves the chain's IIP3 by under 1 dB, since the mixer sets it. The mixer's products lie at the IF, where the error is far smaller, and its `k3` came out within 3 % at 30, 60 and 120 mV a tone.
+- A polynomial in the log of the swing did not serve as the detector's law. A quadratic left 12 mV of residual against the eight points and a cubic 7 mV. A quartic left 1 to 2 mV at the corners, but in one mismatch sample of the CI run of 549e43c it fell between the two lowest points although every measured step rose, and the bench stopped. The model now joins the measured points. The bench fails if a measured step does not rise, or if a model swing leaves the measured range.
 
 ## Runs and figures
 
