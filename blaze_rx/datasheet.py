@@ -6,6 +6,7 @@ four corners (or over the mismatch samples), and where each figure comes from.
 
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -34,6 +35,9 @@ ROWS = (
     ("flow_setup", "Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate", "ns", "routed logic"),
     ("flow_hold", "Hold slack of cal_ctrl, fast corner, 5 % derate", "ns", "routed logic"),
 )
+# Rows whose run is not one of the four corners
+WHERE = {"cmp_offset": "tt, 10 samples", "model_cal_gap_mismatch": "tt, 10 samples",
+         "flow_setup": "slow Liberty", "flow_hold": "fast Liberty"}
 
 
 def read_values(path):
@@ -58,8 +62,9 @@ def read_values(path):
 
 
 def corner_of(where):
-    """The corner of a 'where' entry: 'ss_hot', 'tt sample 3' and 'tt start_code=0' give ss_hot, tt and tt."""
-    return where.split()[0] if where else ""
+    """The corner of a 'where' entry: 'ss_hot', 'tt sample 3', 'tt start_code=0' and 'tt, sigma of 10 samples'
+    give ss_hot, tt, tt and tt."""
+    return re.split(r"[\s,]", where.strip())[0] if where.strip() else ""
 
 
 def summary(entries):
@@ -76,7 +81,7 @@ def summary(entries):
 
 
 def number(value):
-    return f"{value:.4g}".replace("-", "−")
+    return f"{value:.5g}".replace("-", "−")
 
 
 def table(values):
@@ -86,8 +91,8 @@ def table(values):
             raise MeasureError(f"row {row} has no value in the run")
         low_typical, high_typical, least, greatest, corners = summary(values[row])
         typical = number(low_typical) if low_typical == high_typical else f"{number(low_typical)} to {number(high_typical)}"
-        lines.append(f"| {parameter} | {number(least)} | {typical} | {number(greatest)} | {unit} | "
-                     f"{', '.join(corner for corner in CORNERS if corner in corners)} | {source} |")
+        where = WHERE.get(row, ", ".join(corner for corner in CORNERS if corner in corners))
+        lines.append(f"| {parameter} | {number(least)} | {typical} | {number(greatest)} | {unit} | {where} | {source} |")
     return "\n".join(lines)
 
 

@@ -21,6 +21,7 @@ def test_summary_of_start_codes_and_samples_at_tt():
     assert (low, high, least, greatest) == (0.0, 0.2, 0.0, 0.5)
     assert corners == ["ss_hot", "tt"]
     assert datasheet.summary([("tt sample 2", 0.3), ("tt sample 1", 0.1)])[:4] == (0.1, 0.3, 0.1, 0.3)
+    assert datasheet.summary([("tt, sigma of 10 samples", 0.28)])[:4] == (0.28, 0.28, 0.28, 0.28)
 
 
 def test_summary_needs_tt():
