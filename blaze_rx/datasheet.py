@@ -13,27 +13,27 @@ from pathlib import Path
 from .measure import MeasureError
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-TRANSISTORS = "transistors, extracted LNA core"
+TRANSISTORS = "extracted LNA core, other blocks schematic"
 
-# row, parameter, unit, source
+# row, parameter, unit, source, limit
 ROWS = (
-    ("conversion_gain", "Conversion gain, 1.3 GHz to 140 MHz, after calibration", "dB", TRANSISTORS),
-    ("supply_current", "Supply current in operation", "mA", TRANSISTORS),
-    ("cal_gap", "Calibrated gain below the best code, start codes 0 and 15", "dB", TRANSISTORS),
-    ("model_cal_gap", "Calibrated gain below the best code, every start code, coils -5 to +5 %", "dB", "model"),
-    ("model_cal_gap_mismatch", "The same over 10 mismatch samples at tt", "dB", "model"),
-    ("tuning_low", "Lowest load peak, code 15, vtune 0", "GHz", TRANSISTORS),
-    ("tuning_high", "Highest load peak, code 0, vtune at vdd", "GHz", TRANSISTORS),
-    ("lna_nf", "LNA noise figure at 1.3 GHz", "dB", TRANSISTORS),
-    ("frontend_nf_estimate", "Front-end noise figure, an estimate from .noise", "dB", TRANSISTORS),
-    ("s11", "S11 at 1.3 GHz, 100 ohm differential", "dB", TRANSISTORS),
-    ("lna_stability", "Least stability factor mu, 0.1 to 10 GHz", "", TRANSISTORS),
-    ("iip3", "Input IP3, two tones 1 MHz apart at 1.3 GHz", "dBm", "model"),
-    ("model_agreement", "Conversion gain, model against transistors", "dB", "model and transistors"),
-    ("det_step", "Detector change for a 5.5 % swing rise, 35 to 250 mV", "mV", "transistors"),
-    ("cmp_offset", "Comparator offset after storage, sigma of 10 samples", "mV", "transistors"),
-    ("flow_setup", "Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate", "ns", "routed logic"),
-    ("flow_hold", "Hold slack of cal_ctrl, fast corner, 5 % derate", "ns", "routed logic"),
+    ("conversion_gain", "Conversion gain, 1.3 GHz to 140 MHz, after calibration", "dB", TRANSISTORS, "≥ 18"),
+    ("supply_current", "Supply current in operation", "mA", TRANSISTORS, "≤ 10"),
+    ("cal_gap", "Calibrated gain below the best code, start codes 0 and 15", "dB", TRANSISTORS, "≤ 1"),
+    ("model_cal_gap", "Calibrated gain below the best code, every start code, coils -5 to +5 %", "dB", "model", "≤ 1"),
+    ("model_cal_gap_mismatch", "The same over 10 mismatch samples at tt", "dB", "model", "≤ 1"),
+    ("tuning_low", "Lowest load peak, code 15, vtune 0", "GHz", TRANSISTORS, "≤ 1.196"),
+    ("tuning_high", "Highest load peak, code 0, vtune at vdd", "GHz", TRANSISTORS, "≥ 1.404"),
+    ("lna_nf", "LNA noise figure at 1.3 GHz", "dB", TRANSISTORS, "≤ 4.5"),
+    ("frontend_nf_estimate", "Front-end noise figure, an estimate from .noise", "dB", TRANSISTORS, "≤ 6.5 (stretch)"),
+    ("s11", "S11 at 1.3 GHz, 100 ohm differential", "dB", TRANSISTORS, "≤ −7 (≤ −10 stretch)"),
+    ("lna_stability", "Least stability factor mu, 0.1 to 10 GHz", "", TRANSISTORS, "≥ 1"),
+    ("iip3", "Input IP3, two tones 1 MHz apart at 1.3 GHz", "dBm", "model", "≥ −20"),
+    ("model_agreement", "Conversion gain, model against transistors", "dB", "model against extracted LNA core", "≤ 1"),
+    ("det_step", "Detector change for a 5.5 % swing rise, 35 to 250 mV", "mV", "detector schematic", "≥ 2 (own row)"),
+    ("cmp_offset", "Comparator offset after storage, sigma of 10 samples", "mV", "comparator schematic", "≤ 0.33 (own row)"),
+    ("flow_setup", "Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate", "ns", "routed logic, OpenROAD", "≥ 0"),
+    ("flow_hold", "Hold slack of cal_ctrl, fast corner, 5 % derate", "ns", "routed logic, OpenROAD", "≥ 0"),
 )
 # Rows whose run is not one of the four corners
 WHERE = {"cmp_offset": "tt, 10 samples", "model_cal_gap_mismatch": "tt, 10 samples",
@@ -85,14 +85,16 @@ def number(value):
 
 
 def table(values):
-    lines = ["| Parameter | Minimum | Typical (tt) | Maximum | Unit | Corners | From |", "|---|---|---|---|---|---|---|"]
-    for row, parameter, unit, source in ROWS:
+    lines = ["| Parameter | Minimum | Typical (tt) | Maximum | Unit | Specification | Corners | From |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row, parameter, unit, source, limit in ROWS:
         if row not in values:
             raise MeasureError(f"row {row} has no value in the run")
         low_typical, high_typical, least, greatest, corners = summary(values[row])
         typical = number(low_typical) if low_typical == high_typical else f"{number(low_typical)} to {number(high_typical)}"
         where = WHERE.get(row, ", ".join(corner for corner in CORNERS if corner in corners))
-        lines.append(f"| {parameter} | {number(least)} | {typical} | {number(greatest)} | {unit} | {where} | {source} |")
+        lines.append(f"| {parameter} | {number(least)} | {typical} | {number(greatest)} | {unit} | {limit} | {where} | "
+                     f"{source} |")
     return "\n".join(lines)
 
 

@@ -21,7 +21,7 @@ The plan was reviewed before any design work, by readers who had only the specif
      - The detector was sized at the tuned swing. The weakest decision is the first step from a far start code (about 35 mV at ss_hot with the coils 5 % high, rising 5.5 %), where a square-law detector gives under 1 mV, near the comparator's offset.
      - serious
      - RF gain ahead of the rectifier, at least 2 mV for that step. Comparator residual offset with hold mismatch at most 0.33 mV, 1 sigma.
-     - Bench detector_step (row det_step, at 35, 70, 140 and 250 mV of swing, so that a limiting detector fails too) and bench comparator_offset over ten mismatch samples (row cmp_offset). The model's mismatch row from every start code is not built yet.
+     - Bench detector_step (row det_step, at 35, 70, 140 and 250 mV of swing, so that a limiting detector fails too) and bench comparator_offset over ten mismatch samples (row cmp_offset). Row model_cal_gap_mismatch runs the model's calibration from every start code with the coils at -5, 0 and +5 % over ten mismatch samples, each with its own tank, detector and comparator runs.
    * - R3
      - Tuning percentages were subtracted where they multiply. With the MIM 10 % high the top of the range fell to 1.401 GHz, below 1.404 GHz, at both slow corners.
      - serious
@@ -51,12 +51,12 @@ The plan was reviewed before any design work, by readers who had only the specif
      - An undecided comparator could bring an unknown into the code.
      - minor
      - Anything on cmp but a clean 1 reads as "falls". The model's bridge will have a single threshold.
-     - Logic bench driving X on cmp. The model is not built yet.
+     - Logic bench driving X on cmp. In the model cases of the rtl bench the comparator is continuous and a single threshold samples it.
    * - R9
      - Tones 1 MHz apart are not on the 20 MHz grid.
      - minor
      - The IIP3 run uses a 1 MHz grid and a 1 us window.
-     - Not built yet (the model's IIP3 run).
+     - Row iip3: the model bench's two-tone run at 1.300 and 1.301 GHz, 1 us window, at two levels for the slope.
    * - C1
      - Gains referred to the loaded port voltage rise when the match is poor. At Zin = 39 ohm (S11 = -7.2 dB) the port voltage is 5 dB below the matched value, so 13 dB of real gain reads as 18 dB.
      - serious
@@ -70,8 +70,8 @@ The plan was reviewed before any design work, by readers who had only the specif
    * - C3
      - The rows that bind on the extracted core would run on the schematic with no wiring at all once the core is drawn, and 0.1 pF a side of layout capacitance moves the top of the tuning range below 1.404 GHz.
      - serious
-     - The benches top, tune, noise, sparam and the model's reference run use the extracted lna_core in the main configuration. Until the core is drawn those rows stay pending, and the schematic carries estimated wire loads.
-     - Not built yet (the lna_core layout), listed as pending.
+     - The benches top, tune, noise, sparam and the model's reference run use the extracted lna_core in the main configuration. Until the core was drawn those rows stood pending, and the schematic carried estimated wire loads.
+     - The drawn core (signoff/lna_core.toml: DRC, LVS, extraction) and every bench of the main configuration on its extraction, the model bench's block runs and its conversion run included.
 
 Review of the chain as first built
 ----------------------------------

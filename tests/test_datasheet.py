@@ -49,4 +49,5 @@ def test_table_prints_every_row(tmp_path):
              for corner in datasheet.CORNERS]
     text = datasheet.table(datasheet.read_values(write(tmp_path / "values.csv", lines)))
     assert len(text.splitlines()) == 2 + len(datasheet.ROWS)
-    assert "| Input IP3, two tones 1 MHz apart at 1.3 GHz | 12 | 12 | 12 | dBm | tt, ss_cold, ss_hot, ff_cold | model |" in text
+    assert "| Input IP3, two tones 1 MHz apart at 1.3 GHz | 12 | 12 | 12 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |" \
+        in text

@@ -12,7 +12,7 @@ blaze-rx is a 1.3 GHz receiver front end for IHP SG13G2 (sg13_lv devices at 1.2 
 
 ## Results
 
-The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icarus. The LNA core is drawn, and every bench simulates its extracted netlist (Magic's capacitance extraction with the fingers of each device merged). The bias, mixer, detector and comparator are schematics, so signoff labels these rows "met on the schematic" and notes those four blocks as "simulated from the SPICE netlist, with no layout extracted". Coils are lumped with a Q of 7. Nothing below comes from the model, which is not built yet.
+The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icarus. The LNA core is drawn, and every bench simulates its extracted netlist (Magic's capacitance extraction with the fingers of each device merged). The bias, mixer, detector and comparator are schematics, so signoff labels these rows "met on the schematic" and notes those four blocks as "simulated from the SPICE netlist, with no layout extracted". Coils are lumped with a Q of 7. The rows of bench model come from the Verilog-A model, whose parameters the bench takes from block simulations at the same corner (`doc/model.md`). The datasheet is `doc/datasheet.md`.
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|---|---|
@@ -20,8 +20,11 @@ The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icar
 | Supply current in operation (mA) | top | 6.54 | 6.08 | 6.21 | 6.89 | ≤ 10 at tt |
 | Code found from start code 8 | top | 7 | 5 | 4 | 10 | |
 | Calibrated gain below the best code, from codes 0 and 15 (dB) | cal | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ≤ 1 |
-| Code found from codes 0 and 15, and best swept code | cal | 7, 7, 7 | 5, 5, 5 | 4, 4, 4 | 10, 10, 10 | |
-| Calibrated gain below the best code from code 10 (dB), code found | cal | 0, 7 | | | | ≤ 1 (own row) |
+| Calibrated gain below the best code from code 10 (dB) | cal | 0 | | | | ≤ 1 (own row) |
+| Model: calibrated gain below the best code, every start code, coils −5, 0, +5 % (dB) | model | 0 | 0.004 | 0.001 | 0 | ≤ 1 |
+| Model: the same, worst of 10 mismatch samples (dB) | model | 0 | | | | ≤ 1 |
+| Model: IIP3, two tones 1 MHz apart (dBm) | model | −12.45 | −13.64 | −12.42 | −11.96 | ≥ −20 |
+| Model against transistors: conversion gain at the best code (dB) | model | 0.20 | 0.25 | 0.18 | 0.15 | ≤ 1 |
 | Lowest load peak, code 15 (GHz) | tune | 1.122 | 1.097 | 1.095 | 1.151 | ≤ 1.196 |
 | Highest load peak, code 0 (GHz) | tune | 1.499 | 1.447 | 1.445 | 1.560 | ≥ 1.404 |
 | LNA noise figure at 1.3 GHz (dB) | noise | 2.41 | 2.02 | 3.00 | 1.82 | ≤ 4.5 |
@@ -36,14 +39,11 @@ The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icar
 | First and second decision offsets in the climb's phases, sigma of 10 samples (mV) | comparator_climb | 0.17, 0.18 | | | | ≤ 0.33 (own rows) |
 | Largest first and second decision offset of the 10 samples (mV) | comparator_climb | 0.37, 0.30 | | | | ≤ 1 (own rows) |
 | Unknown outputs after reset, failed checks of the climb bench | rtl | 0, 0 | | | | 0, 0 |
+| cal_ctrl after the kit's OpenROAD flow: setup slack (slow), hold slack (fast), violations | flow | 13.92 ns, 0.066 ns, 0 | | | | ≥ 0, ≥ 0, 0 |
 
-All columns come from one full run, `signoff run signoff/blaze_rx.toml` as `make test` makes it in `.ci/run`, on a clean clone of commit b25fb77. The climbs of benches top and cal integrate by the trapezoidal rule at reltol 2e-4, every other bench by Gear at reltol 1e-4 (see the whole-chain failure notes, section "CI time"). The comparator's mismatch runs are made at tt only. Blank cells were not run. The drawn core's own configuration passes (`signoff run signoff/lna_core.toml`: DRC clean, LVS match, 36,270 um², 829 fF of wiring), and the short benches at the ten crossings are in `doc/crossings.md`.
+All columns come from one full run, `signoff run signoff/blaze_rx.toml` as `make test` makes it in `.ci/run`, on a clean clone of commit e11063b. The climbs of benches top and cal integrate by the trapezoidal rule at reltol 2e-4, every other transistor bench by Gear at reltol 1e-4 (see the whole-chain failure notes, section "CI time"). Mismatch runs are made at tt only. Blank cells were not run. Every planted fault was caught in that run: the mixer replica slip by row iip3, the LNA replica slip by row lna_current, the logic slip by row rtl_bench, and the layout slip by LVS in the drawn core's own configuration. That configuration passes (`signoff run signoff/lna_core.toml`: DRC clean, LVS match, 36,270 um², 829 fF of wiring), and the short benches at the ten crossings are in `doc/crossings.md`.
 
-![Tank impedance at both ends of the tuning range, tt, extracted core, bench tune](doc/plots/tank_impedance.png)
-![Tank gain at 1.3 GHz by bank code with the LO off, tt, extracted core, bench cal](doc/plots/code_gain.png)
-![Drawn LNA core](doc/plots/lna_core_layout.png)
-
-The first two plots are generated from the same run by `python -m blaze_rx.plots build/signoff/blaze_rx/spec/tune/tt build/signoff/blaze_rx/spec/cal/tt_start_code_0 doc/plots`. The layout plot is drawn by `make layout-plot`.
+The datasheet's curves are drawn from the same run by `make plots`, and the layout plot by `make layout-plot`.
 
 Gains are referred to the available amplitude of the 100 ohm source, half its open-circuit voltage, so a poor input match lowers the reported gain.
 
@@ -67,43 +67,53 @@ The design notes are in `doc/`: the LNA core (`doc/lna_core.md`) and its layout 
 The project needs these tools on the PATH: `signoff` (the sign-off command, see `signoff help`), ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD, Yosys, GNU make and Python 3 with venv, and OpenROAD-flow-scripts in `$FLOW_HOME`. KLayout's own Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) runs the kit's PCells. The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`.
 
 ```
-make         # Python environment, gm/ID tables, the logic for d_cosim, then the top bench at tt
+make         # Python environment, gm/ID tables, the logic for d_cosim, the model, then the top bench at tt
 make test    # pytest, then signoff run on each configuration in signoff/
 ```
 
 Other targets: `make model` compiles the Verilog-A model into `build/model/blaze_rx.osdi`, `make plots` draws the datasheet's curves from the last `signoff run` of the main configuration, `make layout` draws `build/gds/lna_core.gds`, `make extract` writes the extracted core that the benches simulate, `make crossings` runs each block's short bench at the ten crossings into `doc/crossings.md`, and `make mismatch` runs the cal bench over five mismatch samples from start codes 0 and 10 into `doc/mismatch.md`. They are not part of CI.
 
-`make` runs `signoff sim signoff/blaze_rx.toml top --corner tt`, the whole chain calibrating and then converting. `make test` runs three configurations in full: the main one in front, the other two beside it at a lower priority, so that they use the cores that its last long runs leave idle; their printouts follow the main one's. `signoff/blaze_rx.toml` holds the specification's rows and our own: every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, and the comparator over ten fixed-seed mismatch samples. `signoff/lna_core.toml` checks the drawn core (DRC, LVS, extraction) with one row on the core alone. `signoff/crossings.toml` runs the short benches at the ten crossings of the specification's ranges beyond its four corners. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and is not a sign-off.
+`make` builds the model and the logic and runs `signoff sim signoff/blaze_rx.toml top --corner tt`, the whole chain calibrating and then converting. `make test` runs three configurations in full: the main one in front, the other two beside it at a lower priority, so that they use the cores that its last long runs leave idle; their printouts follow the main one's. `signoff/blaze_rx.toml` holds the specification's rows and our own: every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, the comparator and the model's calibration over ten fixed-seed mismatch samples, the logic's benches and its flow, and the planted faults. `signoff/lna_core.toml` checks the drawn core (DRC, LVS, extraction) with one row on the core alone. `signoff/crossings.toml` runs the short benches at the ten crossings of the specification's ranges beyond its four corners. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and is not a sign-off.
 
 ## CPU time
 
-`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts). From `.ci/run` on a clean clone of commit b25fb77, 8 hardware threads, with an empty HOME, which took 23.8 minutes in all:
+`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts). From `.ci/run` on a clean clone of commit e11063b, 8 hardware threads, with an empty HOME, which took 35.1 minutes in all:
 
 | Configuration | User CPU | System CPU | Elapsed |
 |---|---|---|---|
-| signoff/blaze_rx.toml | 182 min (10917 s) | 1.4 min (82 s) | 23.4 min (1404 s) |
-| signoff/crossings.toml, beside it at lower priority | 38 min (2303 s) | 0.3 min (19 s) | 23.2 min (1394 s) |
-| signoff/lna_core.toml, beside it at lower priority | 0.6 min (39 s) | 0.1 min (3 s) | 2.6 min (154 s) |
+| signoff/blaze_rx.toml | 215 min (12876 s) | 3.2 min (194 s) | 34.7 min (2083 s) |
+| signoff/crossings.toml, beside it at lower priority | 37 min (2240 s) | 0.5 min (28 s) | 25.3 min (1520 s) |
+| signoff/lna_core.toml, beside it at lower priority | 0.6 min (33 s) | 0.0 min (2 s) | 2.1 min (124 s) |
+
+CI runs longer than its 30-minute aim. In the main configuration the rows took 26.0 minutes and the three planted faults 8.7 minutes after them, most of it the mixer fault, which runs the model bench again at the four corners, two at a time.
 
 Each bench's time below is the span of its run folder's files in that run, with one ngspice thread a run and up to eight runs of a configuration at once:
 
 | Configuration | Bench | Runs | Time a run |
 |---|---|---|---|
-| blaze_rx | cal | 9 (four corners from codes 0 and 15, tt from code 10) | 7.8 to 14.0 min |
-| blaze_rx | top | 4 | 8.6 to 10.4 min |
-| blaze_rx | detector_step | 16 | 41 to 49 s |
-| blaze_rx | comparator_climb | 10 samples | 35 to 41 s |
-| blaze_rx | comparator_offset | 10 samples | 31 to 34 s |
-| blaze_rx | noise, sparam, tune, detector_quiet, bias_current | 4 each | 0 to 10 s |
-| crossings | chain_gain | 10 | 8.1 to 13.2 min, at the lower priority while the climbs ran |
+| blaze_rx | cal | 9 (four corners from codes 0 and 15, tt from code 10) | 6.5 to 12.5 min |
+| blaze_rx | top | 4 | 7.6 to 9.3 min |
+| blaze_rx | model | 4 corners, 10 samples at tt | 4.3 to 4.6 min a corner, 1.7 to 1.9 min a sample |
+| blaze_rx | flow | 1 | 1.8 min, two threads |
+| blaze_rx | detector_step | 16 | 40 to 44 s |
+| blaze_rx | comparator_climb | 10 samples | 40 to 46 s |
+| blaze_rx | comparator_offset | 10 samples | 32 to 35 s |
+| blaze_rx | noise, sparam, tune, detector_quiet, bias_current, rtl | 4 each (rtl 1) | 0 to 8 s |
+| crossings | chain_gain | 10 | 8.1 to 11.1 min, at the lower priority while the climbs ran |
 | crossings | detector_step | 40 | 0.7 to 5.7 min, likewise |
-| crossings | detector_quiet, tune, bias_current | 10 each | 0 to 55 s |
+| crossings | detector_quiet, tune, bias_current | 10 each | 2 to 42 s |
 
-By these spans the climbs of top and cal take about three quarters of the main configuration's CPU. In the CI run of commit fba927b, with Gear at reltol 1e-4 and the configurations one after another, CI took 59 minutes (48.5 for the main configuration); the comparison of the two integrations is in the whole-chain failure notes.
+By these spans the climbs of top and cal take a little more than half of the main configuration's CPU. In the CI run of commit fba927b, with Gear at reltol 1e-4 and the configurations one after another, CI took 59 minutes (48.5 for the main configuration); the comparison of the two integrations is in the whole-chain failure notes.
 
 ## Open items
 
-These are not built yet and stand in `signoff/pending`, which CI prints: the Verilog-A model with its rows (calibration from every start code with coil spread and mismatch, IIP3, agreement with the transistors), the OpenROAD flow of cal_ctrl, the planted fault that comes with the model, and the datasheet. The logic fault is built (`tests/faults/cal_step_end_swapped.patch`, caught by row rtl_bench). Thin margins that hold today: the LNA current at ff, 1.32 V, 85 °C with worst-case passives (2.197 mA against 2.2 mA, `doc/crossings.md`), the least stability factor (1.0048, whose cause is in `doc/lna_core.md`) and the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV).
+`signoff/pending`, which CI prints, is empty: every row of the specification is built and met. These margins are thin and hold today:
+- the LNA current at ff, 1.32 V, 85 °C with worst-case passives (2.197 mA against 2.2 mA, `doc/crossings.md`),
+- the least stability factor (1.0048, whose cause is in `doc/lna_core.md`),
+- the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV),
+- the hold slack of cal_ctrl at the fast corner (0.066 ns, `doc/flow.md`).
+
+Not covered: the calibration is not run at the crossings, only the short benches are. The routed cal_ctrl is judged by the flow's own reports, with no KLayout DRC or LVS of the logic. Only the LNA core is drawn, as the specification asks, so the other blocks are judged as schematics with estimated wire loads.
 
 ## Benches
 

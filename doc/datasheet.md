@@ -40,15 +40,33 @@ The calibration tone is −30 dBm at 1.3 GHz with the LO off. A calibration runs
 5. The climb tries one step up, or down from code 15. While a step improves it goes on. When a step falls it returns to the last better code and stops. If the very first step falls it returns to the start code and climbs the other way, unless that is an end code. The code never leaves 0 to 15.
 6. At the end `cal_en` falls and `done` rises, and the code holds until the next accepted start.
 
-A climb takes at most 18 code periods, 54 clock cycles or 2.7 µs from the start. In the top bench at tt it took RUN_CLIMB_TT from `cal_start` to `done` (start code 8, found code 7).
+A climb takes at most 18 code periods, 54 clock cycles or 2.7 µs from the start. In the top bench at tt it took 0.87 µs from the rising edge of `cal_start` to `done` (start code 8, found code 7, bench top in the run named below).
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+| Parameter | Minimum | Typical (tt) | Maximum | Unit | Specification | Corners | From |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, 1.3 GHz to 140 MHz, after calibration | 23.024 | 24.659 | 25.691 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | extracted LNA core, other blocks schematic |
+| Supply current in operation | 6.5355 | 6.5355 | 6.5355 | mA | ≤ 10 | tt | extracted LNA core, other blocks schematic |
+| Calibrated gain below the best code, start codes 0 and 15 | 0 | 0 | 0 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | extracted LNA core, other blocks schematic |
+| Calibrated gain below the best code, every start code, coils -5 to +5 % | 0 | 0 | 0.0044382 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model |
+| The same over 10 mismatch samples at tt | 0 | 0 | 0 | dB | ≤ 1 | tt, 10 samples | model |
+| Lowest load peak, code 15, vtune 0 | 1.0947 | 1.1222 | 1.1513 | GHz | ≤ 1.196 | tt, ss_cold, ss_hot, ff_cold | extracted LNA core, other blocks schematic |
+| Highest load peak, code 0, vtune at vdd | 1.4447 | 1.4992 | 1.5596 | GHz | ≥ 1.404 | tt, ss_cold, ss_hot, ff_cold | extracted LNA core, other blocks schematic |
+| LNA noise figure at 1.3 GHz | 1.8215 | 2.4118 | 3.0013 | dB | ≤ 4.5 | tt, ss_cold, ss_hot, ff_cold | extracted LNA core, other blocks schematic |
+| Front-end noise figure, an estimate from .noise | 2.2684 | 3.0404 | 3.8557 | dB | ≤ 6.5 (stretch) | tt, ss_cold, ss_hot, ff_cold | extracted LNA core, other blocks schematic |
+| S11 at 1.3 GHz, 100 ohm differential | −36.701 | −20.686 | −14.043 | dB | ≤ −7 (≤ −10 stretch) | tt, ss_cold, ss_hot, ff_cold | extracted LNA core, other blocks schematic |
+| Least stability factor mu, 0.1 to 10 GHz | 1.0048 | 1.0051 | 1.0052 |  | ≥ 1 | tt, ss_cold, ss_hot, ff_cold | extracted LNA core, other blocks schematic |
+| Input IP3, two tones 1 MHz apart at 1.3 GHz | −13.639 | −12.452 | −11.956 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |
+| Conversion gain, model against transistors | 0.14555 | 0.203 | 0.24966 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model against extracted LNA core |
+| Detector change for a 5.5 % swing rise, 35 to 250 mV | 4.1396 | 6.3102 to 9.8717 | 15.537 | mV | ≥ 2 (own row) | tt, ss_cold, ss_hot, ff_cold | detector schematic |
+| Comparator offset after storage, sigma of 10 samples | 0.27834 | 0.27834 | 0.27834 | mV | ≤ 0.33 (own row) | tt, 10 samples | comparator schematic |
+| Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate | 13.919 | 13.919 | 13.919 | ns | ≥ 0 | slow Liberty | routed logic, OpenROAD |
+| Hold slack of cal_ctrl, fast corner, 5 % derate | 0.0661 | 0.0661 | 0.0661 | ns | ≥ 0 | fast Liberty | routed logic, OpenROAD |
 
 The table was printed by `python -m blaze_rx.datasheet build/signoff/blaze_rx/spec/values.csv` from the run named below. Transistor figures simulate the extracted LNA core, with the bias, mixer, detector and comparator as schematics with estimated wire loads. Model figures come from the Verilog-A model (model/blaze_rx.va), whose parameters the model bench takes from block simulations at the same corner. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, worst-case passives), ss_hot (1.08 V, 85 °C, worst-case passives) and ff_cold (1.32 V, −40 °C, best-case passives). The crossings of the ranges beyond these four are in the crossings report.
 
-RUN_NAME
+The run is `.ci/run` (`make test`, `signoff run signoff/blaze_rx.toml`) on a clean clone of commit e11063b, which ended in SIGNOFF PASS for the main configuration with every planted fault caught.
 
 ## Curves
 

@@ -37,19 +37,22 @@ A few points need care:
 From the parameters the bench runs the model:
 - Calibration from every start code 0 to 15 with the coils at -5, 0 and +5 %, 48 climbs in d_cosim, each against an operating-point sweep of the model's 16 codes at the same coils. `gap_db` is the worst gap, and the bench prints where it was found.
 - Conversion gain at the best code at -50 dBm, 100 ns window, against the transistors' (`cg_err_db`).
-- Two tones at 1.300 and 1.301 GHz at -40 and -34 dBm, 1 us coherent window after 200 ns. IIP3 comes from the -40 dBm run, and the slope of the products between the two levels (2.99 to 3.00 at the four corners) shows that the third-order slope holds there.
+- Two tones at 1.300 and 1.301 GHz at -40 and -34 dBm, 1 us coherent window after 200 ns. IIP3 comes from the -40 dBm run, and the slope of the products between the two levels (2.98 to 3.00 at the four corners in the CI run named below) shows that the third-order slope holds there.
 
 A mismatch sample simulates again only the tank, the detector and the comparator, which are what the climb reads, and runs the 48 climbs. The third-order terms and the mixer's gain do not enter the calibration and are not simulated there.
 
-One run at a corner takes about 4 CPU minutes, a mismatch sample about 2.
+One run at a corner takes about 4.5 minutes, a mismatch sample about 1.8.
 
 | Figure (model, parameters from block runs on the extracted core) | tt | ss_cold | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|---|
-| Calibrated gap, every start code, coils -5/0/+5 % (dB) | 0 | 0.004 | 0.001 | 0 | ≤ 1 |
-| IIP3, two tones 1 MHz apart (dBm) | -12.2 | -13.6 | -12.5 | -11.7 | ≥ -20 |
+| Calibrated gap, every start code, coils −5/0/+5 % (dB) | 0 | 0.004 | 0.001 | 0 | ≤ 1 |
+| The same, each of 10 mismatch samples at tt (dB) | 0 | | | | ≤ 1 |
+| IIP3, two tones 1 MHz apart (dBm) | −12.45 | −13.64 | −12.42 | −11.96 | ≥ −20 |
 | Conversion gain, model against transistors (dB) | 0.20 | 0.25 | 0.18 | 0.15 | ≤ 1 |
+| Model's conversion gain at the best code (dB) | 24.73 | 25.38 | 23.11 | 25.76 | |
+| LNA IIP3 alone, from its two-tone run at −20 dBm (dBm) | −2.1 | 1.8 | 0.1 | −4.5 | |
 
-These come from `signoff sim signoff/blaze_rx.toml model` at commit 589ec5a (tt) and with the detector's quartic law (the other corners). The CI run's figures are in the README.
+These come from the CI run of commit e11063b (`.ci/run` on a clean clone). The planted mixer replica fault moved the model's IIP3 to −20.2 to −24.0 dBm at the four corners in that run, so row iip3 caught it.
 
 ## Logic bench around the model
 
