@@ -50,8 +50,8 @@ def bit_levels(code, vdd):
 def sensed_top(text):
     """ip/blaze_rx.spice's top level with the LNA's drains joined to the tank through zero-volt sources.
 
-    The copy lets the tank deck read the drain current, so the tank's load impedance is its voltage over that
-    current. It fails if the LNA's instance line is not found as expected.
+    The copy lets the tank deck read the drain current of every code, which fit.drain_source splits into the
+    LNA's source current and its drain admittance. It fails if the LNA's instance line is not found as expected.
     """
     match = re.search(r"(?ms)^\.subckt blaze_rx .*?^\.ends blaze_rx", text)
     if not match:
