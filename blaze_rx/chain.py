@@ -18,6 +18,11 @@ ROOT = Path(__file__).resolve().parent.parent
 BITS = ("b3", "b2", "b1", "b0")
 
 
+def bit_levels(code, vdd):
+    """The bank bits' voltages for a code, MSB first."""
+    return [vdd if code >> (3 - index) & 1 else 0.0 for index in range(4)]
+
+
 def rf_sources(tones):
     """Each side's source as one sine a tone in series, the first carrying the AC drive."""
     lines = []
@@ -37,7 +42,7 @@ def chip(header, netlist, vdd, code, lo_on, tones=None):
     """
     tones = tones or [(measure.available_amplitude(-50), F_RF)]
     a_lo = measure.available_amplitude(0) if lo_on else 0.0
-    levels = [vdd if code >> (3 - index) & 1 else 0.0 for index in range(4)]
+    levels = bit_levels(code, vdd)
     return [f".include {header}", f".include {netlist}", f".include {ROOT}/ip/blaze_rx.spice",
             "Vdd vdd 0 {vdd}", "Iref 0 iref 20u", "Rref iref 0 2meg",
             *rf_sources(tones),
@@ -56,8 +61,8 @@ def sweep_deck(header, netlist, vdd):
     # alter takes no parameter, so the bit levels go in as numbers.
     lines = ["chain_gain: LO-off tank gain of every code", *chip(header, netlist, vdd, 0, False), ".control"]
     for code in range(16):
-        for index, bit in enumerate(BITS):
-            lines.append(f"alter v{bit} dc = {vdd if code >> (3 - index) & 1 else 0:g}")
+        for bit, level in zip(BITS, bit_levels(code, vdd)):
+            lines.append(f"alter v{bit} dc = {level:g}")
         lines += ["ac lin 1 1.3g 1.3g", "let gain = mag(v(xdut.tank_p) - v(xdut.tank_n)) / 0.5",
                   f'echo "code_gain {code} $&gain"']
     return "\n".join(lines + [".endc", ".end", ""])

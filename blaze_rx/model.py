@@ -19,13 +19,14 @@ from pathlib import Path
 import numpy as np
 
 from . import chain, fit, measure, spice
+from .chain import BITS, bit_levels
 from .measure import MeasureError
-from .post import first_rise
+from .post import F_IF, F_LO, F_RF, first_rise
 
 ROOT = Path(__file__).resolve().parent.parent
-BITS = ("b3", "b2", "b1", "b0")
-F_RF, F_LO, F_IF = 1.3e9, 1.16e9, 140e6
 CODE_PERIOD = 150e-9
+CAL_START = 210e-9                          # cal_start rises in the climb decks
+CLIMB_SIGNALS = ("done", "b3", "b2", "b1", "b0", "swing")
 COIL_SHIFTS = (-0.05, 0.0, 0.05)
 LD = 4e-9                                   # load coil a side, as in ip/blaze_rx.spice
 LO_SWITCH = 0.1                             # quad commutation width, the switches' overdrive
@@ -39,10 +40,6 @@ DETECTOR_STEP = 60e-9
 TWO_TONE_LNA_DBM = -20.0
 MIXER_SINGLE, MIXER_TWO = 0.02, 0.06        # tank-level amplitudes for gain and for intermodulation
 IIP3_LEVELS_DBM = (-40.0, -34.0)
-
-
-def bit_levels(code, vdd):
-    return [vdd if code >> (3 - index) & 1 else 0.0 for index in range(4)]
 
 
 # BLOCK SIMULATIONS
@@ -289,31 +286,36 @@ def carrier_deck(parameters, code, vdd, tones, stop, name):
                       f"tran 20p {stop:g} 0 20p", f"wrdata {name}.txt v(if) v(tank)", ".endc", ".end", ""])
 
 
-def envelope_climb_deck(folder, parameters, coil_shift, start_code, vdd):
+def envelope_climb_deck(folder, parameters, coil_shift, start_code, vdd, signals=CLIMB_SIGNALS, stop=3.2e-6,
+                        name="climb"):
+    """cal_ctrl in d_cosim against the envelope view, cal_start rising at CAL_START; writes NAME.txt of the signals."""
     glue = spice.linked_cosim((ROOT / "bench/cal_ctrl_cosim.spice").read_text(), ROOT, folder)
-    bridges = f"""model: envelope climb from code {start_code}, coils {100 * coil_shift:+g} %
+    logic = re.search(r"(?m)^\.model cal_ctrl_vvp .*$", glue)
+    if not logic:
+        raise MeasureError("bench/cal_ctrl_cosim.spice holds no .model cal_ctrl_vvp line")
+    vectors = " ".join(f"v({signal})" for signal in signals)
+    return f"""model: envelope climb from code {start_code}, coils {100 * coil_shift:+g} %
 {model_cards(parameters, coil_shift)}
 Vclk clk 0 pulse(0 {vdd:g} 25n 100p 100p 24.9n 50n)
 Vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd:g})
-Vstart cal_start 0 pwl(0 0 210n 0 210.1n {vdd:g})
+Vstart cal_start 0 pwl(0 0 {CAL_START:g} 0 {CAL_START + 0.1e-9:g} {vdd:g})
 {code_sources(start_code, vdd, "s")}
 Vtune vtune 0 {vdd / 2:g}
 * The comparator is continuous: a single threshold at half the supply samples it.
 Ain [clk rst_n cal_start sb3 sb2 sb1 sb0 cmp] [dclk drst dstart dsc3 dsc2 dsc1 dsc0 dcmp] bridge_in
 .model bridge_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p
 Alogic [dclk drst dstart dsc3 dsc2 dsc1 dsc0 dcmp] [db3 db2 db1 db0 dcal_en dtrk_a dtrk_b daz dlatch ddone] cal_ctrl_vvp
-{re.search(r"(?m)^\.model cal_ctrl_vvp .*$", glue)[0]}
+{logic[0]}
 Aout [db3 db2 db1 db0 dcal_en dtrk_a dtrk_b daz dlatch ddone] [b3 b2 b1 b0 cal_en trk_a trk_b az latch done] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p
 Nenv b3 b2 b1 b0 vtune cal_en trk_a trk_b cmp swing det hold_a hold_b env
 .control
-save v(done) v(b3) v(b2) v(b1) v(b0) v(swing)
-tran 0.2n 3.2u 0 0.5n
-wrdata climb.txt v(done) v(b3) v(b2) v(b1) v(b0) v(swing)
+save {vectors}
+tran 0.2n {stop:g} 0 0.5n
+wrdata {name}.txt {vectors}
 .endc
 .end
 """
-    return bridges
 
 
 def envelope_sweep_deck(parameters, vdd):

@@ -14,7 +14,7 @@ VDD = 1.2
 CLOCK = 50e-9
 CODE_PERIOD = 3 * CLOCK
 MOST_CLOCKS = 54                            # climb bound, 18 code periods
-START_AT = 210e-9                           # cal_start rises and stays high
+START_AT = model.CAL_START                  # cal_start rises and stays high
 STOP = 3.2e-6
 EDGE_SKEW = 1e-9                            # cal_en and done leave the logic on the same edge
 SIGNALS = ("clk", "cal_start", "cal_en", "done", "b3", "b2", "b1", "b0")
@@ -87,33 +87,7 @@ def sweep_deck(parameters):
 
 
 def climb_deck(folder, parameters, start, name):
-    glue = spice.linked_cosim((ROOT / "bench/cal_ctrl_cosim.spice").read_text(), ROOT, folder)
-    logic = re.search(r"(?m)^\.model cal_ctrl_vvp .*$", glue)
-    if not logic:
-        raise MeasureError("bench/cal_ctrl_cosim.spice holds no .model cal_ctrl_vvp line")
-    vectors = " ".join(f"v({signal})" for signal in SIGNALS)
-    return f"""rtl_model: climb from code {start}
-{model.model_cards(parameters)}
-Vclk clk 0 pulse(0 {VDD:g} 25n 100p 100p 24.9n 50n)
-Vrst rst_n 0 pwl(0 0 40n 0 40.1n {VDD:g})
-Vstart cal_start 0 pwl(0 0 {START_AT:g} 0 {START_AT + 0.1e-9:g} {VDD:g})
-{model.code_sources(start, VDD, "s")}
-Vtune vtune 0 {VDD / 2:g}
-* The comparator is continuous: a single threshold at half the supply samples it.
-Ain [clk rst_n cal_start sb3 sb2 sb1 sb0 cmp] [dclk drst dstart dsc3 dsc2 dsc1 dsc0 dcmp] bridge_in
-.model bridge_in adc_bridge in_low={VDD / 2:g} in_high={VDD / 2:g} rise_delay=10p fall_delay=10p
-Alogic [dclk drst dstart dsc3 dsc2 dsc1 dsc0 dcmp] [db3 db2 db1 db0 dcal_en dtrk_a dtrk_b daz dlatch ddone] cal_ctrl_vvp
-{logic[0]}
-Aout [db3 db2 db1 db0 dcal_en dtrk_a dtrk_b daz dlatch ddone] [b3 b2 b1 b0 cal_en trk_a trk_b az latch done] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={VDD:g} t_rise=100p t_fall=100p
-Nenv b3 b2 b1 b0 vtune cal_en trk_a trk_b cmp swing det hold_a hold_b env
-.control
-save {vectors}
-tran 0.2n {STOP:g} 0 0.5n
-wrdata {name}.txt {vectors}
-.endc
-.end
-"""
+    return model.envelope_climb_deck(folder, parameters, 0.0, start, VDD, SIGNALS, STOP, name)
 
 
 # SWEEP AND EXPECTATION
