@@ -5,12 +5,16 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top venv gmid rtl model layout extract layout-plot plots test pytest signoff crossings mismatch clean
+.PHONY: all top build venv gmid rtl model layout extract layout-plot plots test pytest signoff crossings mismatch clean
 
 all: top
 
-top: venv gmid rtl model
-	signoff sim signoff/blaze_rx.toml top --corner tt
+# Every bench reads the extracted core, so the main job builds it too. Its own run folder lets it run beside
+# make test, whose signoff run empties build/signoff/blaze_rx.
+build: venv gmid rtl model layout extract
+
+top: build
+	signoff sim --out build/top signoff/blaze_rx.toml top --corner tt
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -64,7 +68,7 @@ pytest: venv
 # configuration's CPU time (its processes and their children) after its run.
 MAIN_CONFIG := signoff/blaze_rx.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
-signoff: venv gmid rtl model layout extract
+signoff: build
 	@mkdir -p build/side; rm -f build/side/*.log build/side/*.status; status=0; \
 	for config in $(SIDE_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -83,14 +87,14 @@ signoff: venv gmid rtl model layout extract
 CROSSINGS := ss_lv_cold ff_lv_hot ss_bcs_lv_cold ss_bcs_lv_hot ss_bcs_hv_cold ss_bcs_hv_hot \
     ff_wcs_lv_cold ff_wcs_lv_hot ff_wcs_hv_cold ff_wcs_hv_hot
 CROSSING_BENCHES := bias_current tune mixer detector_step detector_quiet comparator_offset chain_gain
-crossings: venv gmid rtl model layout extract
+crossings: build
 	$(PYTHON) -m blaze_rx.runs --config signoff/crossings.toml $(addprefix --bench ,$(CROSSING_BENCHES)) \
 	    $(addprefix --corner ,$(CROSSINGS)) --option=-j --option=6 --folder build/crossings \
 	    --title "Crossings" --out doc/crossings.md \
 	    --about "The LNA core is its extracted layout (make extract); the other blocks are schematics, which signoff reports as on the schematic."
 
 # Whole-chain mismatch of the climb, outside CI, written to doc/mismatch.md.
-mismatch: venv gmid rtl model layout extract
+mismatch: build
 	$(PYTHON) -m blaze_rx.runs --config runs/mismatch.toml --bench cal --corner tt --per-run \
 	    --option=-j --option=6 --folder build/mismatch \
 	    --title "Calibration over mismatch" --out doc/mismatch.md \
