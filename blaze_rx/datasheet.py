@@ -81,7 +81,7 @@ def summary(entries):
 
 
 def number(value):
-    return f"{value:.5g}".replace("-", "−")
+    return f"{value:.3g}".replace("-", "−")
 
 
 def table(values):

@@ -26,7 +26,6 @@ TWO_TONE_FILE = "two_tone_40dbm.txt"
 TWO_TONE_WINDOW = (0.2e-6, 1.2e-6)
 TWO_TONE_BINS = np.arange(130, 151) * 1e6
 TONES, PRODUCTS = (140e6, 141e6), (139e6, 142e6)
-EDGE_LIMIT = 10e-9                          # longest stay of a bank bit between the thresholds
 FLOOR_V = 1e-9                              # -180 dBV, drawn for an exactly empty bin
 SIZE, DPI = (5, 3.2), 100
 
@@ -38,33 +37,38 @@ def spectrum(time, signal, start, stop, frequencies):
     return np.array([measure.fourier_amplitude(time, signal, frequency, start, stop) for frequency in frequencies])
 
 
-def code_trace(time, bits, supply):
-    """The bank code at every time point where all four bits (MSB first) are clearly low or high.
+def rising_edges(time, clock, supply):
+    """Times at which the clock rises through half the supply, interpolated between time points."""
+    time = np.asarray(time, float)
+    high = np.asarray(clock, float) > supply / 2
+    after = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    if after.size == 0:
+        raise MeasureError("the clock never rises through half the supply")
+    before = after - 1
+    share = (supply / 2 - clock[before]) / (clock[after] - clock[before])
+    return time[before] + share * (time[after] - time[before])
 
-    A point with a bit between a third and two thirds of the supply lies on an edge and is dropped. A bit that
-    stays there longer than EDGE_LIMIT is not an edge, so it is an error.
+
+def code_at_edges(time, bits, clock, supply):
+    """The bank code at every rising clock edge, from the four bits (MSB first).
+
+    The logic moves the bits just after an edge, so each sample is the code that the bank held through the cycle
+    before it. Bits that change one after another between edges pass through other codes, and those are not
+    samples. A bit that is neither low nor high at an edge is an error.
     """
     time = np.asarray(time, float)
     levels = np.asarray(bits, float)
-    if levels.shape != (4, time.size):
-        raise MeasureError(f"expected four bit vectors of {time.size} points, found shape {levels.shape}")
-    between = ((levels > supply / 3) & (levels < 2 * supply / 3)).any(axis=0)
-
-    # longest stretch between the thresholds
-    bounds = np.diff(np.concatenate([[0], between.astype(int), [0]]))
-    starts, stops = np.nonzero(bounds == 1)[0], np.nonzero(bounds == -1)[0] - 1
-    if starts.size:
-        stay = time[stops] - time[starts]
-        worst = int(np.argmax(stay))
-        if stay[worst] > EDGE_LIMIT:
-            raise MeasureError(f"a bank bit stays between {supply / 3:.3g} and {2 * supply / 3:.3g} V for "
-                               f"{stay[worst] * 1e9:.3g} ns from {time[starts[worst]] * 1e6:.4g} us")
-
-    known = np.nonzero(~between)[0]
-    if known.size == 0:
-        raise MeasureError("no point has all four bank bits low or high")
-    codes = np.array([measure.code_from_levels(levels[:, index], supply) for index in known])
-    return time[known], codes
+    if levels.shape != (4, time.size) or np.shape(clock) != time.shape:
+        raise MeasureError(f"expected four bit vectors and a clock of {time.size} points, found shapes "
+                           f"{levels.shape} and {np.shape(clock)}")
+    edges = rising_edges(time, np.asarray(clock, float), supply)
+    codes = []
+    for edge in edges:
+        try:
+            codes.append(measure.code_from_levels([np.interp(edge, time, bit) for bit in levels], supply))
+        except MeasureError as error:
+            raise MeasureError(f"at the clock edge at {edge * 1e6:.4g} us: {error}") from None
+    return edges, np.array(codes)
 
 
 def dbv(amplitude):
@@ -131,13 +135,14 @@ def read_tune(spec, corners):
 
 def read_top(folder):
     path = folder / "top.txt"
-    time, (intermediate, done, *bits, _) = measure.read_wrdata(path, "rrrrrrr")
+    time, (intermediate, done, *bits, _, clock) = measure.read_wrdata(path, "rrrrrrrr")
     supply = run_supply(folder)
     try:
         t_done = post.first_rise(time, done, supply / 2)
     except MeasureError as error:
         raise named(path, f"done: {error}") from None
-    return {"path": path, "supply": supply, "time": time, "if": intermediate, "bits": bits, "t_done": t_done}
+    return {"path": path, "supply": supply, "time": time, "if": intermediate, "bits": bits, "clock": clock,
+            "t_done": t_done}
 
 
 def if_spectrum(run):
@@ -153,11 +158,11 @@ def if_spectrum(run):
 
 def climb(run):
     try:
-        time, codes = code_trace(run["time"], run["bits"], run["supply"])
+        time, codes = code_at_edges(run["time"], run["bits"], run["clock"], run["supply"])
     except MeasureError as error:
         raise named(run["path"], error) from None
-    # The found code is the one at the end of the run, as in the gain figure. The bits take it on the clock
-    # edge that raises done, so the code just before done can still be the last one tried.
+    # The found code is the one at the last edge of the run, as in the gain figure. The bits take it on the
+    # clock edge that raises done, so the code just before done can still be the last one tried.
     return time, codes, run["t_done"], int(codes[-1])
 
 
@@ -288,7 +293,7 @@ def draw_calibration(climbs, out):
     figure, axes = new_figure()
     colours = corner_colours(climbs)
     for corner, (time, codes, t_done, done_code) in climbs.items():
-        axes.step(time * 1e6, codes, where="post", lw=1.1, color=colours[corner], label=f"{corner}, code {done_code}")
+        axes.step(time * 1e6, codes, where="pre", lw=1.1, color=colours[corner], label=f"{corner}, code {done_code}")
         axes.plot(t_done * 1e6, done_code, "v", ms=6, color=colours[corner], mec="k", mew=0.6)
     axes.plot([], [], "v", ms=6, color="w", mec="k", mew=0.6, label="done")
     axes.set_yticks(np.arange(0, CODES, 2))
@@ -298,8 +303,8 @@ def draw_calibration(climbs, out):
     axes.legend(fontsize=6.5, ncol=2, loc="upper right")
     axes.grid(alpha=0.3)
     finish(figure, axes, "Bank code during calibration, -30 dBm at 1.3 GHz, LO off",
-           "Bench top from code 8: extracted LNA core, other blocks schematics, cal_ctrl in d_cosim. After done "
-           "the tone drops to -50 dBm and the LO starts.", out)
+           "Bench top from code 8: extracted LNA core, other blocks schematics, cal_ctrl in d_cosim. The code is "
+           "sampled at the rising clock edges. After done the tone drops to -50 dBm and the LO starts.", out)
 
 
 def draw_all(data, out):

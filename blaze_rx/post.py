@@ -48,7 +48,7 @@ def mean_over(time, signal, start, stop):
 
 def top(folder, vdd):
     # The supply source's branch current flows into its positive node, so the chip draws its negative.
-    time, (intermediate, done, *bits, branch) = measure.read_wrdata(folder / "top.txt", "rrrrrrr")
+    time, (intermediate, done, *bits, branch, _) = measure.read_wrdata(folder / "top.txt", "rrrrrrrr")
     t_done = first_rise(time, done, vdd / 2)
     start, stop = t_done + SETTLE, t_done + SETTLE + WINDOW
     amplitude = measure.fourier_amplitude(time, intermediate, F_IF, start, stop)

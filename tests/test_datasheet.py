@@ -51,3 +51,8 @@ def test_table_prints_every_row(tmp_path):
     assert len(text.splitlines()) == 2 + len(datasheet.ROWS)
     assert "| Input IP3, two tones 1 MHz apart at 1.3 GHz | 12 | 12 | 12 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |" \
         in text
+
+
+def test_numbers_carry_three_significant_figures():
+    assert [datasheet.number(value) for value in (24.659, 1.0947, -36.701, 0.0044382, 6.5355, 0)] == \
+        ["24.7", "1.09", "−36.7", "0.00444", "6.54", "0"]

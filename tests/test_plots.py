@@ -17,6 +17,14 @@ def uneven_time(stop):
     return time[time <= stop]
 
 
+def clock_waveform(time, period=50e-9, first=25e-9, edge=1e-9):
+    """A clock that rises through half the supply at first + k * period, with linear edges."""
+    phase = np.mod(time - first + edge / 2, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    return VDD * np.where(time < first - edge / 2, 0.0, rising - falling)
+
+
 def bit_waveforms(time, changes, edge=1e-9):
     """Four bit waveforms (MSB first) that ramp linearly over edge to each (time, code) of changes."""
     bits = np.zeros((4, time.size))
@@ -35,11 +43,11 @@ def write_top(folder, if_amplitude=0.02):
     time = np.arange(0, DONE_AT + 262e-9, 20e-12)
     intermediate = if_amplitude * np.sin(2 * np.pi * 140e6 * time) + 0.002 * np.sin(2 * np.pi * 1.16e9 * time)
     done = np.where(time > DONE_AT, VDD, 0.0)
-    bits = bit_waveforms(time, [(-10e-9, 8), (150e-9, 12), (300e-9, 10)])
+    bits = bit_waveforms(time, [(-10e-9, 8), (177e-9, 12), (327e-9, 10)])
     columns = [time, intermediate, time, done]
     for bit in bits:
         columns += [time, bit]
-    columns += [time, np.full_like(time, -6e-3)]
+    columns += [time, np.full_like(time, -6e-3), time, clock_waveform(time)]
     np.savetxt(folder / "top.txt", np.column_stack(columns))
 
 
@@ -107,23 +115,42 @@ def test_if_spectrum_uses_the_window_after_done(spec):
 
 # CODE SAMPLING
 
-def test_code_trace_follows_the_bits_through_their_edges():
-    time = uneven_time(500e-9)
-    bits = bit_waveforms(time, [(-10e-9, 8), (150e-9, 7), (300e-9, 15)], edge=2e-9)
-    sampled, codes = plots.code_trace(time, bits, VDD)
-    assert set(codes) == {8, 7, 15}
-    assert np.all(codes[sampled < 150e-9] == 8)
-    assert np.all(codes[(sampled > 153e-9) & (sampled < 300e-9)] == 7)
-    assert np.all(codes[sampled > 303e-9] == 15)
-    assert sampled.size < time.size
+def test_rising_edges_are_interpolated_at_half_the_supply():
+    time = uneven_time(300e-9)
+    edges = plots.rising_edges(time, clock_waveform(time), VDD)
+    assert edges == pytest.approx([25e-9, 75e-9, 125e-9, 175e-9, 225e-9, 275e-9], abs=5e-12)
 
 
-def test_code_trace_rejects_a_bit_held_between_the_thresholds():
-    time = uneven_time(500e-9)
+def test_code_at_edges_takes_the_code_held_through_each_cycle():
+    time = uneven_time(400e-9)
+    # The bits move 2 ns after the edges at 125 and 275 ns.
+    bits = bit_waveforms(time, [(-10e-9, 8), (127e-9, 9), (277e-9, 7)], edge=0.5e-9)
+    edges, codes = plots.code_at_edges(time, bits, clock_waveform(time), VDD)
+    assert edges == pytest.approx([25e-9, 75e-9, 125e-9, 175e-9, 225e-9, 275e-9, 325e-9, 375e-9], abs=5e-12)
+    assert codes.tolist() == [8, 8, 8, 9, 9, 9, 7, 7]
+
+
+def test_code_at_edges_skips_a_passage_through_code_15_between_edges():
+    time = uneven_time(300e-9)
+    # From 9 to 7 the bits 2 and 1 rise 3 ns before bit 3 falls, so the bus reads 15 between the edges.
+    bits = bit_waveforms(time, [(-10e-9, 9), (130e-9, 15), (133e-9, 7)], edge=0.5e-9)
+    edges, codes = plots.code_at_edges(time, bits, clock_waveform(time), VDD)
+    assert codes.tolist() == [9, 9, 9, 7, 7, 7]
+
+
+def test_code_at_edges_rejects_a_bit_between_the_thresholds_at_an_edge():
+    time = uneven_time(300e-9)
     bits = bit_waveforms(time, [(-10e-9, 8)])
-    bits[2, (time > 200e-9) & (time < 260e-9)] = VDD / 2
-    with pytest.raises(MeasureError, match="stays between"):
-        plots.code_trace(time, bits, VDD)
+    bits[2, (time > 170e-9) & (time < 180e-9)] = VDD / 2
+    with pytest.raises(MeasureError, match="clock edge at 0.175 us"):
+        plots.code_at_edges(time, bits, clock_waveform(time), VDD)
+
+
+def test_code_at_edges_without_a_clock_edge_fails():
+    time = uneven_time(300e-9)
+    bits = bit_waveforms(time, [(-10e-9, 8)])
+    with pytest.raises(MeasureError, match="never rises"):
+        plots.code_at_edges(time, bits, np.zeros_like(time), VDD)
 
 
 def test_climb_reads_the_code_at_done(spec):

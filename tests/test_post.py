@@ -15,7 +15,7 @@ def write_top(path, if_amplitude, done_at, code, current=6e-3):
     columns = [time, intermediate, time, done]
     for bit in bits:
         columns += [time, bit]
-    columns += [time, np.full_like(time, -current)]
+    columns += [time, np.full_like(time, -current), time, np.where(np.mod(time, 50e-9) < 25e-9, 0.0, VDD)]
     np.savetxt(path, np.column_stack(columns))
 
 
