@@ -11,8 +11,8 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 20u
 xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp bias
 
-* RF SOURCE, 100 OHM DIFFERENTIAL, DC-BLOCKED
-Vsrc src_p src_n dc 0 ac 1
+* RF SOURCE, 100 OHM DIFFERENTIAL, DC-BLOCKED, AT AC GROUND
+Vsrc src_p src_n dc 0
 Rsrc_p src_p port_p 50
 Rsrc_n src_n port_n 50
 Rref_p src_p 0 1G
@@ -40,14 +40,21 @@ Rb0 b0_src b0 1k
 Vtune vtune_src 0 {vdd*tune}
 Rtune vtune_src vtune 10k
 
-* CORE WITH DRAIN CURRENT SENSE
-Vsense_p d_p tank_p 0
-Vsense_n d_n tank_n 0
-xlna vdd 0 g_p g_n s_p s_n d_p d_n tank_p tank_n vg_lna vtune b3 b2 b1 b0 lna_core
+* CORE
+xlna vdd 0 g_p g_n s_p s_n tank_p tank_n tank_p tank_n vg_lna vtune b3 b2 b1 b0 lna_core
+
+* TANK DRIVE
+* Current into the tank through 2 x 50 k, over 150 times the tank's peak impedance, so the cascode drains'
+* capacitance is counted and the input loop is not. The floating source settles at the tank's DC level.
+Vinj inj_p inj_n dc 0 ac 1
+Rinj_p inj_p tank_p 50k
+Rinj_n inj_n tank_n 50k
+Rinj_ref_p inj_p 0 1G
+Rinj_ref_n inj_n 0 1G
 
 .control
 set num_threads=1
-save v(tank_p) v(tank_n) i(vsense_p) i(vsense_n)
+save v(tank_p) v(tank_n) i(vinj)
 
 * LOWEST RESONANCE
 alterparam code3=1
@@ -57,9 +64,9 @@ alterparam code0=1
 alterparam tune=0
 reset
 ac lin 2001 0.9e9 1.9e9
-let z = (v(tank_p) - v(tank_n)) / (i(vsense_p) - i(vsense_n))
-let zmag = mag(z)
-wrdata tune_low.txt zmag
+let tank = v(tank_p) - v(tank_n)
+let injected = -i(vinj)
+wrdata tune_low.txt tank injected
 
 * HIGHEST RESONANCE
 alterparam code3=0
@@ -69,8 +76,8 @@ alterparam code0=0
 alterparam tune=1
 reset
 ac lin 2001 0.9e9 1.9e9
-let z = (v(tank_p) - v(tank_n)) / (i(vsense_p) - i(vsense_n))
-let zmag = mag(z)
-wrdata tune_high.txt zmag
+let tank = v(tank_p) - v(tank_n)
+let injected = -i(vinj)
+wrdata tune_high.txt tank injected
 .endc
 .end

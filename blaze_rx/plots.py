@@ -121,7 +121,8 @@ def read_tune(spec, corners):
         ends = []
         for name in ("tune_low.txt", "tune_high.txt"):
             path = spec / "tune" / corner / name
-            frequency, (magnitude,) = measure.read_wrdata(path, "r")
+            frequency, impedance = post.tank_impedance(path)
+            magnitude = np.abs(impedance)
             if np.any(np.diff(frequency) <= 0) or np.any(magnitude <= 0):
                 raise MeasureError(f"{path}: frequency must rise and |z| must be positive")
             ends.append((frequency, magnitude))

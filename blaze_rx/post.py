@@ -63,11 +63,26 @@ def top(folder, vdd):
 
 # TUNE
 
+def tank_impedance(path):
+    """The tank's differential voltage over the current driven into it, by frequency."""
+    frequency, (voltage, current) = measure.read_wrdata(path, "cc")
+    if np.any(np.abs(current) == 0):
+        raise MeasureError(f"{path}: no current driven into the tank")
+    return frequency, voltage / current
+
+
+def tank_peak(path):
+    """Peak of the tank's impedance. A passive tank is resistive there, so a negative real part is a reversed drive."""
+    frequency, impedance = tank_impedance(path)
+    peak = measure.resonance(frequency, np.abs(impedance))
+    if np.interp(peak, frequency, impedance.real) <= 0:
+        raise MeasureError(f"{path}: the tank's impedance at its peak is not a positive resistance")
+    return peak
+
+
 def tune(folder, vdd):
-    low, (magnitude_low,) = measure.read_wrdata(folder / "tune_low.txt", "r")
-    high, (magnitude_high,) = measure.read_wrdata(folder / "tune_high.txt", "r")
-    return {"f_min_ghz": measure.resonance(low, magnitude_low) / 1e9,
-            "f_max_ghz": measure.resonance(high, magnitude_high) / 1e9}
+    return {"f_min_ghz": tank_peak(folder / "tune_low.txt") / 1e9,
+            "f_max_ghz": tank_peak(folder / "tune_high.txt") / 1e9}
 
 
 # NOISE

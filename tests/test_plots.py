@@ -61,8 +61,9 @@ def write_tune(folder):
     frequency = np.linspace(0.9e9, 1.8e9, 401)
     omega = 2j * np.pi * frequency
     for name, capacitance in (("tune_low.txt", 4.9e-12), ("tune_high.txt", 2.8e-12)):
-        magnitude = np.abs(1 / (1 / 230 + 1 / (omega * 4e-9) + omega * capacitance))
-        np.savetxt(folder / name, np.column_stack([frequency, magnitude]))
+        voltage = 1e-5 / (1 / 230 + 1 / (omega * 4e-9) + omega * capacitance)
+        np.savetxt(folder / name, np.column_stack([frequency, voltage.real, voltage.imag,
+                                                   frequency, np.full_like(frequency, 1e-5), np.zeros_like(frequency)]))
 
 
 @pytest.fixture(scope="module")
@@ -161,7 +162,7 @@ def test_a_missing_input_fails_and_names_it(spec, tmp_path, capsys, path):
 @pytest.mark.parametrize("path, text", [
     ("model/ss_cold/model.json", '{"model_cg_by_code_db": [1, 2, 3], "transistor_tank_gain_db": [1, 2, 3]}'),
     ("model/tt/model.json", "{not json"),
-    ("tune/tt/tune_low.txt", "1e9 10\n1.1e9 nan\n"),
+    ("tune/tt/tune_low.txt", "1e9 10 0 1e9 1 0\n1.1e9 nan 0 1.1e9 1 0\n"),
     ("model/tt/two_tone_40dbm.txt", "0 0 0 0\n1e-7 1 1e-7 0\n"),
 ])
 def test_a_garbled_input_fails_and_names_it(spec, tmp_path, capsys, path, text):

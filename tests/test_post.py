@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -46,18 +48,89 @@ def test_top_cut_short_fails(tmp_path):
         post.top(tmp_path, VDD)
 
 
+def write_tank(path, frequency, capacitance, current=1e-5, reversed_drive=False):
+    omega = 2j * np.pi * frequency
+    impedance = 1 / (1 / 230 + 1 / (omega * 4e-9) + omega * capacitance)
+    current = np.full_like(omega, current)
+    voltage = impedance * current
+    written = -current if reversed_drive else current
+    np.savetxt(path, np.column_stack([frequency, voltage.real, voltage.imag,
+                                      frequency, written.real, written.imag]))
+
+
 def test_tune_finds_both_peaks(tmp_path):
     frequency = np.linspace(0.9e9, 1.8e9, 2001)
-    for name, capacitance in (("tune_low.txt", 4.9e-12), ("tune_high.txt", 2.8e-12)):
-        omega = 2j * np.pi * frequency
-        magnitude = np.abs(1 / (1 / 230 + 1 / (omega * 4e-9) + omega * capacitance))
-        np.savetxt(tmp_path / name, np.column_stack([frequency, magnitude]))
+    write_tank(tmp_path / "tune_low.txt", frequency, 4.9e-12)
+    write_tank(tmp_path / "tune_high.txt", frequency, 2.8e-12, current=2e-5)
     figures = post.tune(tmp_path, VDD)
     assert figures["f_min_ghz"] == pytest.approx(1 / (2 * np.pi * np.sqrt(4e-9 * 4.9e-12)) / 1e9, rel=1e-4)
     assert figures["f_max_ghz"] == pytest.approx(1 / (2 * np.pi * np.sqrt(4e-9 * 2.8e-12)) / 1e9, rel=1e-4)
 
 
+def test_tune_counts_the_drain_capacitance(tmp_path):
+    """A coil with Q = 7 and a tank capacitor, and a drain capacitor behind a 0 V sense, driven at the drain.
+
+    The tank voltage over the drain current gives the peak with the drain capacitor. The old sensing, tank
+    voltage over the sense current, gives the peak without it.
+    """
+    inductance, resistance, drain = 4e-9, 2 * np.pi * 1.3e9 * 4e-9 / 7, 0.3e-12
+    tanks = {"low": 4.9e-12, "high": 2.8e-12}
+    lines = ["tank with drain capacitance"]
+    for name, capacitance in tanks.items():
+        lines += [f"L{name} 0 mid_{name} {inductance}", f"R{name} mid_{name} tank_{name} {resistance:.9g}",
+                  f"C{name} tank_{name} 0 {capacitance}", f"Vsense_{name} drain_{name} tank_{name} 0",
+                  f"Cd{name} drain_{name} 0 {drain}", f"Vinj_{name} inj_{name} 0 dc 0 ac 1",
+                  f"Rinj_{name} inj_{name} drain_{name} 50k"]
+    lines += [".control", "set num_threads=1", "ac lin 2001 0.9e9 1.8e9"]
+    for name in tanks:
+        lines += [f"let injected = -i(vinj_{name})", f"let sensed = i(vsense_{name})",
+                  f"wrdata tune_{name}.txt v(tank_{name}) injected", f"wrdata sensed_{name}.txt v(tank_{name}) sensed"]
+    lines += [".endc", ".end", ""]
+    (tmp_path / "drain.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "drain.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    def peak(capacitance):
+        frequency = np.linspace(0.9e9, 1.8e9, 900001)
+        omega = 2j * np.pi * frequency
+        impedance = 1 / (1 / (resistance + omega * inductance) + omega * capacitance + 1 / 50e3)
+        return frequency[np.argmax(np.abs(impedance))] / 1e9
+
+    figures = post.tune(tmp_path, VDD)
+    assert figures["f_min_ghz"] == pytest.approx(peak(tanks["low"] + drain), rel=2e-4)
+    assert figures["f_max_ghz"] == pytest.approx(peak(tanks["high"] + drain), rel=2e-4)
+    assert post.tank_peak(tmp_path / "sensed_high.txt") / 1e9 == pytest.approx(peak(tanks["high"]), rel=2e-3)
+    assert figures["f_max_ghz"] < 0.96 * peak(tanks["high"])
+
+
+def test_tune_with_a_reversed_drive_fails(tmp_path):
+    frequency = np.linspace(0.9e9, 1.8e9, 2001)
+    write_tank(tmp_path / "tune_low.txt", frequency, 4.9e-12)
+    write_tank(tmp_path / "tune_high.txt", frequency, 2.8e-12, reversed_drive=True)
+    with pytest.raises(MeasureError):
+        post.tune(tmp_path, VDD)
+
+
+def test_tune_with_no_drive_fails(tmp_path):
+    frequency = np.linspace(0.9e9, 1.8e9, 2001)
+    write_tank(tmp_path / "tune_low.txt", frequency, 4.9e-12)
+    write_tank(tmp_path / "tune_high.txt", frequency, 2.8e-12, current=0.0)
+    with pytest.raises(MeasureError):
+        post.tune(tmp_path, VDD)
+
+
 def test_tune_with_a_file_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.tune(tmp_path, VDD)
+
+
+def test_tune_with_a_garbled_file_fails(tmp_path):
+    frequency = np.linspace(0.9e9, 1.8e9, 2001)
+    write_tank(tmp_path / "tune_low.txt", frequency, 4.9e-12)
+    (tmp_path / "tune_high.txt").write_text("9e8 1e-3 2e-4 9e8 1e-5 0\nngspice: no such vector\n")
+    with pytest.raises(MeasureError):
+        post.tune(tmp_path, VDD)
+    np.savetxt(tmp_path / "tune_high.txt", np.column_stack([frequency, np.ones_like(frequency)]))
     with pytest.raises(MeasureError):
         post.tune(tmp_path, VDD)
 
