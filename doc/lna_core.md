@@ -44,9 +44,52 @@ Each bank unit is two 111 fF MIMs (8.6u) with an NMOS switch between them, and t
 
 The varactor is an accumulation-mode PMOS with its gate on the tank and its source, drain and n-well on vtune. It was chosen over an inversion-mode NMOS because its C-V is smoother and less dependent on the threshold, and because the well junction then loads vtune rather than the tank.
 
+### Reading the load peak
+
+The tune benches (tune in the main and crossings configurations, core_tune in the core's own) drive the tank by an AC current through 2 × 50 k, with the RF source held at AC ground through its 100 ohm. The peak is read from the tank's differential voltage over that current. Because the current enters at the tank, the cascode drains' junction and overlap capacitance and the drain wiring count as the tank sees them, and the input loop stays out of the reading (R4). The earlier benches divided by the drain current through 0 V sources between the drains and the tank, which left the drain side out and read f_max 1.1 to 1.3 % high.
+
+The figures below are from `signoff sim signoff/blaze_rx.toml tune`, `signoff sim signoff/crossings.toml tune` and `signoff sim signoff/lna_core.toml core_tune` at commit 8b6d753, on the merged C-only extraction of the core (make extract) with the bias, mixer and detector as schematics. The last column is the old drain-current reading of the same netlist.
+
+| Bench, corner | f_min (GHz) | f_max (GHz) | f_max, drain-current reading (GHz) |
+|---|---|---|---|
+| tune, tt | 1.1147 | 1.4815 | 1.4992 |
+| tune, ss_cold | 1.0899 | 1.4319 | 1.4473 |
+| tune, ss_hot | 1.0878 | 1.4288 | 1.4447 |
+| tune, ff_cold | 1.1433 | 1.5400 | 1.5596 |
+| tune, ss_lv_cold | 1.1305 | 1.4842 | 1.5013 |
+| tune, ff_lv_hot | 1.1214 | 1.4781 | 1.4961 |
+| tune, ss_bcs_lv_cold | 1.1760 | 1.5429 | 1.5623 |
+| tune, ss_bcs_lv_hot | 1.1734 | 1.5391 | 1.5591 |
+| tune, ss_bcs_hv_cold | 1.1526 | 1.5433 | 1.5626 |
+| tune, ss_bcs_hv_hot | 1.1553 | 1.5393 | 1.5593 |
+| tune, ff_wcs_lv_cold | 1.0842 | 1.4294 | 1.4450 |
+| tune, ff_wcs_lv_hot | 1.0818 | 1.4264 | 1.4426 |
+| tune, ff_wcs_hv_cold | 1.0637 | 1.4297 | 1.4453 |
+| tune, ff_wcs_hv_hot | 1.0659 | 1.4266 | 1.4427 |
+| core_tune, tt | 1.1213 | 1.4972 | 1.5154 |
+| core_tune, ss_cold | 1.0961 | 1.4463 | 1.4621 |
+| core_tune, ss_hot | 1.0939 | 1.4429 | 1.4592 |
+| core_tune, ff_cold | 1.1504 | 1.5577 | 1.5779 |
+
+Every row holds, but the top of the range keeps only 1.6 % over 1.404 GHz at ff, 1.08 V, 85 °C with worst-case passives, and 1.8 % at ss_hot, against the 2 % that we hold for layout changes. The bottom keeps 1.7 % under 1.196 GHz at its worst crossing (ss, 1.08 V, −40 °C, best-case passives).
+
+### Fixed capacitor trim
+
+A smaller XCf restores the margin. We tried it on a scratch copy of the schematic and of the merged extraction, with only the MIM's side changed, in the same three commands:
+
+| XCf side (um) | Least f_max (GHz), at | Highest f_min (GHz), at |
+|---|---|---|
+| 26.4 (today) | 1.4264, ff_wcs_lv_hot | 1.1760, ss_bcs_lv_cold |
+| 26.3 | 1.4304, ff_wcs_lv_hot | 1.1778, ss_bcs_lv_cold |
+| 26.25 | 1.4325, ff_wcs_lv_hot | 1.1787, ss_bcs_lv_cold |
+| 26.2 | 1.4345, ff_wcs_lv_hot | 1.1796, ss_bcs_lv_cold |
+| 26.1 | 1.4385, ff_wcs_lv_hot | 1.1815, ss_bcs_lv_cold |
+
+At 26.2u (about 16 fF less at typical MIM density) the least f_max is 2.2 % over 1.404 GHz and the highest f_min stays 1.4 % under 1.196 GHz. With 26.2u core_tune gives 1.4512 GHz at ss_hot and tune 1.4369 GHz at ss_hot. The trim is not in the design yet. It belongs with the next layout change, and any added drain or tank wiring must be counted again with these benches.
+
 ## Results
 
-Extracted core (merged fingers), with the mixer and detector as schematic loads (detector off, LO off), coils as above. From the full `signoff run signoff/blaze_rx.toml` on a clean clone of commit b25fb77 that the README's table also comes from, benches tune, noise, sparam and bias_current (the same figures as in the run of fba927b).
+Extracted core (merged fingers), with the mixer and detector as schematic loads (detector off, LO off), coils as above. From the full `signoff run signoff/blaze_rx.toml` on a clean clone of commit b25fb77 that the README's table also comes from, benches tune, noise, sparam and bias_current (the same figures as in the run of fba927b). The tune rows are the drain-current reading, which the current drive above replaces.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
