@@ -10,8 +10,8 @@ XMpd pgate pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8          ; PMOS diode, 20 
 * A 1/5 copy of one input device under a 1/5 copy of its cascode, gate at vdd, so the copy sits at the input
 * device's own drain voltage. The copy is 16 separate one-finger devices because the kit draws each device's
 * length error once, whatever its width, and 16 draws average it down. The gate is taken below the copy's drain
-* by Rsh, whose current follows vdd - vg. That keeps the drain in the narrow window between the cascode copy's
-* saturation (near vdd - Vth) and the PMOS copies' (vdd - 0.2 V) from 1.08 V slow cold to 1.32 V fast hot.
+* by Rsh, whose current follows vdd - vg, so the drain stays between the cascode copy's saturation (near
+* vdd - Vth) and the PMOS copies' (0.16 V below vdd at 1.08 V slow cold, the least) at every corner.
 XMplna1 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8   ; 21.25 units of 20 uA, 425 uA in
 XMplna2 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 XMplna3 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
@@ -52,10 +52,10 @@ XMrlna14 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMrlna15 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMrlna16 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
 XRdlna sr_lna vss vss rppd w=16u l=0.6u                          ; 12 ohm, five times the source coil's 2.45 ohm
-XRsh d_lna vg_lna vss rppd w=0.5u l=20u                         ; 10 k, 0.3 V shift at tt
+XRsh d_lna vg_lna vss rppd w=0.5u l=20u                         ; 10 k, 0.33 V shift at tt
 XMsh vg_lna shift_g vss vss sg13_lv_nmos w=4u l=0.5u ng=2       ; 1:1 with XMsg
 XRsg vdd shift_g vss rppd w=0.5u l=50u                          ; 26 k, about 30 uA at tt
-XMsg shift_g shift_g vss vss sg13_lv_nmos w=4u l=0.5u ng=2      ; Vgs near vg, so the shift current follows vdd - vg
+XMsg shift_g shift_g vss vss sg13_lv_nmos w=4u l=0.5u ng=2      ; Vgs 0.1 to 0.17 V below vg, moving with it
 XCvg_lna vg_lna vss cap_cmim w=20u l=20u                         ; 0.6 pF, filters the replica's noise
 
 * MIXER GATE REPLICA

@@ -27,16 +27,16 @@ We took Lg below 15 nH because the LNA gain reached 22.7 dB with Lg = 15 nH, whi
 
 ## Bias
 
-The input devices are w=160u l=0.13u ng=80. The bias block sets vg from a 1/20 copy of one input device under a 1/20 copy of its cascode, with the cascode copy's gate at vdd, so the copy runs at the input device's own drain voltage. The gate sits 0.2 V below the copy's drain, which keeps the cascode copy saturated at the fast corners. A 48 ohm rppd under the copy stands for the source coil's resistance.
+The input devices are w=160u l=0.13u ng=80. The bias block sets vg from a 1/5 copy of one input device under a 1/5 copy of its cascode, with the cascode copy's gate at vdd, so the copy runs at the input device's own drain voltage. The replica, its level shift and its mismatch are described in the bias notes.
 
-Bench bias_current (schematic, `signoff sim signoff/blaze_rx.toml bias_current --corner C`) gives the current a side below.
+Bench bias_current (`signoff sim signoff/blaze_rx.toml bias_current`, merged C-only extraction of the core, bias as schematic) gives the current a side below.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| LNA current a side (mA) | 2.005 | 1.837 | 1.897 | 2.124 |
-| vg (V) | 0.562 | 0.655 | 0.593 | 0.541 |
+| LNA current a side (mA) | 1.980 | 1.872 | 1.912 | 2.019 |
+| vg (V) | 0.561 | 0.656 | 0.594 | 0.536 |
 
-At the crossings it spans 1.839 mA (ss, 1.08 V, −40 °C) to 2.197 mA (ff, 1.32 V, 85 °C, worst-case passives).
+At the crossings it spans 1.843 mA (ss, 1.08 V, −40 °C, best-case passives) to 2.077 mA (ff, 1.32 V, 85 °C, worst-case passives), and ten mismatch samples at the latter give 1.978 to 2.176 mA.
 
 ## Tuning
 
@@ -89,7 +89,7 @@ At 26.2u (about 16 fF less at typical MIM density) the least f_max is 2.2 % over
 
 ## Results
 
-Extracted core (merged fingers), with the mixer and detector as schematic loads (detector off, LO off), coils as above. From the full `signoff run signoff/blaze_rx.toml` on a clean clone of commit b25fb77 that the README's table also comes from, benches tune, noise, sparam and bias_current (the same figures as in the run of fba927b). The tune rows are the drain-current reading, which the current drive above replaces.
+Extracted core (merged fingers), with the mixer and detector as schematic loads (detector off, LO off), coils as above. From the full `signoff run signoff/blaze_rx.toml` on a clean clone of commit b25fb77 that the README's table also comes from, benches tune, noise, sparam and bias_current (the same figures as in the run of fba927b). The tune rows are the drain-current reading, which the current drive above replaces, and the bias_current row is the 1/20 replica that the bias section above replaces.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
