@@ -50,7 +50,7 @@ The noise figure moved by under 0.01 dB and the conversion gain rose by 0.06 dB.
 | noise, ss_hot | LNA noise figure (dB) | 3.001 | 2.993 |
 | chain_gain, ss_hot | Conversion gain (dB) | 22.93 | 22.99 |
 
-Bench detector_quiet at tt gives 0 mV of ripple. Bench mixer runs at tt, but it biases the mixer from its own 1/10 replica, so its figures do not depend on this block.
+Bench model at tt (`signoff sim signoff/blaze_rx.toml model --corner tt --samples 0`, on a scratch copy of commit 83213a8) gives an IIP3 of −12.27 dBm, a calibration gap of 0 dB and 0.20 dB between the model's and the transistors' conversion gain. The last full run gave −12.45 dBm, 0 dB and 0.20 dB. Bench detector_quiet at tt gives 0 mV of ripple. Bench mixer runs at tt, but it biases the mixer from its own 1/10 replica, so its figures do not depend on this block.
 
 ## Planted faults
 
