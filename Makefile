@@ -45,10 +45,11 @@ build/pcells/.done: layout/pcells.py
 build/gds/lna_core.gds: layout/lna_core.py build/pcells/.done $(VENV)/.done
 	$(PYTHON) layout/lna_core.py build/pcells $@
 
-# Magic's extraction writes every gate finger as its own transistor; the chain benches simulate the merged copy.
+# Magic's capacitance-only extraction writes every gate finger as its own transistor; the main and crossings
+# configurations simulate the merged copy. The RC configurations extract their own netlist in signoff.
 extract: build/extracted/lna_core_merged.spice
 build/extracted/lna_core_merged.spice: build/gds/lna_core.gds ip/lna_core.spice layout/merge_fingers.py $(VENV)/.done
-	signoff extract -D merged= --to build/extracted/magic signoff/lna_core.toml lna_core
+	signoff extract -D merged= --to build/extracted/magic signoff/blaze_rx.toml lna_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/magic/lna_core.spice $@
 
 layout-plot: build/gds/lna_core.gds
