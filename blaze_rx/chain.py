@@ -75,7 +75,8 @@ def conversion_deck(header, netlist, vdd, code):
                       "wrdata chain.txt v(if_p)-v(if_n)", ".endc", ".end", ""])
 
 
-def best_code(log):
+def sweep_gains(log):
+    """Tank gain of codes 0 to 15 from the sweep's log, each per volt of available amplitude."""
     found = dict(re.findall(r"(?m)^code_gain (\d+) (\S+)\s*$", log))
     if sorted(map(int, found)) != list(range(16)):
         raise MeasureError(f"the sweep gave gains for codes {sorted(map(int, found))}, not all of 0 to 15")
@@ -85,7 +86,11 @@ def best_code(log):
         raise MeasureError(f"a gain of the sweep is not a number ({error})") from None
     if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
         raise MeasureError("a gain of the sweep is not a positive number")
-    return int(np.argmax(gains))
+    return gains
+
+
+def best_code(log):
+    return int(np.argmax(sweep_gains(log)))
 
 
 def conversion_gain(folder):

@@ -92,6 +92,14 @@ def detector_law(swings, levels):
     return [float(value) for value in swings], [float(value) for value in levels]
 
 
+def detector_level(swings, levels, swing):
+    """The detector's level at one swing, by the law's straight lines in ln(swing); outside its points is an error."""
+    swings, levels = detector_law(swings, levels)
+    if not (math.isfinite(swing) and swings[0] <= swing <= swings[-1]):
+        raise MeasureError(f"a swing of {swing:.4g} V lies outside the law's {swings[0]:.4g} to {swings[-1]:.4g} V")
+    return float(np.interp(math.log(swing), np.log(swings), levels))
+
+
 def cubic_term(amplitude, fundamental, intermod, gain_fundamental=1.0, gain_intermod=1.0):
     """Input-referred cubic term k3 (1/V^2) of y = x + k3 x^3 from a two-tone test of equal tones.
 

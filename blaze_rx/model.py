@@ -2,7 +2,8 @@
 
 Figures, every one from the model (model/blaze_rx.va) with parameters from this run's block simulations:
 gap_db (calibration from every start code with the coils at -5, 0 and +5 %), and at the corners iip3_dbm and
-cg_err_db (model against the transistors at the same corner and code).
+cg_err_db (model against the transistors at the same corner and code). At tt the whole chain on transistors
+also takes the two tones, for iip3_tr_dbm and iip3_err_db (its difference from the model's iip3_dbm).
 
 A mismatch sample (SIGNOFF_SEED set) simulates again only what mismatch moves in the calibration: the tank
 response of every code, the detector's transfer and the comparator's decisions in the climb's own sequence. The
@@ -40,6 +41,13 @@ DETECTOR_STEP = 60e-9
 TWO_TONE_LNA_DBM = -20.0
 MIXER_SINGLE, MIXER_TWO = 0.02, 0.06        # tank-level amplitudes for gain and for intermodulation
 IIP3_LEVELS_DBM = (-40.0, -34.0)
+CAL_TONE_DBM = -30.0
+TWO_TONES = (1.300e9, 1.301e9)
+IF_TONES, IF_PRODUCTS = (140e6, 141e6), (139e6, 142e6)
+TWO_TONE_SETTLE, TWO_TONE_WINDOW = 0.2e-6, 1e-6
+# From -35 dBm a tone the transistors' products no longer rise 3:1, so the chain's own two-tone runs lower.
+TRANSISTOR_TONE_DBM = -41.0
+TRANSISTOR_TWO_TONE_CORNERS = ("tt",)
 
 
 # BLOCK SIMULATIONS
@@ -102,13 +110,13 @@ def tank_response(folder):
     return shunts, np.array(gains), abs(source) / drive, residual
 
 
-def detector_deck(header, netlist, vdd):
+def detector_deck(header, netlist, vdd, swings=DETECTOR_SWINGS):
     """The detector alone, tracking on hold A through a staircase of tank swings, each held 60 ns."""
     steps = []
-    for index, amplitude in enumerate(DETECTOR_SWINGS):
+    for index, amplitude in enumerate(swings):
         start = (index + 1) * DETECTOR_STEP
         steps.append(f"{start:g} {amplitude:g} {start + DETECTOR_STEP - 1e-12:g} {amplitude:g}")
-    stop = (len(DETECTOR_SWINGS) + 1) * DETECTOR_STEP
+    stop = (len(swings) + 1) * DETECTOR_STEP
     staircase = f"pwl(time, 0, 0, {DETECTOR_STEP - 1e-12:g}, 0, " + ", ".join(s.replace(" ", ", ") for s in steps) + ")"
     return f"""model: detector transfer
 .include {header}
@@ -139,11 +147,11 @@ wrdata detector.txt v(in_p)-v(in_n) v(hold_a)
 """
 
 
-def detector_levels(folder):
+def detector_levels(folder, steps=len(DETECTOR_SWINGS)):
     """Each step's swing (Fourier amplitude over its last 50 ns) and hold level (mean of its last 10 ns)."""
     time, (swing, hold) = measure.read_wrdata(folder / "detector.txt", "rr")
     swings, levels = [], []
-    for index in range(len(DETECTOR_SWINGS)):
+    for index in range(steps):
         end = (index + 2) * DETECTOR_STEP
         swings.append(measure.fourier_amplitude(time, swing, F_RF, end - 50e-9, end))
         window = (time >= end - 10e-9) & (time <= end)
@@ -153,11 +161,11 @@ def detector_levels(folder):
     return np.array(swings), np.array(levels)
 
 
-def comparator_deck(header, netlist):
-    """bench/comparator_climb.spice on this run's cells, with the preamp gain read at the first decision."""
+def comparator_deck(header, netlist, level):
+    """bench/comparator_climb.spice on this run's cells at a detector level, with the preamp gain read at the
+    first decision."""
     text = (ROOT / "bench/comparator_climb.spice").read_text()
-    include = ".include ../ip/comparator.spice"
-    if text.count(include) != 1 or text.count("\n.endc") != 1:
+    if text.count("\n.endc") != 1:
         raise MeasureError("bench/comparator_climb.spice is not laid out as expected")
     gain = """
 * PREAMP GAIN
@@ -167,7 +175,8 @@ meas tran lat_n find v(xcmp.ln) at=434n
 let cmp_gain = abs(lat_p - lat_n) / abs(5e-3 - first / 1000)
 echo cmp_gain = $&cmp_gain
 .endc"""
-    return text.replace(include, f".include {header}\n.include {netlist}").replace("\n.endc", gain)
+    deck = spice.with_param(spice.on_cells(text, header, netlist, "comparator"), "level", level)
+    return deck.replace("\n.endc", gain)
 
 
 def figure(log, name):
@@ -201,6 +210,24 @@ def lna_cubic(folder, gains):
     terms = [fit.cubic_term(measure.available_amplitude(TWO_TONE_LNA_DBM), amplitude[f_fund], amplitude[f_im],
                             gain[f_fund], gain[f_im]) for f_fund, f_im in ((1.30e9, 1.28e9), (1.32e9, 1.34e9))]
     return float(np.mean(terms))
+
+
+def transistor_two_tone_deck(header, netlist, vdd, code):
+    """The whole chain on transistors, LO on, at a code, with the model's two tones at TRANSISTOR_TONE_DBM."""
+    amplitude = measure.available_amplitude(TRANSISTOR_TONE_DBM)
+    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    return "\n".join([f"model: transistor two tones at code {code}",
+                      *chain.chip(header, netlist, vdd, code, True, [(amplitude, f) for f in TWO_TONES]),
+                      ".control", "save v(if_p) v(if_n)", f"tran 20p {stop:g} 0 20p",
+                      "wrdata transistor_two_tone.txt v(if_p)-v(if_n)", ".endc", ".end", ""])
+
+
+def transistor_iip3(folder):
+    """The transistors' IIP3 from the IF tones and products of the chain's two-tone run."""
+    time, (intermediate,) = measure.read_wrdata(folder / "transistor_two_tone.txt", "r")
+    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    fundamental, product = tone_pair(time, intermediate, IF_TONES, IF_PRODUCTS, TWO_TONE_SETTLE, stop)
+    return fit.iip3_dbm(TRANSISTOR_TONE_DBM, fundamental, product)
 
 
 def mixer_deck(header, netlist, vdd, amplitude, second):
@@ -370,10 +397,18 @@ def worst_gap(swings, found):
 
 # PARAMETERS
 
-def calibration_parameters(folder, header, netlist, vdd):
-    """Tank, detector and comparator parameters: everything that the envelope view needs."""
-    spice.run(tank_deck(header, netlist, vdd), folder, "tank")
-    shunts, gains, transconductance, drain_residual = tank_response(folder)
+def best_code(gains):
+    """The code of the largest tank gain at the tone, from tank_response's gains."""
+    return int(np.argmax(gains[:16, TANK_FREQUENCIES.index(F_RF)]))
+
+
+def calibration_parameters(folder, header, netlist, vdd, tank):
+    """Tank, detector and comparator parameters: everything that the envelope view needs.
+
+    tank is tank_response's result. The comparator runs at the tuned detector level: the law's level at the
+    swing that the calibration tone gives at the best code.
+    """
+    shunts, gains, transconductance, drain_residual = tank
     inductance, resistance = fit.coil(LD)
     g_fixed, g_bits, _ = fit.bank_weights([g for g, _ in shunts[:16]])
     c_fixed, c_bits, c_residual = fit.bank_weights([c for _, c in shunts[:16]])
@@ -382,8 +417,11 @@ def calibration_parameters(folder, header, netlist, vdd):
     spice.run(detector_deck(header, netlist, vdd), folder, "detector")
     swings, levels = detector_levels(folder)
     law_swings, law_levels = fit.detector_law(swings, levels)
+    a_tone = measure.available_amplitude(CAL_TONE_DBM)
+    tuned_swing = gains[best_code(gains), TANK_FREQUENCIES.index(F_RF)] * a_tone
+    level = fit.detector_level(law_swings, law_levels, tuned_swing)
 
-    log = spice.run(comparator_deck(header, netlist), folder, "comparator")
+    log = spice.run(comparator_deck(header, netlist, level), folder, "comparator")
     first, second = figure(log, "first_offset_mv") * 1e-3, figure(log, "second_offset_mv") * 1e-3
     vos, droop = fit.decision_offsets(first, second, CODE_PERIOD)
 
@@ -391,11 +429,11 @@ def calibration_parameters(folder, header, netlist, vdd):
                   "c_fixed": c_fixed, **dict(zip(("c_b3", "c_b2", "c_b1", "c_b0"), c_bits)),
                   "g_fixed": g_fixed, **dict(zip(("g_b3", "g_b2", "g_b1", "g_b0"), g_bits)),
                   "vtune_mid": vdd / 2, "c_var1": c_var1, "c_var2": c_var2,
-                  "a_tone": measure.available_amplitude(-30),
+                  "a_tone": a_tone,
                   **{f"det_s{index}": value for index, value in enumerate(law_swings)},
                   **{f"det_l{index}": value for index, value in enumerate(law_levels)}, "droop": droop, "vos": vos, "cmp_gain": figure(log, "cmp_gain")}
     checks = {"bank_residual_ff": c_residual * 1e15, "detector_least_step_mv": float(np.min(np.diff(levels))) * 1e3,
-              "drain_residual": drain_residual,
+              "drain_residual": drain_residual, "tuned_swing_mv": tuned_swing * 1e3, "cmp_level_v": level,
               "first_offset_mv": first * 1e3, "second_offset_mv": second * 1e3}
     return parameters, checks, gains
 
@@ -417,7 +455,7 @@ def calibration_gap(folder, parameters, vdd):
 
 def carrier_figures(folder, header, netlist, vdd, parameters, gains):
     """LNA and mixer terms, the transistors' conversion gain, the model's conversion gain and IIP3."""
-    code = int(np.argmax(gains[:16, TANK_FREQUENCIES.index(F_RF)]))
+    code = best_code(gains)
     spice.run(lna_two_tone_deck(header, netlist, vdd, code), folder, "lna_two_tone")
     parameters["lna_k3"] = lna_cubic(folder, gains[code])
 
@@ -447,10 +485,10 @@ def carrier_figures(folder, header, netlist, vdd, parameters, gains):
     for level in IIP3_LEVELS_DBM:
         amplitude = measure.available_amplitude(level)
         name = f"two_tone_{-level:g}dbm"
-        spice.run(carrier_deck(parameters, code, vdd, [(amplitude, 1.300e9), (amplitude, 1.301e9)], 1.2e-6, name),
-                  folder, name)
+        stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+        spice.run(carrier_deck(parameters, code, vdd, [(amplitude, f) for f in TWO_TONES], stop, name), folder, name)
         time, (intermediate, _) = measure.read_wrdata(folder / f"{name}.txt", "rr")
-        products[level] = tone_pair(time, intermediate, (140e6, 141e6), (139e6, 142e6), 0.2e-6, 1.2e-6)
+        products[level] = tone_pair(time, intermediate, IF_TONES, IF_PRODUCTS, TWO_TONE_SETTLE, stop)
     low, high = IIP3_LEVELS_DBM
     im3_slope = fit.slope(low, products[low][1], high, products[high][1])
     iip3 = fit.iip3_dbm(low, *products[low])
@@ -459,13 +497,26 @@ def carrier_figures(folder, header, netlist, vdd, parameters, gains):
 
 
 def main():
+    two_tone = None
     try:
         header, netlist, folder = spice.environment_paths()
         vdd = float(os.environ["SIGNOFF_VDD"])
         sample = os.environ.get("SIGNOFF_SEED", "") != ""
-        parameters, checks, gains = calibration_parameters(folder, header, netlist, vdd)
+        spice.run(tank_deck(header, netlist, vdd), folder, "tank")
+        tank = tank_response(folder)
+        gains = tank[1]
+
+        # The chain's own two-tone run is the longest, so it starts first and runs beside the block runs.
+        if not sample and os.environ["SIGNOFF_CORNER"] in TRANSISTOR_TWO_TONE_CORNERS:
+            deck = transistor_two_tone_deck(header, netlist, vdd, best_code(gains))
+            two_tone = spice.start(deck, folder, "transistor_two_tone")
+
+        parameters, checks, gains = calibration_parameters(folder, header, netlist, vdd, tank)
         (gap, (shift, start, code)), swings, found = calibration_gap(folder, parameters, vdd)
         carrier = None if sample else carrier_figures(folder, header, netlist, vdd, parameters, gains)
+        if two_tone:
+            spice.finish(two_tone)
+            carrier["iip3_tr_dbm"] = transistor_iip3(folder)
         tank_db = 20 * np.log10(gains[:16, TANK_FREQUENCIES.index(F_RF)])
         record = {"parameters": parameters, "checks": checks, "coil_shifts": COIL_SHIFTS,
                   "swings_v": swings.tolist(), "found": {f"{s} {c}": k for (s, c), k in found.items()},
@@ -484,14 +535,20 @@ def main():
                             "cg_model_db": carrier["model_db"], "cg_transistor_db": carrier["transistor_db"],
                             "cg_code": carrier["code"], "mixer_gain_db": carrier["mixer_gain_db"],
                             "lna_iip3_dbm": 20 * math.log10(lna_iip3)})
+        if two_tone:
+            figures.update({"iip3_tr_dbm": carrier["iip3_tr_dbm"],
+                            "iip3_err_db": abs(carrier["iip3_tr_dbm"] - carrier["iip3_dbm"])})
     except (MeasureError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print("Figures from the Verilog-A model, with parameters from this run's block simulations")
+    finally:
+        if two_tone:
+            spice.stop(two_tone)
+    print("Figures from the Verilog-A model, with parameters from this run's block simulations, "
+          "and at tt the transistors' IIP3")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -30,21 +30,58 @@ def standard_cells():
     return path
 
 
-def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode; any error line, a non-zero exit or a time-out is a failure."""
+def start(deck, folder, name):
+    """Start one deck in batch mode beside the caller's own runs; finish() collects it."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+    return process, folder, name
+
+
+def finish(started, minutes=30):
+    """The log of a started run; any error line, a non-zero exit or a time-out is a failure."""
+    process, folder, name = started
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes, stdin=subprocess.DEVNULL)
+        log, _ = process.communicate(timeout=60 * minutes)
     except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
         raise MeasureError(f"{name}: ngspice took longer than {minutes} minutes") from None
-    log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = FAILURE.search(log)
-    if done.returncode != 0 or found:
-        raise MeasureError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {folder / name}.log")
+    if process.returncode != 0 or found:
+        raise MeasureError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {process.returncode}'}); see {folder / name}.log")
     return log
+
+
+def stop(started):
+    """End a started run that is no longer wanted."""
+    process = started[0]
+    if process.poll() is None:
+        process.kill()
+        process.communicate()
+
+
+def run(deck, folder, name, minutes=30):
+    """Run one deck in batch mode and return its log, as finish() judges it."""
+    return finish(start(deck, folder, name), minutes)
+
+
+def on_cells(text, header, netlist, cell):
+    """A bench deck with its include of ip/CELL.spice replaced by this run's header and cells."""
+    include = f".include ../ip/{cell}.spice"
+    if text.count(include) != 1:
+        raise MeasureError(f"the deck does not include ../ip/{cell}.spice exactly once")
+    return text.replace(include, f".include {header}\n.include {netlist}")
+
+
+def with_param(text, name, value):
+    """The deck with the value of one .param replaced; the name must be set on exactly one .param line."""
+    setting = re.compile(rf"(?im)^(\.param\b.*?\s){re.escape(name)}=\S+")
+    if len(setting.findall(text)) != 1:
+        raise MeasureError(f"the deck does not set .param {name} exactly once")
+    return setting.sub(lambda match: f"{match[1]}{name}={value:.6g}", text)
 
 
 def linked_cosim(text, root, folder):

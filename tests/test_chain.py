@@ -53,3 +53,9 @@ def test_conversion_run_cut_short_fails(tmp_path):
 def test_conversion_file_missing_fails(tmp_path):
     with pytest.raises(MeasureError):
         chain.conversion_gain(tmp_path)
+
+
+def test_sweep_gains_keep_the_code_order():
+    gains = np.linspace(1.0, 2.5, 16)
+    shuffled = "".join(sorted(sweep_log(gains).splitlines(keepends=True), key=lambda line: -float(line.split()[2])))
+    assert chain.sweep_gains(shuffled) == pytest.approx(gains)

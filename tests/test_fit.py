@@ -122,3 +122,21 @@ def test_iip3_and_slope():
     assert fit.slope(-30.0, 10 ** (30 / 20) * 1e-6, -40.0, 1e-6) == pytest.approx(3.0)
     with pytest.raises(MeasureError):
         fit.iip3_dbm(-40.0, 1e-2, 0.0)
+
+
+def test_detector_level_between_points_in_ln_swing():
+    swings = [0.02, 0.04, 0.08]
+    levels = [0.30, 0.40, 0.60]
+    # halfway in ln(swing) between 0.04 and 0.08; halfway in swing would give 0.4667
+    assert fit.detector_level(swings, levels, math.sqrt(0.04 * 0.08)) == pytest.approx(0.50)
+    assert fit.detector_level(swings, levels, 0.02) == pytest.approx(0.30)
+    assert fit.detector_level(swings, levels, 0.08) == pytest.approx(0.60)
+
+
+def test_detector_level_refuses_a_swing_outside_the_law():
+    with pytest.raises(MeasureError):
+        fit.detector_level([0.02, 0.04, 0.08], [0.3, 0.4, 0.6], 0.09)
+    with pytest.raises(MeasureError):
+        fit.detector_level([0.02, 0.04, 0.08], [0.3, 0.4, 0.6], float("nan"))
+    with pytest.raises(MeasureError):
+        fit.detector_level([0.02, 0.04, 0.08], [0.3, 0.5, 0.4], 0.05)

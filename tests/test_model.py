@@ -120,3 +120,50 @@ wrdata cubic.txt v(out) v(in2)
     expected_dbm = tone_dbm + 10 * math.log10((1 + 2.25 * k3 * amplitude**2) / (0.75 * abs(k3) * amplitude**2))
     assert expected_dbm == pytest.approx(10 * math.log10(intercept**2 / (2 * 100 * 1e-3)) - 0.13, abs=0.01)
     assert fit.iip3_dbm(tone_dbm, fundamental, product) == pytest.approx(expected_dbm, abs=0.02)
+
+
+def write_two_tone(path, fundamental, products, stop=1.2e-6):
+    time = np.arange(0, stop + 1e-15, 50e-12)
+    signal = fundamental * (np.sin(2 * np.pi * 140e6 * time) + np.sin(2 * np.pi * 141e6 * time + 1.0))
+    signal += products[0] * np.sin(2 * np.pi * 139e6 * time) + products[1] * np.cos(2 * np.pi * 142e6 * time)
+    signal += 0.02 * np.sin(2 * np.pi * 1.16e9 * time)             # LO feedthrough, off the grid of the IF tones
+    signal += 0.05 * np.exp(-time / 10e-9)                          # start-up, gone by the window
+    np.savetxt(path, np.column_stack([time, signal]))
+
+
+def test_transistor_iip3_of_known_tones(tmp_path):
+    # products 60 dB under the tones at -41 dBm put the intercept 30 dB above them; unequal products average
+    write_two_tone(tmp_path / "transistor_two_tone.txt", 0.07, (0.07e-3 * 0.8, 0.07e-3 * 1.2))
+    assert model.transistor_iip3(tmp_path) == pytest.approx(-11.0, abs=0.01)
+    write_two_tone(tmp_path / "transistor_two_tone.txt", 0.07, (0.07e-3 * 1.2, 0.07e-3 * 0.8))
+    assert model.transistor_iip3(tmp_path) == pytest.approx(-11.0, abs=0.01)
+
+
+def test_transistor_iip3_refuses_a_short_or_missing_run(tmp_path):
+    write_two_tone(tmp_path / "transistor_two_tone.txt", 0.07, (1e-4, 1e-4), stop=1.0e-6)
+    with pytest.raises(MeasureError):
+        model.transistor_iip3(tmp_path)
+    (tmp_path / "transistor_two_tone.txt").unlink()
+    with pytest.raises(MeasureError):
+        model.transistor_iip3(tmp_path)
+
+
+def test_transistor_two_tone_deck_runs_the_chain_with_the_lo_on():
+    deck = model.transistor_two_tone_deck("/run/header.spice", "/run/cells.spice", 1.2, 6)
+    tone = measure.available_amplitude(-41)
+    assert f"sin(0 {tone:.6g} 1.3e+09 0 0 0)" in deck and f"sin(0 {tone:.6g} 1.301e+09 0 0 180)" in deck
+    assert f"sin(0 {measure.available_amplitude(0):.6g} 1.16e+09" in deck
+    assert "tran 20p 1.2e-06 0 20p" in deck and "Vb1 b1_s 0 1.2" in deck and "Vb3 b3_s 0 0" in deck
+
+
+def test_best_code_in_both_orders():
+    gains = np.ones((18, len(model.TANK_FREQUENCIES)))
+    gains[:16, model.TANK_FREQUENCIES.index(1.3e9)] = np.linspace(1, 2, 16)
+    assert model.best_code(gains) == 15
+    gains[:16] = gains[:16][::-1]
+    assert model.best_code(gains) == 0
+
+
+def test_comparator_deck_at_the_tuned_level():
+    deck = model.comparator_deck("/run/header.spice", "/run/cells.spice", 0.5461)
+    assert ".param level=0.5461 rise1=0 rise2=0" in deck and "echo cmp_gain = $&cmp_gain" in deck
