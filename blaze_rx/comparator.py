@@ -15,7 +15,6 @@ from . import chain, measure, model, spice
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-CAL_TONE_DBM = -30.0
 BENCHES = {
     "comparator_offset": ("offset_mv", "resolves_1mv", "decision_ns"),
     "comparator_climb": ("first_offset_mv", "first_offset_abs_mv", "second_offset_mv", "second_offset_abs_mv",
@@ -29,7 +28,7 @@ def tuned_swing(gains):
     if gains.shape != (16,) or not np.all(np.isfinite(gains)) or np.any(gains <= 0):
         raise MeasureError("the tuned swing needs 16 positive gains, one a code")
     code = int(np.argmax(gains))
-    return code, float(gains[code]) * measure.available_amplitude(CAL_TONE_DBM)
+    return code, float(gains[code]) * measure.available_amplitude(model.CAL_TONE_DBM)
 
 
 def tuned_level(folder, header, netlist, vdd):

@@ -544,8 +544,9 @@ def main():
     finally:
         if two_tone:
             spice.stop(two_tone)
-    print("Figures from the Verilog-A model, with parameters from this run's block simulations, "
-          "and at tt the transistors' IIP3")
+    print("Figures from the Verilog-A model, with parameters from this run's block simulations")
+    if two_tone:
+        print("iip3_tr_dbm is the whole chain's on transistors")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -227,3 +227,41 @@ Row lna_current reads 2.197 mA at ff_wcs_hv_hot against a limit of 2.2 mA, and 1
 ## Comparator bench with no operating point at ss, 1.32 V, −40 °C, best-case passives
 
 `make crossings` found bench comparator_offset with no operating point at ss_bcs_hv_cold: dynamic and true gmin stepping, source stepping and the transient operating point all failed. The bench held cal_en high from time zero while az was low, so the comparator's parking switches were off and its stage-2 storage nodes and latch inputs had no DC path, the case that the parking switches mend in the chip. The bench now starts as the chip does, with cal_en and the bias sink rising at 10 ns. `signoff sim signoff/crossings.toml comparator_offset --corner ss_bcs_hv_cold` then gave an offset of −0.285 mV, resolving 1 mV, and at tt with no mismatch −0.176 mV (schematic).
+
+## Comparator benches at a fixed detector level
+
+Benches comparator_offset and comparator_climb held the detector level at 0.35 V, while the climb decides near the tuned code's level. That level is about 0.55 V at tt and 0.84 to 0.91 V at ff, 1.32 V, −40 °C with worst-case passives, where the PMOS preamp's tail comes near triode. Their rows therefore did not judge the offset at the levels that the climb compares.
+
+Both benches are now command benches (`python -m blaze_rx.comparator BENCH`) on the chain's cells, and the deck of each is run unchanged with its `.param level` set to the tuned level. The level is found at the run's own corner and sample, so it follows any change of the LNA, bank or detector:
+- The chain's AC sweep with the LO off (as in chain_gain) gives the best code and its tank gain. The tank swing is that gain times the available amplitude of the −30 dBm tone.
+- The detector alone is fed that swing through 150 ohm for two steps of 60 ns, and the level is read at the end of the second step. The hold's last millivolts settle with a tail of about 15 ns, so at tt the first step read 4.8 mV low.
+
+The swing is taken with cal_en low, as in the model's tank runs. The bench fails if the detector's input swing lies more than 5 % from the tank swing (0.65 % at tt). The search of each deck is unchanged.
+
+On the schematic, from the working tree of commit 63da9ea (the comparator code as committed there), with `signoff sim CONFIG BENCH --corner C --samples 10 -j 2`:
+
+| Bench, corner | Level over the samples (V) | Offset, sigma of 10 (mV) | Largest magnitude (mV) | CPU a sample |
+|---|---|---|---|---|
+| comparator_offset, tt | 0.515 to 0.588 | 0.253 | 0.652 | 38 s |
+| comparator_climb, tt | 0.515 to 0.588 | first 0.191, second 0.183 | first 0.367, second 0.320 | 47 s |
+| comparator_climb, ff_cold | 0.694 to 0.787 | first 0.187, second 0.180 | first 0.336, second 0.305 | 52 s |
+| comparator_climb, ff_wcs_hv_cold (crossings configuration) | 0.835 to 0.911 | first 0.226, second 0.201 | first 0.539, second 0.352 | 61 s |
+
+Every row holds (sigma at most 0.33 mV, magnitude at most 1 mV). At 0.35 V the CI run of e11063b gave 0.28 mV for comparator_offset and 0.17 and 0.18 mV for the climb's decisions at tt. The crossings configuration now judges the four comparator_climb rows over ten samples at ff_wcs_hv_cold, the crossing with the highest level. With no mismatch at tt (`--samples 0`) the level is 0.5461 V at code 7 (145.7 mV of swing), and the offsets are −0.152 mV (comparator_offset) and 0.023 and −0.102 mV (comparator_climb), in 40 and 50 s.
+
+## Comparator input range at ss_cold's tuned level
+
+With the benches at the tuned level, the comparator fails at ss_cold. The level there is 0.51 V at code 5, and with no mismatch the offset after storage is −2.77 mV and the climb's first decision offset −2.65 mV, against at most 0.40 mV in magnitude at tt, ss_hot and ff_cold (`signoff sim signoff/blaze_rx.toml comparator_climb comparator_offset --corner ss_cold,ss_hot,ff_cold --samples 0 -j 2`, schematic, commit 63da9ea):
+
+| Corner | Level (V) | comparator_offset (mV) | First decision (mV) | Second decision (mV) |
+|---|---|---|---|---|
+| tt | 0.546 | −0.152 | 0.023 | −0.102 |
+| ss_cold | 0.510 | −2.770 | −2.648 | −0.023 |
+| ss_hot | 0.392 | −0.105 | 0.367 | −0.086 |
+| ff_cold | 0.735 | −0.402 | 0.117 | −0.102 |
+
+The offset deck that signoff wrote at ss_cold, run by hand at other levels, gave −0.18 mV at 0.35 V, −0.23 mV at 0.42 V, −0.73 mV at 0.47 V and −2.78 mV at 0.51 V. The cause is the stage-1 tail. With the inputs at 0.51 V and a 1.08 V supply it has 77 mV across it (143 mV at 0.42 V), so it leaves saturation and the stage current falls from 17.5 to 12.4 uA. Worst-case passives raise the detector's level, so the typical-passive crossing ss_lv_cold gave −0.70 mV at 0.47 V and ss_bcs_lv_cold −0.24 mV at 0.42 V (`signoff sim signoff/crossings.toml comparator_offset --corner ss_lv_cold,ss_bcs_lv_cold,ss_bcs_lv_hot,ff_wcs_lv_cold --samples 0 -j 2`).
+
+The chain still calibrates there. Rows cal_gap held at ss_cold in the CI run of e11063b, and the model bench at ss_cold, which now takes its comparator parameters at the tuned level (an offset of 1.10 mV and a droop of 1.13 mV a code period), gave a gap of 0.18 dB from start code 5 with the coils at +5 % (`signoff sim signoff/blaze_rx.toml model --corner ff_cold,ss_cold --samples 0 -j 2`, commit 63da9ea). The margin that the comparator's rows ask for is gone, though.
+
+Rows cmp_offset_corners, cmp_climb_first_corners and cmp_climb_second_corners now judge the benches with no mismatch at every corner, with the limit of the magnitude rows (1 mV). The first two stand in `signoff/pending` until the preamp takes a higher input level at 1.08 V and −40 °C, for example by a larger or lower-threshold tail, or by a detector output that is shifted down at the slow corners. The comparator is not changed here.

@@ -20,13 +20,15 @@ The command bench `model` simulates the blocks through signoff's header and cell
 |---|---|---|
 | Tank of every code | the top level with zero-volt sources between the LNA's drains and the tank, AC at 1.28 to 1.34 GHz, codes 0 to 15 at mid `vtune`, code 8 at 0 and vdd | `gm`, shunt G and C of every code, bank weights, varactor slope and curvature |
 | Detector | the detector alone, tracking on hold A through eight swings from 20 to 320 mV, 60 ns each | detector law |
-| Comparator | bench `comparator_climb` on the run's cells, with the latch inputs read before the first strobe | offset, hold droop, preamp gain |
+| Comparator | bench `comparator_climb` on the run's cells at the tuned detector level, with the latch inputs read before the first strobe | offset, hold droop, preamp gain |
 | LNA two tones | the chip with the LO off at the best code, 1.30 and 1.32 GHz at -20 dBm each | LNA `k3` |
 | Mixer | the mixer with the chip's bias, 20 mV at 1.3 GHz, then 60 mV at 1.30 and 1.32 GHz | mixer gain and `k3` |
 | Conversion | bench `chain_gain`'s conversion at the best code, -50 dBm | the transistors' conversion gain |
+| Chain two tones (tt only) | the chip with the LO on at the best code, 1.300 and 1.301 GHz at -41 dBm each, 1 us window after 200 ns | the transistors' IIP3 |
 
 A few points need care:
 - The current through the drain port carries the cascode's own drain admittance, so it falls as the swing rises. A least-squares split of the 16 codes' currents into one source current and one drain admittance leaves a residual of about 2e-8 of the source current. Taking the drain current as the source instead gave a 13 % spread of `gm` over the codes and put the model's best code one step off.
+- The comparator runs at the tuned detector level, the law's level at the tank swing that the −30 dBm tone gives at the best code of the tank runs. The offset and the droop move with the level (the climb decides at about 0.55 V at tt and up to 0.91 V at the fast crossings), so a fixed level would give the model the wrong ones. At tt the law put the level at 0.5459 V, against 0.5461 V from the detector run at that swing in bench comparator_offset.
 - The two decision offsets of the comparator bench are the rise of the trial at which the decision turns, with the trial on hold B and then on hold A. A fixed offset moves them in opposite directions, while the droop of the older hold over one code period moves both alike, so the two figures give both parameters.
 - The third-order terms are taken as compressive. The IF load of the mixer model (1240 ohm, 0.28 pF) and its commutation width (0.1 V) are design values, and only the shape of the IF response across 120 to 180 MHz depends on them.
 - The LNA's products at the tank are read from ngspice's time points by linear interpolation, whose error follows the 20 MHz beat through the step sizes and lands on the product frequencies. At 14 ps steps it sits near -55 dBc. At -25 dBm a tone the products were at that level and gave an LNA IIP3 of +2 dBm. At -35 dBm they fell only 8 dB, and with 5 ps steps they fell 7 dB more, to where a cubic with an intercept of -4.4 dBm puts them. At -15 dBm, 20 dB above the error, the same run gave -4.5 dBm. The bench now uses -20 dBm, where the LNA's intercept came out at -2.1 dBm at tt. Over these levels the LNA's term moves the chain's IIP3 by under 1 dB, since the mixer sets it. The mixer's products lie at the IF, where the error is far smaller, and its `k3` came out within 3 % at 30, 60 and 120 mV a tone.
@@ -38,10 +40,13 @@ From the parameters the bench runs the model:
 - Calibration from every start code 0 to 15 with the coils at -5, 0 and +5 %, 48 climbs in d_cosim, each against an operating-point sweep of the model's 16 codes at the same coils. `gap_db` is the worst gap, and the bench prints where it was found.
 - Conversion gain at the best code at -50 dBm, 100 ns window, against the transistors' (`cg_err_db`).
 - Two tones at 1.300 and 1.301 GHz at -40 and -34 dBm, 1 us coherent window after 200 ns. IIP3 comes from the -40 dBm run, and the slope of the products between the two levels (2.98 to 3.00 at the four corners in the CI run named below) shows that the third-order slope holds there.
+- At tt only, the same two tones through the whole chain on transistors at the best code of the tank runs, with no climb. `iip3_tr_dbm` is its IIP3 and `iip3_err_db` the magnitude of its difference from the model's `iip3_dbm` (row iip3_transistors, at most 1.5 dB).
+
+The conversion gain agrees by construction, since the mixer's gain is fitted to the transistors at the same point, so the chain's two-tone is what checks the model's third-order terms. It runs at -41 dBm a tone because the transistors' products leave the 3:1 slope above that. The deck that the bench wrote at tt, run by hand with the tones at -35 dBm, gave an IIP3 of -11.49 dBm against -12.42 dBm at -41 dBm, with the products rising 2.68 dB per dB between the two levels. The same deck run to 1.4 us gave the same IIP3 to 0.001 dB from windows starting at 0.2, 0.3 and 0.4 us, so 200 ns is enough for the chain to settle. The run is a 1.2 us transient of every block, about 4 minutes on one core (221 s of elapsed time in the bench, 257 s of CPU for the -35 dBm run by hand), so the bench starts it right after the tank runs, beside its own block runs, and collects it at the end. A model run at tt therefore uses two cores for most of its length. The chain's two-tone is not run at the other corners, nor in a mismatch sample.
 
 A mismatch sample simulates again only the tank, the detector and the comparator, which are what the climb reads, and runs the 48 climbs. The third-order terms and the mixer's gain do not enter the calibration and are not simulated there.
 
-One run at a corner takes about 4.5 minutes, a mismatch sample about 1.8.
+One run at a corner takes about 4.5 minutes, a mismatch sample about 1.8. At tt the run took 3.8 minutes of elapsed time and 7.5 CPU minutes with the chain's two-tone beside it (`signoff sim signoff/blaze_rx.toml model --corner tt --samples 0 -j 1`, commit 63da9ea).
 
 | Figure (model, parameters from block runs on the extracted core) | tt | ss_cold | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|---|
@@ -53,6 +58,21 @@ One run at a corner takes about 4.5 minutes, a mismatch sample about 1.8.
 | LNA IIP3 alone, from its two-tone run at −20 dBm (dBm) | −2.1 | 1.8 | 0.1 | −4.5 | |
 
 These come from the CI run of commit e11063b (`.ci/run` on a clean clone). The planted mixer replica fault moved the model's IIP3 to −20.2 to −24.0 dBm at the four corners in that run, so row iip3 caught it.
+
+The next table adds the comparator's tuned level and the chain's two-tone. It is from `signoff sim signoff/blaze_rx.toml model --corner tt --samples 0 -j 1` and `--corner ff_cold,ss_cold --samples 0 -j 2` at commit 63da9ea, with the LNA core extracted (capacitance only, fingers merged) and the other blocks as schematics. ss_hot was not run.
+
+| Figure | tt | ss_cold | ff_cold | Specification |
+|---|---|---|---|---|
+| Tank swing of the −30 dBm tone at the best code (mV) | 145.7 | 143.0 | 162.3 | |
+| Comparator level from the detector law (V) | 0.5459 | 0.5069 | 0.7341 | |
+| First and second decision offsets (mV) | 0.023, −0.102 | −2.227, −0.023 | 0.117, −0.102 | |
+| Model's comparator offset `vos` (mV) | −0.063 | 1.102 | −0.109 | |
+| Calibrated gap, every start code, coils −5/0/+5 % (dB) | 0 | 0.179 | 0 | ≤ 1 |
+| IIP3, model (dBm) | −12.45 | −13.64 | −11.96 | ≥ −20 |
+| IIP3, whole chain on transistors, −41 dBm tones (dBm) | −12.42 | | | |
+| IIP3, model against transistors (dB) | 0.04 | | | ≤ 1.5 (own row) |
+
+At ss_cold the level lies where the comparator's offset climbs steeply with it (Whole-chain bench failures, section "Comparator input range at ss_cold's tuned level"). There the law's level is 3 mV below the detector run's in bench comparator_climb (0.5099 V), and the model's first decision offset is −2.23 mV against the bench's −2.65 mV.
 
 ## Logic bench around the model
 
