@@ -249,9 +249,9 @@ On the schematic, from the working tree of commit 63da9ea (the comparator code a
 
 Every row holds (sigma at most 0.33 mV, magnitude at most 1 mV). At 0.35 V the CI run of e11063b gave 0.28 mV for comparator_offset and 0.17 and 0.18 mV for the climb's decisions at tt. The crossings configuration now judges the four comparator_climb rows over ten samples at ff_wcs_hv_cold, the crossing with the highest level. With no mismatch at tt (`--samples 0`) the level is 0.5461 V at code 7 (145.7 mV of swing), and the offsets are −0.152 mV (comparator_offset) and 0.023 and −0.102 mV (comparator_climb), in 40 and 50 s.
 
-## Comparator input range at ss_cold's tuned level
+## Comparator offset at ss_cold's tuned level
 
-With the benches at the tuned level, the comparator fails at ss_cold. The level there is 0.51 V at code 5, and with no mismatch the offset after storage is −2.77 mV and the climb's first decision offset −2.65 mV, against at most 0.40 mV in magnitude at tt, ss_hot and ff_cold (`signoff sim signoff/blaze_rx.toml comparator_climb comparator_offset --corner ss_cold,ss_hot,ff_cold --samples 0 -j 2`, schematic, commit 63da9ea):
+With the benches at the tuned level, the comparator misses its 1 mV rows at ss_cold. The level there is 0.51 V at code 5, and with no mismatch the offset after storage is −2.77 mV and the climb's first decision offset −2.65 mV, against at most 0.40 mV in magnitude at tt, ss_hot and ff_cold (`signoff sim signoff/blaze_rx.toml comparator_climb comparator_offset --corner ss_cold,ss_hot,ff_cold --samples 0 -j 2`, schematic, commit 63da9ea):
 
 | Corner | Level (V) | comparator_offset (mV) | First decision (mV) | Second decision (mV) |
 |---|---|---|---|---|
@@ -260,8 +260,21 @@ With the benches at the tuned level, the comparator fails at ss_cold. The level 
 | ss_hot | 0.392 | −0.105 | 0.367 | −0.086 |
 | ff_cold | 0.735 | −0.402 | 0.117 | −0.102 |
 
-The offset deck that signoff wrote at ss_cold, run by hand at other levels, gave −0.18 mV at 0.35 V, −0.23 mV at 0.42 V, −0.73 mV at 0.47 V and −2.78 mV at 0.51 V. The cause is the stage-1 tail. With the inputs at 0.51 V and a 1.08 V supply it has 77 mV across it (143 mV at 0.42 V), so it leaves saturation and the stage current falls from 17.5 to 12.4 uA. Worst-case passives raise the detector's level, so the typical-passive crossing ss_lv_cold gave −0.70 mV at 0.47 V and ss_bcs_lv_cold −0.24 mV at 0.42 V (`signoff sim signoff/crossings.toml comparator_offset --corner ss_lv_cold,ss_bcs_lv_cold,ss_bcs_lv_hot,ff_wcs_lv_cold --samples 0 -j 2`).
+The offset deck that signoff wrote at ss_cold, run by hand at other levels, gave −0.18 mV at 0.35 V, −0.23 mV at 0.42 V, −0.73 mV at 0.47 V and −2.78 mV at 0.51 V. The typical-passive crossing ss_lv_cold gave −0.70 mV at 0.47 V and ss_bcs_lv_cold −0.24 mV at 0.42 V (`signoff sim signoff/crossings.toml comparator_offset --corner ss_lv_cold,ss_bcs_lv_cold --samples 0 -j 2`).
 
-The chain still calibrates there. Rows cal_gap held at ss_cold in the CI run of e11063b, and the model bench at ss_cold, which now takes its comparator parameters at the tuned level (an offset of 1.10 mV and a droop of 1.13 mV a code period), gave a gap of 0.18 dB from start code 5 with the coils at +5 % (`signoff sim signoff/blaze_rx.toml model --corner ff_cold,ss_cold --samples 0 -j 2`, commit 63da9ea). The margin that the comparator's rows ask for is gone, though.
+The level of 0.51 V lies near half of the 1.08 V supply, where both halves of the holds' complementary track switches (NMOS 2u, PMOS 8u) are near their thresholds at −40 °C. The comparator_offset deck at ss_cold, run by hand with diff = 0, shows each hold jumping by about +4.6 mV when its switch opens, and hold A, which tracks for only 30 ns after cal_en rises, still 2 mV above its source when it is held, while hold B tracks for 50 ns and settles. At the latch the holds then differ by 2.2 mV. The stage-1 tail of the preamp has 77 mV across it at this level, but it is not the cause. We tried, each with `signoff sim ... --corner ss_cold --samples 0` on the schematic:
 
-Rows cmp_offset_corners, cmp_climb_first_corners and cmp_climb_second_corners now judge the benches with no mismatch at every corner, with the limit of the magnitude rows (1 mV). The first two stand in `signoff/pending` until the preamp takes a higher input level at 1.08 V and −40 °C, for example by a larger or lower-threshold tail, or by a detector output that is shifted down at the slow corners. The comparator is not changed here.
+| Change | comparator_offset (mV) | First decision (mV) |
+|---|---|---|
+| none | −2.77 | −2.65 |
+| bias diode and both preamp tails four times wider (lower saturation voltage) | −3.31 | |
+| stage-1 input pair at l = 0.13u | −2.43 | |
+| input switches and their dummies four times wider | −2.22 | |
+| track switches of both holds twice as wide (4u, 16u), in the detector and both decks | −1.41 | 0.85 |
+| track switches three times as wide (6u, 24u) | −1.61 | 1.65 |
+
+Wider track switches settle the holds, but their turn-off charge grows with them (a pedestal of 17 mV at four times), and what differs between the two holds then grows too. None of the attempts brings both benches under 1 mV, so the circuit is unchanged, and rows cmp_offset_corners and cmp_climb_first_corners stand in the pending list. A mend must give the holds a switch that conducts at mid-supply at the slow cold corner without a larger pedestal, for example a boosted gate or a track phase that starts from the level rather than from 0 V.
+
+The chain still calibrates there. Rows cal_gap held at ss_cold in the CI run of e11063b, and the model bench at ss_cold, which now takes its comparator parameters at the tuned level (an offset of 1.10 mV and a droop of 1.13 mV a code period), gave a gap of 0.18 dB from start code 5 with the coils at +5 % (`signoff sim signoff/blaze_rx.toml model --corner ff_cold,ss_cold --samples 0 -j 2`, commit 63da9ea).
+
+Rows cmp_offset_corners, cmp_climb_first_corners and cmp_climb_second_corners judge the benches with no mismatch at every corner, with the limit of the magnitude rows (1 mV).
