@@ -5,13 +5,16 @@ XRgp vg g_p vss rppd w=0.5u l=40u          ; 21 k, costs 0.04 dB of noise figure
 XRgn vg g_n vss rppd w=0.5u l=40u
 
 * INPUT PAIR
-* Each side is drawn as two halves in a p n n p row for a common centroid, so it is listed as two devices.
+* Each side is drawn as two halves in a p n n p row for a common centroid, each half with its own Cgs MIM
+* below it, so devices and MIMs are listed twice a side.
 XM1pa xp g_p s_p vss sg13_lv_nmos w=80u l=0.13u ng=40   ; 160u a side, 12 uA/um at 2 mA: gm/ID 12, fT 15 GHz
 XM1pb xp g_p s_p vss sg13_lv_nmos w=80u l=0.13u ng=40
 XM1na xn g_n s_n vss sg13_lv_nmos w=80u l=0.13u ng=40
 XM1nb xn g_n s_n vss sg13_lv_nmos w=80u l=0.13u ng=40
-XCgp g_p s_p cap_cmim w=24.2u l=24.2u      ; 0.88 pF, resonates with Lg + Ls at 1.3 GHz, gm*Ls/C near 50 ohm
-XCgn g_n s_n cap_cmim w=24.2u l=24.2u
+XCgpa g_p s_p cap_cmim w=17.1u l=17.1u    ; 0.44 pF a half, 0.88 pF a side: resonates with Lg + Ls at 1.3 GHz, gm*Ls/C near 50 ohm
+XCgpb g_p s_p cap_cmim w=17.1u l=17.1u
+XCgna g_n s_n cap_cmim w=17.1u l=17.1u
+XCgnb g_n s_n cap_cmim w=17.1u l=17.1u
 
 * CASCODE
 * Halves in the same p n n p order as the input pair.
@@ -21,7 +24,7 @@ XM2na d_n vdd xn vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM2nb d_n vdd xn vss sg13_lv_nmos w=40u l=0.13u ng=20
 
 * FIXED TANK CAPACITANCE
-XCf tank_p tank_n cap_cmim w=26.4u l=26.4u ; 1.04 pF, puts code 0 at the low-C end near 1.50 GHz
+XCf tank_p tank_n cap_cmim w=26.0u l=26.0u ; 1.01 pF, keeps 2 % over 1.404 GHz at code 0 with the drain side and the wide wiring counted
 
 * VARACTOR
 * Accumulation-mode PMOS, gate on the tank and channel and n-well on vtune. It gives a smoother C-V than an
