@@ -132,3 +132,43 @@ A second review read the chain as first built, with the results of its first ful
      - serious
      - Nodes of the detector and comparator with no DC path while cal_en is low are parked on defined levels.
      - Crossings configuration (every bench at that crossing converges), and one top bench run there, recorded in the chain failure notes.
+
+Review of the signed-off chain
+------------------------------
+
+A third review read the signed-off chain, with its drawn core, model, routed logic and datasheet, and ran each finding on a copy with one edit, one bench at one corner. Its cases are R19 to R23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The drawn core's gate and source buses were 0.6 um Metal3 along the whole p n n p row, fed from one end, and the sign-off extracted capacitance only. On Magic's RC extraction the LNA noise figure was 5.07 dB at tt and 6.14 dB at ss_hot (limit 4.5 dB), the LNA gain 15.8 and 14.7 dB, and the conversion gain 20.0 dB at tt.
+     - serious
+     - Each input half is fed from the middle through its own gate and source bands, as wide as the half and stacked on Metal3 to Metal5 (the gate also on TopMetal1), with its own Cgs MIM below and the ports on the axis; filled via arrays on the tank. The core's rows are judged on the RC extraction at every corner: 2.68 dB at tt and 3.35 dB at ss_hot, LNA gain 18.3 dB or more.
+     - Configuration lna_core_rc: rows core_nf, core_nf_target (3.5 dB), core_lna_gain, core_s11, core_stability and core_conversion_gain on Magic's RC extraction at every corner. Planted layout fault lna_source_band_one_via (row core_nf_target), beside lna_bank_stack_short (LVS).
+   * - R20
+     - The tune benches sensed the drain current between the cascode drains and the tank, so the drains' capacitance and wiring were left out and f_max read 1.1 to 1.3 % high (1.4992 against 1.4815 GHz at tt). At ff, 1.08 V, 85 °C with worst-case passives the top of the range kept 1.6 % instead of 2.7 %.
+     - serious
+     - Both tune benches drive the tank by current through 2 × 50 k with the RF input at AC ground, which counts the drain side and still keeps the input loop out (R4). The fixed tank MIM is trimmed from 26.4u to 26.0u, which keeps 2.6 % over 1.404 GHz at the worst crossing.
+     - Rows tuning_low and tuning_high (bench tune) at every corner and crossing, core_tuning_high (bench core_tune). The pytest case with a drain capacitor behind a 0 V sense, which the old reading misses.
+   * - R21
+     - The 1/20 LNA replica's mismatch was as large as the corner spread. At ff, 1.32 V, 85 °C with worst-case passives, ten samples gave 2.08 to 2.38 mA a side (limit 2.2 mA), and the mixer 1.04 to 1.16 mA (limit 1.1 mA).
+     - serious
+     - A 1/5 LNA replica of 16 one-finger devices, since the kit draws a device's length error once per instance, with a level shift that follows vdd − vg; a 1/4 mixer replica of four devices. Both recentred on the corner spread.
+     - Rows lna_current_mismatch and mix_current_mismatch in the crossings configuration (ten samples at that crossing), rows lna_current and mix_current at every corner and crossing. Planted faults lna_replica_half_width and mixer_replica_whole_device.
+   * - R22
+     - The comparator benches held the detector level at 0.35 V, while the climb decides at 0.43 to 0.55 V at tt and up to 0.9 V at the fast crossings, where the largest first-decision offset of ten samples grew from 0.37 to 0.55 mV.
+     - minor
+     - Both comparator benches find the tuned level at their own corner and sample (the chain's AC sweep, then the detector fed the tuned swing) and run there; the model takes its comparator offset there too. At ss_cold's 0.51 V the offset is −2.77 mV with no mismatch, which stays open (chain failure notes).
+     - Rows cmp_offset and cmp_climb_* over ten samples at tt, rows cmp_offset_corners and cmp_climb_*_corners at every corner (two of them pending at ss_cold), the comparator_climb rows over ten samples at ff_wcs_hv_cold in the crossings configuration.
+   * - R23
+     - Row model_agreement compared the model with the transistors at the point that its parameters were fitted to, so it could not fail for a wrong third-order term.
+     - minor
+     - At tt the model bench also runs the whole chain on transistors at the best swept code with the model's two tones (1.300 and 1.301 GHz, −41 dBm each, 1 us window) and prints the magnitude of the difference of the two IIP3 figures.
+     - Row iip3_transistors (at most 1.5 dB, tt).

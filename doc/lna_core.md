@@ -79,13 +79,13 @@ A smaller XCf restores the margin. We tried it on a scratch copy of the schemati
 
 | XCf side (um) | Least f_max (GHz), at | Highest f_min (GHz), at |
 |---|---|---|
-| 26.4 (today) | 1.4264, ff_wcs_lv_hot | 1.1760, ss_bcs_lv_cold |
+| 26.4 (first drawn core) | 1.4264, ff_wcs_lv_hot | 1.1760, ss_bcs_lv_cold |
 | 26.3 | 1.4304, ff_wcs_lv_hot | 1.1778, ss_bcs_lv_cold |
 | 26.25 | 1.4325, ff_wcs_lv_hot | 1.1787, ss_bcs_lv_cold |
 | 26.2 | 1.4345, ff_wcs_lv_hot | 1.1796, ss_bcs_lv_cold |
 | 26.1 | 1.4385, ff_wcs_lv_hot | 1.1815, ss_bcs_lv_cold |
 
-At 26.2u (about 16 fF less at typical MIM density) the least f_max is 2.2 % over 1.404 GHz and the highest f_min stays 1.4 % under 1.196 GHz. With 26.2u core_tune gives 1.4512 GHz at ss_hot and tune 1.4369 GHz at ss_hot. The trim is not in the design yet. It belongs with the next layout change, and any added drain or tank wiring must be counted again with these benches.
+At 26.2u (about 16 fF less at typical MIM density) the least f_max is 2.2 % over 1.404 GHz and the highest f_min stays 1.4 % under 1.196 GHz. With 26.2u core_tune gives 1.4512 GHz at ss_hot and tune 1.4369 GHz at ss_hot. The core redrawn for its wiring resistance adds tank and drain capacitance of its own, so it takes 26.0u, which keeps 2.6 % at ff_wcs_lv_hot (the layout notes, section Results, give every corner and crossing).
 
 ## Results
 

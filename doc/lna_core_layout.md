@@ -8,20 +8,23 @@ The core is drawn by `layout/lna_core.py` from the kit's own PCells. `layout/pce
 
 The p side lies left of the vertical axis at x = 0 and the n side right of it. From the bottom up:
 
-- Gate resistors (rppd, 0.5u x 40u), lying along x with their vg ends joined on the axis.
-- Gate and source buses on Metal3, then the input row: four halves of 80u ng=40 in the order p n n p.
+- Gate resistors (rppd, 0.5u x 40u) in one row below the input's bands.
+- Under each input half, from the bottom up: its own Cgs MIM (17.1u, half of the side's 0.88 pF), its source band and its gate band, each as wide as the half and stacked on Metal3 to Metal5 with filled via arrays. The gate band also carries TopMetal1 down over the Cgs top plate.
+- The input row: four halves of 80u ng=40 in the order p n n p, with 0.75 um source and drain rails of two via rows.
 - A ptap row, the xp and xn buses, a second ptap row, then the cascode row: four halves of 40u ng=20, each centred over the input half of its side.
-- The d_p, d_n and vdd buses, the ntap row on vtune, and the two varactors (210u/0.5u ng=42), mirrored in one n-well.
-- The fixed capacitor (26.4u MIM) centred on the axis.
+- The d_p, d_n and vdd buses, the ntap row on vtune, and the two varactors (210u/0.5u ng=42), mirrored in one n-well, their gate bars strapped on Metal1 to Metal5 along their length with TopVia1 into the tank plates.
+- The fixed capacitor (26.0u MIM) centred on the axis.
 - The bank: 15 units at a pitch of 10.8 um stacked along the axis, each with its 8.6u MIMs Ca left and Cb right of the switch.
 
-The Cgs capacitors (24.2u) sit at the two outer edges beside the input row. The tank nets run up the bank as two TopMetal1 spines over the unit capacitors' top plates, and vss runs as two Metal2 spines at x = ±56 um that collect every ptap. The bank's bit lines run on Metal3 at the left of the bank.
+The tank nets run up the bank as two TopMetal1 spines over the unit capacitors' top plates, and vss runs as two Metal2 spines at x = ±56 um that collect every ptap. The bank's bit lines run on Metal3 at the left of the bank.
 
 Every transistor has a poly gate bar with one contact per finger. Sources reach a Metal2 rail at one end of the fingers and drains a rail at the other end, each rail a single via row. Metal2 stubs carry the rails to the Metal3 buses, and Metal1 stubs carry the gate bars. Only the nets of one side cross the other side's buses, and always on another metal.
 
 | Port | Metal | Place |
 |---|---|---|
-| g_p, g_n, s_p, s_n | Metal3 | buses below the input row |
+| g_p | TopMetal2 | strap joining the p halves' gate bands, on the axis |
+| g_n | TopMetal1 | joined n gate bands, on the axis |
+| s_p, s_n | Metal5 | source bands, on the axis |
 | d_p, d_n, vdd | Metal3 | buses above the cascode row |
 | vg | Metal1 | joined ends of the gate resistors |
 | vtune | Metal1 | ntap row under the varactors |
@@ -38,53 +41,63 @@ Every transistor has a poly gate bar with one contact per finger. Sources reach 
 
 Two asymmetries remain. The fixed capacitor's bottom plate (Metal5) is tank_n, which gives tank_n about 7 fF more to vss than tank_p. Every switch gate also reaches its bit line on the p side. Both are small against the tank's 3 pF a side.
 
+## Input wiring
+
+The first drawn core ran 0.6 um gate and source buses on Metal3 along the whole p n n p row and took its ports at one end, so the fingers far from the port saw tens of squares of thin metal in series with the gate and the degeneration. The redrawn core feeds each input half from the middle:
+- The source rail of every half is 0.75 um wide with two via rows, and Metal2 runs from it down past the gate feeds to the half's source band.
+- Eight via stacks a half carry the gate from its band up through that Metal2 to the Metal1 strip under the poly bar, so the gate current of a finger travels at most an eighth of the half along Metal1.
+- The gate and source bands are as wide as the half and stacked on Metal3 to Metal5 with filled via arrays. The gate band continues on TopMetal1 over the half's own Cgs MIM (17.1u), whose bottom plate joins the source band.
+- The two n halves meet across the axis on their bands. The p halves, at the outer ends, join on a TopMetal2 strap for the gate and a stacked band under their MIMs for the source. Every port sits on the axis, so both halves of a side see the same wiring and the common centroid holds for the wiring too.
+
+On the tank side the varactor gate bars are strapped on Metal1 to Metal5 along their length, with TopVia1 into the tank plate above, and the fixed capacitor and the bank reach the tank spines through filled TopVia1 arrays. Via arrays of more than three rows and columns keep the wider cut spacing of rules V2.b1 to V4.b1.
+
 ## Results
 
-From `signoff run signoff/lna_core.toml` on the layout with 8.6u bank MIMs and a 26.4u fixed MIM (all checks pass, the planted fault is caught by LVS):
+Magic's resistance and capacitance extraction (`parasitics = "rc"`, fingers as drawn) is what the core is judged on for its noise, gain and match. Magic ties each piece of conductor that reaches no device terminal to ground through 1e15 ohm (`Rfloat`), so that every node has a DC path. In this core these are the 32 bodies of the rhigh and rppd resistors, which carry only their capacitance. A net's other pieces are named NET__labelNxtM.
 
-| Figure | Value |
-|---|---|
-| DRC, kit deck (density and antennas not run) | 0 errors |
-| LVS | unique match after netgen merges parallel fingers |
-| Area | 36,270 um² (155.0 um x 234.0 um) |
-| Wiring capacitance, C extraction | 836 fF in all |
-| tank_p, tank_n | 70 fF, 77 fF (25 fF of each to vtune) |
-| d_p, d_n | 22 fF, 26 fF |
-| Each bank switch node | 7.7 to 8.1 fF, of which 3.2 fF to the unit's other node |
+Before the redraw, on commit 5da08a6 (`signoff extract` and `signoff sim` of a copy of the configuration with `parasitics = "rc"`; chain_gain at tt only):
 
-The row core_tuning_high (bench/core_tune.spice) judges the core alone with the coils, the bias block and a source, but no mixer or detector, at code 0 and vtune at vdd, against the limit of tuning_high (at least 1.404 GHz). The extracted column is the merged netlist in that same run. The schematic column is from `signoff sim signoff/lna_core.toml core_tune --corner tt,ss_hot --schematic -j 2`, with the wire estimates already removed from the netlist.
-
-| Corner | f_max extracted (GHz) | f_max schematic (GHz) |
+| Figure | tt | ss_hot |
 |---|---|---|
-| tt | 1.515 | 1.536 |
-| ss_cold | 1.462 | |
-| ss_hot | 1.459 | 1.479 |
-| ff_cold | 1.578 | |
+| LNA noise figure (dB) | 5.07 | 6.14 |
+| LNA gain (dB) | 15.76 | 14.72 |
+| S11 (dB) | −14.05 | −13.71 |
+| Conversion gain at the best code (dB) | 20.00 (code 6) | |
 
-The chain's tune bench runs on the merged extracted core. From `signoff sim signoff/blaze_rx.toml tune --corner tt,ss_cold,ss_hot,ff_cold -j 2` and `signoff sim signoff/crossings.toml tune` at all ten crossings:
+The redrawn core, from `signoff run signoff/lna_core_rc.toml` on the commit that merged it (the bias, mixer, detector and comparator as schematics):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| LNA noise figure (dB) | 2.68 | 2.25 | 3.35 | 2.01 | 4.5, design target 3.5 |
+| LNA gain (dB) | 19.2 | 19.1 | 18.3 | 20.1 | 16 (own row) |
+| S11 (dB) | −22.8 | −17.4 | −16.3 | −26.5 | −7 |
+| Least stability factor mu | 1.0106 | 1.0097 | 1.0103 | 1.0106 | 1 |
+| Conversion gain at the best code (dB) | 23.3 | 24.2 | 21.8 | 24.4 | 18 |
+
+The same configuration's planted fault, lna_source_band_one_via, joins each half's source Metal2 to its band through a single Via2. It gives 3.66 dB at ss_hot, which row core_nf_target (3.5 dB) catches. Two other slips were tried on the way and stay under every row, because the wiring has margin: a 2 x 2 Via2 array in place of the filled one gave 3.43 dB at ss_hot, and one single-cut gate stack a half instead of eight 2 x 4 arrays gave 3.46 dB (`signoff sim signoff/lna_core_rc.toml noise --corner tt,ss_hot` on each patched layout).
+
+`signoff run signoff/lna_core.toml` on the same commit passes DRC (kit deck, density and antennas not run), LVS and the RC extraction, with an area of 28,677 um² against 36,270 um² before, and its planted fault lna_bank_stack_short is caught by LVS. Its row core_tuning_high, bench core_tune on the RC netlist with fingers unmerged, gives f_max 1.486, 1.438, 1.434 and 1.544 GHz at tt, ss_cold, ss_hot and ff_cold.
+
+The tune benches of the main and crossings configurations drive the tank by current (see the LNA notes) and run on the merged C-only netlist. With the fixed MIM trimmed to 26.0u (below) they give, from `signoff sim signoff/blaze_rx.toml tune` and `signoff sim signoff/crossings.toml tune` on the same commit:
 
 | Corner | f_min (GHz) | f_max (GHz) |
 |---|---|---|
-| tt | 1.122 | 1.499 |
-| ss_cold | 1.097 | 1.447 |
-| ss_hot | 1.095 | 1.445 |
-| ff_cold | 1.151 | 1.560 |
-| ss_lv_cold | 1.138 | 1.501 |
-| ff_lv_hot | 1.129 | 1.496 |
-| ss_bcs_lv_cold | 1.185 | 1.562 |
-| ss_bcs_lv_hot | 1.182 | 1.559 |
-| ss_bcs_hv_cold | 1.161 | 1.563 |
-| ss_bcs_hv_hot | 1.164 | 1.559 |
-| ff_wcs_lv_cold | 1.091 | 1.445 |
-| ff_wcs_lv_hot | 1.089 | 1.443 |
-| ff_wcs_hv_cold | 1.070 | 1.445 |
-| ff_wcs_hv_hot | 1.073 | 1.443 |
+| tt | 1.121 | 1.495 |
+| ss_cold | 1.096 | 1.446 |
+| ss_hot | 1.094 | 1.442 |
+| ff_cold | 1.149 | 1.553 |
+| ss_lv_cold | 1.137 | 1.498 |
+| ff_lv_hot | 1.128 | 1.492 |
+| ss_bcs_lv_cold | 1.182 | 1.556 |
+| ss_bcs_lv_hot | 1.180 | 1.552 |
+| ss_bcs_hv_cold | 1.158 | 1.557 |
+| ss_bcs_hv_hot | 1.161 | 1.553 |
+| ff_wcs_lv_cold | 1.090 | 1.443 |
+| ff_wcs_lv_hot | 1.088 | 1.440 |
+| ff_wcs_hv_cold | 1.070 | 1.443 |
+| ff_wcs_hv_hot | 1.072 | 1.440 |
 
-The highest f_min is 1.185 GHz at ss_bcs_lv_cold, 0.96 % under the 1.196 GHz of tuning_low. The lowest f_max is 1.443 GHz at ff_wcs_lv_hot, 2.7 % over the 1.404 GHz of tuning_high.
-
-The extracted core's f_max is about 1.4 % under the schematic's (table above), because the bank's off state is sensitive to the capacitance of its switch nodes (estimated at 2 fF, extracted at 8 fF) and the tank carries more wiring than the 60 fF a side that was estimated. The bottom of the range barely moves, since at code 15 the switches are on and those nodes no longer count.
-
-On the same extracted core, bench chain_gain gives a calibrated gain of 24.53 dB at tt (code 7) and 22.93 dB at ss_hot (code 4) (`signoff sim signoff/blaze_rx.toml chain_gain --corner tt,ss_hot -j 2`). At tt, bench noise gives an LNA noise figure of 2.41 dB and a front-end estimate of 3.04 dB, and bench sparam gives S11 of −20.7 dB and mu_min of 1.0051 at 10 GHz (`signoff sim signoff/blaze_rx.toml noise --corner tt` and `... sparam --corner tt`). The other corners of these benches, and top and cal, were not run on this layout.
+The lowest f_max is 1.440 GHz at ff_wcs_lv_hot, 2.6 % over 1.404 GHz, and the highest f_min 1.182 GHz at ss_bcs_lv_cold, 1.2 % under 1.196 GHz.
 
 ## Simulated netlist
 
@@ -93,6 +106,14 @@ Magic writes every gate finger as its own transistor, nearly 500 in the core, an
 The merged netlist is the form the kit's models expect for a multi-finger PCell. They divide the outer fringe capacitance by ng, so Magic's one-finger devices carry it once per finger and read about 1.4 % lower in frequency. Bench core_tune on Magic's own netlist gave f_max 1.492 GHz at tt and 1.438 GHz at ss_hot, and on the merged one 1.513 and 1.456 GHz (`signoff sim` of each, at the commit that added the merge). Both meet 1.404 GHz.
 
 ## Failures met
+
+### Via arrays at the single-cut spacing
+
+The first redraw filled the bands with Via2 to Via4 arrays at the 0.22 um spacing of a single row. DRC reported 1,804 V2.b1 and 5,299 each of V3.b1 and V4.b1, the wider spacing that arrays of more than three rows and three columns need. The fill now spaces those cuts 0.29 um apart.
+
+### The top of the range lost its margin to the wiring and the drain side
+
+With the drains counted by the current-driven tune benches, the redrawn core with the 26.4u fixed MIM gave f_max 1.4234 GHz at ff_wcs_lv_hot, 1.4 % over 1.404 GHz, against the 2 % that we keep (the wider drain rails and the strapped varactor gates add tank capacitance). The fixed MIM was trimmed to 26.0u, which gives 1.440 GHz there and moves the highest f_min from 1.175 to 1.182 GHz.
 
 ### The Cgs bottom plates were left open
 
