@@ -13,7 +13,7 @@ from pathlib import Path
 from .measure import MeasureError
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-TRANSISTORS = "extracted LNA core, other blocks schematic"
+TRANSISTORS = "LNA core extracted (C only), other blocks schematic"
 
 # row, parameter, unit, source, limit
 ROWS = (
@@ -29,7 +29,9 @@ ROWS = (
     ("s11", "S11 at 1.3 GHz, 100 ohm differential", "dB", TRANSISTORS, "≤ −7 (≤ −10 stretch)"),
     ("lna_stability", "Least stability factor mu, 0.1 to 10 GHz", "", TRANSISTORS, "≥ 1"),
     ("iip3", "Input IP3, two tones 1 MHz apart at 1.3 GHz", "dBm", "model", "≥ −20"),
-    ("model_agreement", "Conversion gain, model against transistors", "dB", "model against extracted LNA core", "≤ 1"),
+    ("model_agreement", "Conversion gain, model against transistors", "dB", "model against " + TRANSISTORS, "≤ 1"),
+    ("iip3_transistors", "Input IP3, model against the transistors' two-tone", "dB", "model against " + TRANSISTORS,
+     "≤ 1.5 (own row)"),
     ("det_step", "Detector change for a 5.5 % swing rise, 35 to 250 mV", "mV", "detector schematic", "≥ 2 (own row)"),
     ("cmp_offset", "Comparator offset after storage, sigma of 10 samples", "mV", "comparator schematic", "≤ 0.33 (own row)"),
     ("flow_setup", "Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate", "ns", "routed logic, OpenROAD", "≥ 0"),

@@ -225,7 +225,7 @@ def draw_cg_by_code(gains, out):
     axes.grid(alpha=0.3)
     finish(figure, axes, "Conversion gain to 140 MHz and tank gain by bank code",
            "Solid: Verilog-A model, parameters from block runs at the corner. Dashed: AC tank gain at vtune "
-           "vdd/2, extracted LNA core, other blocks schematics.", out)
+           "vdd/2, LNA core extracted (C only), other blocks schematics.", out)
 
 
 def draw_tuning(sweeps, out):
@@ -263,7 +263,7 @@ def draw_if_spectrum(frequencies, amplitudes, out):
     axes.set_ylabel("IF amplitude (dBV, peak)", fontsize=8)
     axes.grid(alpha=0.3)
     finish(figure, axes, "IF spectrum in operation, tt, -50 dBm at 1.3 GHz",
-           "Bench top: extracted LNA core, other blocks schematics. Differential IF, 150 to 250 ns after done "
+           "Bench top: LNA core extracted (C only), other blocks schematics. Differential IF, 150 to 250 ns after done "
            "(the gain figure's window), 10 MHz bins.", out)
 
 
@@ -304,7 +304,7 @@ def draw_calibration(climbs, out):
     axes.legend(fontsize=6.5, ncol=2, loc="upper right")
     axes.grid(alpha=0.3)
     finish(figure, axes, "Bank code during calibration, -30 dBm at 1.3 GHz, LO off",
-           "Bench top from code 8: extracted LNA core, other blocks schematics, cal_ctrl in d_cosim. The code is "
+           "Bench top from code 8: LNA core extracted (C only), other blocks schematics, cal_ctrl in d_cosim. The code is "
            "sampled at the rising clock edges. After done the tone drops to -50 dBm and the LO starts.", out)
 
 
