@@ -67,13 +67,24 @@ The design notes are in `doc/`: the LNA core (`doc/lna_core.md`) and its layout 
 The project needs these tools on the PATH: `signoff` (the sign-off command, see `signoff help`), ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD, Yosys, GNU make and Python 3 with venv, and OpenROAD-flow-scripts in `$FLOW_HOME`. KLayout's own Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) runs the kit's PCells. The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`.
 
 ```
-make         # Python environment, gm/ID tables, the logic for d_cosim, the model, then the top bench at tt
+make         # Python environment, gm/ID tables, the logic for d_cosim, the model, the layout and its extraction, then the top bench at tt
 make test    # pytest, then signoff run on each configuration in signoff/
 ```
 
-Other targets: `make model` compiles the Verilog-A model into `build/model/blaze_rx.osdi`, `make plots` draws the datasheet's curves from the last `signoff run` of the main configuration, `make layout` draws `build/gds/lna_core.gds`, `make extract` writes the extracted core that the benches simulate, `make crossings` runs each block's short bench at the ten crossings into `doc/crossings.md`, and `make mismatch` runs the cal bench over five mismatch samples from start codes 0 and 10 into `doc/mismatch.md`. They are not part of CI.
+`.ci/run` builds everything with `make build`, prints the pending list, then runs `make` beside `make test` at a lower priority and fails if either fails.
 
-`make` builds the model and the logic and runs `signoff sim signoff/blaze_rx.toml top --corner tt`, the whole chain calibrating and then converting. `make test` runs three configurations in full: the main one in front, the other two beside it at a lower priority, so that they use the cores that its last long runs leave idle; their printouts follow the main one's. `signoff/blaze_rx.toml` holds the specification's rows and our own: every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, the comparator and the model's calibration over ten fixed-seed mismatch samples, the logic's benches and its flow, and the planted faults. `signoff/lna_core.toml` checks the drawn core (DRC, LVS, extraction) with one row on the core alone. `signoff/crossings.toml` runs the short benches at the ten crossings of the specification's ranges beyond its four corners. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and is not a sign-off.
+Other targets: `make build` makes everything that the configurations read, `make model` compiles the Verilog-A model into `build/model/blaze_rx.osdi`, `make plots` draws the datasheet's curves from the last `signoff run` of the main configuration, `make layout` draws `build/gds/lna_core.gds`, `make extract` writes the merged capacitance-only extraction of the core that the main and crossings configurations simulate, `make crossings` runs each block's short bench at the ten crossings into `doc/crossings.md`, and `make mismatch` runs the cal bench over five mismatch samples from start codes 0 and 10 into `doc/mismatch.md`. The last two are not part of CI.
+
+`make` runs `signoff sim signoff/blaze_rx.toml top --corner tt` into its own folder `build/top`, the whole chain calibrating and then converting. `make test` runs four configurations in full: the main one in front, the other three beside it at a lower priority, so that they use the cores that its last long runs leave idle; their printouts follow the main one's. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and is not a sign-off.
+
+| Configuration | Kind | LNA core netlist | Content |
+|---|---|---|---|
+| signoff/blaze_rx.toml | models | Magic's capacitance-only extraction, fingers merged (make extract) | the specification's rows and our own: every bench at tt, ss_cold, ss_hot and ff_cold, the comparator and the model's calibration over ten fixed-seed mismatch samples, the logic's benches and its flow, three planted faults |
+| signoff/lna_core_rc.toml | models | Magic's resistance and capacitance extraction, fingers as drawn | the core's noise figure, LNA gain, S11, stability and the chain's conversion gain at the best code, at the four corners, and a planted layout fault |
+| signoff/lna_core.toml | analog | Magic's resistance and capacitance extraction | DRC, LVS and extraction of the drawn core, one row on the core alone, a planted layout fault |
+| signoff/crossings.toml | models | as the main configuration | the short benches at the ten crossings of the specification's ranges beyond its four corners, the bias currents and the comparator over ten samples at their worst crossings |
+
+The main configuration keeps the merged capacitance-only netlist because its climbs would be too slow on the RC netlist (section CPU time). Its noise, S11 and gain rows therefore see no wiring resistance, and the core's own figures with resistance are the rows of signoff/lna_core_rc.toml.
 
 ## CPU time
 
@@ -121,18 +132,18 @@ Not covered: the calibration is not run at the crossings, only the short benches
 |---|---|---|
 | top | bench/top.spice | `cg_db`, `idd_ma`, `code`: calibration at −30 dBm with the LO off from code 8, then conversion at −50 dBm with the LO on |
 | cal | `python -m blaze_rx.cal` | `gap_db`: calibration from code 0 or 15, then an AC sweep of all 16 codes |
-| tune | bench/tune.spice | `f_min_ghz`, `f_max_ghz`: load resonance at code 15 and vtune 0, and at code 0 and vtune at vdd |
+| tune | bench/tune.spice | `f_min_ghz`, `f_max_ghz`: load resonance at code 15 and vtune 0, and at code 0 and vtune at vdd, from the tank voltage over a current driven into the tank with the RF input at AC ground |
 | noise | bench/noise.spice | `nf_db` (LNA), `fe_nf_db` (front end, an estimate from .noise with the mixer switches held) |
 | sparam | bench/sparam.spice | `s11_db` at 1.3 GHz, `mu_min` from 0.1 to 10 GHz |
 | chain_gain | `python -m blaze_rx.chain` | `cg_db`: best code by an AC sweep with the LO off, then conversion at that code, no climb |
 | bias_current | bench/bias_current.spice | `lna_ma`, `mix_ma`: currents a side at the operating point |
-| core_tune | bench/core_tune.spice | `f_max_ghz` of the core alone with its coils (signoff/lna_core.toml) |
+| core_tune | bench/core_tune.spice | `f_max_ghz` of the core alone with its coils, driven as in tune (signoff/lna_core.toml) |
 | mixer | bench/mixer.spice | mixer alone |
 | detector_step | bench/detector_step.spice | `step_mv`: detector change for a 5.5 % rise of the swing |
 | detector_quiet | bench/detector_quiet.spice | `ripple_mv`: detector output with no input |
-| comparator_offset | bench/comparator_offset.spice | `offset_mv` after storage, with hold mismatch |
-| comparator_climb | bench/comparator_climb.spice | offsets of the first and second decisions in the climb's own phases |
-| model | `python -m blaze_rx.model` | `gap_db`, `iip3_dbm`, `cg_err_db`: block runs at the corner, the model's parameters, then the model's calibration from every start code at three coil values, its two-tone test and its conversion gain against the transistors' (`doc/model.md`) |
+| comparator_offset | `python -m blaze_rx.comparator comparator_offset` | `offset_mv` after storage, with hold mismatch, at the tuned detector level of the run's corner and sample (bench/comparator_offset.spice after a chain sweep and a detector run) |
+| comparator_climb | `python -m blaze_rx.comparator comparator_climb` | offsets of the first and second decisions in the climb's own phases, at the tuned detector level likewise |
+| model | `python -m blaze_rx.model` | `gap_db`, `iip3_dbm`, `cg_err_db`: block runs at the corner, the model's parameters, then the model's calibration from every start code at three coil values, its two-tone test and its conversion gain against the transistors', and at tt `iip3_tr_dbm` and `iip3_err_db` from the same two tones through the whole chain on transistors (`doc/model.md`) |
 | rtl | `bash rtl/run_rtl.sh` | `unknown_outputs` of the reset test, `failures` of the table cases in Icarus and of the model cases in ngspice (`doc/model.md`) |
 | flow | `bash flow/run_flow.sh` | `setup_slack_ns`, `hold_slack_ns`, `violations` of cal_ctrl after the kit's OpenROAD flow (`doc/flow.md`) |
 
