@@ -9,14 +9,15 @@ Vdd vdd 0 {vdd}
 Iib ib 0 pwl(0 0 10n 0 10.1n 20u)          ; bias block sink, on with cal_en
 
 * PHASES
-* cal_ctrl's outputs, one clock cycle of 50 ns a phase from cal_en rising at 10 ns: settling period (10 to 160 ns),
-* reference period with both holds tracking (az 160 ns, track 210 ns), first trial on B (az 310 ns, track 360 ns,
-* strobe 435 ns) and, after an improvement, second trial on A (az 460 ns, track 510 ns, strobe 585 ns).
+* cal_ctrl's outputs, one clock cycle of 50 ns a phase from cal_en rising at 10 ns: settling period with both holds
+* tracking (10 to 160 ns), reference period with both holds tracking (az 160 ns, track 210 ns), first trial on B
+* (az 310 ns, track 360 ns, strobe 435 ns) and, after an improvement, second trial on A (az 460 ns, track 510 ns,
+* strobe 585 ns).
 Ven en_s 0 pwl(0 0 10n 0 10.3n {vdd})
 Vaz az_s 0 pwl(0 0 160n 0 160.3n {vdd} 210n {vdd} 210.3n 0 310n 0 310.3n {vdd} 360n {vdd} 360.3n 0
 + 460n 0 460.3n {vdd} 510n {vdd} 510.3n 0)
-Vtka trk_a_s 0 pwl(0 0 210n 0 210.3n {vdd} 260n {vdd} 260.3n 0 510n 0 510.3n {vdd} 560n {vdd} 560.3n 0)
-Vtkb trk_b_s 0 pwl(0 0 210n 0 210.3n {vdd} 260n {vdd} 260.3n 0 360n 0 360.3n {vdd} 410n {vdd} 410.3n 0)
+Vtka trk_a_s 0 pwl(0 0 10n 0 10.3n {vdd} 160n {vdd} 160.3n 0 210n 0 210.3n {vdd} 260n {vdd} 260.3n 0 510n 0 510.3n {vdd} 560n {vdd} 560.3n 0)
+Vtkb trk_b_s 0 pwl(0 0 10n 0 10.3n {vdd} 160n {vdd} 160.3n 0 210n 0 210.3n {vdd} 260n {vdd} 260.3n 0 360n 0 360.3n {vdd} 410n {vdd} 410.3n 0)
 Vlat latch_s 0 pwl(0 0 435n 0 435.3n {vdd} 460n {vdd} 460.3n 0 585n 0 585.3n {vdd} 610n {vdd} 610.3n 0)
 Ren en_s cal_en 200
 Raz az_s az 200

@@ -11,12 +11,13 @@ Iib ib 0 pwl(0 0 10n 0 10.1n 20u)          ; bias block sink, on with cal_en
 * PHASES
 * cal_en rises at 10 ns, as in the chip: with it high and az low at time zero, the stage-2 storage nodes and the
 * latch inputs would have no DC path in the operating point.
-* The preamp inputs follow the holds until 60 ns, as after a previous period. Then one trial period of the climb:
-* A holds the reference through offset storage, B tracks the newer level, and the strobe rises in the middle of the third cycle.
-Vaz az_s 0 pwl(0 0 60n 0 60.3n {vtop} 110n {vtop} 110.3n 0)
-Vtka trk_a_s 0 pwl(0 {vtop} 40n {vtop} 40.3n 0)
-Vtkb trk_b_s 0 pwl(0 {vtop} 40n {vtop} 40.3n 0 110n 0 110.3n {vtop} 160n {vtop} 160.3n 0)
-Vlat latch_s 0 pwl(0 0 185n 0 185.3n {vtop} 210n {vtop} 210.3n 0)
+* Both holds track until 190 ns, through a settling period of three cycles as in the chip, and the preamp inputs
+* follow them until 210 ns. Then one trial period of the climb: A holds the reference through offset storage, B
+* tracks the newer level, and the strobe rises in the middle of the third cycle.
+Vaz az_s 0 pwl(0 0 210n 0 210.3n {vtop} 260n {vtop} 260.3n 0)
+Vtka trk_a_s 0 pwl(0 {vtop} 190n {vtop} 190.3n 0)
+Vtkb trk_b_s 0 pwl(0 {vtop} 190n {vtop} 190.3n 0 260n 0 260.3n {vtop} 310n {vtop} 310.3n 0)
+Vlat latch_s 0 pwl(0 0 335n 0 335.3n {vtop} 360n {vtop} 360.3n 0)
 Ven en_s 0 pwl(0 0 10n 0 10.3n {vtop})
 Ren en_s cal_en 1k
 Raz az_s az 200
@@ -27,7 +28,7 @@ Rlat latch_s latch 200
 * DETECTOR OUTPUT
 * B first holds a level 3 mV off, as a previous trial would leave it, then tracks the reference level less diff.
 Vsa src_a 0 {level}
-Vsb src_b 0 pwl(0 {level-3m} 100n {level-3m} 101n {level-diff})
+Vsb src_b 0 pwl(0 {level-3m} 250n {level-3m} 251n {level-diff})
 Rsa src_a rect_a 5k
 Rsb src_b rect_b 5k
 
@@ -72,9 +73,9 @@ while step < 10
   let mid = (lo + hi) / 2
   alterparam diff = $&mid
   reset
-  tran 0.1n 212n
-  meas tran decision find v(cmp) at=209n
-  meas tran supply find v(vdd) at=209n
+  tran 0.1n 362n
+  meas tran decision find v(cmp) at=359n
+  meas tran supply find v(vdd) at=359n
   if decision > supply / 2
     let hi = mid
   else
@@ -90,9 +91,9 @@ echo offset_mv = $&offset
 let mid = hi + 1e-3
 alterparam diff = $&mid
 reset
-tran 0.1n 212n
-meas tran high_level find v(cmp) at=209n
-meas tran supply find v(vdd) at=209n
+tran 0.1n 362n
+meas tran high_level find v(cmp) at=359n
+meas tran supply find v(vdd) at=359n
 meas tran delay_high trig v(latch) val=0.5 rise=1 targ v(xcmp.outl) val=0.5 fall=1
 let delay = 1e9 * delay_high
 if high_level > 0.8 * supply
@@ -101,9 +102,9 @@ end
 let mid = lo - 1e-3
 alterparam diff = $&mid
 reset
-tran 0.1n 212n
-meas tran low_level find v(cmp) at=209n
-meas tran supply find v(vdd) at=209n
+tran 0.1n 362n
+meas tran low_level find v(cmp) at=359n
+meas tran supply find v(vdd) at=359n
 if low_level > 0.2 * supply
   let resolved = 0
 end

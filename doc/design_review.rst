@@ -45,7 +45,7 @@ The plan was reviewed before any design work, by readers who had only the specif
    * - R7
      - The first decision fell inside power-up of the detector and comparator.
      - minor
-     - The first code period after cal_en rises is idle.
+     - The first code period after cal_en rises stores no offset and decides nothing. Since R22 both holds track through it.
      - Logic bench, and row cal_gap from a far start code.
    * - R8
      - An undecided comparator could bring an unknown into the code.
@@ -165,8 +165,8 @@ A third review read the signed-off chain, with its drawn core, model, routed log
    * - R22
      - The comparator benches held the detector level at 0.35 V, while the climb decides at 0.43 to 0.55 V at tt and up to 0.9 V at the fast crossings, where the largest first-decision offset of ten samples grew from 0.37 to 0.55 mV.
      - minor
-     - Both comparator benches find the tuned level at their own corner and sample (the chain's AC sweep, then the detector fed the tuned swing) and run there; the model takes its comparator offset there too. At ss_cold's 0.51 V the offset is −2.77 mV with no mismatch, which stays open (chain failure notes).
-     - Rows cmp_offset and cmp_climb_* over ten samples at tt, rows cmp_offset_corners and cmp_climb_*_corners at every corner (two of them pending at ss_cold), the comparator_climb rows over ten samples at ff_wcs_hv_cold in the crossings configuration.
+     - Both comparator benches find the tuned level at their own corner and sample (the chain's AC sweep, then the detector fed the tuned swing) and run there; the model takes its comparator offset there too. At ss_cold's 0.51 V the first decision was then −2.65 mV off, because a hold tracked from 0 V for only one cycle near mid-supply, so both holds now also track through the first code period.
+     - Rows cmp_offset and cmp_climb_* over ten samples at tt, rows cmp_offset_corners and cmp_climb_*_corners at every corner with no mismatch, the comparator_climb rows over ten samples at ff_wcs_hv_cold in the crossings configuration.
    * - R23
      - Row model_agreement compared the model with the transistors at the point that its parameters were fitted to, so it could not fail for a wrong third-order term.
      - minor

@@ -18,7 +18,7 @@ module cal_ctrl (
 
   typedef enum logic [1:0] {
     OFF,        // not calibrating
-    SETTLE,     // first period after cal_en rises, nothing measured
+    SETTLE,     // first period after cal_en rises, both holds track, nothing measured
     REFERENCE,  // start code tracked on both holds
     TRIAL       // neighbour code tracked on the free hold, then compared
   } state_t;
@@ -177,8 +177,10 @@ module cal_ctrl (
       done         <= done_next;
       cal_en       <= cal_en_next;
       az           <= (state_next == REFERENCE || state_next == TRIAL) && phase_next == 2'd0;
-      trk_a        <= (state_next == REFERENCE || state_next == TRIAL) && phase_next == 2'd1 && !trial_on_b_next;
-      trk_b        <= (state_next == REFERENCE || (state_next == TRIAL && trial_on_b_next)) && phase_next == 2'd1;
+      trk_a        <= state_next == SETTLE
+                      || (state_next == REFERENCE || state_next == TRIAL) && phase_next == 2'd1 && !trial_on_b_next;
+      trk_b        <= state_next == SETTLE
+                      || (state_next == REFERENCE || (state_next == TRIAL && trial_on_b_next)) && phase_next == 2'd1;
       latch_window <= state_next == TRIAL && phase_next == 2'd2;
     end
 

@@ -56,7 +56,7 @@ module tb_cal_ctrl;
   always @(posedge clk) begin
     if ((^{b, cal_en, trk_a, trk_b, az, latch, done}) === 1'bx && rst_n === 1'b1)
       fail($sformatf("unknown output %b %b%b%b%b%b%b", b, cal_en, trk_a, trk_b, az, latch, done));
-    if (trk_a && trk_b && tracks != 1) fail("both holds track outside the reference period");
+    if (trk_a && trk_b && tracks > 2) fail("both holds track outside the settling and reference periods");
     if (az && (trk_a || trk_b)) fail("offset storage during track");
     if (busy_watch && last_code >= 0 && (b > last_code + 2 || b + 2 < last_code))
       fail($sformatf("code jumped from %0d to %0d", last_code, b));
@@ -85,11 +85,12 @@ module tb_cal_ctrl;
   always @(posedge az)
     if (tracks > 0 && (!fresh_a || !fresh_b)) fail("offset storage with a hold not tracked in this climb");
 
-  // The first period after cal_en rises must be idle.
+  // The first period after cal_en rises stores no offset and decides nothing, while both holds track.
   always @(posedge cal_en) begin
     #1;
     repeat (3) begin
-      if (az || trk_a || trk_b || latch) fail("activity in the settling period");
+      if (az || latch) fail("offset storage or strobe in the settling period");
+      if (!trk_a || !trk_b) fail("a hold not tracking in the settling period");
       @(posedge clk);
       #1;
     end

@@ -251,7 +251,7 @@ Every row holds (sigma at most 0.33 mV, magnitude at most 1 mV). At 0.35 V the C
 
 ## Comparator offset at ss_cold's tuned level
 
-With the benches at the tuned level, the comparator misses its 1 mV rows at ss_cold. The level there is 0.51 V at code 5, and with no mismatch the offset after storage is −2.77 mV and the climb's first decision offset −2.65 mV, against at most 0.40 mV in magnitude at tt, ss_hot and ff_cold (`signoff sim signoff/blaze_rx.toml comparator_climb comparator_offset --corner ss_cold,ss_hot,ff_cold --samples 0 -j 2`, schematic, commit 63da9ea):
+With the benches at the tuned level, the comparator missed its 1 mV rows at ss_cold. The level there is 0.51 V at code 5, and with no mismatch the offset after storage is −2.77 mV and the climb's first decision offset −2.65 mV, against at most 0.40 mV in magnitude at tt, ss_hot and ff_cold (`signoff sim signoff/blaze_rx.toml comparator_climb comparator_offset --corner ss_cold,ss_hot,ff_cold --samples 0 -j 2`, schematic, commit 63da9ea):
 
 | Corner | Level (V) | comparator_offset (mV) | First decision (mV) | Second decision (mV) |
 |---|---|---|---|---|
@@ -273,8 +273,19 @@ The level of 0.51 V lies near half of the 1.08 V supply, where both halves of th
 | track switches of both holds twice as wide (4u, 16u), in the detector and both decks | −1.41 | 0.85 |
 | track switches three times as wide (6u, 24u) | −1.61 | 1.65 |
 
-Wider track switches settle the holds, but their turn-off charge grows with them (a pedestal of 17 mV at four times), and what differs between the two holds then grows too. None of the attempts brings both benches under 1 mV, so the circuit is unchanged, and rows cmp_offset_corners and cmp_climb_first_corners stand in the pending list. A mend must give the holds a switch that conducts at mid-supply at the slow cold corner without a larger pedestal, for example a boosted gate or a track phase that starts from the level rather than from 0 V.
+Wider track switches settle the holds, but their turn-off charge grows with them (a pedestal of 17 mV at four times), and what differs between the two holds then grows too. None of these brings both benches under 1 mV. The cause lies in the sequence. In comparator_climb, which follows cal_ctrl, both holds sit at 0 V from power-up and track the level for the first time in the reference period, a single 50 ns cycle, through switches that conduct least near mid-supply. Hold B tracks again in its trial and settles, while hold A keeps the error of its one cycle. The comparator_offset deck gave hold A only 30 ns after cal_en rose.
 
-The chain still calibrates there. Rows cal_gap held at ss_cold in the CI run of e11063b, and the model bench at ss_cold, which now takes its comparator parameters at the tuned level (an offset of 1.10 mV and a droop of 1.13 mV a code period), gave a gap of 0.18 dB from start code 5 with the coils at +5 % (`signoff sim signoff/blaze_rx.toml model --corner ff_cold,ss_cold --samples 0 -j 2`, commit 63da9ea).
+Fix: cal_ctrl raises trk_a and trk_b through the whole first code period as well, so that both holds follow the detector's level for 150 ns before the reference period tracks them again. The settling period still stores no offset and decides nothing, and the logic bench checks that both holds track there. comparator_climb follows the new sequence, and comparator_offset lets both holds track for 190 ns, through a settling period of three cycles, before its trial period. With no mismatch (`signoff sim signoff/blaze_rx.toml comparator_offset comparator_climb --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 6`, the redrawn core):
+
+| Corner | Level (V) | comparator_offset (mV) | First decision (mV) | Second decision (mV) |
+|---|---|---|---|---|
+| tt | 0.541 | −0.152 | 0.211 | −0.102 |
+| ss_cold | 0.507 | −0.621 | 0.320 | 0.086 |
+| ss_hot | 0.388 | −0.090 | 0.195 | −0.086 |
+| ff_cold | 0.727 | −0.387 | 0.148 | −0.102 |
+
+Over ten samples at tt the offset's sigma is 0.251 mV, the decisions' 0.180 and 0.180 mV, with the largest magnitudes 0.430 and 0.305 mV. At ff_wcs_hv_cold (`signoff sim signoff/crossings.toml comparator_offset comparator_climb -j 4`) the sigmas are 0.301, 0.196 and 0.191 mV, with the largest magnitudes 0.320 and 0.336 mV.
+
+The chain still calibrated there before the fix. Rows cal_gap held at ss_cold in the CI run of e11063b, and the model bench at ss_cold, which now takes its comparator parameters at the tuned level (an offset of 1.10 mV and a droop of 1.13 mV a code period), gave a gap of 0.18 dB from start code 5 with the coils at +5 % (`signoff sim signoff/blaze_rx.toml model --corner ff_cold,ss_cold --samples 0 -j 2`, commit 63da9ea).
 
 Rows cmp_offset_corners, cmp_climb_first_corners and cmp_climb_second_corners judge the benches with no mismatch at every corner, with the limit of the magnitude rows (1 mV).

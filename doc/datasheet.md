@@ -36,7 +36,7 @@ The calibration tone is −30 dBm at 1.3 GHz with the LO off. A calibration runs
 1. After reset the bank follows `start_code` and `cal_en` is low, so the detector and comparator draw no current.
 2. A rising edge of `cal_start` (two clock cycles of synchronisation) raises `cal_en` and loads the start code. A start while a climb runs is ignored, and `rst_n` aborts a climb.
 3. Each code takes a code period of three clock cycles (150 ns). In the first cycle the bank settles and the comparator stores its offset (`az`), in the second the free hold tracks the detector, and in the third it holds while the latch fires half a cycle later. The decision is read on the next edge.
-4. The first code period only settles. In the second both holds track the start code.
+4. In the first code period the detector and comparator settle while both holds track the start code's level. In the second both holds track it again after an offset storage.
 5. The climb tries one step up, or down from code 15. While a step improves it goes on. When a step falls it returns to the last better code and stops. If the very first step falls it returns to the start code and climbs the other way, unless that is an end code. The code never leaves 0 to 15.
 6. At the end `cal_en` falls and `done` rises, and the code holds until the next accepted start.
 
