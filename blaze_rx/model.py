@@ -45,7 +45,6 @@ CAL_TONE_DBM = -30.0
 TWO_TONES = (1.300e9, 1.301e9)
 IF_TONES, IF_PRODUCTS = (140e6, 141e6), (139e6, 142e6)
 TWO_TONE_SETTLE, TWO_TONE_WINDOW = 0.2e-6, 1e-6
-# From -35 dBm a tone the transistors' products no longer rise 3:1, so the chain's own two-tone runs lower.
 TRANSISTOR_TONE_DBM = -41.0
 TRANSISTOR_TWO_TONE_CORNERS = ("tt",)
 
@@ -213,12 +212,16 @@ def lna_cubic(folder, gains):
 
 
 def transistor_two_tone_deck(header, netlist, vdd, code):
-    """The whole chain on transistors, LO on, at a code, with the model's two tones at TRANSISTOR_TONE_DBM."""
+    """The whole chain on transistors, LO on, at a code, with the model's two tones at TRANSISTOR_TONE_DBM.
+
+    The steps are 10 ps. At 20 ps the integration error put the IIP3 0.9 dB low at -47 dBm a tone, 0.27 dB low at
+    -41 and 0.7 dB high at -35, and bent the products' slope to 2.7 to 2.8.
+    """
     amplitude = measure.available_amplitude(TRANSISTOR_TONE_DBM)
     stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
     return "\n".join([f"model: transistor two tones at code {code}",
                       *chain.chip(header, netlist, vdd, code, True, [(amplitude, f) for f in TWO_TONES]),
-                      ".control", "save v(if_p) v(if_n)", f"tran 20p {stop:g} 0 20p",
+                      ".control", "save v(if_p) v(if_n)", f"tran 10p {stop:g} 0 10p",
                       "wrdata transistor_two_tone.txt v(if_p)-v(if_n)", ".endc", ".end", ""])
 
 

@@ -153,7 +153,7 @@ def test_transistor_two_tone_deck_runs_the_chain_with_the_lo_on():
     tone = measure.available_amplitude(-41)
     assert f"sin(0 {tone:.6g} 1.3e+09 0 0 0)" in deck and f"sin(0 {tone:.6g} 1.301e+09 0 0 180)" in deck
     assert f"sin(0 {measure.available_amplitude(0):.6g} 1.16e+09" in deck
-    assert "tran 20p 1.2e-06 0 20p" in deck and "Vb1 b1_s 0 1.2" in deck and "Vb3 b3_s 0 0" in deck
+    assert "tran 10p 1.2e-06 0 10p" in deck and "Vb1 b1_s 0 1.2" in deck and "Vb3 b3_s 0 0" in deck
 
 
 def test_best_code_in_both_orders():
