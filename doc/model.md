@@ -42,11 +42,19 @@ From the parameters the bench runs the model:
 - Two tones at 1.300 and 1.301 GHz at -40 and -34 dBm, 1 us coherent window after 200 ns. IIP3 comes from the -40 dBm run, and the slope of the products between the two levels (2.98 to 3.00 at the four corners in the CI run named below) shows that the third-order slope holds there.
 - At tt only, the same two tones through the whole chain on transistors at the best code of the tank runs, with no climb. `iip3_tr_dbm` is its IIP3 and `iip3_err_db` the magnitude of its difference from the model's `iip3_dbm` (row iip3_transistors, at most 1.5 dB).
 
-The conversion gain agrees by construction, since the mixer's gain is fitted to the transistors at the same point, so the chain's two-tone is what checks the model's third-order terms. It runs at -41 dBm a tone because the transistors' products leave the 3:1 slope above that. The deck that the bench wrote at tt, run by hand with the tones at -35 dBm, gave an IIP3 of -11.49 dBm against -12.42 dBm at -41 dBm, with the products rising 2.68 dB per dB between the two levels. The same deck run to 1.4 us gave the same IIP3 to 0.001 dB from windows starting at 0.2, 0.3 and 0.4 us, so 200 ns is enough for the chain to settle. The run is a 1.2 us transient of every block, about 4 minutes on one core (221 s of elapsed time in the bench, 257 s of CPU for the -35 dBm run by hand), so the bench starts it right after the tank runs, beside its own block runs, and collects it at the end. A model run at tt therefore uses two cores for most of its length. The chain's two-tone is not run at the other corners, nor in a mismatch sample.
+The conversion gain agrees by construction, since the mixer's gain is fitted to the transistors at the same point, so the chain's two-tone is what checks the model's third-order terms. It runs with 10 ps steps. The deck that the bench wrote at tt, run by hand at three tone levels, gave these IIP3 figures:
+
+| Tone level a tone | 20 ps steps | 10 ps steps |
+|---|---|---|
+| −47 dBm | −13.04 dBm | −12.15 dBm |
+| −41 dBm | −12.42 dBm | −12.15 dBm |
+| −35 dBm | −11.49 dBm | −12.18 dBm |
+
+At 10 ps the products rise 3.00 and 2.99 dB per dB between the levels, so the transistors' third-order slope holds from −47 to −35 dBm. At 20 ps the integration error bent it to 2.79 and 2.68 and lowered the fundamentals by 1.5 %. The same deck at 20 ps run to 1.4 us gave the same IIP3 to 0.001 dB from windows starting at 0.2, 0.3 and 0.4 us, so 200 ns is enough for the chain to settle. The run is a 1.2 us transient of every block, 349 s of CPU at 10 ps (about 250 s at 20 ps), so the bench starts it right after the tank runs, beside its own block runs, and collects it at the end. A model run at tt therefore uses two cores for most of its length. The chain's two-tone is not run at the other corners, nor in a mismatch sample.
 
 A mismatch sample simulates again only the tank, the detector and the comparator, which are what the climb reads, and runs the 48 climbs. The third-order terms and the mixer's gain do not enter the calibration and are not simulated there.
 
-One run at a corner takes about 4.5 minutes, a mismatch sample about 1.8. At tt the run took 3.8 minutes of elapsed time and 7.5 CPU minutes with the chain's two-tone beside it (`signoff sim signoff/blaze_rx.toml model --corner tt --samples 0 -j 1`, commit 63da9ea).
+One run at a corner takes about 4.5 minutes, a mismatch sample about 1.8. At tt the run took 5.6 minutes of elapsed time and 9.2 CPU minutes with the chain's two-tone beside it, which then sets its length (`signoff sim signoff/blaze_rx.toml model --corner tt --samples 0 -j 1`, commit 62e175c). With the two-tone at 20 ps it took 3.8 minutes and 7.5 CPU minutes.
 
 | Figure (model, parameters from block runs on the extracted core) | tt | ss_cold | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|---|
@@ -59,7 +67,7 @@ One run at a corner takes about 4.5 minutes, a mismatch sample about 1.8. At tt 
 
 These come from the CI run of commit e11063b (`.ci/run` on a clean clone). The planted mixer replica fault moved the model's IIP3 to −20.2 to −24.0 dBm at the four corners in that run, so row iip3 caught it.
 
-The next table adds the comparator's tuned level and the chain's two-tone. It is from `signoff sim signoff/blaze_rx.toml model --corner tt --samples 0 -j 1` and `--corner ff_cold,ss_cold --samples 0 -j 2` at commit 63da9ea, with the LNA core extracted (capacitance only, fingers merged) and the other blocks as schematics. ss_hot was not run.
+The next table adds the comparator's tuned level and the chain's two-tone. It is from `signoff sim signoff/blaze_rx.toml model --corner tt --samples 0 -j 1` at commit 62e175c and `--corner ff_cold,ss_cold --samples 0 -j 2` at commit 63da9ea (the same code apart from the two-tone's step), with the LNA core extracted (capacitance only, fingers merged) and the other blocks as schematics. ss_hot was not run.
 
 | Figure | tt | ss_cold | ff_cold | Specification |
 |---|---|---|---|---|
@@ -69,8 +77,8 @@ The next table adds the comparator's tuned level and the chain's two-tone. It is
 | Model's comparator offset `vos` (mV) | −0.063 | 1.102 | −0.109 | |
 | Calibrated gap, every start code, coils −5/0/+5 % (dB) | 0 | 0.179 | 0 | ≤ 1 |
 | IIP3, model (dBm) | −12.45 | −13.64 | −11.96 | ≥ −20 |
-| IIP3, whole chain on transistors, −41 dBm tones (dBm) | −12.42 | | | |
-| IIP3, model against transistors (dB) | 0.04 | | | ≤ 1.5 (own row) |
+| IIP3, whole chain on transistors, −41 dBm tones (dBm) | −12.15 | | | |
+| IIP3, model against transistors (dB) | 0.30 | | | ≤ 1.5 (own row) |
 
 At ss_cold the level lies where the comparator's offset climbs steeply with it (Whole-chain bench failures, section "Comparator input range at ss_cold's tuned level"). There the law's level is 3 mV below the detector run's in bench comparator_climb (0.5099 V), and the model's first decision offset is −2.23 mV against the bench's −2.65 mV.
 
