@@ -80,7 +80,7 @@ The next table adds the comparator's tuned level and the chain's two-tone. It is
 | IIP3, whole chain on transistors, −41 dBm tones (dBm) | −12.15 | | | |
 | IIP3, model against transistors (dB) | 0.30 | | | ≤ 1.5 (own row) |
 
-At ss_cold the level lies where the comparator's offset climbs steeply with it (Whole-chain bench failures, section "Comparator input range at ss_cold's tuned level"). There the law's level is 3 mV below the detector run's in bench comparator_climb (0.5099 V), and the model's first decision offset is −2.23 mV against the bench's −2.65 mV.
+At ss_cold the level lies where the comparator's offset climbs steeply with it (Whole-chain bench failures, section "Comparator offset at ss_cold's tuned level", before cal_ctrl tracked the holds through the settling period). There the law's level is 3 mV below the detector run's in bench comparator_climb (0.5099 V), and the model's first decision offset is −2.23 mV against the bench's −2.65 mV.
 
 ## Logic bench around the model
 
