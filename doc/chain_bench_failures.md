@@ -289,3 +289,11 @@ Over ten samples at tt the offset's sigma is 0.251 mV, the decisions' 0.180 and 
 The chain still calibrated there before the fix. Rows cal_gap held at ss_cold in the CI run of e11063b, and the model bench at ss_cold, which now takes its comparator parameters at the tuned level (an offset of 1.10 mV and a droop of 1.13 mV a code period), gave a gap of 0.18 dB from start code 5 with the coils at +5 % (`signoff sim signoff/blaze_rx.toml model --corner ff_cold,ss_cold --samples 0 -j 2`, commit 63da9ea).
 
 Rows cmp_offset_corners, cmp_climb_first_corners and cmp_climb_second_corners judge the benches with no mismatch at every corner, with the limit of the magnitude rows (1 mV).
+
+## Chain gain on the RC extraction timed out in CI
+
+In the CI run of 200559e the RC configuration failed row core_conversion_gain at three corners with "ngspice took longer than 30 minutes". Its benches run at the lower priority beside the main configuration, which keeps all eight cores busy for its first 31 minutes, so they wait. The bench's own limit on each ngspice run was 30 minutes as well, so raising the bench's limit in the configuration alone would not have helped.
+
+The conversion deck that signoff wrote in that run at tt, run by hand (two threads), took 339 s with ngspice's Sparse solver and 142 s with KLU, and both gave 23.334248 dB (4.6e-8 dB apart). The core's RC netlist has about 5,400 elements against about 600 in the merged capacitance-only one, so the solver is a larger share of each step. On the whole chain with the merged core KLU saves only 10 % (top at tt, 6 min 55 s against 7 min 37 s, both 24.3065 dB).
+
+Fix: every deck of the chain (benches chain_gain, comparator_offset, comparator_climb and the model's transistor runs) uses KLU, and the bench allows each ngspice run 60 minutes, the bench's limit in the RC configuration. The noise and sparam benches keep Sparse. Alone, `signoff sim signoff/lna_core_rc.toml chain_gain --corner ss_hot` now takes 4 min 7 s (21.808 dB), and `signoff sim signoff/crossings.toml chain_gain --corner ff_wcs_hv_cold` 1 min 2 s (25.681 dB, as in CI).
