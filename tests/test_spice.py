@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 
 from blaze_rx import spice
@@ -34,7 +32,6 @@ def test_on_cells_takes_the_run_header_and_cells():
         spice.on_cells(DECK, "h", "c", "detector")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_started_run_gives_its_log_and_a_failed_one_fails(tmp_path):
     good = spice.start("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\necho vb = $&v(b)\n.endc\n.end\n",
                        tmp_path, "good")
