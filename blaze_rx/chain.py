@@ -105,8 +105,8 @@ def main():
     try:
         header, netlist, folder = spice.environment_paths()
         vdd = float(os.environ["SIGNOFF_VDD"])
-        code = best_code(spice.run(sweep_deck(header, netlist, vdd).replace("{vdd}", f"{vdd:g}"), folder, "sweep", 60))
-        spice.run(conversion_deck(header, netlist, vdd, code).replace("{vdd}", f"{vdd:g}"), folder, "conversion", 60)
+        code = best_code(spice.run(sweep_deck(header, netlist, vdd).replace("{vdd}", f"{vdd:g}"), folder, "sweep"))
+        spice.run(conversion_deck(header, netlist, vdd, code).replace("{vdd}", f"{vdd:g}"), folder, "conversion")
         gain = conversion_gain(folder)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"chain_gain: {error}", file=sys.stderr)

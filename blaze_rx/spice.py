@@ -39,15 +39,14 @@ def start(deck, folder, name):
     return process, folder, name
 
 
-def finish(started, minutes=30):
-    """The log of a started run; any error line, a non-zero exit or a time-out is a failure."""
+def finish(started):
+    """The log of a started run; any error line or a non-zero exit is a failure.
+
+    The run has no time-out of its own: signoff's time-out for the bench, with the configuration's patience, ends the
+    command and every ngspice run it started (signoff kills the command's process group).
+    """
     process, folder, name = started
-    try:
-        log, _ = process.communicate(timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.communicate()
-        raise MeasureError(f"{name}: ngspice took longer than {minutes} minutes") from None
+    log, _ = process.communicate()
     (folder / f"{name}.log").write_text(log)
     found = FAILURE.search(log)
     if process.returncode != 0 or found:
@@ -63,9 +62,9 @@ def stop(started):
         process.communicate()
 
 
-def run(deck, folder, name, minutes=30):
+def run(deck, folder, name):
     """Run one deck in batch mode and return its log, as finish() judges it."""
-    return finish(start(deck, folder, name), minutes)
+    return finish(start(deck, folder, name))
 
 
 def on_cells(text, header, netlist, cell):
