@@ -1,7 +1,8 @@
 """The datasheet's electrical characteristics from the values.csv that a signoff run leaves.
 
-python -m blaze_rx.datasheet VALUES_CSV prints the table in Markdown: typical (tt), least and greatest over the
-four corners (or over the mismatch samples), and where each figure comes from.
+python -m blaze_rx.datasheet MAIN_VALUES_CSV RC_VALUES_CSV prints the table in Markdown: typical (tt), least and
+greatest over the four corners (or over the mismatch samples), and where each figure comes from. The first file is
+the main configuration's run, the second the run of the configuration that simulates the core's RC extraction.
 """
 
 import csv
@@ -14,6 +15,7 @@ from .measure import MeasureError
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 TRANSISTORS = "LNA core extracted (C only), other blocks schematic"
+RC = "LNA core extracted (R and C), other blocks schematic"
 
 # row, parameter, unit, source, limit
 ROWS = (
@@ -36,6 +38,14 @@ ROWS = (
     ("cmp_offset", "Comparator offset after storage, sigma of 10 samples", "mV", "comparator schematic", "≤ 0.33 (own row)"),
     ("flow_setup", "Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate", "ns", "routed logic, OpenROAD", "≥ 0"),
     ("flow_hold", "Hold slack of cal_ctrl, fast corner, 5 % derate", "ns", "routed logic, OpenROAD", "≥ 0"),
+)
+# The core's rows on its RC extraction, from the second file
+RC_ROWS = (
+    ("core_conversion_gain", "Conversion gain at the best code, no climb", "dB", RC, "≥ 18"),
+    ("core_lna_gain", "LNA gain at 1.3 GHz, best code", "dB", RC, "≥ 16 (own row)"),
+    ("core_nf", "LNA noise figure at 1.3 GHz", "dB", RC, "≤ 4.5 (3.5 design target)"),
+    ("core_s11", "S11 at 1.3 GHz, 100 ohm differential", "dB", RC, "≤ −7"),
+    ("core_stability", "Least stability factor mu, 0.1 to 10 GHz", "", RC, "≥ 1"),
 )
 # Rows whose run is not one of the four corners
 WHERE = {"cmp_offset": "tt, 10 samples", "model_cal_gap_mismatch": "tt, 10 samples",
@@ -86,10 +96,12 @@ def number(value):
     return f"{value:.3g}".replace("-", "−")
 
 
-def table(values):
+def table(values, rc_values):
+    """The table of ROWS from the main run's values, then RC_ROWS from the RC configuration's."""
     lines = ["| Parameter | Minimum | Typical (tt) | Maximum | Unit | Specification | Corners | From |",
              "|---|---|---|---|---|---|---|---|"]
-    for row, parameter, unit, source, limit in ROWS:
+    for row, parameter, unit, source, limit in (*ROWS, *RC_ROWS):
+        values = rc_values if source == RC else values
         if row not in values:
             raise MeasureError(f"row {row} has no value in the run")
         low_typical, high_typical, least, greatest, corners = summary(values[row])
@@ -102,11 +114,11 @@ def table(values):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m blaze_rx.datasheet VALUES_CSV", file=sys.stderr)
+    if len(argv) != 2:
+        print("usage: python -m blaze_rx.datasheet MAIN_VALUES_CSV RC_VALUES_CSV", file=sys.stderr)
         return 2
     try:
-        print(table(read_values(argv[0])))
+        print(table(read_values(argv[0]), read_values(argv[1])))
     except MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

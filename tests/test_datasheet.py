@@ -37,20 +37,34 @@ def test_read_values_refuses_a_garbled_value(tmp_path):
         datasheet.read_values(tmp_path / "missing.csv")
 
 
+def rc_file(tmp_path):
+    lines = [f"{row},{corner},{index + 1},x,schematic" for index, (row, *_) in enumerate(datasheet.RC_ROWS)
+             for corner in datasheet.CORNERS]
+    return datasheet.read_values(write(tmp_path / "rc.csv", lines))
+
+
 def test_table_refuses_a_missing_row(tmp_path):
     values = datasheet.read_values(write(tmp_path / "values.csv", ["iip3,tt,-12.2,dBm,schematic"]))
     assert values == {"iip3": [("tt", -12.2)]}
     with pytest.raises(MeasureError):
-        datasheet.table(values)
+        datasheet.table(values, rc_file(tmp_path))
 
 
-def test_table_prints_every_row(tmp_path):
+def test_table_prints_every_row_from_its_own_run(tmp_path):
     lines = [f"{row},{corner},{index + 1},x,schematic" for index, (row, *_) in enumerate(datasheet.ROWS)
              for corner in datasheet.CORNERS]
-    text = datasheet.table(datasheet.read_values(write(tmp_path / "values.csv", lines)))
-    assert len(text.splitlines()) == 2 + len(datasheet.ROWS)
+    main = datasheet.read_values(write(tmp_path / "values.csv", lines))
+    rc = rc_file(tmp_path)
+    text = datasheet.table(main, rc)
+    assert len(text.splitlines()) == 2 + len(datasheet.ROWS) + len(datasheet.RC_ROWS)
     assert "| Input IP3, two tones 1 MHz apart at 1.3 GHz | 12 | 12 | 12 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |" \
         in text
+    # core_nf is the third RC row: its value comes from the RC run, not the main one, which lacks the row.
+    assert f"| LNA noise figure at 1.3 GHz | 3 | 3 | 3 | dB | ≤ 4.5 (3.5 design target) | tt, ss_cold, ss_hot, ff_cold | {datasheet.RC} |" \
+        in text
+    # The two runs swapped: the main rows are not in the RC run.
+    with pytest.raises(MeasureError):
+        datasheet.table(rc, main)
 
 
 def test_numbers_carry_three_significant_figures():

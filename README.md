@@ -12,36 +12,48 @@ blaze-rx is a 1.3 GHz receiver front end for IHP SG13G2 (sg13_lv devices at 1.2 
 
 ## Results
 
-The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icarus. The LNA core is drawn, and every bench simulates its extracted netlist (Magic's capacitance extraction with the fingers of each device merged). The bias, mixer, detector and comparator are schematics, so signoff labels these rows "met on the schematic" and notes those four blocks as "simulated from the SPICE netlist, with no layout extracted". Coils are lumped with a Q of 7. The rows of bench model come from the Verilog-A model, whose parameters the bench takes from block simulations at the same corner (`doc/model.md`). The datasheet is `doc/datasheet.md`.
+The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icarus. The LNA core is drawn. Its rows are judged on two extractions, named in the table's last column: **C**, Magic's capacitance-only extraction with the fingers of each device merged, which the main and crossings configurations simulate in every bench, and **RC**, Magic's resistance and capacitance extraction with the fingers as drawn, which signoff/lna_core_rc.toml simulates for the core's noise, match, gain and the chain's conversion gain. The bias, mixer, detector and comparator are schematics in both, so signoff labels these rows "met on the schematic" and notes those four blocks as "simulated from the SPICE netlist, with no layout extracted". Row core_tuning_high of signoff/lna_core.toml simulates the core alone on its RC extraction with lumped coils. Coils are lumped with a Q of 7. The rows of bench model come from the Verilog-A model, whose parameters the bench takes from block simulations at the same corner (`doc/model.md`). The datasheet is `doc/datasheet.md`.
 
-| Figure | Bench | tt | ss_cold | ss_hot | ff_cold | Specification |
-|---|---|---|---|---|---|---|
-| Conversion gain, 1.3 GHz to 140 MHz, after calibration (dB) | top | 24.66 | 25.30 | 23.02 | 25.69 | ≥ 18 |
-| Supply current in operation (mA) | top | 6.54 | 6.08 | 6.21 | 6.89 | ≤ 10 at tt |
-| Code found from start code 8 | top | 7 | 5 | 4 | 10 | |
-| Calibrated gain below the best code, from codes 0 and 15 (dB) | cal | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ≤ 1 |
-| Calibrated gain below the best code from code 10 (dB) | cal | 0 | | | | ≤ 1 (own row) |
-| Model: calibrated gain below the best code, every start code, coils −5, 0, +5 % (dB) | model | 0 | 0.004 | 0.001 | 0 | ≤ 1 |
-| Model: the same, worst of 10 mismatch samples (dB) | model | 0 | | | | ≤ 1 |
-| Model: IIP3, two tones 1 MHz apart (dBm) | model | −12.45 | −13.64 | −12.42 | −11.96 | ≥ −20 |
-| Model against transistors: conversion gain at the best code (dB) | model | 0.20 | 0.25 | 0.18 | 0.15 | ≤ 1 |
-| Lowest load peak, code 15 (GHz) | tune | 1.122 | 1.097 | 1.095 | 1.151 | ≤ 1.196 |
-| Highest load peak, code 0 (GHz) | tune | 1.499 | 1.447 | 1.445 | 1.560 | ≥ 1.404 |
-| LNA noise figure at 1.3 GHz (dB) | noise | 2.41 | 2.02 | 3.00 | 1.82 | ≤ 4.5 |
-| Front-end noise figure, an estimate from .noise with the switches held (dB) | noise | 3.04 | 2.56 | 3.86 | 2.27 | ≤ 6.5 (stretch) |
-| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −20.7 | −26.6 | −36.7 | −14.0 | ≤ −7 (≤ −10 stretch) |
-| Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0051 | 1.0052 | 1.0050 | 1.0048 | ≥ 1 |
-| LNA current a side (mA) | bias_current | 2.005 | 1.837 | 1.896 | 2.124 | 1.8 to 2.2 (own row) |
-| Mixer current a side (mA) | bias_current | 1.031 | 0.972 | 0.976 | 1.080 | 0.9 to 1.1 (own row) |
-| Least detector step for a 5.5 % rise, 35 to 250 mV of swing (mV) | detector_step | 6.31 | 4.14 | 4.65 | 7.88 | ≥ 2 (own row) |
-| Detector ripple with no input (mV) | detector_quiet | 0 | 0 | 0 | 0 | ≤ 0.2 (own row) |
-| Comparator residual offset, sigma of 10 mismatch samples (mV) | comparator_offset | 0.28 | | | | ≤ 0.33 (own row) |
-| First and second decision offsets in the climb's phases, sigma of 10 samples (mV) | comparator_climb | 0.17, 0.18 | | | | ≤ 0.33 (own rows) |
-| Largest first and second decision offset of the 10 samples (mV) | comparator_climb | 0.37, 0.30 | | | | ≤ 1 (own rows) |
-| Unknown outputs after reset, failed checks of the climb bench | rtl | 0, 0 | | | | 0, 0 |
-| cal_ctrl after the kit's OpenROAD flow: setup slack (slow), hold slack (fast), violations | flow | 13.92 ns, 0.066 ns, 0 | | | | ≥ 0, ≥ 0, 0 |
+| Figure | Bench | tt | ss_cold | ss_hot | ff_cold | Specification | Core |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, 1.3 GHz to 140 MHz, after calibration (dB) | top | 24.31 | 25.10 | 22.74 | 25.22 | ≥ 18 | C |
+| Supply current in operation (mA) | top | 6.91 | 6.56 | 6.63 | 7.11 | ≤ 10 at tt | C |
+| Code found from start code 8 | top | 7 | 5 | 5 | 11 | | C |
+| Calibrated gain below the best code, from codes 0 and 15 (dB) | cal | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ≤ 1 | C |
+| Calibrated gain below the best code from code 10 (dB) | cal | 0 | | | | ≤ 1 (own row) | C |
+| Model: calibrated gain below the best code, every start code, coils −5, 0, +5 % (dB) | model | 0.010 | 0 | 0 | 0 | ≤ 1 | model |
+| Model: the same, worst of 10 mismatch samples (dB) | model | 0.024 | | | | ≤ 1 | model |
+| Model: IIP3, two tones 1 MHz apart (dBm) | model | −12.04 | −13.44 | −11.91 | −11.29 | ≥ −20 | model |
+| Transistors: IIP3 from the model's two tones at the best code (dBm) | model | −11.67 | | | | | C |
+| Model against transistors: IIP3 (dB) | model | 0.37 | | | | ≤ 1.5 (own row) | model, C |
+| Model against transistors: conversion gain at the best code (dB) | model | 0.15 | 0.19 | 0.25 | 0.20 | ≤ 1 | model, C |
+| Lowest load peak, code 15 (GHz) | tune | 1.121 | 1.096 | 1.094 | 1.149 | ≤ 1.196 | C |
+| Highest load peak, code 0 (GHz) | tune | 1.495 | 1.446 | 1.442 | 1.553 | ≥ 1.404 | C |
+| Highest load peak of the core alone, code 0 (GHz) | core_tune | 1.486 | 1.438 | 1.434 | 1.544 | ≥ 1.404 (own row) | RC |
+| LNA noise figure at 1.3 GHz (dB) | noise | 2.51 | 2.09 | 3.12 | 1.90 | ≤ 4.5 | C |
+| LNA noise figure at 1.3 GHz (dB) | noise | 2.68 | 2.25 | 3.35 | 2.01 | ≤ 4.5; ≤ 3.5 (own row) | RC |
+| LNA gain to the tank at the best code (dB) | noise | 19.20 | 19.14 | 18.27 | 20.13 | ≥ 16 (own row) | RC |
+| Front-end noise figure, an estimate from .noise with the switches held (dB) | noise | 3.17 | 2.65 | 4.01 | 2.38 | ≤ 6.5 (stretch) | C |
+| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −29.1 | −23.2 | −22.8 | −17.9 | ≤ −7 (≤ −10 stretch) | C |
+| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −22.8 | −17.4 | −16.3 | −26.5 | ≤ −7 | RC |
+| Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0052 | 1.0053 | 1.0059 | 1.0051 | ≥ 1 | C |
+| Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0106 | 1.0097 | 1.0103 | 1.0106 | ≥ 1 (own row) | RC |
+| Conversion gain at the best code of an AC sweep, no climb (dB) | chain_gain | 23.33 | 24.25 | 21.81 | 24.38 | ≥ 18 (own row) | RC |
+| LNA current a side (mA) | bias_current | 1.979 | 1.872 | 1.912 | 2.019 | 1.8 to 2.2 (own row) | C |
+| Mixer current a side (mA) | bias_current | 1.015 | 0.965 | 0.963 | 1.058 | 0.9 to 1.1 (own row) | C |
+| Least detector step for a 5.5 % rise, 35 to 250 mV of swing (mV) | detector_step | 6.31 | 4.14 | 4.65 | 7.88 | ≥ 2 (own row) | C |
+| Detector ripple with no input (mV) | detector_quiet | 0 | 0 | 0 | 0 | ≤ 0.2 (own row) | C |
+| Comparator residual offset at the corner's tuned detector level, no mismatch (mV) | comparator_offset | −0.15 | −0.62 | −0.09 | −0.39 | magnitude ≤ 1 (own row) | C |
+| First and second decision offsets in the climb's phases, no mismatch (mV) | comparator_climb | 0.21, 0.10 | 0.32, 0.09 | 0.20, 0.09 | 0.15, 0.10 | magnitude ≤ 1 (own rows) | C |
+| Comparator residual offset, sigma of 10 mismatch samples (mV) | comparator_offset | 0.251 | | | | ≤ 0.33 (own row) | C |
+| First and second decision offsets, sigma of 10 samples (mV) | comparator_climb | 0.180, 0.180 | | | | ≤ 0.33 (own rows) | C |
+| Largest first and second decision offset of the 10 samples (mV) | comparator_climb | 0.43, 0.30 | | | | ≤ 1 (own rows) | C |
+| Unknown outputs after reset, failed checks of the climb bench | rtl | 0, 0 | | | | 0, 0 | logic |
+| cal_ctrl after the kit's OpenROAD flow: setup slack (slow), hold slack (fast), violations | flow | 13.92 ns, 0.072 ns, 0 | | | | ≥ 0, ≥ 0, 0 | logic |
 
-All columns come from one full run, `signoff run signoff/blaze_rx.toml` as `make test` makes it in `.ci/run`, on a clean clone of commit e11063b. The climbs of benches top and cal integrate by the trapezoidal rule at reltol 2e-4, every other transistor bench by Gear at reltol 1e-4 (see the whole-chain failure notes, section "CI time"). Mismatch runs are made at tt only. Blank cells were not run. Every planted fault was caught in that run: the mixer replica slip by row iip3, the LNA replica slip by row lna_current, the logic slip by row rtl_bench, and the layout slip by LVS in the drawn core's own configuration. That configuration passes (`signoff run signoff/lna_core.toml`: DRC clean, LVS match, 36,270 um², 829 fF of wiring), and the short benches at the ten crossings are in `doc/crossings.md`.
+The crossings configuration (C core) holds, at the ten crossings of the specification's ranges beyond the four corners: the chain's conversion gain at the best code, 22.30 dB (ss_bcs_lv_hot) to 25.68 dB; the LNA current, 1.843 to 2.077 mA a side; the mixer current, 0.969 to 1.052 mA; the lowest load peak at most 1.182 GHz and the highest at least 1.440 GHz (2.6 % above 1.404); the least detector step, 2.29 mV (ss_bcs_lv_hot at 35 mV); the detector ripple, at most 0.0003 mV. Over ten mismatch samples at ff, 1.32 V, 85 °C with worst-case passives the LNA currents lie from 1.938 to 2.159 mA and the mixer's from 1.001 to 1.091 mA, every sample within its row. At the crossing with the highest tuned detector level, ff, 1.32 V, −40 °C with worst-case passives, ten samples give a comparator offset sigma of 0.301 mV and decision sigmas of 0.196 and 0.191 mV, with the largest decisions 0.320 and 0.336 mV.
+
+All figures come from one run: `.ci/run` on a clean clone of commit f254052 with an empty HOME, which ran `make` (the top bench at tt, 24.31 dB, 6.91 mA, as in the table) and `make test`, and ended in SIGNOFF PASS in all four configurations. The climbs of benches top and cal integrate by the trapezoidal rule at reltol 2e-4, every other transistor bench by Gear at reltol 1e-4 (see the whole-chain failure notes, section "CI time"); the chain's decks solve with KLU. Mismatch runs are made at tt and at the two crossings named above. Blank cells were not run. Every planted fault was caught in that run: the mixer replica slip by row iip3, the LNA replica slip by row lna_current, the logic slip by row rtl_bench, the bank stack short by LVS in signoff/lna_core.toml, and the source band drawn with one via by row core_nf_target in signoff/lna_core_rc.toml. The drawn core passes DRC and LVS in signoff/lna_core.toml (28,677 um²). The short benches at the crossings are also in `doc/crossings.md`.
 
 The datasheet's curves are drawn from the same run by `make plots`, and the layout plot by `make layout-plot`.
 
@@ -88,43 +100,53 @@ The main configuration keeps the merged capacitance-only netlist because its cli
 
 ## CPU time
 
-`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts). From `.ci/run` on a clean clone of commit e11063b, 8 hardware threads, with an empty HOME, which took 35.1 minutes in all:
+`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts). From the `.ci/run` named above, on a machine with 8 hardware threads, which took 95.0 minutes in all:
 
 | Configuration | User CPU | System CPU | Elapsed |
 |---|---|---|---|
-| signoff/blaze_rx.toml | 215 min (12876 s) | 3.2 min (194 s) | 34.7 min (2083 s) |
-| signoff/crossings.toml, beside it at lower priority | 37 min (2240 s) | 0.5 min (28 s) | 25.3 min (1520 s) |
-| signoff/lna_core.toml, beside it at lower priority | 0.6 min (33 s) | 0.0 min (2 s) | 2.1 min (124 s) |
+| signoff/blaze_rx.toml | 637 min (38203 s) | 7.6 min (457 s) | 94.3 min (5659 s): rows 71.1 min, faults 23.2 min |
+| signoff/crossings.toml, beside it at lower priority | 110 min (6582 s) | 1.2 min (71 s) | 79.8 min (4791 s) |
+| signoff/lna_core_rc.toml, beside it at lower priority | 50 min (2999 s) | 0.5 min (32 s) | 74.5 min (4471 s) |
+| signoff/lna_core.toml, beside it at lower priority | 5.0 min (302 s) | 0.1 min (5 s) | 16.4 min (982 s) |
 
-CI runs longer than its 30-minute aim. In the main configuration the rows took 26.0 minutes and the three planted faults 8.7 minutes after them, most of it the mixer fault, which runs the model bench again at the four corners, two at a time.
+CI runs far longer than its 30-minute aim and the 35 minutes that the redrawn core's work allowed; this is an open item. That machine is slower than the one of the earlier CI runs: the top bench at tt alone took 11 min 6 s there against 7 min 37 s, and under full load the main configuration's CPU time was 2.4 times that of the CI run of 200559e (269 CPU minutes, 42.9 minutes in all) for the same benches. In the main configuration the faults take 23 minutes after the rows, on two cores: the mixer fault runs the model bench again at the four corners, two at a time, and at tt that includes the transistors' two-tone.
 
-Each bench's time below is the span of its run folder's files in that run, with one ngspice thread a run and up to eight runs of a configuration at once:
+Each bench's time below is the span of its run folder's files in that run, with one ngspice thread a run and up to eight runs of a configuration at once, so the runs beside the main configuration mostly waited:
 
 | Configuration | Bench | Runs | Time a run |
 |---|---|---|---|
-| blaze_rx | cal | 9 (four corners from codes 0 and 15, tt from code 10) | 6.5 to 12.5 min |
-| blaze_rx | top | 4 | 7.6 to 9.3 min |
-| blaze_rx | model | 4 corners, 10 samples at tt | 4.3 to 4.6 min a corner, 1.7 to 1.9 min a sample |
-| blaze_rx | flow | 1 | 1.8 min, two threads |
-| blaze_rx | detector_step | 16 | 40 to 44 s |
-| blaze_rx | comparator_climb | 10 samples | 40 to 46 s |
-| blaze_rx | comparator_offset | 10 samples | 32 to 35 s |
-| blaze_rx | noise, sparam, tune, detector_quiet, bias_current, rtl | 4 each (rtl 1) | 0 to 8 s |
-| crossings | chain_gain | 10 | 8.1 to 11.1 min, at the lower priority while the climbs ran |
-| crossings | detector_step | 40 | 0.7 to 5.7 min, likewise |
-| crossings | detector_quiet, tune, bias_current | 10 each | 2 to 42 s |
+| blaze_rx | cal | 9 (four corners from codes 0 and 15, tt from code 10) | 19.1 to 37.4 min |
+| blaze_rx | top | 4 | 22.7 to 27.9 min |
+| blaze_rx | model | 4 corners, 10 samples at tt | 12.2 to 12.9 min a corner, 20.2 min at tt with the transistors' two-tone, 2.8 to 4 min a sample |
+| blaze_rx | flow | 1 | 3.5 min, two threads |
+| blaze_rx | comparator_offset, comparator_climb | 4 corners and 10 samples each | 1.5 to 2.6 min |
+| blaze_rx | detector_step | 16 | 1.1 to 1.7 min |
+| blaze_rx | noise, sparam, tune, detector_quiet, bias_current, rtl | 4 each (rtl 1) | 0 to 0.4 min |
+| make | top at tt, beside make test | 1 | 22.0 min |
+| lna_core_rc | chain_gain | 4 | 68.0 to 69.3 min, at the lower priority |
+| lna_core_rc | noise, sparam | 4 each | 12.8 to 22.9 min, likewise |
+| lna_core | core_tune | 4 | 12.5 to 13.5 min, likewise |
+| crossings | chain_gain | 10 | 23.2 to 30.5 min, likewise |
+| crossings | detector_step | 40 | 1.7 to 14.8 min, likewise |
+| crossings | comparator_offset, comparator_climb | 10 samples each | 1.8 to 4.2 min |
+| crossings | detector_quiet, tune, bias_current | 10 each (bias_current 20) | 0.1 to 2.1 min |
 
-By these spans the climbs of top and cal take a little more than half of the main configuration's CPU. In the CI run of commit fba927b, with Gear at reltol 1e-4 and the configurations one after another, CI took 59 minutes (48.5 for the main configuration); the comparison of the two integrations is in the whole-chain failure notes.
+By these spans the climbs of top and cal take more than half of the main configuration's CPU. Alone, on the earlier machine, `signoff sim signoff/lna_core_rc.toml chain_gain --corner ss_hot` took 4 min 7 s (whole-chain failure notes), so most of the RC configuration's 68 minutes a run were spent waiting for cores, which its tripled time-outs allow.
 
 ## Open items
 
-`signoff/pending`, which CI prints, is empty: every row of the specification is built and met. These margins are thin and hold today:
-- the LNA current at ff, 1.32 V, 85 °C with worst-case passives (2.197 mA against 2.2 mA, `doc/crossings.md`),
-- the least stability factor (1.0048, whose cause is in `doc/lna_core.md`),
-- the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV),
-- the hold slack of cal_ctrl at the fast corner (0.066 ns, `doc/flow.md`).
+`signoff/pending`, which CI prints, is empty: every row of the specification is built and met. Open:
+- CI takes 95 minutes on the machine of the run above, against the aim of 30 and the 35 allowed (section CPU time). Not yet tried: a cheaper row to catch the mixer fault, so that the faults do not run the model bench at four corners, and a shorter climb in benches top and cal.
 
-Not covered: the calibration is not run at the crossings, only the short benches are. The routed cal_ctrl is judged by the flow's own reports, with no KLayout DRC or LVS of the logic. Only the LNA core is drawn, as the specification asks, so the other blocks are judged as schematics with estimated wire loads.
+These margins are thin and hold today:
+- the LNA current over ten mismatch samples at ff, 1.32 V, 85 °C with worst-case passives (2.159 mA against 2.2 mA) and at ss, 1.08 V, −40 °C with best-case passives with no mismatch (1.843 mA against 1.8 mA),
+- the comparator's offset sigma at ff, 1.32 V, −40 °C with worst-case passives (0.301 mV against 0.33 mV),
+- the least stability factor on the capacitance-only extraction (1.0051, whose cause is in `doc/lna_core.md`),
+- the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV),
+- the top of the tuning range of the core alone at ss_hot (1.434 GHz, 2.2 % above 1.404 GHz),
+- the hold slack of cal_ctrl at the fast corner (0.072 ns, `doc/flow.md`).
+
+Not covered: the calibration is not run at the crossings, only the short benches and the chain's conversion at the best code are. The climbs (benches top and cal) and the model's transistor runs simulate the capacitance-only extraction, so the wiring resistance reaches the calibration only through the RC configuration's rows. The routed cal_ctrl is judged by the flow's own reports, with no KLayout DRC or LVS of the logic. Only the LNA core is drawn, as the specification asks, so the other blocks are judged as schematics with estimated wire loads.
 
 ## Benches
 

@@ -297,3 +297,9 @@ In the CI run of 200559e the RC configuration failed row core_conversion_gain at
 The conversion deck that signoff wrote in that run at tt, run by hand (two threads), took 339 s with ngspice's Sparse solver and 142 s with KLU, and both gave 23.334248 dB (4.6e-8 dB apart). The core's RC netlist has about 5,400 elements against about 600 in the merged capacitance-only one, so the solver is a larger share of each step. On the whole chain with the merged core KLU saves only 10 % (top at tt, 6 min 55 s against 7 min 37 s, both 24.3065 dB).
 
 Fix: every deck of the chain (benches chain_gain, comparator_offset, comparator_climb and the model's transistor runs) uses KLU, and the bench allows each ngspice run 60 minutes, the bench's limit in the RC configuration. The noise and sparam benches keep Sparse. Alone, `signoff sim signoff/lna_core_rc.toml chain_gain --corner ss_hot` now takes 4 min 7 s (21.808 dB), and `signoff sim signoff/crossings.toml chain_gain --corner ff_wcs_hv_cold` 1 min 2 s (25.681 dB, as in CI).
+
+## The main command and the side configurations timed out in CI on a slower machine
+
+A `.ci/run` on a clean clone of 58bf2f9 with an empty HOME, on a machine that ran the top bench at tt alone in 11 min 6 s (7 min 37 s on the machine of the earlier CI runs), was stopped after 56 minutes. `make`'s top run at tt, started at the lower priority beside `make test`, had timed out at its 40 minutes, and the four conversions of the RC configuration had had about 4 CPU minutes each in 49 minutes, so they would have passed the bench's 60. The main configuration keeps all eight cores busy until its faults, and at nice 10 the runs beside it get about a tenth of a core each. The main configuration's runs took 1.5 to 2.5 times as long as in the CI run of e11063b (top 21 to 25 minutes, cal 18 to 30).
+
+Fix: `make` runs at the main configuration's priority, so its one run has a fair share of a core. The crossings and RC configurations keep the lower priority, so that they fill the cores that the main configuration's faults leave idle, and triple their time-outs (signoff's `patience`) for the wait. The command benches no longer set their own 30 or 60 minute limit on each ngspice run: signoff's time-out for the bench, with the configuration's patience, ends the command and the ngspice runs that it started, since signoff kills the command's process group.
