@@ -51,7 +51,7 @@ The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icar
 | Unknown outputs after reset, failed checks of the climb bench | rtl | 0, 0 | | | | 0, 0 | logic |
 | cal_ctrl after the kit's OpenROAD flow: setup slack (slow), hold slack (fast), violations | flow | 13.92 ns, 0.072 ns, 0 | | | | ≥ 0, ≥ 0, 0 | logic |
 
-The crossings configuration (C core) holds, at the ten crossings of the specification's ranges beyond the four corners: the chain's conversion gain at the best code, 22.30 dB (ss_bcs_lv_hot) to 25.68 dB; the LNA current, 1.843 to 2.077 mA a side; the mixer current, 0.969 to 1.052 mA; the lowest load peak at most 1.182 GHz and the highest at least 1.440 GHz (2.6 % above 1.404); the least detector step, 2.29 mV (ss_bcs_lv_hot at 35 mV); the detector ripple, at most 0.0003 mV. Over ten mismatch samples at ff, 1.32 V, 85 °C with worst-case passives the LNA currents lie from 1.938 to 2.159 mA and the mixer's from 1.001 to 1.091 mA, every sample within its row. At the crossing with the highest tuned detector level, ff, 1.32 V, −40 °C with worst-case passives, ten samples give a comparator offset sigma of 0.301 mV and decision sigmas of 0.196 and 0.191 mV, with the largest decisions 0.320 and 0.336 mV.
+The crossings configuration (C core) holds, at the ten crossings of the specification's ranges beyond the four corners: the chain's conversion gain at the best code, 22.30 dB (ss_bcs_lv_hot) to 25.68 dB; the LNA current, 1.843 to 2.077 mA a side; the mixer current, 0.969 to 1.052 mA; the lowest load peak at most 1.182 GHz and the highest at least 1.440 GHz (2.6 % above 1.404); the least detector step, 2.29 mV (ss_bcs_lv_hot at 35 mV); the detector ripple, at most 0.0003 mV. Over ten mismatch samples at ff, 1.32 V, 85 °C with worst-case passives the LNA currents lie from 1.938 to 2.159 mA and the mixer's from 1.001 to 1.091 mA, every sample within its row. At the other nine crossings, which `make crossings` ran after that run and rows lna_current_mismatch_crossings and mix_current_mismatch_crossings now hold, the samples miss (section Open items). At the crossing with the highest tuned detector level, ff, 1.32 V, −40 °C with worst-case passives, ten samples give a comparator offset sigma of 0.301 mV and decision sigmas of 0.196 and 0.191 mV, with the largest decisions 0.320 and 0.336 mV. The offset's sigma is larger at the hot crossings, up to 0.545 mV (row cmp_offset_lv_hot, pending).
 
 All figures come from one run: `.ci/run` on a clean clone of commit f254052 with an empty HOME, which ran `make` (the top bench at tt, 24.31 dB, 6.91 mA, as in the table) and `make test`, and ended in SIGNOFF PASS in all four configurations. The climbs of benches top and cal integrate by the trapezoidal rule at reltol 2e-4, every other transistor bench by Gear at reltol 1e-4 (see the whole-chain failure notes, section "CI time"); the chain's decks solve with KLU. Mismatch runs are made at tt and at the two crossings named above. Blank cells were not run. Every planted fault was caught in that run: the mixer replica slip by row iip3, the LNA replica slip by row lna_current, the logic slip by row rtl_bench, the bank stack short by LVS in signoff/lna_core.toml, and the source band drawn with one via by row core_nf_target in signoff/lna_core_rc.toml. The drawn core passes DRC and LVS in signoff/lna_core.toml (28,677 um²). The short benches at the crossings are also in `doc/crossings.md`.
 
@@ -135,16 +135,17 @@ By these spans the climbs of top and cal take more than half of the main configu
 
 ## Open items
 
-`signoff/pending`, which CI prints, is empty: every row of the specification is built and met. Open:
+`signoff/pending`, which CI prints, holds three of our own rows of the crossings configuration, added after the CI run above when `make crossings` ran the mismatch samples at every crossing: the LNA current falls to 1.686 mA in a sample at ss, 1.08 V, −40 °C with best-case passives (row 1.8 to 2.2 mA), a mixer sample reaches 1.113 mA at ff, 1.32 V, −40 °C with worst-case passives (0.9 to 1.1 mA), and the comparator's offset sigma is 0.545 mV at ff, 1.08 V, 85 °C with worst-case passives (0.33 mV), over the budget at six of the ten crossings. Their causes, as far as they are known, are in the bias notes and the whole-chain failure notes; no fix has been tried yet. With them the crossings configuration ends in SIGNOFF OPEN, which is not a sign-off. Every row of the specification is built and met. Also open:
 - CI takes 95 minutes on the machine of the run above, against the aim of 30 and the 35 allowed (section CPU time). Not yet tried: a cheaper row to catch the mixer fault, so that the faults do not run the model bench at four corners, and a shorter climb in benches top and cal.
 
 These margins are thin and hold today:
 - the LNA current over ten mismatch samples at ff, 1.32 V, 85 °C with worst-case passives (2.159 mA against 2.2 mA) and at ss, 1.08 V, −40 °C with best-case passives with no mismatch (1.843 mA against 1.8 mA),
-- the comparator's offset sigma at ff, 1.32 V, −40 °C with worst-case passives (0.301 mV against 0.33 mV),
 - the least stability factor on the capacitance-only extraction (1.0051, whose cause is in `doc/lna_core.md`),
 - the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV),
 - the top of the tuning range of the core alone at ss_hot (1.434 GHz, 2.2 % above 1.404 GHz),
 - the hold slack of cal_ctrl at the fast corner (0.072 ns, `doc/flow.md`).
+
+`doc/mismatch.md` (the cal bench over five mismatch samples from start codes 0 and 10) is from commit cce02bb, before the core was redrawn, the bias replicas were recentred and cal_ctrl's settling period changed, and was not run again since; the main configuration's mismatch rows (the model's calibration and the comparator over ten samples) were.
 
 Not covered: the calibration is not run at the crossings, only the short benches and the chain's conversion at the best code are. The climbs (benches top and cal) and the model's transistor runs simulate the capacitance-only extraction, so the wiring resistance reaches the calibration only through the RC configuration's rows. The routed cal_ctrl is judged by the flow's own reports, with no KLayout DRC or LVS of the logic. Only the LNA core is drawn, as the specification asks, so the other blocks are judged as schematics with estimated wire loads.
 

@@ -81,3 +81,9 @@ The input devices' part is no longer the replica's to mend. The merged extractio
 - **A larger fixed shift starved the PMOS units.** A 0.45 V shift put the copy at the right drain voltage at 1.32 V, but at 1.08 V the PMOS units were left 0.14 V and the LNA current fell to 1.755 mA at ff, 1.08 V, 85 °C.
 - **Shift generator with the wrong temperature slope.** A diode at high overdrive (1u at 2u or 4u) raised its Vgs when hot, so the shift shrank where it had to grow, and a weak-inversion diode (32u at 4u) moved too little between corners. XMsg at 4u, 0.5u is close to vg at every corner.
 - **Length mismatch of one large copy.** Splitting the old 8u copy into four 2u devices of the same area cut its sigma from 0.081 to 0.053 mA, which showed that the length draw, not the threshold, dominated.
+
+## Open: replica mismatch at the other crossings
+
+`make crossings` at f254052 ran the bias bench's ten mismatch samples at every crossing, not only at ff, 1.32 V, 85 °C with worst-case passives, where rows lna_current_mismatch and mix_current_mismatch hold them (1.938 to 2.159 mA and 1.001 to 1.091 mA). At four crossings a sample of the LNA current falls below 1.8 mA: 1.686 mA at ss, 1.08 V, −40 °C with best-case passives, 1.690 at ss, 1.08 V, −40 °C, 1.751 at ss, 1.08 V, 85 °C with best-case passives and 1.792 at ss, 1.32 V, −40 °C with best-case passives. The sample spread is 0.058 to 0.072 mA sigma at every crossing, and the nominal currents run from 1.843 to 2.077 mA, so a window of ±0.2 mA holds the spread only near its middle. The recentring for the fast, hot crossing moved the slow, cold ones down. One mixer sample reaches 1.113 mA at ff, 1.32 V, −40 °C with worst-case passives.
+
+Cause, as far as these runs show: a third of the LNA spread comes from the input devices of the merged extraction, whose fingers share one length draw (section Mismatch budget), and the replica follows the corners' spread of vg only as closely as its level shift does. Rows lna_current_mismatch_crossings and mix_current_mismatch_crossings of the crossings configuration now run the samples at the other nine crossings and stand in the pending list. No fix has been tried yet. Two candidates: a shift generator whose slope follows the slow, cold corners as well, and judging the input devices' share on the unmerged extraction (0.022 against 0.040 mA).

@@ -303,3 +303,7 @@ Fix: every deck of the chain (benches chain_gain, comparator_offset, comparator_
 A `.ci/run` on a clean clone of 58bf2f9 with an empty HOME, on a machine that ran the top bench at tt alone in 11 min 6 s (7 min 37 s on the machine of the earlier CI runs), was stopped after 56 minutes. `make`'s top run at tt, started at the lower priority beside `make test`, had timed out at its 40 minutes, and the four conversions of the RC configuration had had about 4 CPU minutes each in 49 minutes, so they would have passed the bench's 60. The main configuration keeps all eight cores busy until its faults, and at nice 10 the runs beside it get about a tenth of a core each. The main configuration's runs took 1.5 to 2.5 times as long as in the CI run of e11063b (top 21 to 25 minutes, cal 18 to 30).
 
 Fix: `make` runs at the main configuration's priority, so its one run has a fair share of a core. The crossings and RC configurations keep the lower priority, so that they fill the cores that the main configuration's faults leave idle, and triple their time-outs (signoff's `patience`) for the wait. The command benches no longer set their own 30 or 60 minute limit on each ngspice run: signoff's time-out for the bench, with the configuration's patience, ends the command and the ngspice runs that it started, since signoff kills the command's process group.
+
+## Open: the comparator's offset at the hot crossings
+
+`make crossings` at f254052 ran the comparator_offset bench's ten samples at every crossing. Row cmp_offset holds them at ff, 1.32 V, −40 °C with worst-case passives, which was taken as the worst because its tuned detector level is the highest (0.82 to 0.90 V). There the sigma is 0.301 mV. The hot crossings are worse: 0.545 mV at ff, 1.08 V, 85 °C with worst-case passives, 0.524 at ff, 1.08 V, 85 °C, 0.453 at ff, 1.32 V, 85 °C with worst-case passives, and 0.375 and 0.335 at the slow, hot crossings with best-case passives, with 0.336 at ss, 1.08 V, −40 °C. The other four cold crossings give 0.185 to 0.301 mV. So six of the ten crossings exceed the budget of 0.33 mV. The level is not what sets the offset: at the hot crossings the tuned levels lie from 0.26 to 0.72 V. The cause is not yet known. Leakage of the storage switches when hot, which the storage capacitors hold for a whole code period, is the first thing to test. Row cmp_offset_lv_hot now runs the worst crossing in CI and stands in the pending list. The others are in the crossings report. The climb's own decisions (bench comparator_climb) were not run at these crossings.
