@@ -111,6 +111,8 @@ The main configuration keeps the merged capacitance-only netlist because its cli
 
 CI runs far longer than its 30-minute aim and the 35 minutes that the redrawn core's work allowed; this is an open item. That machine is slower than the one of the earlier CI runs: the top bench at tt alone took 11 min 6 s there against 7 min 37 s, and under full load the main configuration's CPU time was 2.4 times that of the CI run of 200559e (269 CPU minutes, 42.9 minutes in all) for the same benches. In the main configuration the faults take 23 minutes after the rows, on two cores: the mixer fault runs the model bench again at the four corners, two at a time, and at tt that includes the transistors' two-tone.
 
+The three rows added to the crossings configuration after that run (section Open items) add 90 operating points of the bias bench and ten samples of the comparator_offset bench. With them, `signoff run signoff/crossings.toml` alone on the same machine, with one other ngspice run beside it, took 17.9 minutes and ended in SIGNOFF OPEN.
+
 Each bench's time below is the span of its run folder's files in that run, with one ngspice thread a run and up to eight runs of a configuration at once, so the runs beside the main configuration mostly waited:
 
 | Configuration | Bench | Runs | Time a run |
