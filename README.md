@@ -96,7 +96,7 @@ Other targets: `make build` makes everything that the configurations read, `make
 | signoff/lna_core.toml | analog | Magic's resistance and capacitance extraction | DRC, LVS and extraction of the drawn core, one row on the core alone, a planted layout fault |
 | signoff/crossings.toml | models | as the main configuration | the short benches at the ten crossings of the specification's ranges beyond its four corners, the bias currents and the comparator over ten samples at their worst crossings |
 
-The main configuration keeps the merged capacitance-only netlist because its climbs are too slow on the RC netlist. The top bench's deck at tt from the CI run of f254052, run by hand on each netlist side by side (one ngspice thread each, the rest of the machine idle at first), took 824 CPU seconds on the C netlist (24.31 dB, code 7, 6.91 mA, as in CI) and 4459 on the RC netlist (23.53 dB, code 6, 6.86 mA), 5.4 times as long. On the RC netlist the AC sweep of bench chain_gain picks code 7 and converts at 23.33 dB, so the climb's code 6, chosen with the mixer and LO on, lost nothing. Its noise, S11 and gain rows therefore see no wiring resistance, and the core's own figures with resistance are the rows of signoff/lna_core_rc.toml.
+The main configuration keeps the merged capacitance-only netlist because its climbs are too slow on the RC netlist. The top bench's deck at tt from the CI run of f254052, run by hand on each netlist side by side (one ngspice thread each, the rest of the machine idle at first), took 824 CPU seconds on the C netlist (24.31 dB, code 7, 6.91 mA, as in CI) and 4459 on the RC netlist (23.53 dB, code 6, 6.86 mA), 5.4 times as long. On the RC netlist the AC sweep of bench chain_gain picks code 7 and converts at 23.33 dB, so the climb's code 6 converts 0.2 dB above the sweep's choice. Its noise, S11 and gain rows therefore see no wiring resistance, and the core's own figures with resistance are the rows of signoff/lna_core_rc.toml.
 
 ## CPU time
 
