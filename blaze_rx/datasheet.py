@@ -100,15 +100,15 @@ def table(values, rc_values):
     """The table of ROWS from the main run's values, then RC_ROWS from the RC configuration's."""
     lines = ["| Parameter | Minimum | Typical (tt) | Maximum | Unit | Specification | Corners | From |",
              "|---|---|---|---|---|---|---|---|"]
-    for row, parameter, unit, source, limit in (*ROWS, *RC_ROWS):
-        values = rc_values if source == RC else values
-        if row not in values:
-            raise MeasureError(f"row {row} has no value in the run")
-        low_typical, high_typical, least, greatest, corners = summary(values[row])
-        typical = number(low_typical) if low_typical == high_typical else f"{number(low_typical)} to {number(high_typical)}"
-        where = WHERE.get(row, ", ".join(corner for corner in CORNERS if corner in corners))
-        lines.append(f"| {parameter} | {number(least)} | {typical} | {number(greatest)} | {unit} | {limit} | {where} | "
-                     f"{source} |")
+    for rows, run in ((ROWS, values), (RC_ROWS, rc_values)):
+        for row, parameter, unit, source, limit in rows:
+            if row not in run:
+                raise MeasureError(f"row {row} has no value in the run")
+            low_typical, high_typical, least, greatest, corners = summary(run[row])
+            typical = number(low_typical) if low_typical == high_typical else f"{number(low_typical)} to {number(high_typical)}"
+            where = WHERE.get(row, ", ".join(corner for corner in CORNERS if corner in corners))
+            lines.append(f"| {parameter} | {number(least)} | {typical} | {number(greatest)} | {unit} | {limit} | {where} | "
+                         f"{source} |")
     return "\n".join(lines)
 
 
