@@ -72,7 +72,7 @@ A climb takes at most 18 code periods, 54 clock cycles or 2.7 µs from the start
 
 The table was printed by `python -m blaze_rx.datasheet build/signoff/blaze_rx/spec/values.csv build/signoff/lna_core_rc/spec/values.csv` from the run named below, to three significant figures; the least stability factor mu is 1.0051 to 1.0059 on the capacitance-only extraction and 1.0097 to 1.0106 on the RC extraction to five. The main configuration's transistor figures simulate Magic's capacitance-only extraction of the LNA core with each device's fingers merged. The last five rows come from the configuration that simulates Magic's resistance and capacitance extraction of the core with the fingers as drawn (the core's noise figure, LNA gain, S11, stability and the chain's conversion gain at the best code found by an AC sweep, without a climb). In both the bias, mixer, detector and comparator are schematics with estimated wire loads, so signoff labels every such row "met on the schematic". Model figures come from the Verilog-A model (model/blaze_rx.va), whose parameters the model bench takes from block simulations at the same corner. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, worst-case passives), ss_hot (1.08 V, 85 °C, worst-case passives) and ff_cold (1.32 V, −40 °C, best-case passives). The crossings of the ranges beyond these four are in the crossings report.
 
-The run is `.ci/run` (`make`, then `make test` with `signoff run` on each configuration) on a clean clone of commit f254052 with an empty HOME, which ended in SIGNOFF PASS in all four configurations with every planted fault caught.
+The run is `.ci/run` (`make` beside `make test`, which runs `signoff run` on each configuration) on a clean clone of commit f254052 with an empty HOME, which ended in SIGNOFF PASS in all four configurations with every planted fault caught.
 
 ## Curves
 
