@@ -3,77 +3,63 @@
 * REFERENCE
 * Long devices: at l=1u the copies' spread of Vds moved their currents by up to 8 %.
 XMref iref iref vss vss sg13_lv_nmos w=4u l=4u ng=2            ; 20 uA
-XMsrc pgate iref vss vss sg13_lv_nmos w=4u l=4u ng=2           ; 20 uA into the PMOS diode
-XMpd pgate pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8          ; PMOS diode, 20 uA, wide so the copies stay saturated at 0.23 V
+XMsrc xsrc iref vss vss sg13_lv_nmos w=4u l=4u ng=2            ; 20 uA into the PMOS diode
+XMsrcc pgate vcas xsrc vss sg13_lv_nmos w=16u l=0.5u ng=4      ; cascode, holds XMsrc at XMref's Vds
+XMpd pgate pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8          ; PMOS diode, 20 uA
+* XMsrc alone sat at the diode's gate voltage, 0.51 V at ss, 1.08 V, -40 C and 0.88 V at ff, 1.32 V, 85 C,
+* and its output conductance moved every PMOS copy by 6 % over the crossings. The cascode gate is one XMref
+* Vgs plus one cascode Vgs, so XMsrc's drain follows XMref's. At 1.08 V and slow devices the cascode runs out
+* of room and XMsrc sits at 0.49 V against XMref's 0.58 V. XMpcas hangs from pgate, so with pgate at vdd the
+* reference has a second, dead state. XMst pulls vcas up out of it.
+XMpcas vcas pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8         ; one unit, 20 uA
+XMcg vcas vcas xcas vss sg13_lv_nmos w=16u l=0.5u ng=4         ; as XMsrcc
+XMcb xcas xcas vss vss sg13_lv_nmos w=4u l=4u ng=2             ; as XMref
+XMst vcas vss vdd vdd sg13_lv_pmos w=0.15u l=10u               ; start-up, well under 1 uA
 
 * LNA GATE REPLICA
-* A 1/5 copy of one input device under a 1/5 copy of its cascode, gate at vdd, so the copy sits at the input
-* device's own drain voltage. The copy is 16 separate one-finger devices because the kit draws each device's
-* length error once, whatever its width, and 16 draws average it down. The gate is taken below the copy's drain
-* by Rsh, whose current follows vdd - vg, so the drain stays between the cascode copy's saturation (near
-* vdd - Vth) and the PMOS copies' (0.16 V below vdd at 1.08 V slow cold, the least) at every corner.
-XMplna1 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8   ; 21.25 units of 20 uA, 425 uA in
-XMplna2 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna3 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna4 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna5 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna6 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna7 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna8 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna9 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna10 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna11 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna12 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna13 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna14 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna15 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna16 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna17 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna18 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna19 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna20 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna21 d_lna pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMplna22 d_lna pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2    ; quarter unit, recentres the spread
-XMclna d_lna vdd xr_lna vss sg13_lv_nmos w=16u l=0.13u ng=8   ; 1/5 of the cascode
-XMrlna1 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1   ; one input finger each, 16 for 1/5
-XMrlna2 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna3 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna4 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna5 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna6 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna7 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna8 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna9 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna10 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna11 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna12 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna13 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna14 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna15 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMrlna16 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRdlna sr_lna vss vss rppd w=16u l=0.6u                          ; 12 ohm, five times the source coil's 2.45 ohm
-XRsh d_lna vg_lna vss rppd w=0.5u l=20u                         ; 10 k, 0.33 V shift at tt
-XMsh vg_lna shift_g vss vss sg13_lv_nmos w=4u l=0.5u ng=2       ; 1:1 with XMsg
-XRsg vdd shift_g vss rppd w=0.5u l=50u                          ; 26 k, about 30 uA at tt
-XMsg shift_g shift_g vss vss sg13_lv_nmos w=4u l=0.5u ng=2      ; Vgs 0.1 to 0.17 V below vg, moving with it
+* A 2/5 copy of one input device under a 2/5 copy of its cascode, gate at vdd, so the copy sits at the input
+* device's own drain voltage. The copy is 16 separate two-finger devices because the kit draws each device's
+* length error once, whatever its width, and 16 draws average it down. The copy is twice the size it was at
+* 1/5 to halve the variance of its threshold.
+* The PMOS copies are one device: their own mismatch moves the LNA current by 0.002 mA (one sigma), against
+* 0.023 mA for the replica, so separate instances buy nothing.
+XMplna d_lna pgate vdd vdd sg13_lv_pmos w=1328u l=2u ng=332    ; 41.5 units of 20 uA, 830 uA
+XMclna d_lna vdd xr_lna vss sg13_lv_nmos w=32u l=0.13u ng=16   ; 2/5 of the cascode
+XMrlna1 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2   ; two input fingers each, 16 for 2/5
+XMrlna2 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna3 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna4 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna5 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna6 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna7 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna8 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna9 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna10 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna11 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna12 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna13 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna14 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna15 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrlna16 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
+XRdlna sr_lna vss vss rppd w=32u l=0.6u                          ; 6 ohm, 2.5 times the source coil's 2.45 ohm
+
+* LEVEL SHIFT
+* The gate is taken from the copy's drain through Rsh. Its current is a 1:1 copy of the current in Rsg, which
+* sits between a PMOS diode (a mirror unit) and an NMOS diode of the input device's length. So the copy's
+* drain sits one PMOS Vsg below vdd, plus vg less XMsg's Vgs, which track each other over process and
+* temperature. The PMOS copies then keep 0.26 to 0.42 V and the cascode copy 0.28 to 0.43 V at every crossing.
+XRsh d_lna vg_lna vss rppd w=0.5u l=40u                         ; 20 k, 0.1 to 0.5 V
+XMsh vg_lna shift_g vss vss sg13_lv_nmos w=4u l=0.13u ng=2      ; 1:1 with XMsg
+XMpsg shift_p shift_p vdd vdd sg13_lv_pmos w=32u l=2u ng=8      ; as a PMOS unit
+XRsg shift_p shift_g vss rppd w=0.5u l=40u                      ; 20 k, same as Rsh, 5 to 22 uA
+XMsg shift_g shift_g vss vss sg13_lv_nmos w=4u l=0.13u ng=2     ; 1.3 to 5.6 uA/um; wider lost the tracking
 XCvg_lna vg_lna vss cap_cmim w=20u l=20u                         ; 0.6 pF, filters the replica's noise
 
 * MIXER GATE REPLICA
 * 230 uA into a 1/4 copy of a transconductor device with four times its degeneration, 1.0 mA a side at the
 * centre of the spread. The copy is four devices for four draws of length. A switch copy at the quad's current
 * density cascodes it, so it sits at the transconductor's own drain voltage.
-XMpmix1 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8   ; 11.5 units, 230 uA
-XMpmix2 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMpmix3 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMpmix4 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMpmix5 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMpmix6 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMpmix7 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMpmix8 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMpmix9 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMpmix10 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMpmix11 vg_mix pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-XMpmix12 vg_mix pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=4   ; half unit
+XMpmix vg_mix pgate vdd vdd sg13_lv_pmos w=368u l=2u ng=92   ; 11.5 units, 230 uA, one device as for the LNA
 XMcmix vg_mix vb_lo xr_mix vss sg13_lv_nmos w=30u l=0.13u ng=12 ; 230 uA in 30 um, as 300 uA in a 40 um switch
 XMrmixa xr_mix vg_mix mix_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; half a transconductor finger each, 1/4 in all
 XMrmixb xr_mix vg_mix mix_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1

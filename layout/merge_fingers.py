@@ -5,6 +5,11 @@ then run about five times slower than on the schematic. Fingers that share model
 length and the pair of diffusion nets become one instance with their total width, their finger count as ng,
 and the drain and source areas and perimeters summed on each net. Every other line, parasitic capacitors
 included, is copied unchanged.
+
+Where the schematic draws such a device as several instances (the two halves of each input and cascode side),
+the fingers are dealt out to that many instances with the schematic's finger counts, in netlist order. The kit
+draws one length error per instance whatever its width, so one instance for both halves would double the
+variance of that error against the drawn layout.
 """
 
 import re
@@ -44,7 +49,54 @@ def parse_device(line):
     return name, drain, gate, source, bulk, model, parameters
 
 
-def merge(lines):
+def schematic_groups(lines, cell):
+    """Finger counts of the schematic's instances, by model, diffusion pair, gate, bulk, finger width and length."""
+    counts, inside = {}, False
+    for line in lines:
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not (inside and words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS_MODELS):
+            continue
+        name, drain, gate, source, bulk, model, parameters = parse_device(" ".join(words))
+        fingers = round(value(parameters.get("ng", "1")))
+        if fingers < 1 or "m" in parameters:
+            raise NetlistError(f"{name}: expected ng of at least 1 and no m in the schematic")
+        width = value(parameters["w"]) / fingers
+        key = (model, tuple(sorted((drain, source))), gate, bulk, f"{width:.4g}", f"{value(parameters['l']):.4g}")
+        counts.setdefault(key, []).append(fingers)
+    return counts
+
+
+def device_line(name, key, fingers):
+    model, (first, second), gate, bulk, width, length, pre_layout = key
+    area = {first: 0.0, second: 0.0}
+    perimeter = {first: 0.0, second: 0.0}
+    given = set()
+    for drain, source, parameters in fingers:
+        for net, area_key, perimeter_key in ((drain, "ad", "pd"), (source, "as", "ps")):
+            value_given = value(parameters.get(area_key, "0"))
+            area[net] += value_given
+            perimeter[net] += value(parameters.get(perimeter_key, "0"))
+            given.add(value_given > 0)
+    if first != second and len(given) > 1:
+        raise NetlistError(f"fingers between {first} and {second} mix given and missing junction areas")
+    total = value(width) * len(fingers)
+    line = f"{name} {first} {gate} {second} {bulk} {model} w={total:.6g} l={length} ng={len(fingers)}"
+    if True in given:
+        line += (f" ad={area[first]:.6g} pd={perimeter[first]:.6g}"
+                 f" as={area[second]:.6g} ps={perimeter[second]:.6g}")
+    return line + f" pre_layout={pre_layout}"
+
+
+def merge(lines, schematic=None):
+    schematic = schematic or {}
     groups, order, others = {}, [], []
     for line in lines:
         words = line.split()
@@ -57,29 +109,24 @@ def merge(lines):
         pair = tuple(sorted((drain, source)))
         key = (model, pair, gate, bulk, parameters["w"], parameters["l"], parameters.get("pre_layout", "1"))
         if key not in groups:
-            groups[key] = {"fingers": 0, "area": {net: 0.0 for net in pair}, "perimeter": {net: 0.0 for net in pair},
-                           "given": set()}
+            groups[key] = {"fingers": []}
             order.append(key)
-        group = groups[key]
-        group["fingers"] += 1
-        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            given = value(parameters.get(area, "0"))
-            group["area"][net] += given
-            group["perimeter"][net] += value(parameters.get(perimeter, "0"))
-            group["given"].add(given > 0)
+        groups[key]["fingers"].append((drain, source, parameters))
 
     merged = []
-    for index, key in enumerate(order):
+    for key in order:
         model, (first, second), gate, bulk, width, length, pre_layout = key
-        group = groups[key]
-        if first != second and len(group["given"]) > 1:
-            raise NetlistError(f"fingers between {first} and {second} mix given and missing junction areas")
-        total = value(width) * group["fingers"]
-        line = f"Xmerged{index} {first} {gate} {second} {bulk} {model} w={total:.6g} l={length} ng={group['fingers']}"
-        if True in group["given"]:
-            line += (f" ad={group['area'][first]:.6g} pd={group['perimeter'][first]:.6g}"
-                     f" as={group['area'][second]:.6g} ps={group['perimeter'][second]:.6g}")
-        merged.append(line + f" pre_layout={pre_layout}")
+        fingers = groups[key]["fingers"]
+        counts = schematic.get((model, (first, second), gate, bulk, f"{value(width):.4g}", f"{value(length):.4g}"))
+        if not counts or len(counts) == 1:
+            counts = [len(fingers)]
+        elif sum(counts) != len(fingers):
+            raise NetlistError(f"{len(fingers)} fingers between {first} and {second} against {sum(counts)} in the schematic")
+        start = 0
+        for count in counts:
+            instance = device_line(f"Xmerged{len(merged)}", key, fingers[start:start + count])
+            merged.append(instance)
+            start += count
 
     end = next((i for i, line in enumerate(others) if line.lower().startswith(".ends")), None)
     if end is None:
@@ -87,16 +134,21 @@ def merge(lines):
     return others[:end] + merged + others[end:]
 
 
-def main(source, target):
+def main(source, target, schematic=None):
     lines = Path(source).read_text().splitlines()
     if any(line.startswith("+") for line in lines):
         raise NetlistError("continuation lines are not read")
-    Path(target).write_text("\n".join(merge(lines)) + "\n")
+    cell = next((line.split()[1] for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1), None)
+    if cell is None:
+        raise NetlistError("no .subckt line")
+    schematic = Path(schematic) if schematic else Path(__file__).resolve().parent.parent / "ip" / f"{cell}.spice"
+    groups = schematic_groups(schematic.read_text().splitlines(), cell)
+    Path(target).write_text("\n".join(merge(lines, groups)) + "\n")
 
 
 if __name__ == "__main__":
     try:
         main(*sys.argv[1:])
-    except (NetlistError, TypeError) as error:
+    except (NetlistError, TypeError, OSError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         sys.exit(1)

@@ -59,3 +59,61 @@ def test_mixed_given_and_missing_areas_fail():
         ".ends core"]
     with pytest.raises(NetlistError):
         merge_fingers.merge(lines)
+
+
+SCHEMATIC = [
+    ".subckt core d g s vss",
+    "XMa d g s vss sg13_lv_nmos w=4u l=0.13u ng=2   ; first half",
+    "XMb d g s vss sg13_lv_nmos w=2u l=0.13u ng=1",
+    "XMc d g d vss sg13_lv_nmos w=2u l=0.13u ng=1",
+    ".ends core",
+    ".subckt other d g s vss",
+    "XMd d g s vss sg13_lv_nmos w=2u l=0.13u ng=1",
+    ".ends other"]
+
+
+def test_fingers_keep_the_schematic_instances_in_netlist_order():
+    lines = HEAD + [
+        "X1 d g s vss sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=2u l=0.13u",
+        "X2 s g d vss sg13_lv_nmos ad=0.3p pd=3u as=0.4p ps=4u w=2u l=0.13u",
+        "X3 d g s vss sg13_lv_nmos ad=0.5p pd=5u as=0.6p ps=6u w=2u l=0.13u",
+        "X4 d g s vss sg13_lv_nmos ad=0.5p pd=5u as=0.6p ps=6u w=2u l=0.5u",
+        ".ends core"]
+    groups = merge_fingers.schematic_groups(SCHEMATIC, "core")
+    assert sorted(groups[("sg13_lv_nmos", ("d", "s"), "g", "vss", "2e-06", "1.3e-07")]) == [1, 2]
+    first, second, long = devices(merge_fingers.merge(lines, groups))
+    assert [first[8], second[8], long[8]] == ["ng=2", "ng=1", "ng=1"]
+    values = dict(word.split("=") for word in first[6:])
+    assert float(values["w"]) == pytest.approx(4e-6)
+    # X1's drain and X2's source sit on d
+    assert float(values["ad"]) == pytest.approx(0.5e-12)
+    assert float(values["as"]) == pytest.approx(0.5e-12)
+    values = dict(word.split("=") for word in second[6:])
+    assert float(values["w"]) == pytest.approx(2e-6)
+    assert float(values["ad"]) == pytest.approx(0.5e-12)
+    assert float(values["ps"]) == pytest.approx(6e-6)
+
+
+def test_finger_counts_that_differ_from_the_schematic_fail():
+    lines = HEAD + [
+        "X1 d g s vss sg13_lv_nmos w=2u l=0.13u",
+        "X2 d g s vss sg13_lv_nmos w=2u l=0.13u",
+        ".ends core"]
+    with pytest.raises(NetlistError):
+        merge_fingers.merge(lines, merge_fingers.schematic_groups(SCHEMATIC, "core"))
+
+
+def test_the_schematic_is_read_from_its_own_cell_only(tmp_path):
+    extracted = tmp_path / "core.spice"
+    extracted.write_text("\n".join(HEAD + [
+        "X1 d g s vss sg13_lv_nmos w=2u l=0.13u",
+        "X2 d g s vss sg13_lv_nmos w=2u l=0.13u",
+        "X3 d g s vss sg13_lv_nmos w=2u l=0.13u",
+        ".ends core"]) + "\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text("\n".join(SCHEMATIC) + "\n")
+    target = tmp_path / "merged.spice"
+    merge_fingers.main(extracted, target, schematic)
+    assert [device[8] for device in devices(target.read_text().splitlines())] == ["ng=2", "ng=1"]
+    with pytest.raises(OSError):
+        merge_fingers.main(extracted, target, tmp_path / "missing.spice")
