@@ -69,7 +69,7 @@ From a cold start vg_lna settles more slowly than before, because Rsh is twice a
 
 Both slips are drawn on the new copies and were checked on a scratch clone of commit c55ab9c with the patch applied (`make build`, then `signoff sim signoff/blaze_rx.toml bias_current --corner tt`):
 - lna_replica_half_width draws the 16 LNA copies at 2u (fingers of 1u). It gives 4.08 mA a side at tt, which row lna_current catches.
-- mixer_replica_whole_device draws the four mixer copy devices at 6u, a whole transconductor device in all. It gives 0.36 mA a side at tt. The model bench at tt with the patch gave an IIP3 of −22.4 dBm, which row iip3 catches, on the bias before this change. The mixer copy itself is unchanged, and the model bench was not run again.
+- mixer_replica_whole_device draws the four mixer copy devices at 6u, a whole transconductor device in all. It gives 0.36 mA a side at tt. The model bench at tt with the patch (`signoff sim signoff/blaze_rx.toml model --corner tt -j 2`, on the same scratch clone at fe7fd8c) gives an IIP3 of −22.38 dBm, which row iip3 catches (at least −20 dBm).
 
 ## Mismatch budget
 
