@@ -65,11 +65,15 @@ The commands were `signoff sim signoff/blaze_rx.toml chain_gain --corner tt,ss_h
 
 From a cold start vg_lna settles more slowly than before, because Rsh is twice as large and it charges the core's gate network. In the start-up transient of section Reference it is at 0.39 V after 1 us against 0.49 V, and within 4 mV of the old value after 5 us. The chain_gain bench starts its transient from the operating point, so this does not show in it.
 
+## Start-up
+
+Bench bias_startup ramps the supply and the reference from zero in 1 us, with every node starting at 0 V, and reads the currents 40 us later. The gate bias charges the bench's 100 pF blocking capacitors through the core's 21 k gate resistors (2.1 us), so at 10 us the LNA still drew only 1.40 mA at ss_cold while vg_lna had settled. Rows lna_current_startup and mix_current_startup hold the same windows as lna_current and mix_current at every corner and crossing. From `signoff sim signoff/blaze_rx.toml bias_startup --corner tt,ss_cold,ss_hot,ff_cold -j 3` and the same bench in signoff/crossings.toml at its ten crossings, after 58d5df3 (schematic bias and mixer, merged extraction of the core), the LNA current a side is 1.990 to 2.040 mA and the mixer current 0.960 to 1.012 mA, within 0.1 uA of the bias_current bench's operating point (section Currents) at every corner and crossing. With XMst taken out of a scratch copy of the deck at tt the bias still started (2.026 mA), so this ramp does not reach the dead state, and the start-up device is kept for slower or interrupted ramps.
+
 ## Planted faults
 
 Both slips are drawn on the new copies and were checked on a scratch clone of commit c55ab9c with the patch applied (`make build`, then `signoff sim signoff/blaze_rx.toml bias_current --corner tt`):
 - lna_replica_half_width draws the 16 LNA copies at 2u (fingers of 1u). It gives 4.08 mA a side at tt, which row lna_current catches.
-- mixer_replica_whole_device draws the four mixer copy devices at 6u, a whole transconductor device in all. It gives 0.36 mA a side at tt. The model bench at tt with the patch (`signoff sim signoff/blaze_rx.toml model --corner tt -j 2`, on the same scratch clone at fe7fd8c) gives an IIP3 of −22.38 dBm, which row iip3 catches (at least −20 dBm).
+- mixer_replica_whole_device draws the four mixer copy devices at 6u, a whole transconductor device in all. It gives 0.36 mA a side at tt. The model bench at tt with the patch (`signoff sim signoff/blaze_rx.toml model --corner tt -j 2`, on the same scratch clone at fe7fd8c) gives an IIP3 of −22.38 dBm. At ss_cold, where the model's IIP3 is lowest, the same patch on this bias gives −23.15 dBm (`signoff sim signoff/blaze_rx.toml model --corner ss_cold --samples 0 -j 1` on a scratch copy of the working tree after 58d5df3), and the fault entry names row iip3_lowest, which holds that corner alone (at least −20 dBm), so that the fault costs one model run instead of four.
 
 ## Mismatch budget
 
