@@ -10,7 +10,7 @@ XMpb ib ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2                    ; 20 uA diod
 XMt1 t1 ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2                    ; stage 1 tail, 20 uA
 XMt2 t2 ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2                    ; stage 2 tail, 20 uA
 XMtr vr ib vdd vdd sg13_lv_pmos w=1u l=0.5u                         ; 5 uA into the reset level resistor
-XRvr vr vss vss rppd w=0.5u l=58u                                    ; 0.15 V: a diode gave 0.4 V at ss_cold and left the stage-2 tail in triode
+XRvr vr vss vss rppd w=0.5u l=116u                                   ; 0.3 V: at 0.15 V the stage-2 pair was in triode at ff, 1.08 V, 85 C
 
 * PHASES
 * Cross-coupled NORs give non-overlapping phases, so the holds are never joined through the switches.
@@ -83,10 +83,10 @@ XPln ln cal_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 XMlt tail latch vss vss sg13_lv_nmos w=2u l=0.13u
 XMlp dp lp tail vss sg13_lv_nmos w=8u l=0.5u ng=2                   ; latch offset 5 to 10 mV, divided by the preamp gain of about 40
 XMln dn ln tail vss sg13_lv_nmos w=8u l=0.5u ng=2
-XMcnl outl outr dp vss sg13_lv_nmos w=4u l=1u                       ; long cross-coupled pairs: at l=0.13u they set a 13 mV latch offset
-XMcnr outr outl dn vss sg13_lv_nmos w=4u l=1u
-XMcpl outl outr vdd vdd sg13_lv_pmos w=4u l=1u
-XMcpr outr outl vdd vdd sg13_lv_pmos w=4u l=1u
+XMcnl outl outr dp vss sg13_lv_nmos w=16u l=1u ng=4                ; long, wide cross-coupled pairs: they set most of the latch offset
+XMcnr outr outl dn vss sg13_lv_nmos w=16u l=1u ng=4
+XMcpl outl outr vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+XMcpr outr outl vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 XMrl outl latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMrr outr latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMrdl dp latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u
