@@ -115,7 +115,7 @@ Fix: the reference period tracks both holds (rtl/cal_ctrl.sv), so the first offs
 | cal from start code 0 | `signoff sim signoff/blaze_rx.toml cal --corner tt --at start_code=0` | code 7, best 7, gap 0 dB |
 | cal from start code 15 | `signoff sim signoff/blaze_rx.toml cal --corner tt --at start_code=15` | code 7, best 7, gap 0 dB |
 | comparator_climb, no mismatch | `signoff sim signoff/blaze_rx.toml comparator_climb --corner tt` | first decision 0.16 mV, second −0.08 mV |
-| comparator_climb, 10 samples | `signoff sim signoff/blaze_rx.toml comparator_climb --corner tt --samples 10` | first decision mean 0.08 mV, sigma 0.17 mV, largest magnitude 0.38 mV; second mean −0.02 mV, sigma 0.17 mV, largest magnitude 0.32 mV |
+| comparator_climb | `signoff sim signoff/blaze_rx.toml comparator_climb --corner tt --samples 10` | first decision mean 0.08 mV, sigma 0.17 mV, largest magnitude 0.38 mV; second mean −0.02 mV, sigma 0.17 mV, largest magnitude 0.32 mV |
 
 signoff has no statistic for the mean of a figure (its "mean" is the yield of a 0/1 figure), so rows cmp_climb_first_bias and cmp_climb_second_bias bound the magnitude in every sample at 1 mV, which bounds the mean too.
 
@@ -304,6 +304,56 @@ A `.ci/run` on a clean clone of 58bf2f9 with an empty HOME, on a machine that ra
 
 Fix: `make` runs at the main configuration's priority, so its one run has a fair share of a core. The crossings and RC configurations keep the lower priority, so that they fill the cores that the main configuration's faults leave idle, and triple their time-outs (signoff's `patience`) for the wait. The command benches no longer set their own 30 or 60 minute limit on each ngspice run: signoff's time-out for the bench, with the configuration's patience, ends the command and the ngspice runs that it started, since signoff kills the command's process group.
 
-## Open: the comparator's offset at the hot crossings
+## Comparator offset at the hot crossings: the latch's offset over a preamp gain that fell
 
-`make crossings` at f254052 ran the comparator_offset bench's ten samples at every crossing. Row cmp_offset holds them at ff, 1.32 V, −40 °C with worst-case passives, which was taken as the worst because its tuned detector level is the highest (0.82 to 0.90 V). There the sigma is 0.301 mV. The hot crossings are worse: 0.545 mV at ff, 1.08 V, 85 °C with worst-case passives, 0.524 at ff, 1.08 V, 85 °C, 0.453 at ff, 1.32 V, 85 °C with worst-case passives, and 0.375 and 0.335 at the slow, hot crossings with best-case passives, with 0.336 at ss, 1.08 V, −40 °C. The other four cold crossings give 0.185 to 0.301 mV. So six of the ten crossings exceed the budget of 0.33 mV. The level is not what sets the offset: at the hot crossings the tuned levels lie from 0.26 to 0.72 V. The cause is not yet known. Leakage of the storage switches when hot, which the storage capacitors hold for a whole code period, is the first thing to test. Row cmp_offset_lv_hot now runs the worst crossing in CI and stands in the pending list. The others are in the crossings report. The climb's own decisions (bench comparator_climb) were not run at these crossings.
+`make crossings` at f254052 ran the comparator_offset bench's ten samples at every crossing. Row cmp_offset holds them at ff, 1.32 V, −40 °C with worst-case passives, taken as the worst because its tuned detector level is the highest (0.82 to 0.90 V), and gave 0.301 mV. The hot crossings were worse: 0.545 mV at ff, 1.08 V, 85 °C with worst-case passives, 0.524 at ff, 1.08 V, 85 °C, 0.453 at ff, 1.32 V, 85 °C with worst-case passives, 0.375 and 0.335 at the slow, hot crossings with best-case passives, and 0.336 at ss, 1.08 V, −40 °C. Six of the ten crossings exceeded the budget of 0.33 mV. The worst crossing, run again at af33f1b (`signoff sim signoff/crossings.toml comparator_offset --corner ff_wcs_lv_hot --samples 10 -j 3`, schematic comparator and detector, C core), gave the same 0.545 mV, with samples from −1.129 to 0.293 mV at levels of 0.442 to 0.502 V.
+
+Leakage of the holds and storage switches over a code period, the first suspect, is not the cause. We ran the offset decks that signoff wrote in that run by hand, in scratch copies:
+- Read at 334.5 ns, just before the strobe, with diff at 0 and at 1 mV, the latch inputs give the preamp's gain from the holds and the offset that the holds and the storage leave. The gain was only 15.7 to 19.3, against about 40 at tt. The offset left before the latch had a sigma of 0.036 mV, of which the holds' own share (droop, charge and leakage) was 0.026 mV.
+- With the mismatch of the latch, its buffers and the set-reset latch switched off (`mm_ok=0`) the offset's sigma fell to 0.050 mV.
+
+So the StrongARM latch's own offset, about 9 mV, passed through a gain of 17. At this crossing the stage-2 pair sat in triode. Its gates rest at vr (0.18 V with worst-case passives), the pair's Vsg at 10 uA is only 0.40 V when fast and hot, and the 50 k loads put its drains at 0.54 V, which left 0.09 V across the pair (sample 1 at 334 ns). Stage 1, with its gates at the hold level, had 0.33 V. The gain of sample 1 against the length of the vr resistor (the deck's linear reading, and no mismatch at the two cold crossings):
+
+| vr resistor (nominal vr) | ff_wcs_lv_hot, sample 1 | ss_bcs_lv_cold | ss_lv_cold |
+|---|---|---|---|
+| 58u (0.15 V) | 17.2 | 41.5 | 45.7 |
+| 87u (0.23 V) | 32.2 | 42.8 | 47.5 |
+| 116u (0.30 V) | 36.1 | 43.5 | 48.5 |
+| 145u (0.38 V) | 37.3 | 43.8 | |
+
+The gain at the slow, cold crossings, where the stage-2 tail has the least room, did not fall. With vr at 0.30 V the worst crossing gave 0.295 mV (`signoff sim signoff/crossings.toml comparator_offset --corner ff_wcs_lv_hot --samples 10 -j 3`, working tree of af33f1b with that change). Switching off the mismatch of parts of the latch on that run's decks then showed which part sets its offset:
+
+| Mismatch switched off | Sigma (mV) |
+|---|---|
+| none | 0.295 |
+| latch input pair (XMlp, XMln) | 0.228 |
+| cross-coupled pairs (XMcnl, XMcnr, XMcpl, XMcpr) | 0.127 |
+| none, cross-coupled pairs at 16u/1u, ng=4 | 0.187 |
+
+The cross-coupled pairs' threshold mismatch reaches the input divided by the input pair's low gm/ID, since the latch inputs rest at vdd. Four times their area halves it. The decision then takes 0.74 ns instead of 0.43 ns, with 24 ns left before the reading edge, and every sample resolves 1 mV.
+
+Fix:
+- vr comes from a 60 k rppd (0.30 V), so the stage-2 pair stays in saturation at fast, hot, low supply.
+- The cross-coupled pairs of the latch are 16u/1u with four fingers.
+
+After the fix (commit e5ecb69), on the schematic comparator and detector with the C core. The figures before it are those of `make crossings` at f254052 for the crossings and those of the section above for tt and the four corners. Rows with samples give the sigma of ten unless they say otherwise.
+
+| Run | Command | Before (mV) | After (mV) |
+|---|---|---|---|
+| comparator_offset, ff_wcs_lv_hot | `signoff sim signoff/crossings.toml comparator_offset --corner ff_wcs_lv_hot,ff_wcs_hv_cold --samples 10 -j 2` | 0.545 | 0.187 |
+| comparator_offset, ff_wcs_hv_cold | same run | 0.301 | 0.173 |
+| comparator_offset, ff_lv_hot and ff_wcs_hv_hot | `signoff sim signoff/crossings.toml comparator_offset --corner ff_lv_hot,ff_wcs_hv_hot --samples 10 -j 2` | 0.524, 0.453 | 0.206, 0.198 |
+| comparator_offset, ss_bcs_lv_hot and ss_bcs_hv_hot | `signoff sim signoff/crossings.toml comparator_offset --corner ss_bcs_lv_hot,ss_bcs_hv_hot --samples 10 -j 1` | 0.375, 0.335 | 0.217, 0.211 |
+| comparator_offset, ss_lv_cold | `signoff sim signoff/crossings.toml comparator_offset --corner ss_lv_cold --samples 10 -j 2` | 0.336 | 0.260 |
+| comparator_offset, ss_bcs_lv_cold | `signoff sim signoff/crossings.toml comparator_offset --corner ss_bcs_lv_cold --samples 10 -j 1` | 0.191 | 0.112 |
+| comparator_offset, ff_wcs_lv_cold | `signoff sim signoff/crossings.toml comparator_offset --corner ff_wcs_lv_cold --samples 10 -j 2` | 0.204 | 0.100 |
+| comparator_climb, ff_wcs_hv_cold, first and second decision, sigma and largest magnitude | `signoff sim signoff/crossings.toml comparator_climb --corner ff_wcs_hv_cold --samples 10 -j 2` | 0.196, 0.191, largest 0.320, 0.336 | 0.175, 0.169, largest 0.430, 0.477 |
+| comparator_offset, tt | `signoff sim signoff/blaze_rx.toml comparator_offset comparator_climb --corner tt --samples 10 -j 2` | 0.251 | 0.142 |
+| comparator_climb, tt, first and second decision, sigma and largest magnitude | same run | 0.180, 0.180, largest 0.430, 0.305 | 0.167, 0.147, largest 0.523, 0.398 |
+| comparator_offset, no mismatch, tt, ss_cold, ss_hot, ff_cold | `signoff sim signoff/blaze_rx.toml comparator_offset comparator_climb --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 1` | −0.152, −0.621, −0.090, −0.387 | −0.145, −0.613, −0.082, −0.332 |
+| comparator_climb, no mismatch, same corners | same run | first 0.211, 0.320, 0.195, 0.148 | first 0.195, 0.336, 0.180, 0.148 |
+| | | second −0.102, 0.086, −0.086, −0.102 | second −0.102, 0.086, −0.086, −0.117 |
+
+Every sample resolves 1 mV. The decision takes 0.70 to 1.48 ns over these runs. The top bench at tt (`signoff sim signoff/blaze_rx.toml top --corner tt -j 1`) still ends at code 7 with 24.31 dB and draws 6.91 mA. With cal_en low the comparator's mirror is parked and its latch tail is off, as before, so it draws nothing in operation.
+
+Nine of the ten crossings now lie from 0.100 to 0.260 mV. The comparator_offset samples at ss_bcs_hv_cold (0.185 mV before) and the comparator_climb samples at every crossing but ff_wcs_hv_cold were not run after the fix. Neither was the model bench, which takes its comparator parameters from the climb deck.
