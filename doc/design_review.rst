@@ -160,13 +160,13 @@ A third review read the signed-off chain, with its drawn core, model, routed log
    * - R21
      - The 1/20 LNA replica's mismatch was as large as the corner spread. At ff, 1.32 V, 85 °C with worst-case passives, ten samples gave 2.08 to 2.38 mA a side (limit 2.2 mA), and the mixer 1.04 to 1.16 mA (limit 1.1 mA).
      - serious
-     - A 1/5 LNA replica of 16 one-finger devices, since the kit draws a device's length error once per instance, with a level shift that follows vdd − vg; a 1/4 mixer replica of four devices. Both recentred on the corner spread.
-     - Rows lna_current_mismatch and mix_current_mismatch in the crossings configuration (ten samples at that crossing), rows lna_current and mix_current at every corner and crossing. Planted faults lna_replica_half_width and mixer_replica_whole_device.
+     - A 2/5 LNA replica of 16 two-finger devices, since the kit draws a device's length error once per instance, with a cascoded reference and a level shift that holds the copy's drain one PMOS Vsg below vdd; a 1/4 mixer replica of four devices. The samples then missed at the slow, cold crossings until the reference cascode and the new level shift narrowed the corner spread (bias notes). The merged extraction keeps the schematic's two instances a side.
+     - Rows lna_current_mismatch and mix_current_mismatch (ten samples at that crossing) and lna_current_mismatch_crossings and mix_current_mismatch_crossings (ten samples at the other nine) in the crossings configuration, rows lna_current, mix_current, lna_current_startup and mix_current_startup at every corner and crossing. Planted faults lna_replica_half_width (row lna_current) and mixer_replica_whole_device (row iip3_lowest).
    * - R22
      - The comparator benches held the detector level at 0.35 V, while the climb decides at 0.43 to 0.55 V at tt and up to 0.9 V at the fast crossings, where the largest first-decision offset of ten samples grew from 0.37 to 0.55 mV.
      - minor
      - Both comparator benches find the tuned level at their own corner and sample (the chain's AC sweep, then the detector fed the tuned swing) and run there; the model takes its comparator offset there too. At ss_cold's 0.51 V the first decision was then −2.65 mV off, because a hold tracked from 0 V for only one cycle near mid-supply, so both holds now also track through the first code period.
-     - Rows cmp_offset and cmp_climb_* over ten samples at tt, rows cmp_offset_corners and cmp_climb_*_corners at every corner with no mismatch, the comparator_climb rows over ten samples at ff_wcs_hv_cold in the crossings configuration.
+     - Rows cmp_offset and cmp_climb_* over ten samples at tt, rows cmp_offset_corners and cmp_climb_*_corners at every corner with no mismatch, the comparator_climb rows and cmp_offset over ten samples at ff_wcs_hv_cold and cmp_offset_lv_hot at ff_wcs_lv_hot in the crossings configuration. At the hot crossings the offset then exceeded its budget, because the stage-2 pair sat in triode and the latch's offset passed through a low gain; the reset level vr is now 0.3 V and the latch's cross-coupled pairs four times the area (whole-chain failure notes).
    * - R23
      - Row model_agreement compared the model with the transistors at the point that its parameters were fitted to, so it could not fail for a wrong third-order term.
      - minor

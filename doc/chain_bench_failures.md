@@ -173,6 +173,16 @@ Where the code holds, the gain moves by 0.025 to 0.038 dB. Two climbs at ss_cold
 
 signoff starts runs in the order of the rows. In the CI run of fba927b the own row cal_gap_start10 came after the short benches, so its climb started at minute 30 and the last long runs ended alone. It is now the first own row. `make test` also runs the crossings and lna_core configurations beside the main one at a lower priority (`nice -n 10`), so that they take the cores that the last climbs leave idle.
 
+## CI time on a slower machine
+
+On the machine of the CI run of f254052, CI took 95 minutes, against the 35 that we aim for (README, section CPU time). The top bench at tt alone took 11 min 6 s there, against 7 min 37 s on the machine of the earlier runs. We tried three things, each measured on decks of that run:
+
+- A looser tolerance for the climbs. The top deck at tt, cut to its first 400 ns and run three at a time, took 269 CPU s at reltol 2e-4, 184 s at 4e-4, 281 s with a 40 ps step ceiling and 259 s with trtol 14. Over a whole run the saving was smaller. With reltol 4e-4 in `bench/chip_sources.spice` (scratch clone), `signoff sim signoff/blaze_rx.toml top --corner tt -j 1` took 67,937 time points against 78,236 (code 7 both, 24.3208 against 24.3065 dB), and cal at tt from code 0 took 93,782 against 104,611 (code 7, gap 0 both). We kept 2e-4, because 10 to 13 % fewer points did not justify proving every climb again on hold differences of a fraction of a millivolt.
+- Fewer devices. On the same 400 ns deck the chip has 217 MOS devices and took 269 CPU s. With the bias block's 34 PMOS copies drawn as two devices (187 devices) it took 249 s. With the detector and comparator cut out of a scratch copy (116 devices fewer, only to measure their share) it took 171 s. The bias block now has 42 devices (bias notes, section Devices). The detector and comparator keep theirs, since each device has a job in the calibration.
+- The mixer fault at one corner. For the mixer replica fault the faults stage ran the model bench at the four corners again, 23 minutes after the rows. The fault now names row iip3_lowest, which holds the specification's IIP3 limit at ss_cold alone, where the model's IIP3 is lowest. One model run there with the fault took 8 min 10 s alone and gave −23.15 dBm.
+
+The climbs set a floor. A top or cal run took 11.5 to 15 CPU minutes on this machine with four to six other runs beside it, so the nine cal runs and four top runs need about 170 CPU minutes. The specification's rows need twelve of them (cal_gap from codes 0 and 15 and conversion_gain at the four corners), and the own row cal_gap_start10 the thirteenth.
+
 ## Detector step at the crossings: a bias that tracks gm·R is not enough
 
 At ss_bcs_lv_hot (ss devices, best-case passives, 1.08 V, 85 C) the detector step is 1.18 mV at the 35 mV swing, under the 2 mV of row det_step. The chain's gain at 1.3 GHz falls with heat and with low sheet resistance while ib stays at 20 uA. A small-signal run of the schematic detector (ngspice by hand, op and one AC point, ideal 20 uA into ib) gave a differential gain from the input to the stage-4 output of 9.2 at tt, 4.8 at ss_bcs_lv_hot and 16.4 at ff_wcs_hv_cold.
