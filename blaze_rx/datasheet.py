@@ -93,7 +93,13 @@ def summary(entries):
 
 
 def number(value):
-    return f"{value:.3g}".replace("-", "−")
+    """Three significant figures, trailing zeros kept (22.0, 1.90); zero is printed as 0."""
+    if value == 0:
+        return "0"
+    text = f"{value:#.3g}"
+    if text.endswith("."):
+        text = text[:-1]
+    return text.replace("-", "−")
 
 
 def table(values, rc_values):

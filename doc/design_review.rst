@@ -150,7 +150,7 @@ A third review read the signed-off chain, with its drawn core, model, routed log
    * - R19
      - The drawn core's gate and source buses were 0.6 um Metal3 along the whole p n n p row, fed from one end, and the sign-off extracted capacitance only. On Magic's RC extraction the LNA noise figure was 5.07 dB at tt and 6.14 dB at ss_hot (limit 4.5 dB), the LNA gain 15.8 and 14.7 dB, and the conversion gain 20.0 dB at tt.
      - serious
-     - Each input half is fed from the middle through its own gate and source bands, as wide as the half and stacked on Metal3 to Metal5 (the gate also on TopMetal1), with its own Cgs MIM below and the ports on the axis; filled via arrays on the tank. The core's rows are judged on the RC extraction at every corner: 2.68 dB at tt and 3.35 dB at ss_hot, LNA gain 18.3 dB or more.
+     - Each input half is fed from the middle through its own gate and source bands, as wide as the half and stacked on Metal3 to Metal5 (the gate also on TopMetal1), with its own Cgs MIM below and the ports on the axis; filled via arrays on the tank. The core's rows are judged on the RC extraction at every corner. In the CI run of ea8f3d6: 2.66 dB at tt and 3.29 dB at ss_hot, LNA gain 18.5 dB or more, conversion gain at the best code 22.0 dB or more.
      - Configuration lna_core_rc: rows core_nf, core_nf_target (3.5 dB), core_lna_gain, core_s11, core_stability and core_conversion_gain on Magic's RC extraction at every corner. Planted layout fault lna_source_band_one_via (row core_nf_target), beside lna_bank_stack_short (LVS).
    * - R20
      - The tune benches sensed the drain current between the cascode drains and the tank, so the drains' capacitance and wiring were left out and f_max read 1.1 to 1.3 % high (1.4992 against 1.4815 GHz at tt). At ff, 1.08 V, 85 °C with worst-case passives the top of the range kept 1.6 % instead of 2.7 %.
@@ -170,5 +170,5 @@ A third review read the signed-off chain, with its drawn core, model, routed log
    * - R23
      - Row model_agreement compared the model with the transistors at the point that its parameters were fitted to, so it could not fail for a wrong third-order term.
      - minor
-     - At tt the model bench also runs the whole chain on transistors at the best swept code with the model's two tones (1.300 and 1.301 GHz, −41 dBm each, 1 us window) and prints the magnitude of the difference of the two IIP3 figures.
+     - At tt the model bench also runs the whole chain on transistors at the best swept code with the model's two tones (1.300 and 1.301 GHz, −41 dBm each, 1 us window) and prints the magnitude of the difference of the two IIP3 figures. In the CI run of ea8f3d6: −11.98 dBm from the model, −11.61 dBm from the transistors, 0.37 dB apart.
      - Row iip3_transistors (at most 1.5 dB, tt).

@@ -57,10 +57,10 @@ def test_table_prints_every_row_from_its_own_run(tmp_path):
     rc = rc_file(tmp_path)
     text = datasheet.table(main, rc)
     assert len(text.splitlines()) == 2 + len(datasheet.ROWS) + len(datasheet.RC_ROWS)
-    assert "| Input IP3, two tones 1 MHz apart at 1.3 GHz | 12 | 12 | 12 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |" \
+    assert "| Input IP3, two tones 1 MHz apart at 1.3 GHz | 12.0 | 12.0 | 12.0 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |" \
         in text
     # core_nf is the third RC row: its value comes from the RC run, not the main one, which lacks the row.
-    assert f"| LNA noise figure at 1.3 GHz | 3 | 3 | 3 | dB | ≤ 4.5 (3.5 design target) | tt, ss_cold, ss_hot, ff_cold | {datasheet.RC} |" \
+    assert f"| LNA noise figure at 1.3 GHz | 3.00 | 3.00 | 3.00 | dB | ≤ 4.5 (3.5 design target) | tt, ss_cold, ss_hot, ff_cold | {datasheet.RC} |" \
         in text
     # The two runs swapped: the main rows are not in the RC run.
     with pytest.raises(MeasureError):
@@ -70,3 +70,6 @@ def test_table_prints_every_row_from_its_own_run(tmp_path):
 def test_numbers_carry_three_significant_figures():
     assert [datasheet.number(value) for value in (24.659, 1.0947, -36.701, 0.0044382, 6.5355, 0)] == \
         ["24.7", "1.09", "−36.7", "0.00444", "6.54", "0"]
+    # Trailing zeros are significant figures too, and a value of three integer digits keeps no point.
+    assert [datasheet.number(value) for value in (22.0, 1.9, -18.0, 123.4, 0.07)] == \
+        ["22.0", "1.90", "−18.0", "123", "0.0700"]

@@ -49,7 +49,7 @@ From `signoff sim signoff/blaze_rx.toml bias_current --corner tt,ss_cold,ss_hot,
 
 The limits are 1.8 to 2.2 mA and 0.9 to 1.1 mA. Without mismatch the LNA current spreads 1.990 to 2.040 mA over all fourteen corners (1.843 to 2.077 before) and the mixer current 0.960 to 1.012 mA. Over the samples the LNA current keeps 0.073 mA from the low limit (ff_wcs_lv_hot) and 0.099 mA from the high one, and the mixer current 0.029 mA from the low limit (ss_lv_cold). Rows lna_current_mismatch, mix_current_mismatch, lna_current_mismatch_crossings and mix_current_mismatch_crossings are met in that run.
 
-The bias block draws 1.19 mA from vdd at tt in operation, against 0.80 mA before (bench bias_current at tt with the block on its own supply source, in a scratch copy of the run's deck). Almost all of the rise is the larger LNA replica. The chain's supply current at tt should rise by about 0.39 mA from the 6.91 mA of the last top run (f254052), well inside the 10 mA limit. The top bench was not run on this change.
+The bias block draws 1.19 mA from vdd at tt in operation, against 0.80 mA before (bench bias_current at tt with the block on its own supply source, in a scratch copy of the run's deck). Almost all of the rise is the larger LNA replica. The chain's supply current at tt should rise by about 0.39 mA from the 6.91 mA of the last top run (f254052), well inside the 10 mA limit. In the CI run of ea8f3d6 the top bench at tt drew 7.35 mA, 0.44 mA more than in f254052 (7.20 to 7.39 mA at the four corners).
 
 ## Other blocks
 

@@ -183,6 +183,8 @@ On the machine of the CI run of f254052, CI took 95 minutes, against the 35 that
 
 The climbs set a floor. A top or cal run took 11.5 to 15 CPU minutes on this machine with four to six other runs beside it, so the nine cal runs and four top runs need about 170 CPU minutes. The specification's rows need twelve of them (cal_gap from codes 0 and 15 and conversion_gain at the four corners), and the own row cal_gap_start10 the thirteenth.
 
+Result: the `.ci/run` of ea8f3d6 on a clean clone with an empty HOME, on a machine with 8 hardware threads, took 35.3 minutes and passed. The main configuration used 205 user CPU minutes against 637 in the run of f254052, its rows took 28.6 minutes and its faults 4.0 minutes against 23.2. The top bench at tt, beside `make test`, took 9.6 minutes. The top bench alone was not timed on this machine, so the share of the machine and the share of the two changes taken (the device merge and the mixer fault at one corner) in the difference are not known. CI's length therefore stays an open item on a machine as slow as the one of f254052 (README, section Open items).
+
 ## Detector step at the crossings: a bias that tracks gm·R is not enough
 
 At ss_bcs_lv_hot (ss devices, best-case passives, 1.08 V, 85 C) the detector step is 1.18 mV at the 35 mV swing, under the 2 mV of row det_step. The chain's gain at 1.3 GHz falls with heat and with low sheet resistance while ib stays at 20 uA. A small-signal run of the schematic detector (ngspice by hand, op and one AC point, ideal 20 uA into ib) gave a differential gain from the input to the stage-4 output of 9.2 at tt, 4.8 at ss_bcs_lv_hot and 16.4 at ff_wcs_hv_cold.

@@ -46,33 +46,33 @@ A climb takes at most 18 code periods, 54 clock cycles or 2.7 µs from the start
 
 | Parameter | Minimum | Typical (tt) | Maximum | Unit | Specification | Corners | From |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.3 GHz to 140 MHz, after calibration | 22.7 | 24.3 | 25.2 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Supply current in operation | 6.91 | 6.91 | 6.91 | mA | ≤ 10 | tt | LNA core extracted (C only), other blocks schematic |
+| Conversion gain, 1.3 GHz to 140 MHz, after calibration | 22.9 | 24.4 | 25.3 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| Supply current in operation | 7.35 | 7.35 | 7.35 | mA | ≤ 10 | tt | LNA core extracted (C only), other blocks schematic |
 | Calibrated gain below the best code, start codes 0 and 15 | 0 | 0 | 0 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Calibrated gain below the best code, every start code, coils -5 to +5 % | 0 | 0.00975 | 0.00975 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model |
-| The same over 10 mismatch samples at tt | 0.000463 | 0.000463 to 0.0237 | 0.0237 | dB | ≤ 1 | tt, 10 samples | model |
+| Calibrated gain below the best code, every start code, coils -5 to +5 % | 0 | 0.0108 | 0.0279 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model |
+| The same over 10 mismatch samples at tt | 0.000785 | 0.000785 to 0.0273 | 0.0273 | dB | ≤ 1 | tt, 10 samples | model |
 | Lowest load peak, code 15, vtune 0 | 1.09 | 1.12 | 1.15 | GHz | ≤ 1.196 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Highest load peak, code 0, vtune at vdd | 1.44 | 1.5 | 1.55 | GHz | ≥ 1.404 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| LNA noise figure at 1.3 GHz | 1.9 | 2.51 | 3.12 | dB | ≤ 4.5 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Front-end noise figure, an estimate from .noise | 2.38 | 3.17 | 4.01 | dB | ≤ 6.5 (stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| S11 at 1.3 GHz, 100 ohm differential | −29.1 | −29.1 | −17.9 | dB | ≤ −7 (≤ −10 stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| Highest load peak, code 0, vtune at vdd | 1.44 | 1.49 | 1.55 | GHz | ≥ 1.404 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| LNA noise figure at 1.3 GHz | 1.90 | 2.49 | 3.08 | dB | ≤ 4.5 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| Front-end noise figure, an estimate from .noise | 2.40 | 3.15 | 3.94 | dB | ≤ 6.5 (stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| S11 at 1.3 GHz, 100 ohm differential | −28.0 | −28.0 | −18.0 | dB | ≤ −7 (≤ −10 stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
 | Least stability factor mu, 0.1 to 10 GHz | 1.01 | 1.01 | 1.01 |  | ≥ 1 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Input IP3, two tones 1 MHz apart at 1.3 GHz | −13.4 | −12 | −11.3 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |
-| Conversion gain, model against transistors | 0.146 | 0.146 | 0.249 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model against LNA core extracted (C only), other blocks schematic |
-| Input IP3, model against the transistors' two-tone | 0.369 | 0.369 | 0.369 | dB | ≤ 1.5 (own row) | tt | model against LNA core extracted (C only), other blocks schematic |
+| Input IP3, two tones 1 MHz apart at 1.3 GHz | −13.7 | −12.0 | −11.1 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |
+| Conversion gain, model against transistors | 0.146 | 0.146 | 0.250 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model against LNA core extracted (C only), other blocks schematic |
+| Input IP3, model against the transistors' two-tone | 0.368 | 0.368 | 0.368 | dB | ≤ 1.5 (own row) | tt | model against LNA core extracted (C only), other blocks schematic |
 | Detector change for a 5.5 % swing rise, 35 to 250 mV | 4.14 | 6.31 to 9.87 | 15.5 | mV | ≥ 2 (own row) | tt, ss_cold, ss_hot, ff_cold | detector schematic |
-| Comparator offset after storage, sigma of 10 samples | 0.251 | 0.251 | 0.251 | mV | ≤ 0.33 (own row) | tt, 10 samples | comparator schematic |
+| Comparator offset after storage, sigma of 10 samples | 0.140 | 0.140 | 0.140 | mV | ≤ 0.33 (own row) | tt, 10 samples | comparator schematic |
 | Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate | 13.9 | 13.9 | 13.9 | ns | ≥ 0 | slow Liberty | routed logic, OpenROAD |
 | Hold slack of cal_ctrl, fast corner, 5 % derate | 0.0723 | 0.0723 | 0.0723 | ns | ≥ 0 | fast Liberty | routed logic, OpenROAD |
-| Conversion gain at the best code, no climb | 21.8 | 23.3 | 24.4 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
-| LNA gain at 1.3 GHz, best code | 18.3 | 19.2 | 20.1 | dB | ≥ 16 (own row) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
-| LNA noise figure at 1.3 GHz | 2.01 | 2.68 | 3.35 | dB | ≤ 4.5 (3.5 design target) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
-| S11 at 1.3 GHz, 100 ohm differential | −26.5 | −22.8 | −16.3 | dB | ≤ −7 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| Conversion gain at the best code, no climb | 22.0 | 23.4 | 24.5 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| LNA gain at 1.3 GHz, best code | 18.5 | 19.3 | 20.1 | dB | ≥ 16 (own row) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| LNA noise figure at 1.3 GHz | 2.01 | 2.66 | 3.29 | dB | ≤ 4.5 (3.5 design target) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| S11 at 1.3 GHz, 100 ohm differential | −26.5 | −23.0 | −16.6 | dB | ≤ −7 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
 | Least stability factor mu, 0.1 to 10 GHz | 1.01 | 1.01 | 1.01 |  | ≥ 1 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
 
-The table was printed by `python -m blaze_rx.datasheet build/signoff/blaze_rx/spec/values.csv build/signoff/lna_core_rc/spec/values.csv` from the run named below, to three significant figures; the least stability factor mu is 1.0051 to 1.0059 on the capacitance-only extraction and 1.0097 to 1.0106 on the RC extraction to five. The main configuration's transistor figures simulate Magic's capacitance-only extraction of the LNA core with each device's fingers merged. The last five rows come from the configuration that simulates Magic's resistance and capacitance extraction of the core with the fingers as drawn (the core's noise figure, LNA gain, S11, stability and the chain's conversion gain at the best code found by an AC sweep, without a climb). In both the bias, mixer, detector and comparator are schematics with estimated wire loads, so signoff labels every such row "met on the schematic". Model figures come from the Verilog-A model (model/blaze_rx.va), whose parameters the model bench takes from block simulations at the same corner. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, worst-case passives), ss_hot (1.08 V, 85 °C, worst-case passives) and ff_cold (1.32 V, −40 °C, best-case passives). The crossings of the ranges beyond these four are in the crossings report.
+The table was printed by `python -m blaze_rx.datasheet build/signoff/blaze_rx/spec/values.csv build/signoff/lna_core_rc/spec/values.csv` from the run named below, to three significant figures; the least stability factor mu is 1.0051 to 1.0059 on the capacitance-only extraction and 1.0097 to 1.0106 on the RC extraction to five. The main configuration's transistor figures simulate Magic's capacitance-only extraction of the LNA core with each device's fingers merged. The last five rows come from the configuration that simulates Magic's resistance and capacitance extraction of the core with the fingers as drawn (the core's noise figure, LNA gain, S11, stability and the chain's conversion gain at the best code found by an AC sweep, without a climb). In both the bias, mixer, detector and comparator are schematics with estimated wire loads, so signoff labels every such row "met on the schematic". Model figures come from the Verilog-A model (model/blaze_rx.va), whose parameters the model bench takes from block simulations at the same corner. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, worst-case passives), ss_hot (1.08 V, 85 °C, worst-case passives) and ff_cold (1.32 V, −40 °C, best-case passives). The crossings of the ranges beyond these four are judged in the same run by the crossings configuration, whose figures are summed up in the project overview, section Results.
 
-The run is `.ci/run` (`make` beside `make test`, which runs `signoff run` on each configuration) on a clean clone of commit f254052 with an empty HOME, which ended in SIGNOFF PASS in all four configurations with every planted fault caught.
+The run is `.ci/run` (`make` beside `make test`, which runs `signoff run` on each configuration) on a clean clone of commit ea8f3d6 with an empty HOME, which ended in SIGNOFF PASS in all four configurations with every planted fault caught. The table was printed from that run's values after it, by the printer of the commit that holds this datasheet, which keeps trailing zeros as significant figures.
 
 ## Curves
 
