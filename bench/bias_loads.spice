@@ -1,7 +1,3 @@
-* The bias block with the LNA and mixer that it biases, for benches bias_current and bias_startup. The including
-* bench drives vdd, vddm (the mixer's own supply, so its current can be read), iref, vtune and the bank code
-* b3 to b0. The LNA's drain currents are read in Vsense_p and Vsense_n.
-
 * BIAS
 * The calibration outputs are parked at vdd, where the detector and comparator hold them while cal_en is low.
 xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vb_bleed vdd vdd bias

@@ -49,6 +49,11 @@ def parse_device(line):
     return name, drain, gate, source, bulk, model, parameters
 
 
+def sizes(finger_width, length):
+    """Finger width and length as the schematic's and the extraction's groups are both keyed."""
+    return f"{finger_width:.4g}", f"{length:.4g}"
+
+
 def schematic_groups(lines, cell):
     """Finger counts of the schematic's instances, by model, diffusion pair, gate, bulk, finger width and length."""
     counts, inside = {}, False
@@ -68,8 +73,8 @@ def schematic_groups(lines, cell):
         fingers = round(value(parameters.get("ng", "1")))
         if fingers < 1 or "m" in parameters:
             raise NetlistError(f"{name}: expected ng of at least 1 and no m in the schematic")
-        width = value(parameters["w"]) / fingers
-        key = (model, tuple(sorted((drain, source))), gate, bulk, f"{width:.4g}", f"{value(parameters['l']):.4g}")
+        finger_width = value(parameters["w"]) / fingers
+        key = (model, tuple(sorted((drain, source))), gate, bulk) + sizes(finger_width, value(parameters["l"]))
         counts.setdefault(key, []).append(fingers)
     return counts
 
@@ -109,15 +114,15 @@ def merge(lines, schematic=None):
         pair = tuple(sorted((drain, source)))
         key = (model, pair, gate, bulk, parameters["w"], parameters["l"], parameters.get("pre_layout", "1"))
         if key not in groups:
-            groups[key] = {"fingers": []}
+            groups[key] = []
             order.append(key)
-        groups[key]["fingers"].append((drain, source, parameters))
+        groups[key].append((drain, source, parameters))
 
     merged = []
     for key in order:
         model, (first, second), gate, bulk, width, length, pre_layout = key
-        fingers = groups[key]["fingers"]
-        counts = schematic.get((model, (first, second), gate, bulk, f"{value(width):.4g}", f"{value(length):.4g}"))
+        fingers = groups[key]
+        counts = schematic.get((model, (first, second), gate, bulk) + sizes(value(width), value(length)))
         if not counts or len(counts) == 1:
             counts = [len(fingers)]
         elif sum(counts) != len(fingers):
