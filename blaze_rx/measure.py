@@ -48,9 +48,15 @@ def read_wrdata(path, kinds):
 # SIGNALS
 
 def fourier_amplitude(time, signal, frequency, start, stop):
-    """Amplitude of one tone over [start, stop], which must hold whole periods of it.
+    """Amplitude of one tone over [start, stop], which must hold whole periods of it."""
+    return float(abs(fourier_phasor(time, signal, frequency, start, stop)))
 
-    The signal is integrated piecewise-linearly on ngspice's own time points, so uneven steps need no resampling.
+
+def fourier_phasor(time, signal, frequency, start, stop):
+    """Complex amplitude P of one tone over [start, stop], so that the tone is Re(P exp(j w t)).
+
+    The window must hold whole periods. The signal is integrated piecewise-linearly on ngspice's own time points,
+    so uneven steps need no resampling.
     """
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if time.shape != signal.shape or time.size < 3:
@@ -72,7 +78,7 @@ def fourier_amplitude(time, signal, frequency, start, stop):
     e0, e1 = phase[:-1], phase[1:]
     slope = (a1 - a0) / step
     integral = np.sum((1j / omega) * (a1 * e1 - a0 * e0) + (slope / omega**2) * (e1 - e0))
-    return float(2 * abs(integral) / (stop - start))
+    return complex(2 * integral / (stop - start))
 
 
 def available_amplitude(power_dbm, resistance=100.0):
