@@ -19,10 +19,18 @@ set num_threads=1
 op
 let lna_p = 1000 * i(vsense_p)
 let lna_n = 1000 * i(vsense_n)
-let mix = -500 * i(vddmix)
+let mix_p = 1000 * @n.xmix.xmtp.nsg13_lv_nmos[ids]
+let mix_n = 1000 * @n.xmix.xmtn.nsg13_lv_nmos[ids]
+let quad_p = 1000 * (@n.xmix.xms1.nsg13_lv_nmos[ids] + @n.xmix.xms2.nsg13_lv_nmos[ids])
+let quad_n = 1000 * (@n.xmix.xms3.nsg13_lv_nmos[ids] + @n.xmix.xms4.nsg13_lv_nmos[ids])
+let mix_idd = -1000 * i(vddmix)
 echo lna_ma = $&lna_p
 echo lna_ma = $&lna_n
-echo mix_ma = $&mix
+echo mix_ma = $&mix_p
+echo mix_ma = $&mix_n
+echo quad_ma = $&quad_p
+echo quad_ma = $&quad_n
+echo mix_idd_ma = $&mix_idd
 echo vg_lna_v = $&v(vg_lna)
 echo vg_mix_v = $&v(vg_mix)
 echo vb_lo_v = $&v(vb_lo)

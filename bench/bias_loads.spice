@@ -1,6 +1,6 @@
 * BIAS
 * The calibration outputs are parked at vdd, where the detector and comparator hold them while cal_en is low.
-xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vb_bleed vdd vdd bias
+xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vcm_ref vb_cm vdd vdd bias
 
 * RF PORT, DC-BLOCKED 100 OHM
 Rrf_p rfb_p 0 50
@@ -24,4 +24,4 @@ xlna vdd 0 g_p g_n s_p s_n d_p d_n tank_p tank_n vg_lna vtune b3 b2 b1 b0 lna_co
 * MIXER ON ITS OWN SUPPLY, LO OFF
 Rlo_p lo_p 0 50
 Rlo_n lo_n 0 50
-xmix vddm 0 tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vb_bleed mixer
+xmix vddm 0 tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vcm_ref vb_cm mixer

@@ -20,17 +20,34 @@ Vb0 b0 0 0
 * 2.1 us time constant, so the currents are read 40 us after the ramp.
 .control
 set num_threads=1
+save i(vsense_p) i(vsense_n) v(vg_lna)
+save @n.xmix.xmtp.nsg13_lv_nmos[ids] @n.xmix.xmtn.nsg13_lv_nmos[ids]
+save @n.xmix.xms1.nsg13_lv_nmos[ids] @n.xmix.xms2.nsg13_lv_nmos[ids]
+save @n.xmix.xms3.nsg13_lv_nmos[ids] @n.xmix.xms4.nsg13_lv_nmos[ids]
 tran 10n 40u 0 10n uic
+let mix_p = @n.xmix.xmtp.nsg13_lv_nmos[ids]
+let mix_n = @n.xmix.xmtn.nsg13_lv_nmos[ids]
+let quad_p = @n.xmix.xms1.nsg13_lv_nmos[ids] + @n.xmix.xms2.nsg13_lv_nmos[ids]
+let quad_n = @n.xmix.xms3.nsg13_lv_nmos[ids] + @n.xmix.xms4.nsg13_lv_nmos[ids]
 meas tran lna_p find i(vsense_p) at=40u
 meas tran lna_n find i(vsense_n) at=40u
-meas tran mix find i(vddmix) at=40u
+meas tran mix_p_a find mix_p at=40u
+meas tran mix_n_a find mix_n at=40u
+meas tran quad_p_a find quad_p at=40u
+meas tran quad_n_a find quad_n at=40u
 meas tran vg find v(vg_lna) at=40u
 let lna_p_ma = 1000 * lna_p
 let lna_n_ma = 1000 * lna_n
-let mix_ma = -500 * mix
+let mix_p_ma = 1000 * mix_p_a
+let mix_n_ma = 1000 * mix_n_a
+let quad_p_ma = 1000 * quad_p_a
+let quad_n_ma = 1000 * quad_n_a
 echo lna_ma = $&lna_p_ma
 echo lna_ma = $&lna_n_ma
-echo mix_ma = $&mix_ma
+echo mix_ma = $&mix_p_ma
+echo mix_ma = $&mix_n_ma
+echo quad_ma = $&quad_p_ma
+echo quad_ma = $&quad_n_ma
 echo vg_lna_v = $&vg
 .endc
 .end

@@ -9,7 +9,7 @@ blaze-rx LNA core load resonance at both ends of the tuning range
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 20u
-xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp bias
+xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vcm_ref vb_cm ib_det ib_cmp bias
 
 * RF SOURCE, 100 OHM DIFFERENTIAL, DC-BLOCKED, AT AC GROUND
 Vsrc src_p src_n dc 0

@@ -1,32 +1,20 @@
 blaze-rx mixer conversion gain, 1.3 GHz to 140 MHz
 
 .include ../ip/mixer.spice
+.include ../ip/bias.spice
 
 .param arf=0.05
 .param atwo=0
 .param alo=0.894
 
-* SUPPLIES
+* SUPPLIES AND BIAS
+* The bias block has its own supply source, so that the mixer's current is read alone.
 Vddmix vddm 0 {vdd}
 Vddbias vddb 0 {vdd}
-
-* TRANSCONDUCTOR BIAS REPLICA
-Ibias vddb rep 100u
-XMrep rep rep rs 0 sg13_lv_nmos w=2.4u l=0.13u ng=1    ; one tenth of a transconductor device
-XRrep rs 0 0 rppd w=0.8u l=0.8u                      ; ten times its degeneration
-XRvg rep vg_mix 0 rppd w=0.5u l=20u
-Cvg vg_mix 0 1p
-
-* LO GATE BIAS
-* The bias block's switch copy between two rppd, hung from the mixer's supply.
-XRtlo vddb vb_lo 0 rppd w=0.5u l=8u
-XMlorep vb_lo vb_lo lors 0 sg13_lv_nmos w=7.5u l=0.13u ng=3
-XRlors lors 0 0 rppd w=0.5u l=11u
-Cvb vb_lo 0 1p
-
-* BLEEDER BIAS
-Ibleed vb_bleed 0 40u
-XMbld vb_bleed vb_bleed vddb vddb sg13_lv_pmos w=2u l=0.5u    ; one tenth of a bleeder
+Iref 0 iref 20u
+Rref iref 0 2meg
+xbias vddb 0 iref 0 vg_lna vg_mix vb_lo vcm_ref vb_cm vddb vddb bias
+Cvg_lna vg_lna 0 1p      ; LNA gates
 
 * RF SOURCE AT TANK LEVEL, SECOND TONE FOR IIP3
 Vrfp rfp r2p dc 0 sin(0 {arf/2} 1.3g 0 0 0)
@@ -42,7 +30,7 @@ Vlon lon 0 dc 0 sin(0 {alo/2} 1.16g 0 0 180)
 Rlop lop lo_p 50
 Rlon lon lo_n 50
 
-xmix vddm 0 in_p in_n lo_p lo_n if_p if_n vg_mix vb_lo vb_bleed mixer
+xmix vddm 0 in_p in_n lo_p lo_n if_p if_n vg_mix vb_lo vcm_ref vb_cm mixer
 
 * IF LOAD
 Clp if_p 0 0.5p
@@ -53,9 +41,16 @@ Cln if_n 0 0.5p
 .control
 set num_threads=1
 
+* TRANSCONDUCTOR AND QUAD CURRENTS A SIDE, LO ON
+save v(if_p) v(if_n) v(in_p) v(in_n) i(vddmix)
+save @n.xmix.xmtp.nsg13_lv_nmos[ids] @n.xmix.xmtn.nsg13_lv_nmos[ids]
+save @n.xmix.xmpp.nsg13_lv_pmos[ids] @n.xmix.xmpn.nsg13_lv_pmos[ids]
+save @n.xmix.xms1.nsg13_lv_nmos[ids] @n.xmix.xms2.nsg13_lv_nmos[ids]
+save @n.xmix.xms3.nsg13_lv_nmos[ids] @n.xmix.xms4.nsg13_lv_nmos[ids]
+
 * SINGLE TONE, WINDOWS 150 TO 250 NS
 run
-linearize v(if_p) v(if_n) v(in_p) v(in_n) i(vddmix)
+linearize v(if_p) v(if_n) v(in_p) v(in_n) i(vddmix) @n.xmix.xmtp.nsg13_lv_nmos[ids] @n.xmix.xmtn.nsg13_lv_nmos[ids] @n.xmix.xmpp.nsg13_lv_pmos[ids] @n.xmix.xmpn.nsg13_lv_pmos[ids] @n.xmix.xms1.nsg13_lv_nmos[ids] @n.xmix.xms2.nsg13_lv_nmos[ids] @n.xmix.xms3.nsg13_lv_nmos[ids] @n.xmix.xms4.nsg13_lv_nmos[ids]
 let vif = v(if_p) - v(if_n)
 let vin = v(in_p) - v(in_n)
 let win = (time ge 150n) * (time lt 249.999n)
@@ -74,6 +69,21 @@ echo mix_gain_db = $&gain
 echo mix_idd_ma = $&idd
 echo mix_if_mv = $&if_mv
 echo mix_in_mv = $&in_mv
+let ntp = 1000 * mean(win * @n.xmix.xmtp.nsg13_lv_nmos[ids]) / norm
+let ntn = 1000 * mean(win * @n.xmix.xmtn.nsg13_lv_nmos[ids]) / norm
+let ptp = 1000 * mean(win * @n.xmix.xmpp.nsg13_lv_pmos[ids]) / norm
+let ptn = 1000 * mean(win * @n.xmix.xmpn.nsg13_lv_pmos[ids]) / norm
+let qp = 1000 * mean(win * (@n.xmix.xms1.nsg13_lv_nmos[ids] + @n.xmix.xms2.nsg13_lv_nmos[ids])) / norm
+let qn = 1000 * mean(win * (@n.xmix.xms3.nsg13_lv_nmos[ids] + @n.xmix.xms4.nsg13_lv_nmos[ids])) / norm
+let quad = qp
+if qn < qp
+  let quad = qn
+end
+echo mix_nmos_ma = $&ntp
+echo mix_nmos_ma = $&ntn
+echo mix_pmos_ma = $&ptp
+echo mix_pmos_ma = $&ptn
+echo mix_quad_ma = $&quad
 wrdata mixer_if.txt vif
 
 * TWO TONES OF 200 MV, IM3 AT 120 MHZ

@@ -14,7 +14,7 @@ blaze-rx LNA noise figure at 1.3 GHz, best code, mixer load
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 20u
-xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp bias
+xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vcm_ref vb_cm ib_det ib_cmp bias
 
 * RF SOURCE, 100 OHM DIFFERENTIAL, DC-BLOCKED
 * The source resistors are silent so that inoise holds only the circuit's noise.
@@ -58,7 +58,7 @@ Cw_tank_n tank_n 0 20f
 * through 1 k against the 20 k gate resistors, so one switch of each pair conducts.
 Rlo_p lo_p 0 50
 Rlo_n lo_n 0 50
-xmix vdd 0 tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vb_bleed mixer
+xmix vdd 0 tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vcm_ref vb_cm mixer
 Vhold_p hold_p vb_lo {0.45*lo_held}
 Vhold_n hold_n vb_lo {-0.45*lo_held}
 Rhold_p hold_p xmix.lp {1k + 1e12*(1 - lo_held)}

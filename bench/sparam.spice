@@ -11,7 +11,7 @@ blaze-rx LNA input match and stability, best code
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 20u
-xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp bias
+xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vcm_ref vb_cm ib_det ib_cmp bias
 
 * PORTS
 * Four 50 ohm ports make two 100 ohm differential ports. The AC runs drive the input ports in antiphase
@@ -55,7 +55,7 @@ Cw_tank_n tank_n 0 20f
 * MIXER WITH LO OFF
 Rlo_p lo_p 0 50
 Rlo_n lo_n 0 50
-xmix vdd 0 tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vb_bleed mixer
+xmix vdd 0 tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vcm_ref vb_cm mixer
 Cif_p if_p 0 0.5p
 Cif_n if_n 0 0.5p
 

@@ -11,7 +11,7 @@ blaze-rx LNA load resonance at both ends of the tuning range
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 20u
-xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp bias
+xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vcm_ref vb_cm ib_det ib_cmp bias
 
 * RF SOURCE, 100 OHM DIFFERENTIAL, DC-BLOCKED, AT AC GROUND
 Vsrc src_p src_n dc 0
@@ -61,7 +61,7 @@ Rinj_ref_n inj_n 0 1G
 * LOADS ON THE TANK
 Rlo_p lo_p 0 50
 Rlo_n lo_n 0 50
-xmix vdd 0 tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vb_bleed mixer
+xmix vdd 0 tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vcm_ref vb_cm mixer
 Cif_p if_p 0 0.5p
 Cif_n if_n 0 0.5p
 * Both track switches are held on so that the hold capacitors have a DC path in the operating point.

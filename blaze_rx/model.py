@@ -242,7 +242,7 @@ def mixer_deck(header, netlist, vdd, amplitude, second):
 Vdd vdd 0 {vdd:g}
 Iref 0 iref 20u
 Rref iref 0 2meg
-xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp bias
+xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vcm_ref vb_cm ib_det ib_cmp bias
 Vrfp rfp r2p dc 0 sin(0 {amplitude / 2:g} 1.3g 0 0 0)
 Vrfn rfn r2n dc 0 sin(0 {amplitude / 2:g} 1.3g 0 0 180)
 Vr2p r2p 0 dc {vdd:g} sin({vdd:g} {second / 2:g} 1.32g 0 0 0)
@@ -253,7 +253,7 @@ Vlop lop 0 dc 0 sin(0 {a_lo:.6g} 1.16g 0 0 0)
 Vlon lon 0 dc 0 sin(0 {a_lo:.6g} 1.16g 0 0 180)
 Rlop lop lo_p 50
 Rlon lon lo_n 50
-xmix vdd 0 in_p in_n lo_p lo_n if_p if_n vg_mix vb_lo vb_bleed mixer
+xmix vdd 0 in_p in_n lo_p lo_n if_p if_n vg_mix vb_lo vcm_ref vb_cm mixer
 Cifp if_p 0 0.5p
 Cifn if_n 0 0.5p
 .control

@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref cal_en vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp
+.subckt bias vdd vss iref cal_en vg_lna vg_mix vb_lo vcm_ref vb_cm ib_det ib_cmp
 
 * REFERENCE
 * Long devices: at l=1u the copies' spread of Vds moved their currents by up to 8 %.
@@ -56,32 +56,69 @@ XMsg shift_g shift_g vss vss sg13_lv_nmos w=4u l=0.13u ng=2     ; 1.3 to 5.6 uA/
 XCvg_lna vg_lna vss cap_cmim w=20u l=20u                         ; 0.6 pF, filters the replica's noise
 
 * MIXER GATE REPLICA
-* 230 uA into a 1/4 copy of a transconductor device with four times its degeneration, 1.0 mA a side at the
-* centre of the spread. The copy is four devices for four draws of length. A switch copy at the quad's current
-* density cascodes it, so it sits at the transconductor's own drain voltage.
-XMpmix vg_mix pgate vdd vdd sg13_lv_pmos w=368u l=2u ng=92   ; 11.5 units, 230 uA, one device as for the LNA
-XMcmix vg_mix vb_lo xr_mix vss sg13_lv_nmos w=30u l=0.13u ng=12 ; 230 uA in 30 um, as 300 uA in a 40 um switch
-XMrmixa xr_mix vg_mix mix_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; half a transconductor finger each, 1/4 in all
+* 215 uA into a 1/3 copy of an NMOS transconductor device with three times its degeneration, 0.70 mA a side
+* with the LO off and 0.75 mA with it on.
+* The copy is four devices for four draws of length. A switch copy at the quad's current density cascodes it,
+* so it sits at the transconductor's own drain voltage.
+XMpmix vg_mix pgate vdd vdd sg13_lv_pmos w=344u l=2u ng=86   ; 10.75 units, 215 uA, one device as for the LNA
+XMcmix vg_mix vb_lo xr_mix vss sg13_lv_nmos w=30u l=0.13u ng=12 ; 215 uA in 30 um, as 290 uA in a 40 um switch
+XMrmixa xr_mix vg_mix mix_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; half a transconductor finger each, 1/3 in all
 XMrmixb xr_mix vg_mix mix_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMrmixc xr_mix vg_mix mix_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMrmixd xr_mix vg_mix mix_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XRrmix mix_s vss vss rppd w=2u l=0.8u                         ; 140 ohm, four times the mixer's 35 ohm
+XRrmix mix_s vss vss rppd w=2.6667u l=1.1u                   ; 141 ohm, three times the mixer's 47 ohm
 XCvg_mix vg_mix vss cap_cmim w=15u l=15u
 
 * LO SWITCH GATE BIAS
 * A switch copy hung from vdd between two rppd: the quad's sources sit at a fixed fraction of vdd less a switch
-* Vgs, so they rise with the supply and fall with the switch threshold. The loads' drop no longer grows
-* with sheet resistance because the bleeders carry 40 % of the mixer current.
+* Vgs, so they rise with the supply and fall with the switch threshold. The loads' drop grows with sheet
+* resistance, since the quad current is fixed by the mixer's loop, and is 0.40 V at typical resistance.
 XRtlo vdd vb_lo vss rppd w=0.5u l=8u                              ; 4.2 k
 XMrlo vb_lo vb_lo lo_s vss sg13_lv_nmos w=7.5u l=0.13u ng=3       ; switch current density at about 57 uA
 XRrlo lo_s vss vss rppd w=0.5u l=11u                              ; 5.7 k
 XCvb_lo vb_lo vss cap_cmim w=15u l=15u
 
-* BLEEDER BIAS
-* 40 uA into a 1/10 copy of a mixer bleeder, so each bleeder carries 0.4 mA.
-XMbln vb_bleed iref vss vss sg13_lv_nmos w=8u l=4u ng=4           ; 40 uA
-XMbld vb_bleed vb_bleed vdd vdd sg13_lv_pmos w=2u l=0.5u           ; 1/10 of a bleeder
-XCvb_bleed vb_bleed vdd cap_cmim w=15u l=15u
+* IF COMMON-MODE REFERENCE
+* 20 uA through 30 copies of an IF load resistor in series: the mixer's loop holds its IF common mode here, so
+* each quad side carries 30 times 20 uA, 0.6 mA, whatever the sheet resistance. The sink is cascoded as XMsrc.
+XRcm1 vdd cmr1 vss rppd w=2u l=5u    ; 30 IF load units in series
+XRcm2 cmr1 cmr2 vss rppd w=2u l=5u
+XRcm3 cmr2 cmr3 vss rppd w=2u l=5u
+XRcm4 cmr3 cmr4 vss rppd w=2u l=5u
+XRcm5 cmr4 cmr5 vss rppd w=2u l=5u
+XRcm6 cmr5 cmr6 vss rppd w=2u l=5u
+XRcm7 cmr6 cmr7 vss rppd w=2u l=5u
+XRcm8 cmr7 cmr8 vss rppd w=2u l=5u
+XRcm9 cmr8 cmr9 vss rppd w=2u l=5u
+XRcm10 cmr9 cmr10 vss rppd w=2u l=5u
+XRcm11 cmr10 cmr11 vss rppd w=2u l=5u
+XRcm12 cmr11 cmr12 vss rppd w=2u l=5u
+XRcm13 cmr12 cmr13 vss rppd w=2u l=5u
+XRcm14 cmr13 cmr14 vss rppd w=2u l=5u
+XRcm15 cmr14 cmr15 vss rppd w=2u l=5u
+XRcm16 cmr15 cmr16 vss rppd w=2u l=5u
+XRcm17 cmr16 cmr17 vss rppd w=2u l=5u
+XRcm18 cmr17 cmr18 vss rppd w=2u l=5u
+XRcm19 cmr18 cmr19 vss rppd w=2u l=5u
+XRcm20 cmr19 cmr20 vss rppd w=2u l=5u
+XRcm21 cmr20 cmr21 vss rppd w=2u l=5u
+XRcm22 cmr21 cmr22 vss rppd w=2u l=5u
+XRcm23 cmr22 cmr23 vss rppd w=2u l=5u
+XRcm24 cmr23 cmr24 vss rppd w=2u l=5u
+XRcm25 cmr24 cmr25 vss rppd w=2u l=5u
+XRcm26 cmr25 cmr26 vss rppd w=2u l=5u
+XRcm27 cmr26 cmr27 vss rppd w=2u l=5u
+XRcm28 cmr27 cmr28 vss rppd w=2u l=5u
+XRcm29 cmr28 cmr29 vss rppd w=2u l=5u
+XRcm30 cmr29 vcm_ref vss rppd w=2u l=5u
+XMcms cm_s iref vss vss sg13_lv_nmos w=4u l=4u ng=2            ; 20 uA
+XMcmc vcm_ref vcas cm_s vss sg13_lv_nmos w=16u l=0.5u ng=4     ; as XMsrcc
+XCvcm_ref vcm_ref vdd cap_cmim w=15u l=15u
+
+* COMMON-MODE AMPLIFIER BIAS
+XMpcm vb_cm pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8         ; one unit, 20 uA
+XMdcm vb_cm vb_cm vss vss sg13_lv_nmos w=4u l=4u ng=2
+XCvb_cm vb_cm vss cap_cmim w=15u l=15u
 
 * CALIBRATION CURRENTS
 * Each sink is cut by its own switch while cal_en is low, so the detector and comparator draw nothing in operation.

@@ -19,9 +19,9 @@ xld_p vdd tank_p coil l={ld}
 xld_n vdd tank_n coil l={ld}
 
 * BLOCKS
-xbias vdd vss iref cal_en vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp bias
+xbias vdd vss iref cal_en vg_lna vg_mix vb_lo vcm_ref vb_cm ib_det ib_cmp bias
 xlna vdd vss g_p g_n s_p s_n tank_p tank_n tank_p tank_n vg_lna vtune b3 b2 b1 b0 lna_core
-xmix vdd vss tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vb_bleed mixer
+xmix vdd vss tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vcm_ref vb_cm mixer
 xdet vdd vss cal_en tank_p tank_n trk_a trk_b hold_a hold_b ib_det detector
 xcmp vdd vss cal_en hold_a hold_b az latch cmp ib_cmp comparator
 
