@@ -87,7 +87,7 @@ signoff: build
 # Each block's short bench once at every crossing, outside CI, written to doc/crossings.md.
 CROSSINGS := ss_lv_cold ff_lv_hot ss_bcs_lv_cold ss_bcs_lv_hot ss_bcs_hv_cold ss_bcs_hv_hot \
     ff_wcs_lv_cold ff_wcs_lv_hot ff_wcs_hv_cold ff_wcs_hv_hot
-CROSSING_BENCHES := bias_current tune mixer detector_step detector_quiet comparator_offset chain_gain
+CROSSING_BENCHES := bias_current tune mixer quadrature detector_step detector_quiet comparator_offset chain_gain
 crossings: build
 	$(PYTHON) -m blaze_rx.runs --config signoff/crossings.toml $(addprefix --bench ,$(CROSSING_BENCHES)) \
 	    $(addprefix --corner ,$(CROSSINGS)) --option=-j --option=6 --folder build/crossings \

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, quadrature as iq
 from .measure import MeasureError
 
 F_RF, F_LO, F_IF = 1.3e9, 1.16e9, 140e6
@@ -118,7 +118,20 @@ def mixer(folder, vdd):
     return {"if_amplitude_mv": amplitude * 1e3}
 
 
-BENCHES = {"top": top, "tune": tune, "noise": noise, "sparam": sparam, "mixer": mixer}
+# QUADRATURE
+
+def quadrature(folder, vdd):
+    time, (tank, in_phase, quadrature_signal) = measure.read_wrdata(folder / "quadrature.txt", "rrr")
+    start, stop = SETTLE, SETTLE + WINDOW
+    amplitude = measure.fourier_amplitude(time, tank, F_RF, start, stop)
+    gain_i = measure.gain_db(measure.fourier_amplitude(time, in_phase, F_IF, start, stop), amplitude)
+    gain_q = measure.gain_db(measure.fourier_amplitude(time, quadrature_signal, F_IF, start, stop), amplitude)
+    ratio, error = iq.iq_errors(time, in_phase, quadrature_signal, F_IF, start, stop)
+    return {"gain_i_db": gain_i, "gain_q_db": gain_q, "gain_error_db": iq.gain_error_db(ratio),
+            "phase_error_deg": error, "image_rejection_db": iq.image_rejection_db(ratio, error)}
+
+
+BENCHES = {"top": top, "tune": tune, "noise": noise, "sparam": sparam, "mixer": mixer, "quadrature": quadrature}
 
 
 def main(argv=None):

@@ -166,3 +166,78 @@ def test_sweep_deck_holds_the_track_switches_on():
     assert sources["Vtrk_b"] == ["trk_b", "0", "{vdd}"]
     for pin in ("cal_en", "az", "latch"):
         assert sources[f"V{pin}"] == [pin, "0", "0"]
+
+
+def write_quadrature(path, gain_i_db, gain_q_db, lag_deg, tank=0.02, points=30000, stop=250e-9):
+    steps = np.random.default_rng(3).uniform(0.5, 1.5, points)
+    time = np.concatenate([[0.0], np.cumsum(steps) / steps.sum() * stop])
+    omega_rf, omega_if = 2 * np.pi * 1.3e9, 2 * np.pi * 140e6
+    tank_signal = tank * np.cos(omega_rf * time + 0.4)
+    leak = 0.003 * np.cos(2 * np.pi * 2.46e9 * time) + 0.002 * np.cos(omega_rf * time)
+    in_phase = tank * 10 ** (gain_i_db / 20) * np.cos(omega_if * time + 0.7) + leak
+    quadrature = tank * 10 ** (gain_q_db / 20) * np.cos(omega_if * time + 0.7 - np.radians(lag_deg)) + leak
+    np.savetxt(path, np.column_stack([time, tank_signal, time, in_phase, time, quadrature]))
+
+
+def test_quadrature_of_known_paths(tmp_path):
+    write_quadrature(tmp_path / "quadrature.txt", 4.0, 3.8, 91.5)
+    figures = post.quadrature(tmp_path, VDD)
+    assert figures["gain_i_db"] == pytest.approx(4.0, abs=0.01)
+    assert figures["gain_q_db"] == pytest.approx(3.8, abs=0.01)
+    assert figures["gain_error_db"] == pytest.approx(-0.2, abs=0.005)
+    assert figures["phase_error_deg"] == pytest.approx(1.5, abs=0.02)
+    # 10 log((1 + 2 A cos phi + A^2) / (1 - 2 A cos phi + A^2)) by hand for A = -0.2 dB, phi = 1.5 degrees
+    ratio, cosine = 10 ** (-0.2 / 20), np.cos(np.radians(1.5))
+    expected = 10 * np.log10((1 + 2 * ratio * cosine + ratio**2) / (1 - 2 * ratio * cosine + ratio**2))
+    assert expected == pytest.approx(35.17, abs=0.01)
+    assert figures["image_rejection_db"] == pytest.approx(expected, abs=0.05)
+
+
+def test_quadrature_with_the_paths_swapped(tmp_path):
+    write_quadrature(tmp_path / "quadrature.txt", 3.8, 4.0, -91.5)
+    figures = post.quadrature(tmp_path, VDD)
+    assert figures["gain_i_db"] == pytest.approx(3.8, abs=0.01)
+    assert figures["gain_error_db"] == pytest.approx(0.2, abs=0.005)
+    assert abs(figures["phase_error_deg"]) == pytest.approx(178.5, abs=0.02)
+    assert figures["image_rejection_db"] < -30
+
+
+def test_quadrature_gain_of_twice_the_tank(tmp_path):
+    write_quadrature(tmp_path / "quadrature.txt", 20 * np.log10(2), 20 * np.log10(2), 90.0 + 0.3)
+    figures = post.quadrature(tmp_path, VDD)
+    assert figures["gain_i_db"] == pytest.approx(6.02, abs=0.01)
+    assert figures["gain_q_db"] == pytest.approx(6.02, abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_quadrature_with_a_missing_file_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):
+        post.quadrature(tmp_path, VDD)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["quadrature"]) == 1
+
+
+def test_quadrature_with_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "quadrature.txt"
+    write_quadrature(path, 4.0, 4.0, 90.5)
+    table = np.loadtxt(path)
+    np.savetxt(path, table[:, :4])
+    with pytest.raises(MeasureError):
+        post.quadrature(tmp_path, VDD)
+    path.write_text("0 0.01 0 0.1 0 0.1\nError: no such vector if_q_p\n")
+    with pytest.raises(MeasureError):
+        post.quadrature(tmp_path, VDD)
+    np.savetxt(path, table[table[:, 0] < 200e-9])
+    with pytest.raises(MeasureError):
+        post.quadrature(tmp_path, VDD)
+
+
+def test_quadrature_with_a_dead_path_fails(tmp_path):
+    path = tmp_path / "quadrature.txt"
+    write_quadrature(path, 4.0, 4.0, 90.5)
+    table = np.loadtxt(path)
+    table[:, 5] = 0.0
+    np.savetxt(path, table)
+    with pytest.raises(MeasureError):
+        post.quadrature(tmp_path, VDD)
