@@ -50,21 +50,28 @@ Rtune vtune_src vtune 10k
 
 * LNA
 xlna vdd 0 g_p g_n s_p s_n tank_p tank_n tank_p tank_n vg_lna vtune b3 b2 b1 b0 lna_core
-Cw_tank_p tank_p 0 20f  ; route to mixer and detector
-Cw_tank_n tank_n 0 20f
+Cw_tank_p tank_p 0 30f  ; route to both mixers and the detector
+Cw_tank_n tank_n 0 30f
 
-* MIXER WITH LO OFF
-* For the front-end estimate the quad's gates are held one each side of vb_lo by the LO peak (0.45 V),
+* MIXERS WITH LO OFF
+* For the front-end estimate each quad's gates are held one each side of vb_lo by the LO peak (0.45 V),
 * through 1 k against the 20 k gate resistors, so one switch of each pair conducts.
-Rlo_p lo_p 0 50
-Rlo_n lo_n 0 50
-xmix vdd 0 tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vcm_ref vb_cm mixer
+Rlo_i_p lo_i_p 0 50
+Rlo_i_n lo_i_n 0 50
+Rlo_q_p lo_q_p 0 50
+Rlo_q_n lo_q_n 0 50
+xmix_i vdd 0 tank_p tank_n lo_i_p lo_i_n if_i_p if_i_n vg_mix vb_lo vcm_ref vb_cm mixer
+xmix_q vdd 0 tank_p tank_n lo_q_p lo_q_n if_q_p if_q_n vg_mix vb_lo vcm_ref vb_cm mixer
 Vhold_p hold_p vb_lo {0.45*lo_held}
 Vhold_n hold_n vb_lo {-0.45*lo_held}
-Rhold_p hold_p xmix.lp {1k + 1e12*(1 - lo_held)}
-Rhold_n hold_n xmix.ln {1k + 1e12*(1 - lo_held)}
-Cif_p if_p 0 0.5p
-Cif_n if_n 0 0.5p
+Rhold_i_p hold_p xmix_i.lp {1k + 1e12*(1 - lo_held)}
+Rhold_i_n hold_n xmix_i.ln {1k + 1e12*(1 - lo_held)}
+Rhold_q_p hold_p xmix_q.lp {1k + 1e12*(1 - lo_held)}
+Rhold_q_n hold_n xmix_q.ln {1k + 1e12*(1 - lo_held)}
+Cif_i_p if_i_p 0 0.5p
+Cif_i_n if_i_n 0 0.5p
+Cif_q_p if_q_p 0 0.5p
+Cif_q_n if_q_n 0 0.5p
 
 * DETECTOR OFF
 * Both track switches are held on so that the hold capacitors have a DC path in the operating point.
@@ -123,7 +130,7 @@ wrdata noise_lna.txt inoise_spectrum
 * noise is read at the IF pins at the RF frequency, without conversion loss or folded noise.
 alterparam lo_held = 1
 reset
-noise v(if_p, if_n) vsrc lin 61 1.0e9 1.6e9
+noise v(if_i_p, if_i_n) vsrc lin 61 1.0e9 1.6e9
 setplot noise3
 wrdata noise_fe.txt inoise_spectrum
 .endc

@@ -16,7 +16,7 @@ Rref iref 0 2meg
 Vcal cal_src 0 {cal*vdd}
 Rcal cal_src cal_en 1k
 
-xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp bias
+xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vcm_ref vb_cm ib_det ib_cmp bias
 
 * RF SOURCE AT TANK LEVEL, SECOND TONE FOR IIP3
 Vrfp rfp r2p dc 0 sin(0 {arf/2} 1.3g 0 0 0)
@@ -35,8 +35,8 @@ Rlon lon lo_n 50
 xlo vddlo 0 cal_en lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n lo_quad
 
 * MIXERS
-xmi vdd 0 in_p in_n lo_i_p lo_i_n if_i_p if_i_n vg_mix vb_lo vb_bleed mixer
-xmq vdd 0 in_p in_n lo_q_p lo_q_n if_q_p if_q_n vg_mix vb_lo vb_bleed mixer
+xmi vdd 0 in_p in_n lo_i_p lo_i_n if_i_p if_i_n vg_mix vb_lo vcm_ref vb_cm mixer
+xmq vdd 0 in_p in_n lo_q_p lo_q_n if_q_p if_q_n vg_mix vb_lo vcm_ref vb_cm mixer
 
 * IF LOADS
 Cip if_i_p 0 0.5p

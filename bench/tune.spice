@@ -46,8 +46,8 @@ Rtune vtune_src vtune 10k
 
 * LNA
 xlna vdd 0 g_p g_n s_p s_n tank_p tank_n tank_p tank_n vg_lna vtune b3 b2 b1 b0 lna_core
-Cw_tank_p tank_p 0 20f  ; route to mixer and detector
-Cw_tank_n tank_n 0 20f
+Cw_tank_p tank_p 0 30f  ; route to both mixers and the detector
+Cw_tank_n tank_n 0 30f
 
 * TANK DRIVE
 * Current into the tank through 2 x 50 k, over 150 times the tank's peak impedance, so the cascode drains'
@@ -59,11 +59,16 @@ Rinj_ref_p inj_p 0 1G
 Rinj_ref_n inj_n 0 1G
 
 * LOADS ON THE TANK
-Rlo_p lo_p 0 50
-Rlo_n lo_n 0 50
-xmix vdd 0 tank_p tank_n lo_p lo_n if_p if_n vg_mix vb_lo vcm_ref vb_cm mixer
-Cif_p if_p 0 0.5p
-Cif_n if_n 0 0.5p
+Rlo_i_p lo_i_p 0 50
+Rlo_i_n lo_i_n 0 50
+Rlo_q_p lo_q_p 0 50
+Rlo_q_n lo_q_n 0 50
+xmix_i vdd 0 tank_p tank_n lo_i_p lo_i_n if_i_p if_i_n vg_mix vb_lo vcm_ref vb_cm mixer
+xmix_q vdd 0 tank_p tank_n lo_q_p lo_q_n if_q_p if_q_n vg_mix vb_lo vcm_ref vb_cm mixer
+Cif_i_p if_i_p 0 0.5p
+Cif_i_n if_i_n 0 0.5p
+Cif_q_p if_q_p 0 0.5p
+Cif_q_n if_q_n 0 0.5p
 * Both track switches are held on so that the hold capacitors have a DC path in the operating point.
 Rtrk_a vdd trk_a 1k
 Rtrk_b vdd trk_b 1k
