@@ -55,9 +55,11 @@ Cclk clk 0 50f
 Cstart cal_start 0 50f
 
 * CHIP
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vtune b3 b2 b1 b0 cal_en trk_a trk_b az latch cmp blaze_rx
+xdut vdd 0 rf_p rf_n lo_p lo_n if_i_p if_i_n if_q_p if_q_n iref vtune b3 b2 b1 b0 cal_en trk_a trk_b az latch cmp blaze_rx
 xlogic vddd 0 clk rst_n cal_start sc3 sc2 sc1 sc0 cmp b3 b2 b1 b0 cal_en trk_a trk_b az latch done cal_ctrl_cosim
 
 * IF LOAD
-Cif_p if_p 0 0.5p
-Cif_n if_n 0 0.5p
+Cif_i_p if_i_p 0 0.5p
+Cif_i_n if_i_n 0 0.5p
+Cif_q_p if_q_p 0 0.5p
+Cif_q_n if_q_n 0 0.5p

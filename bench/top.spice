@@ -9,7 +9,7 @@ blaze-rx whole chain: calibrate at -30 dBm with the LO off, then convert -50 dBm
 * nodes while cal_en is low, so it converges at every corner and crossing without a transient operating point.
 
 .control
-save v(if_p) v(if_n) v(done) v(b3) v(b2) v(b1) v(b0) vdd#branch v(clk)
+save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(done) v(b3) v(b2) v(b1) v(b0) vdd#branch v(clk) v(cal_en)
 * Stop the run 260 ns after done: 150 ns to settle, then two whole 50 ns windows.
 stop when v(done) > 0.6
 tran 20p 3.2u 0 20p
@@ -18,6 +18,6 @@ let t_end = t_done + 260n
 delete all
 stop when time > $&t_end
 resume
-wrdata top.txt v(if_p)-v(if_n) v(done) v(b3) v(b2) v(b1) v(b0) vdd#branch v(clk)
+wrdata top.txt v(if_i_p)-v(if_i_n) v(if_q_p)-v(if_q_n) v(done) v(b3) v(b2) v(b1) v(b0) vdd#branch v(clk) v(cal_en)
 .endc
 .end

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import chain, measure, spice
 from .measure import MeasureError
 from .post import first_rise
 
@@ -57,8 +57,7 @@ def sweep_deck(header, netlist):
              *(f"V{bit} {bit}_s 0 0\nR{bit} {bit}_s {bit} 100" for bit in BITS),
              *(f"V{pin} {pin} 0 0" for pin in ("cal_en", "az", "latch")),
              *(f"V{pin} {pin} 0 {{vdd}}" for pin in ("trk_a", "trk_b")),
-             "Ccmp cmp 0 5f", "Cif_p if_p 0 0.5p", "Cif_n if_n 0 0.5p",
-             "xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vtune b3 b2 b1 b0 cal_en trk_a trk_b az latch cmp blaze_rx",
+             "Ccmp cmp 0 5f", *chain.if_loads(), chain.INSTANCE,
              ".control"]
     for code in range(16):
         for index, bit in enumerate(BITS):

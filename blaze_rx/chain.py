@@ -1,6 +1,7 @@
 """Command bench chain_gain: the chain's conversion gain at the best code, with no climb.
 
-An AC sweep with the LO off ranks the codes by tank gain, then the chain converts -50 dBm at the best code.
+An AC sweep with the LO off ranks the codes by tank gain, then the chain converts -50 dBm at the best code. Each IF
+path's gain is printed, and cg_db is the lesser of the two.
 """
 
 import os
@@ -16,6 +17,13 @@ from .post import F_IF, F_LO, F_RF, SETTLE, WINDOW
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = ("b3", "b2", "b1", "b0")
+IF_PINS = ("if_i_p", "if_i_n", "if_q_p", "if_q_n")
+INSTANCE = ("xdut vdd 0 rf_p rf_n lo_p lo_n if_i_p if_i_n if_q_p if_q_n iref vtune b3 b2 b1 b0 cal_en trk_a trk_b az "
+            "latch cmp blaze_rx")
+
+
+def if_loads():
+    return [f"Cif_{pin[3:]} {pin} 0 0.5p" for pin in IF_PINS]
 
 
 def bit_levels(code, vdd):
@@ -54,8 +62,7 @@ def chip(header, netlist, vdd, code, lo_on, tones=None):
             "Vtune vtune_s 0 {vdd/2}", "Rtune vtune_s vtune 1k",
             *(f"V{bit} {bit}_s 0 {level:g}\nR{bit} {bit}_s {bit} 100" for bit, level in zip(BITS, levels)),
             "Vcal_en cal_en 0 0", "Vtrk_a trk_a 0 {vdd}", "Vtrk_b trk_b 0 {vdd}", "Vaz az 0 0", "Vlatch latch 0 0",
-            "Ccmp cmp 0 5f", "Cif_p if_p 0 0.5p", "Cif_n if_n 0 0.5p",
-            "xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vtune b3 b2 b1 b0 cal_en trk_a trk_b az latch cmp blaze_rx"]
+            "Ccmp cmp 0 5f", *if_loads(), INSTANCE]
 
 
 def sweep_deck(header, netlist, vdd):
@@ -72,8 +79,8 @@ def sweep_deck(header, netlist, vdd):
 def conversion_deck(header, netlist, vdd, code):
     stop = SETTLE + WINDOW
     return "\n".join([f"chain_gain: conversion at code {code}", *chip(header, netlist, vdd, code, True), ".control",
-                      "save v(if_p) v(if_n)", f"tran 20p {stop:g} 0 20p",
-                      "wrdata chain.txt v(if_p)-v(if_n)", ".endc", ".end", ""])
+                      f"save {' '.join(f'v({pin})' for pin in IF_PINS)}", f"tran 20p {stop:g} 0 20p",
+                      "wrdata chain.txt v(if_i_p)-v(if_i_n) v(if_q_p)-v(if_q_n)", ".endc", ".end", ""])
 
 
 def sweep_gains(log):
@@ -94,11 +101,13 @@ def best_code(log):
     return int(np.argmax(sweep_gains(log)))
 
 
-def conversion_gain(folder):
-    time, (intermediate,) = measure.read_wrdata(folder / "chain.txt", "r")
+def conversion_gains(folder):
+    """The conversion gain of the I path and of the Q path."""
+    time, paths = measure.read_wrdata(folder / "chain.txt", "rr")
     stop = SETTLE + WINDOW
-    amplitude = measure.fourier_amplitude(time, intermediate, F_IF, stop - WINDOW, stop)
-    return measure.gain_db(amplitude, measure.available_amplitude(-50))
+    available = measure.available_amplitude(-50)
+    return tuple(measure.gain_db(measure.fourier_amplitude(time, path, F_IF, stop - WINDOW, stop), available)
+                 for path in paths)
 
 
 def main():
@@ -107,11 +116,13 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         code = best_code(spice.run(sweep_deck(header, netlist, vdd).replace("{vdd}", f"{vdd:g}"), folder, "sweep"))
         spice.run(conversion_deck(header, netlist, vdd, code).replace("{vdd}", f"{vdd:g}"), folder, "conversion")
-        gain = conversion_gain(folder)
+        gain_i, gain_q = conversion_gains(folder)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"chain_gain: {error}", file=sys.stderr)
         return 1
-    print(f"cg_db = {gain:.6g}")
+    print(f"cg_db = {min(gain_i, gain_q):.6g}")
+    print(f"cg_i_db = {gain_i:.6g}")
+    print(f"cg_q_db = {gain_q:.6g}")
     print(f"best_code = {code}")
     return 0
 

@@ -157,3 +157,102 @@ def slope(low_dbm, low_amplitude, high_dbm, high_amplitude):
     if not (low_amplitude > 0 and high_amplitude > 0) or high_dbm == low_dbm:
         raise MeasureError("a slope needs two levels and positive amplitudes")
     return 20 * math.log10(high_amplitude / low_amplitude) / (high_dbm - low_dbm)
+
+
+# MIXER CLIPPING
+# The mixer's transfer, referred to its input: a cubic ahead of a tanh limit at v_clip, the input at which the
+# transconductor's current reaches the quad's clipping current (mixer_core's i_clip over gm).
+
+def clipped(x, v_clip, k3):
+    return v_clip * np.tanh((x + k3 * x**3) / v_clip)
+
+
+def single_tone_gain(amplitude, v_clip, k3, points=512):
+    """Fundamental over input amplitude of clipped() for one tone."""
+    if not (amplitude > 0 and v_clip > 0):
+        raise MeasureError("a single-tone gain needs a positive amplitude and clipping level")
+    angle = 2 * np.pi * np.arange(points) / points
+    return float(2 * np.mean(clipped(amplitude * np.sin(angle), v_clip, k3) * np.sin(angle)) / amplitude)
+
+
+def two_tone_ratio(amplitude, v_clip, k3, points=64):
+    """Product at 2 f1 - f2 over the fundamental at f1, signed, for two equal tones through clipped().
+
+    A compressive transfer gives a negative ratio.
+    """
+    if not (amplitude > 0 and v_clip > 0):
+        raise MeasureError("a two-tone ratio needs a positive amplitude and clipping level")
+    first, second = np.meshgrid(2 * np.pi * np.arange(points) / points, 2 * np.pi * np.arange(points) / points)
+    output = clipped(amplitude * (np.cos(first) + np.cos(second)), v_clip, k3)
+    return float(np.mean(output * np.cos(2 * first - second)) / np.mean(output * np.cos(first)))
+
+
+def clipped_cubic(amplitude, ratio, v_clip, steps=60):
+    """The cubic term that, with the tanh limit at v_clip, gives a measured compressive two-tone ratio.
+
+    ratio is the product's amplitude over the fundamental's at each tone's input amplitude. The search stays where
+    the cubic alone keeps a rising transfer over the two tones' peak, so a ratio beyond that range is an error.
+    """
+    if not (ratio > 0 and math.isfinite(ratio)):
+        raise MeasureError("the two-tone ratio must be a positive number")
+    bound = 1 / (12 * amplitude**2)
+    low, high = -bound, bound
+    if not two_tone_ratio(amplitude, v_clip, low) < -ratio < two_tone_ratio(amplitude, v_clip, high):
+        raise MeasureError(f"no cubic term gives a two-tone ratio of {ratio:.3g} with clipping at {v_clip:.3g} V")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if two_tone_ratio(amplitude, v_clip, middle) < -ratio:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def mixer_clipping(amplitudes, gains, two_tone_amplitude, ratio):
+    """Clipping level and cubic term of the mixer from single-tone gains and one two-tone ratio.
+
+    amplitudes rise from a small-signal level, and gains are the measured output over input at each of them. For
+    every clipping level the cubic term is set by the two-tone ratio, and the level is the one whose compression
+    best fits the measured one, in dB relative to the first amplitude. Returns v_clip, k3 and the largest
+    misfit in dB.
+    """
+    amplitudes, gains = np.asarray(amplitudes, float), np.asarray(gains, float)
+    if amplitudes.shape != gains.shape or amplitudes.size < 3:
+        raise MeasureError("the clipping fit needs three single-tone levels or more, each with a gain")
+    if not (np.all(np.isfinite(gains)) and np.all(gains > 0) and np.all(np.diff(amplitudes) > 0)
+            and amplitudes[0] > 0):
+        raise MeasureError("the clipping fit needs rising positive amplitudes and positive gains")
+    measured = 20 * np.log10(gains / gains[0])
+    if measured[-1] > -1.0:
+        raise MeasureError(f"the largest tone ({amplitudes[-1]:.3g} V) compresses the mixer by only "
+                           f"{-measured[-1]:.2f} dB, short of the quad's clipping")
+
+    def misfit(v_clip):
+        try:
+            k3 = clipped_cubic(two_tone_amplitude, ratio, v_clip)
+        except MeasureError:
+            return math.inf, None, None
+        model = np.array([single_tone_gain(a, v_clip, k3) for a in amplitudes])
+        if np.any(model <= 0):
+            return math.inf, None, None
+        error = 20 * np.log10(model / model[0]) - measured
+        return float(np.sum(error**2)), k3, float(np.max(np.abs(error)))
+
+    levels = np.geomspace(amplitudes[-1] / 50, amplitudes[-1] * 5, 81)
+    costs = [misfit(level)[0] for level in levels]
+    best = int(np.argmin(costs))
+    if not math.isfinite(costs[best]) or best in (0, len(levels) - 1):
+        raise MeasureError("no clipping level within a factor of 50 of the largest tone fits the compression")
+
+    # golden section between the neighbours, in the log of the level
+    low, high = math.log(levels[best - 1]), math.log(levels[best + 1])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(30):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if misfit(math.exp(left))[0] < misfit(math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    v_clip = math.exp((low + high) / 2)
+    _, k3, worst = misfit(v_clip)
+    return v_clip, k3, worst

@@ -1,9 +1,10 @@
 """Command bench model: block simulations at the corner, the Verilog-A model's parameters, then the model's runs.
 
 Figures, every one from the model (model/blaze_rx.va) with parameters from this run's block simulations:
-gap_db (calibration from every start code with the coils at -5, 0 and +5 %), and at the corners iip3_dbm and
-cg_err_db (model against the transistors at the same corner and code). At tt the whole chain on transistors
-also takes the two tones, for iip3_tr_dbm and iip3_err_db (its difference from the model's iip3_dbm).
+gap_db (calibration from every start code with the coils at -5, 0 and +5 %), and at the corners iip3_dbm,
+image_rejection_db and cg_err_db (model against the transistors at the same corner and code, the worse path). The
+transistor figures that the model uses are printed beside them with the prefix tr_. At tt the whole chain on
+transistors also takes the two tones, for iip3_tr_dbm and iip3_err_db (its difference from the model's iip3_dbm).
 
 A mismatch sample (SIGNOFF_SEED set) simulates again only what mismatch moves in the calibration: the tank
 response of every code, the detector's transfer and the comparator's decisions in the climb's own sequence. The
@@ -19,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, fit, measure, spice
+from . import chain, fit, measure, quadrature, spice
 from .chain import BITS, bit_levels
 from .measure import MeasureError
 from .post import F_IF, F_LO, F_RF, first_rise
@@ -40,6 +41,9 @@ DETECTOR_STEP = 60e-9
 # products 20 dB above it and still 15 dB below the LNA's intercept.
 TWO_TONE_LNA_DBM = -20.0
 MIXER_SINGLE, MIXER_TWO = 0.02, 0.06        # tank-level amplitudes for gain and for intermodulation
+MIXER_CLIPPING = (0.3, 0.6)                 # tank-level amplitudes up to the quad's clipping
+QUADRATURE_CELLS = ("bias", "mixer", "lo_quad")
+QUADRATURE_WINDOW = (150e-9, 250e-9)
 IIP3_LEVELS_DBM = (-40.0, -34.0)
 CAL_TONE_DBM = -30.0
 TWO_TONES = (1.300e9, 1.301e9)
@@ -212,7 +216,8 @@ def lna_cubic(folder, gains):
 
 
 def transistor_two_tone_deck(header, netlist, vdd, code):
-    """The whole chain on transistors, LO on, at a code, with the model's two tones at TRANSISTOR_TONE_DBM.
+    """The whole chain on transistors, LO on, at a code, with the model's two tones at TRANSISTOR_TONE_DBM, read on
+    the I path.
 
     The steps are 10 ps. At 20 ps the integration error put the IIP3 0.9 dB low at -47 dBm a tone, 0.27 dB low at
     -41 and 0.7 dB high at -35, and bent the products' slope to 2.7 to 2.8.
@@ -221,8 +226,8 @@ def transistor_two_tone_deck(header, netlist, vdd, code):
     stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
     return "\n".join([f"model: transistor two tones at code {code}",
                       *chain.chip(header, netlist, vdd, code, True, [(amplitude, f) for f in TWO_TONES]),
-                      ".control", "save v(if_p) v(if_n)", f"tran 10p {stop:g} 0 10p",
-                      "wrdata transistor_two_tone.txt v(if_p)-v(if_n)", ".endc", ".end", ""])
+                      ".control", "save v(if_i_p) v(if_i_n)", f"tran 10p {stop:g} 0 10p",
+                      "wrdata transistor_two_tone.txt v(if_i_p)-v(if_i_n)", ".endc", ".end", ""])
 
 
 def transistor_iip3(folder):
@@ -233,43 +238,85 @@ def transistor_iip3(folder):
     return fit.iip3_dbm(TRANSISTOR_TONE_DBM, fundamental, product)
 
 
-def mixer_deck(header, netlist, vdd, amplitude, second):
-    """The mixer with the chip's bias, fed at tank level through 150 ohm a side, the LO at 0 dBm."""
-    a_lo = measure.available_amplitude(0)
-    return f"""model: mixer at {amplitude:g} V a tone
-.include {header}
-.include {netlist}
-Vdd vdd 0 {vdd:g}
-Iref 0 iref 20u
-Rref iref 0 2meg
-xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vb_bleed ib_det ib_cmp bias
-Vrfp rfp r2p dc 0 sin(0 {amplitude / 2:g} 1.3g 0 0 0)
-Vrfn rfn r2n dc 0 sin(0 {amplitude / 2:g} 1.3g 0 0 180)
-Vr2p r2p 0 dc {vdd:g} sin({vdd:g} {second / 2:g} 1.32g 0 0 0)
-Vr2n r2n 0 dc {vdd:g} sin({vdd:g} {second / 2:g} 1.32g 0 0 180)
-Rrfp rfp in_p 150
-Rrfn rfn in_n 150
-Vlop lop 0 dc 0 sin(0 {a_lo:.6g} 1.16g 0 0 0)
-Vlon lon 0 dc 0 sin(0 {a_lo:.6g} 1.16g 0 0 180)
-Rlop lop lo_p 50
-Rlon lon lo_n 50
-xmix vdd 0 in_p in_n lo_p lo_n if_p if_n vg_mix vb_lo vb_bleed mixer
-Cifp if_p 0 0.5p
-Cifn if_n 0 0.5p
-.control
-save v(in_p) v(in_n) v(if_p) v(if_n)
-tran 10p 250n 0 10p
-wrdata mixer.txt v(in_p)-v(in_n) v(if_p)-v(if_n)
-.endc
-.end
-"""
+def quadrature_deck(header, netlist, amplitude, second, name, text=None):
+    """bench/quadrature.spice on this run's cells at the tank-level amplitudes of its two tones, writing NAME.txt."""
+    text = (ROOT / "bench/quadrature.spice").read_text() if text is None else text
+    text = spice.on_cells(text, header, netlist, QUADRATURE_CELLS)
+    if len(re.findall(r"(?m)^wrdata quadrature\.txt ", text)) != 1:
+        raise MeasureError("bench/quadrature.spice does not write quadrature.txt exactly once")
+    text = re.sub(r"(?m)^wrdata quadrature\.txt ", f"wrdata {name}.txt ", text)
+    return spice.with_param(spice.with_param(text, "arf", amplitude), "atwo", second)
 
 
-def mixer_tones(folder, frequencies_in, frequencies_if):
-    time, (tank, intermediate) = measure.read_wrdata(folder / "mixer.txt", "rr")
-    start, stop = 150e-9, 250e-9
+def quadrature_tones(path, frequencies_in, frequencies_if):
+    """Tank tones, and the I path's IF tones, of one quadrature run over its window."""
+    time, (tank, in_phase, _) = measure.read_wrdata(path, "rrr")
+    start, stop = QUADRATURE_WINDOW
     return ([measure.fourier_amplitude(time, tank, f, start, stop) for f in frequencies_in],
-            [measure.fourier_amplitude(time, intermediate, f, start, stop) for f in frequencies_if])
+            [measure.fourier_amplitude(time, in_phase, f, start, stop) for f in frequencies_if])
+
+
+def quadrature_figures(path):
+    """Each path's gain from the tank to the IF, and the gain ratio and phase error of Q against I."""
+    time, (tank, in_phase, quadrature_path) = measure.read_wrdata(path, "rrr")
+    start, stop = QUADRATURE_WINDOW
+    level = measure.fourier_amplitude(time, tank, F_RF, start, stop)
+    if level == 0:
+        raise MeasureError(f"{path}: no tone at the tank")
+    gain_i, gain_q = (measure.fourier_amplitude(time, path_signal, F_IF, start, stop) / level
+                      for path_signal in (in_phase, quadrature_path))
+    ratio, phase_error = quadrature.iq_errors(time, in_phase, quadrature_path, F_IF, start, stop)
+    return {"tank": level, "gain_i": gain_i, "gain_q": gain_q, "ratio": ratio, "phase_error_deg": phase_error}
+
+
+def run_all(decks, folder, width):
+    """Run named decks, at most width at a time, and return their logs by name."""
+    logs, waiting, running = {}, list(decks.items()), []
+    try:
+        while waiting or running:
+            while waiting and len(running) < width:
+                name, deck = waiting.pop(0)
+                running.append(spice.start(deck, folder, name))
+            started = running.pop(0)
+            logs[started[2]] = spice.finish(started)
+    finally:
+        for started in running:
+            spice.stop(started)
+    return logs
+
+
+def mixer_parameters(folder, header, netlist, width):
+    """The mixer's parameters and the transistors' I/Q figures from the quadrature bench.
+
+    The gain and the I/Q errors come from the small tone, the cubic term from two tones, and the clipping level
+    from single tones up to the quad's clipping, each on the I path.
+    """
+    runs = {"quadrature_small": (MIXER_SINGLE, 0.0), "quadrature_two_tone": (MIXER_TWO, MIXER_TWO)}
+    runs.update({f"quadrature_clip{index}": (amplitude, 0.0) for index, amplitude in enumerate(MIXER_CLIPPING)})
+    run_all({name: quadrature_deck(header, netlist, *levels, name) for name, levels in runs.items()}, folder, width)
+
+    small = quadrature_figures(folder / "quadrature_small.txt")
+    clipping = [quadrature_figures(folder / f"quadrature_clip{index}.txt") for index in range(len(MIXER_CLIPPING))]
+    tanks, ifs = quadrature_tones(folder / "quadrature_two_tone.txt", [1.30e9, 1.32e9], [120e6, 140e6, 160e6, 180e6])
+    r_if, c_if = IF_LOAD
+    load = {f: fit.rc_gain(r_if, c_if, f) for f in (120e6, 140e6, 160e6, 180e6)}
+    ratio = float(np.mean([(ifs[0] / load[120e6]) / (ifs[1] / load[140e6]),
+                           (ifs[3] / load[180e6]) / (ifs[2] / load[160e6])]))
+    amplitudes = [small["tank"], *(run["tank"] for run in clipping)]
+    gains = [small["gain_i"], *(run["gain_i"] for run in clipping)]
+    v_clip, mix_k3, misfit = fit.mixer_clipping(amplitudes, gains, float(np.mean(tanks)), ratio)
+
+    c1 = fit.commutation_fundamental(measure.available_amplitude(0), LO_SWITCH)
+    gm = small["gain_i"] / (load[140e6] * c1 / 2) / fit.single_tone_gain(small["tank"], v_clip, mix_k3)
+    parameters = {"mix_gm": gm, "mix_k3": mix_k3, "mix_clip": gm * v_clip, "lo_switch": LO_SWITCH,
+                  "r_if": r_if, "c_if": c_if, "iq_ratio": small["ratio"], "iq_phase_deg": small["phase_error_deg"]}
+    checks = {"mixer_clip_mv": v_clip * 1e3, "mixer_clip_ma": gm * v_clip * 1e3, "mixer_clip_misfit_db": misfit,
+              "mixer_compression_db": 20 * math.log10(gains[-1] / gains[0]),
+              "tr_gain_i_db": 20 * math.log10(small["gain_i"]), "tr_gain_q_db": 20 * math.log10(small["gain_q"]),
+              "tr_gain_error_db": quadrature.gain_error_db(small["ratio"]),
+              "tr_phase_error_deg": small["phase_error_deg"],
+              "tr_image_rejection_db": quadrature.image_rejection_db(small["ratio"], small["phase_error_deg"])}
+    return parameters, checks, small["gain_i"]
 
 
 # MODEL
@@ -290,12 +337,19 @@ def model_cards(parameters, coil_shift=0.0):
     envelope = " ".join(f"{key}={parameters[key]:.9g}" for key in ("a_tone", *detector,
                                                                    "droop", "vos", "cmp_gain"))
     lna = f"k3={parameters['lna_k3']:.9g}" if "lna_k3" in parameters else ""
-    mixer = " ".join(f"{key}={parameters[name]:.9g}" for key, name in (
-        ("gm", "mix_gm"), ("k3", "mix_k3"), ("v_switch", "lo_switch"), ("r_load", "r_if"), ("c_load", "c_if"))
-        if name in parameters)
+    mixer = {key: parameters[name] for key, name in (
+        ("gm", "mix_gm"), ("k3", "mix_k3"), ("i_clip", "mix_clip"), ("v_switch", "lo_switch"), ("r_load", "r_if"),
+        ("c_load", "c_if")) if name in parameters}
+    # The Q path carries the quadrature bench's gain ratio on its current, and its phase error on its LO.
+    mixer_q = dict(mixer)
+    for key in ("gm", "i_clip"):
+        if key in mixer_q:
+            mixer_q[key] *= parameters.get("iq_ratio", 1.0)
+    cards = [" ".join(f"{key}={value:.9g}" for key, value in card.items()) for card in (mixer, mixer_q)]
     return (f".model lna lna_tank {text} {lna}\n"
             f".model env cal_envelope {text} {envelope}\n"
-            f".model mix mixer_core {mixer}\n")
+            f".model mix mixer_core {cards[0]}\n"
+            f".model mixq mixer_core {cards[1]}\n")
 
 
 def code_sources(code, vdd, prefix=""):
@@ -303,17 +357,23 @@ def code_sources(code, vdd, prefix=""):
 
 
 def carrier_deck(parameters, code, vdd, tones, stop, name):
-    """The carrier view: a 100 ohm source into the LNA and tank, the mixer with its LO, the IF load."""
+    """The carrier view: a 100 ohm source into the LNA and tank, and both mixers with their LOs and IF loads.
+
+    Q lags I by 90 degrees for a tone above the LO, so its LO leads by 90 degrees and the phase error.
+    """
     sources, node = [], "src"
     for index, (amplitude, frequency) in enumerate(tones):
         bottom = f"src{index + 1}" if index + 1 < len(tones) else "0"
         sources.append(f"Vrf{index} {node} {bottom} dc 0 sin(0 {2 * amplitude:.9g} {frequency:.10g})")
         node = bottom
+    a_lo, lead = measure.available_amplitude(0), 90 + parameters.get("iq_phase_deg", 0.0)
     return "\n".join([f"model: carrier view, {name}", model_cards(parameters), *sources, "Rsrc src in 100",
                       code_sources(code, vdd), f"Vtune vtune 0 {vdd / 2:g}",
-                      f"Vlo lo 0 dc 0 sin(0 {measure.available_amplitude(0):.6g} {F_LO:g})",
-                      "Nlna in tank b3 b2 b1 b0 vtune lna", "Nmix tank lo if mix", ".control", "save v(if) v(tank)",
-                      f"tran 20p {stop:g} 0 20p", f"wrdata {name}.txt v(if) v(tank)", ".endc", ".end", ""])
+                      f"Vlo_i lo_i 0 dc 0 sin(0 {a_lo:.6g} {F_LO:g} 0 0 0)",
+                      f"Vlo_q lo_q 0 dc 0 sin(0 {a_lo:.6g} {F_LO:g} 0 0 {lead:.6g})",
+                      "Nlna in tank b3 b2 b1 b0 vtune lna", "Nmix_i tank lo_i if_i mix", "Nmix_q tank lo_q if_q mixq",
+                      ".control", "save v(if_i) v(if_q) v(tank)", f"tran 20p {stop:g} 0 20p",
+                      f"wrdata {name}.txt v(if_i) v(if_q) v(tank)", ".endc", ".end", ""])
 
 
 def envelope_climb_deck(folder, parameters, coil_shift, start_code, vdd, signals=CLIMB_SIGNALS, stop=3.2e-6,
@@ -456,33 +516,36 @@ def calibration_gap(folder, parameters, vdd):
     return worst_gap(swings, found), swings, found
 
 
-def carrier_figures(folder, header, netlist, vdd, parameters, gains):
-    """LNA and mixer terms, the transistors' conversion gain, the model's conversion gain and IIP3."""
+def model_errors(model_db, transistor_db):
+    """The larger magnitude of the model's difference from the transistors over the I and Q paths."""
+    if len(model_db) != 2 or len(transistor_db) != 2:
+        raise MeasureError("the gain comparison needs an I and a Q gain from each side")
+    errors = [abs(model - transistor) for model, transistor in zip(model_db, transistor_db)]
+    if not all(math.isfinite(error) for error in errors):
+        raise MeasureError("a conversion gain is not finite")
+    return max(errors)
+
+
+def carrier_figures(folder, header, netlist, vdd, parameters, gains, width=1):
+    """LNA and mixer terms, the transistors' conversion gain, the model's conversion gain, image rejection and IIP3."""
     code = best_code(gains)
     spice.run(lna_two_tone_deck(header, netlist, vdd, code), folder, "lna_two_tone")
     parameters["lna_k3"] = lna_cubic(folder, gains[code])
 
-    spice.run(mixer_deck(header, netlist, vdd, MIXER_SINGLE, 0.0), folder, "mixer_gain")
-    (tank,), (intermediate,) = mixer_tones(folder, [F_RF], [F_IF])
-    mixer_gain = intermediate / tank
-    spice.run(mixer_deck(header, netlist, vdd, MIXER_TWO, MIXER_TWO), folder, "mixer_two_tone")
-    tanks, ifs = mixer_tones(folder, [1.30e9, 1.32e9], [120e6, 140e6, 160e6, 180e6])
-    r_if, c_if = IF_LOAD
-    load = {f: fit.rc_gain(r_if, c_if, f) for f in (120e6, 140e6, 160e6, 180e6)}
-    mix_k3 = float(np.mean([fit.cubic_term(np.mean(tanks), ifs[1], ifs[0], load[140e6], load[120e6]),
-                            fit.cubic_term(np.mean(tanks), ifs[2], ifs[3], load[160e6], load[180e6])]))
-    c1 = fit.commutation_fundamental(measure.available_amplitude(0), LO_SWITCH)
-    parameters.update({"mix_gm": mixer_gain / (load[140e6] * c1 / 2), "mix_k3": mix_k3, "lo_switch": LO_SWITCH,
-                       "r_if": r_if, "c_if": c_if})
+    mixer, checks, mixer_gain = mixer_parameters(folder, header, netlist, width)
+    parameters.update(mixer)
 
     spice.run(chain.conversion_deck(header, netlist, vdd, code).replace("{vdd}", f"{vdd:g}"), folder, "conversion")
-    transistor_db = chain.conversion_gain(folder)
+    transistor_db = chain.conversion_gains(folder)
 
     a_op = measure.available_amplitude(-50)
     stop = chain.SETTLE + chain.WINDOW
     spice.run(carrier_deck(parameters, code, vdd, [(a_op, F_RF)], stop, "carrier"), folder, "carrier")
-    time, (intermediate, _) = measure.read_wrdata(folder / "carrier.txt", "rr")
-    model_db = measure.gain_db(measure.fourier_amplitude(time, intermediate, F_IF, stop - chain.WINDOW, stop), a_op)
+    time, (in_phase, quadrature_path, _) = measure.read_wrdata(folder / "carrier.txt", "rrr")
+    start = stop - chain.WINDOW
+    model_db = tuple(measure.gain_db(measure.fourier_amplitude(time, path, F_IF, start, stop), a_op)
+                     for path in (in_phase, quadrature_path))
+    ratio, phase_error = quadrature.iq_errors(time, in_phase, quadrature_path, F_IF, start, stop)
 
     products = {}
     for level in IIP3_LEVELS_DBM:
@@ -490,13 +553,15 @@ def carrier_figures(folder, header, netlist, vdd, parameters, gains):
         name = f"two_tone_{-level:g}dbm"
         stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
         spice.run(carrier_deck(parameters, code, vdd, [(amplitude, f) for f in TWO_TONES], stop, name), folder, name)
-        time, (intermediate, _) = measure.read_wrdata(folder / f"{name}.txt", "rr")
+        time, (intermediate, _, _) = measure.read_wrdata(folder / f"{name}.txt", "rrr")
         products[level] = tone_pair(time, intermediate, IF_TONES, IF_PRODUCTS, TWO_TONE_SETTLE, stop)
     low, high = IIP3_LEVELS_DBM
     im3_slope = fit.slope(low, products[low][1], high, products[high][1])
     iip3 = fit.iip3_dbm(low, *products[low])
     return {"code": int(code), "transistor_db": transistor_db, "model_db": model_db, "iip3_dbm": iip3,
-            "im3_slope": im3_slope, "mixer_gain_db": 20 * math.log10(mixer_gain)}
+            "im3_slope": im3_slope, "mixer_gain_db": 20 * math.log10(mixer_gain),
+            "gain_error_db": quadrature.gain_error_db(ratio), "phase_error_deg": phase_error,
+            "image_rejection_db": quadrature.image_rejection_db(ratio, phase_error), "checks": checks}
 
 
 def main():
@@ -516,7 +581,8 @@ def main():
 
         parameters, checks, gains = calibration_parameters(folder, header, netlist, vdd, tank)
         (gap, (shift, start, code)), swings, found = calibration_gap(folder, parameters, vdd)
-        carrier = None if sample else carrier_figures(folder, header, netlist, vdd, parameters, gains)
+        width = 1 if two_tone else 2
+        carrier = None if sample else carrier_figures(folder, header, netlist, vdd, parameters, gains, width)
         if two_tone:
             spice.finish(two_tone)
             carrier["iip3_tr_dbm"] = transistor_iip3(folder)
@@ -534,10 +600,15 @@ def main():
         if carrier:
             lna_iip3 = fit.intercept_amplitude(parameters["lna_k3"]) / measure.available_amplitude(0)
             figures.update({"iip3_dbm": carrier["iip3_dbm"], "im3_slope": carrier["im3_slope"],
-                            "cg_err_db": abs(carrier["model_db"] - carrier["transistor_db"]),
-                            "cg_model_db": carrier["model_db"], "cg_transistor_db": carrier["transistor_db"],
+                            "cg_err_db": model_errors(carrier["model_db"], carrier["transistor_db"]),
+                            "cg_model_db": min(carrier["model_db"]), "cg_transistor_db": min(carrier["transistor_db"]),
+                            "cg_model_i_db": carrier["model_db"][0], "cg_model_q_db": carrier["model_db"][1],
+                            "cg_transistor_i_db": carrier["transistor_db"][0],
+                            "cg_transistor_q_db": carrier["transistor_db"][1],
+                            "gain_error_db": carrier["gain_error_db"], "phase_error_deg": carrier["phase_error_deg"],
+                            "image_rejection_db": carrier["image_rejection_db"],
                             "cg_code": carrier["code"], "mixer_gain_db": carrier["mixer_gain_db"],
-                            "lna_iip3_dbm": 20 * math.log10(lna_iip3)})
+                            "lna_iip3_dbm": 20 * math.log10(lna_iip3), **carrier["checks"]})
         if two_tone:
             figures.update({"iip3_tr_dbm": carrier["iip3_tr_dbm"],
                             "iip3_err_db": abs(carrier["iip3_tr_dbm"] - carrier["iip3_dbm"])})

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, quadrature
 from .measure import MeasureError
 
 F_RF, F_LO, F_IF = 1.3e9, 1.16e9, 140e6
@@ -46,16 +46,69 @@ def mean_over(time, signal, start, stop):
 
 # TOP
 
+CLOCK_PERIOD = 50e-9
+SETTLE_CLOCKS = 3                           # cal_ctrl's settle period, before its first reference
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which a signal rises through a threshold, by linear interpolation."""
+    above = signal > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def calibration_window(time, clock, cal_en, vdd):
+    """Whole clock periods while cal_en is high, from the end of the settle period to the edge that ends it.
+
+    cal_en rises and falls on rising clock edges. The first three periods, in which the detector and comparator
+    start and both holds track, are left out. The window then holds whole code periods of the climb, so the
+    comparator's offset storage, tracking and strobe are each counted once a code.
+    """
+    edges = rising_edges(time, clock, vdd / 2)
+    rise = first_rise(time, cal_en, vdd / 2)
+    low = np.nonzero((time > rise) & (cal_en < vdd / 2))[0]
+    if low.size == 0:
+        raise MeasureError("cal_en does not fall")
+    fall = float(time[low[0]])
+    raised = edges[edges <= rise]
+    ended = edges[edges <= fall]
+    if raised.size == 0 or rise - raised[-1] > CLOCK_PERIOD / 2:
+        raise MeasureError("cal_en does not rise just after a rising clock edge")
+    if fall - ended[-1] > CLOCK_PERIOD / 2:
+        raise MeasureError("cal_en does not fall just after a rising clock edge")
+    start_index = np.nonzero(edges == raised[-1])[0][0] + SETTLE_CLOCKS
+    stop_index = np.nonzero(edges == ended[-1])[0][0]
+    if stop_index - start_index < SETTLE_CLOCKS:
+        raise MeasureError("cal_en is high for less than one code period after the settle period")
+    start, stop = float(edges[start_index]), float(edges[stop_index])
+    if abs((stop - start) / CLOCK_PERIOD - (stop_index - start_index)) > 0.01:
+        raise MeasureError(f"the clock period is not {CLOCK_PERIOD * 1e9:g} ns")
+    return start, stop
+
+
 def top(folder, vdd):
     # The supply source's branch current flows into its positive node, so the chip draws its negative.
-    time, (intermediate, done, *bits, branch, _) = measure.read_wrdata(folder / "top.txt", "rrrrrrrr")
+    time, (in_phase, quadrature_path, done, *bits, branch, clock, cal_en) = measure.read_wrdata(
+        folder / "top.txt", "rrrrrrrrrr")
     t_done = first_rise(time, done, vdd / 2)
     start, stop = t_done + SETTLE, t_done + SETTLE + WINDOW
-    amplitude = measure.fourier_amplitude(time, intermediate, F_IF, start, stop)
+    available = measure.available_amplitude(-50)
+    cg_i = measure.gain_db(measure.fourier_amplitude(time, in_phase, F_IF, start, stop), available)
+    cg_q = measure.gain_db(measure.fourier_amplitude(time, quadrature_path, F_IF, start, stop), available)
+    ratio, phase_error = quadrature.iq_errors(time, in_phase, quadrature_path, F_IF, start, stop)
+    cal_start, cal_stop = calibration_window(time, clock, cal_en, vdd)
     levels = [float(np.interp(stop, time, bit)) for bit in bits]
     return {
-        "cg_db": measure.gain_db(amplitude, measure.available_amplitude(-50)),
+        "cg_db": min(cg_i, cg_q),
+        "cg_i_db": cg_i,
+        "cg_q_db": cg_q,
+        "gain_error_db": quadrature.gain_error_db(ratio),
+        "phase_error_deg": phase_error,
+        "image_rejection_db": quadrature.image_rejection_db(ratio, phase_error),
         "idd_ma": -mean_over(time, branch, start, stop) * 1e3,
+        "idd_cal_ma": -mean_over(time, branch, cal_start, cal_stop) * 1e3,
+        "cal_window_us": (cal_stop - cal_start) * 1e6,
         "code": measure.code_from_levels(levels, vdd),
         "t_done_us": t_done * 1e6,
     }

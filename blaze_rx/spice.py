@@ -67,12 +67,22 @@ def run(deck, folder, name):
     return finish(start(deck, folder, name))
 
 
-def on_cells(text, header, netlist, cell):
-    """A bench deck with its include of ip/CELL.spice replaced by this run's header and cells."""
-    include = f".include ../ip/{cell}.spice"
-    if text.count(include) != 1:
-        raise MeasureError(f"the deck does not include ../ip/{cell}.spice exactly once")
-    return text.replace(include, f".include {header}\n.include {netlist}")
+def on_cells(text, header, netlist, cells):
+    """A bench deck with its includes of ip/CELL.spice, one a cell, replaced by this run's header and cells.
+
+    cells is one name or a list. The first include becomes the header and cells, and the others are dropped, since
+    the run's cells hold every block.
+    """
+    cells = [cells] if isinstance(cells, str) else list(cells)
+    if not cells:
+        raise MeasureError("no cell to replace")
+    for index, cell in enumerate(cells):
+        include = f".include ../ip/{cell}.spice"
+        if len(re.findall(rf"(?m)^{re.escape(include)}[ \t]*$", text)) != 1:
+            raise MeasureError(f"the deck does not include ../ip/{cell}.spice exactly once")
+        replacement = f".include {header}\n.include {netlist}" if index == 0 else ""
+        text = re.sub(rf"(?m)^{re.escape(include)}[ \t]*$", lambda _: replacement, text)
+    return text
 
 
 def with_param(text, name, value):

@@ -63,7 +63,9 @@ module lna_tank(in, tank, b3, b2, b1, b0, vtune);
 endmodule
 
 // CARRIER VIEW: MIXER
-// The transconductor's cubic term acts ahead of the commutation, which is a smooth sign of the LO.
+// The transconductor's cubic term acts ahead of the quad, which limits the current to i_clip. The model's current
+// into the series IF load is one side's signal current, and a quad side runs class A, so i_clip is a side's DC
+// current. The commutation is a smooth sign of the LO, and the Q path is a second instance on its own LO.
 module mixer_core(in, lo, out);
   input in, lo;
   inout out;
@@ -71,15 +73,17 @@ module mixer_core(in, lo, out);
 
   parameter real gm = 5m;
   parameter real k3 = 0;
+  parameter real i_clip = 1;                // signal current at which the quad clips
   parameter real v_switch = 0.1;            // LO voltage over which the quad commutates
   parameter real r_load = 1240;
   parameter real c_load = 0.28p;
 
-  real v_in;
+  real v_in, i_gm;
 
   analog begin
     v_in = V(in);
-    I(out) <+ -gm * (v_in + k3 * v_in * v_in * v_in) * tanh(V(lo) / v_switch);
+    i_gm = gm * (v_in + k3 * v_in * v_in * v_in);
+    I(out) <+ -i_clip * tanh(i_gm / i_clip) * tanh(V(lo) / v_switch);
     I(out) <+ V(out) / r_load + ddt(c_load * V(out));
   end
 endmodule

@@ -140,3 +140,71 @@ def test_detector_level_refuses_a_swing_outside_the_law():
         fit.detector_level([0.02, 0.04, 0.08], [0.3, 0.4, 0.6], float("nan"))
     with pytest.raises(MeasureError):
         fit.detector_level([0.02, 0.04, 0.08], [0.3, 0.5, 0.4], 0.05)
+
+
+def test_clipped_transfer_small_signal_terms():
+    # a pure cubic with the limit far away, and the tanh limit alone, whose cubic term is -1 / (3 v_clip^2)
+    assert fit.single_tone_gain(0.01, 100.0, -4.0) == pytest.approx(1 + 0.75 * -4.0 * 1e-4, rel=1e-7)
+    assert fit.two_tone_ratio(0.01, 100.0, -4.0) == pytest.approx(0.75 * -4.0 * 1e-4 / (1 + 2.25 * -4.0 * 1e-4),
+                                                                  rel=1e-4)
+    assert fit.two_tone_ratio(0.004, 0.1, 0.0) == pytest.approx(0.75 * 0.004**2 * -1 / (3 * 0.1**2), rel=0.01)
+    assert fit.two_tone_ratio(0.01, 100.0, 4.0) > 0
+
+
+def test_clipped_transfer_saturates_at_the_clipping_level():
+    # far past the limit a tanh is a square wave of height v_clip, whose fundamental is 4 v_clip / pi
+    assert fit.single_tone_gain(10.0, 0.1, 0.0) * 10.0 == pytest.approx(4 * 0.1 / math.pi, rel=0.01)
+    with pytest.raises(MeasureError):
+        fit.single_tone_gain(0.1, 0.0, 0.0)
+
+
+def test_clipped_cubic_without_clipping_is_the_cubic_term():
+    amplitude, k3 = 0.06, -3.0
+    ratio = -fit.two_tone_ratio(amplitude, 1e3, k3)
+    assert fit.clipped_cubic(amplitude, ratio, 1e3) == pytest.approx(k3, rel=1e-6)
+    # the limit carries part of the products, so less cubic is left to the polynomial
+    assert fit.clipped_cubic(amplitude, ratio, 1.0) == pytest.approx(k3 + 1 / 3, rel=0.02)
+
+
+def test_clipped_cubic_refuses_a_ratio_out_of_reach():
+    with pytest.raises(MeasureError):
+        fit.clipped_cubic(0.06, 0.5, 1.0)
+    with pytest.raises(MeasureError):
+        fit.clipped_cubic(0.06, 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        fit.clipped_cubic(0.06, float("nan"), 1.0)
+
+
+@pytest.mark.parametrize("v_clip, k3", [(0.15, -1.0), (0.08, 0.5), (0.3, -0.3)])
+def test_mixer_clipping_recovers_known_terms(v_clip, k3):
+    amplitudes = [0.02, 0.1, 0.2, 0.4]
+    gains = [3.0 * fit.single_tone_gain(a, v_clip, k3) for a in amplitudes]
+    ratio = -fit.two_tone_ratio(0.06, v_clip, k3)
+    found, cubic, misfit = fit.mixer_clipping(amplitudes, gains, 0.06, ratio)
+    assert found == pytest.approx(v_clip, rel=0.03) and cubic == pytest.approx(k3, rel=0.05, abs=0.05)
+    assert misfit < 0.01
+
+
+def test_mixer_clipping_tells_levels_twice_apart():
+    amplitudes = [0.02, 0.1, 0.2, 0.4]
+    gains = [fit.single_tone_gain(a, 0.2, -1.0) for a in amplitudes]
+    found, _, _ = fit.mixer_clipping(amplitudes, gains, 0.06, -fit.two_tone_ratio(0.06, 0.2, -1.0))
+    assert found == pytest.approx(0.2, rel=0.03)
+    gains = [fit.single_tone_gain(a, 0.1, -1.0) for a in amplitudes]
+    found, _, _ = fit.mixer_clipping(amplitudes, gains, 0.06, -fit.two_tone_ratio(0.06, 0.1, -1.0))
+    assert found == pytest.approx(0.1, rel=0.03)
+
+
+def test_mixer_clipping_refuses_runs_short_of_clipping_or_garbled():
+    amplitudes = [0.02, 0.03, 0.04]
+    gains = [fit.single_tone_gain(a, 0.5, -1.0) for a in amplitudes]
+    with pytest.raises(MeasureError):
+        fit.mixer_clipping(amplitudes, gains, 0.02, -fit.two_tone_ratio(0.02, 0.5, -1.0))
+    with pytest.raises(MeasureError):
+        fit.mixer_clipping([0.02, 0.4], [1.0, 0.5], 0.06, 0.01)
+    with pytest.raises(MeasureError):
+        fit.mixer_clipping([0.02, 0.4, 0.2], [1.0, 0.5, 0.8], 0.06, 0.01)
+    with pytest.raises(MeasureError):
+        fit.mixer_clipping([0.02, 0.2, 0.4], [1.0, float("nan"), 0.5], 0.06, 0.01)
+    with pytest.raises(MeasureError):
+        fit.mixer_clipping([0.02, 0.2, 0.4], [1.0, 1.3, 1.6], 0.06, 0.01)

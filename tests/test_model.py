@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from blaze_rx import fit, measure, model
+from blaze_rx import fit, measure, model, quadrature
 from blaze_rx.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -167,3 +167,174 @@ def test_best_code_in_both_orders():
 def test_comparator_deck_at_the_tuned_level():
     deck = model.comparator_deck("/run/header.spice", "/run/cells.spice", 0.5461)
     assert ".param level=0.5461 rise1=0 rise2=0" in deck and "echo cmp_gain = $&cmp_gain" in deck
+
+
+QUADRATURE_DECK = """quadrature bench
+.include ../ip/bias.spice
+.include ../ip/mixer.spice
+.include ../ip/lo_quad.spice
+.param arf=0.02
+.param atwo=0
+Vrfp rfp 0 dc 0 sin(0 {arf/2} 1.3g 0 0 0)
+Vr2p r2p 0 dc 0 sin(0 {atwo/2} 1.32g 0 0 0)
+.control
+tran 10p 250n 0 10p
+wrdata quadrature.txt v(in_p)-v(in_n) v(if_i_p)-v(if_i_n) v(if_q_p)-v(if_q_n)
+.endc
+.end
+"""
+
+
+def test_quadrature_deck_on_the_run_cells_at_both_levels():
+    deck = model.quadrature_deck("/run/header.spice", "/run/cells.spice", 0.3, 0.06, "quadrature_clip1",
+                                 QUADRATURE_DECK)
+    assert deck.count(".include /run/header.spice\n.include /run/cells.spice\n") == 1 and "../ip/" not in deck
+    assert ".param arf=0.3\n" in deck and ".param atwo=0.06\n" in deck
+    assert "wrdata quadrature_clip1.txt v(in_p)-v(in_n)" in deck and "quadrature.txt" not in deck
+
+
+def test_quadrature_deck_refuses_an_unknown_layout():
+    with pytest.raises(MeasureError):
+        model.quadrature_deck("h", "c", 0.3, 0, "q", QUADRATURE_DECK.replace("wrdata quadrature.txt", "wrdata q.txt"))
+    with pytest.raises(MeasureError):
+        model.quadrature_deck("h", "c", 0.3, 0, "q", QUADRATURE_DECK.replace(".param atwo=0\n", ""))
+    with pytest.raises(MeasureError):
+        model.quadrature_deck("h", "c", 0.3, 0, "q", QUADRATURE_DECK.replace(".include ../ip/lo_quad.spice\n", ""))
+
+
+def write_quadrature(path, tank, gain_i, gain_q, q_lag_deg, stop=250e-9):
+    time = np.arange(0, stop + 1e-15, 10e-12)
+    phase = 2 * np.pi * 140e6 * time + 0.3
+    columns = [tank * np.sin(2 * np.pi * 1.3e9 * time), tank * gain_i * np.sin(phase),
+               tank * gain_q * np.sin(phase - np.radians(q_lag_deg))]
+    columns[1] += 0.01 * np.sin(2 * np.pi * 1.16e9 * time)         # LO feedthrough
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+def test_quadrature_figures_of_known_paths(tmp_path):
+    # I at 3, Q at 2.9 lagging by 91.5 degrees
+    write_quadrature(tmp_path / "q.txt", 0.02, 3.0, 2.9, 91.5)
+    figures = model.quadrature_figures(tmp_path / "q.txt")
+    assert figures["tank"] == pytest.approx(0.02, rel=1e-3)
+    assert figures["gain_i"] == pytest.approx(3.0, rel=1e-3) and figures["gain_q"] == pytest.approx(2.9, rel=1e-3)
+    assert figures["ratio"] == pytest.approx(2.9 / 3.0, rel=1e-4)
+    assert figures["phase_error_deg"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_quadrature_figures_show_swapped_paths(tmp_path):
+    write_quadrature(tmp_path / "q.txt", 0.02, 2.9, 3.0, -88.5)
+    figures = model.quadrature_figures(tmp_path / "q.txt")
+    assert figures["ratio"] == pytest.approx(3.0 / 2.9, rel=1e-4)
+    assert figures["phase_error_deg"] == pytest.approx(-178.5, abs=1e-3)
+
+
+def test_quadrature_figures_refuse_missing_short_or_garbled_runs(tmp_path):
+    with pytest.raises(MeasureError):
+        model.quadrature_figures(tmp_path / "q.txt")
+    write_quadrature(tmp_path / "q.txt", 0.02, 3.0, 2.9, 91.5, stop=200e-9)
+    with pytest.raises(MeasureError):
+        model.quadrature_figures(tmp_path / "q.txt")
+    write_quadrature(tmp_path / "q.txt", 0.02, 3.0, 2.9, 91.5)
+    np.savetxt(tmp_path / "q.txt", np.loadtxt(tmp_path / "q.txt")[:, :4])
+    with pytest.raises(MeasureError):
+        model.quadrature_figures(tmp_path / "q.txt")
+    write_quadrature(tmp_path / "q.txt", 0.0, 3.0, 2.9, 91.5)
+    with pytest.raises(MeasureError):
+        model.quadrature_figures(tmp_path / "q.txt")
+
+
+def test_quadrature_tones_read_the_i_path(tmp_path):
+    write_quadrature(tmp_path / "q.txt", 0.05, 2.0, 1.0, 90.0)
+    tanks, ifs = model.quadrature_tones(tmp_path / "q.txt", [1.3e9], [140e6])
+    assert tanks == [pytest.approx(0.05, rel=1e-3)] and ifs == [pytest.approx(0.1, rel=1e-4)]
+
+
+def test_model_errors_take_the_worse_path_in_both_orders():
+    assert model.model_errors((24.0, 23.5), (24.2, 24.3)) == pytest.approx(0.8)
+    assert model.model_errors((23.5, 24.0), (24.3, 24.2)) == pytest.approx(0.8)
+    assert model.model_errors((25.0, 24.0), (24.0, 24.0)) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        model.model_errors((24.0,), (24.0,))
+    with pytest.raises(MeasureError):
+        model.model_errors((24.0, float("nan")), (24.0, 24.0))
+
+
+def test_run_all_keeps_every_log_and_fails_on_a_failed_run(tmp_path):
+    good = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\necho vb = $&v(b)\n.endc\n.end\n"
+    logs = model.run_all({"one": good, "two": good.replace("R2 b 0 1k", "R2 b 0 3k"), "three": good}, tmp_path, 2)
+    assert "vb = 0.5" in logs["one"] and "vb = 0.75" in logs["two"] and set(logs) == {"one", "two", "three"}
+    bad = "broken\n.include /nowhere/cells.spice\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(MeasureError):
+        model.run_all({"bad": bad, "good": good}, tmp_path, 2)
+
+
+CARRIER_PARAMETERS = {
+    "vdd": 1.2, "gm": 10e-3, "l_coil": 8e-9, "r_coil": 9.34, "c_fixed": 1.8e-12, "c_b3": 0.0, "c_b2": 0.0,
+    "c_b1": 0.0, "c_b0": 0.0, "g_fixed": 1e-3, "g_b3": 0.0, "g_b2": 0.0, "g_b1": 0.0, "g_b0": 0.0,
+    "vtune_mid": 0.6, "c_var1": 0.0, "c_var2": 0.0, "a_tone": 0.01, "droop": 0.0, "vos": 0.0, "cmp_gain": 40.0,
+    **{f"det_s{index}": swing for index, swing in enumerate(model.DETECTOR_SWINGS)},
+    **{f"det_l{index}": 0.2 + 0.05 * index for index in range(len(model.DETECTOR_SWINGS))},
+    "mix_gm": 5e-3, "mix_k3": -1.0, "mix_clip": 1e-3, "lo_switch": 0.1, "r_if": 1240.0, "c_if": 0.28e-12,
+    "iq_ratio": 0.97, "iq_phase_deg": 2.0}
+
+
+def test_model_cards_carry_the_q_path_errors():
+    cards = model.model_cards(CARRIER_PARAMETERS).splitlines()
+    mixer = dict(item.split("=") for item in cards[2].split()[3:])
+    mixer_q = dict(item.split("=") for item in cards[3].split()[3:])
+    assert cards[2].startswith(".model mix mixer_core") and cards[3].startswith(".model mixq mixer_core")
+    assert float(mixer["gm"]) == 5e-3 and float(mixer_q["gm"]) == pytest.approx(0.97 * 5e-3)
+    assert float(mixer["i_clip"]) == 1e-3 and float(mixer_q["i_clip"]) == pytest.approx(0.97e-3)
+    assert mixer["k3"] == mixer_q["k3"] and cards[1].startswith(".model env cal_envelope")
+
+
+def test_carrier_deck_puts_the_q_lo_ahead_by_90_degrees_and_the_error():
+    deck = model.carrier_deck(CARRIER_PARAMETERS, 6, 1.2, [(0.01, 1.3e9)], 250e-9, "carrier")
+    a_lo = measure.available_amplitude(0)
+    assert f"Vlo_i lo_i 0 dc 0 sin(0 {a_lo:.6g} 1.16e+09 0 0 0)" in deck
+    assert f"Vlo_q lo_q 0 dc 0 sin(0 {a_lo:.6g} 1.16e+09 0 0 92)" in deck
+    assert "Nmix_i tank lo_i if_i mix" in deck and "Nmix_q tank lo_q if_q mixq" in deck
+
+
+def test_carrier_view_gives_back_the_q_path_errors(tmp_path):
+    """The model's own I/Q errors, measured as the chain's are, equal the errors it was given."""
+    osdi = tmp_path / "blaze_rx.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/blaze_rx.va"), "-o", str(osdi)], check=True, capture_output=True)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    amplitude = measure.available_amplitude(-50)
+    for ratio, error in ((0.97, 2.0), (1.03, -1.5)):
+        parameters = dict(CARRIER_PARAMETERS, iq_ratio=ratio, iq_phase_deg=error)
+        (tmp_path / "carrier.sp").write_text(
+            model.carrier_deck(parameters, 6, 1.2, [(amplitude, 1.3e9)], 250e-9, "carrier"))
+        done = subprocess.run(["ngspice", "-b", "carrier.sp"], cwd=tmp_path, capture_output=True, text=True,
+                              timeout=120)
+        assert done.returncode == 0, done.stdout + done.stderr
+        time, (in_phase, quadrature_path, _) = measure.read_wrdata(tmp_path / "carrier.txt", "rrr")
+        found_ratio, found_error = quadrature.iq_errors(time, in_phase, quadrature_path, 140e6, 150e-9, 250e-9)
+        assert found_ratio == pytest.approx(ratio, rel=2e-3) and found_error == pytest.approx(error, abs=0.05)
+
+
+def test_mixer_core_clips_as_the_fit_assumes(tmp_path):
+    """mixer_core with its LO held high, one tone far into clipping: the fit's single-tone gain predicts it."""
+    osdi = tmp_path / "blaze_rx.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/blaze_rx.va"), "-o", str(osdi)], check=True, capture_output=True)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    gm, k3, v_clip = 5e-3, -1.0, 0.15
+    (tmp_path / "clip.sp").write_text(f"""clipping
+.model mix mixer_core gm={gm} k3={k3} i_clip={gm * v_clip:.9g} v_switch=0.1 r_load=1k c_load=1f
+Vin in 0 dc 0 sin(0 0.4 10meg)
+Vlo lo 0 1
+Nmix in lo out mix
+.control
+tran 1n 1u 0 1n
+wrdata clip.txt v(out)
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "clip.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    time, (output,) = measure.read_wrdata(tmp_path / "clip.txt", "r")
+    found = measure.fourier_amplitude(time, output, 10e6, 0, 1e-6)
+    expected = gm * 1e3 * math.tanh(1 / 0.1) * 0.4 * fit.single_tone_gain(0.4, v_clip, k3)
+    assert found == pytest.approx(expected, rel=2e-3)
+    assert found < 0.75 * gm * 1e3 * 0.4

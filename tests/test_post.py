@@ -9,41 +9,132 @@ from blaze_rx.measure import MeasureError
 VDD = 1.2
 
 
-def write_top(path, if_amplitude, done_at, code, current=6e-3):
+def write_top(path, if_amplitude, done_at, code, current=6e-3, q_gain=0.99, q_lag_deg=91.0, cal_current=None,
+              cal_rise=None):
+    """A whole-chain run: calibration from the clock edge at cal_rise to the edge at done_at, then conversion.
+
+    The supply draws cal_current while cal_en is high, plus 2 mA in the settle period, and current after it.
+    """
     time = np.arange(0, done_at + 300e-9, 20e-12)
-    intermediate = if_amplitude * np.sin(2 * np.pi * 140e6 * time) + 0.02 * np.sin(2 * np.pi * 1.3e9 * time)
-    done = np.where(time > done_at, VDD, 0.0)
+    cal_rise = 225e-9 if cal_rise is None else cal_rise
+    cal_current = current if cal_current is None else cal_current
+    phase = 2 * np.pi * 140e6 * time
+    in_phase = if_amplitude * np.sin(phase) + 0.02 * np.sin(2 * np.pi * 1.3e9 * time)
+    quadrature_path = q_gain * if_amplitude * np.sin(phase - np.radians(q_lag_deg))
+    done = np.where(time > done_at + 0.2e-9, VDD, 0.0)
+    cal_en = np.where((time > cal_rise + 0.2e-9) & (time <= done_at + 0.2e-9), VDD, 0.0)
+    supply = np.where(cal_en > 0, cal_current, current)
+    supply = supply + np.where((time > cal_rise) & (time < cal_rise + 150e-9), 2e-3, 0.0)
     bits = [np.full_like(time, VDD * (code >> shift & 1)) for shift in (3, 2, 1, 0)]
-    columns = [time, intermediate, time, done]
+    clock = np.where(np.mod(time - 25e-9, 50e-9) < 25e-9, VDD, 0.0)
+    columns = [time, in_phase, time, quadrature_path, time, done]
     for bit in bits:
         columns += [time, bit]
-    columns += [time, np.full_like(time, -current), time, np.where(np.mod(time, 50e-9) < 25e-9, 0.0, VDD)]
+    columns += [time, -supply, time, clock, time, cal_en]
     np.savetxt(path, np.column_stack(columns))
 
 
+AVAILABLE = measure.available_amplitude(-50)
+
+
 def test_top_refers_gain_to_the_available_amplitude(tmp_path):
-    # 18 dB above the -50 dBm available amplitude (1.414 mV)
-    write_top(tmp_path / "top.txt", measure.available_amplitude(-50) * 10 ** (18 / 20), 1.0e-6, 9)
+    # 18 dB above the -50 dBm available amplitude (1.414 mV); clock edges at 25 ns and every 50 ns after
+    write_top(tmp_path / "top.txt", AVAILABLE * 10 ** (18 / 20), 1.025e-6, 9)
     figures = post.top(tmp_path, VDD)
-    assert figures["cg_db"] == pytest.approx(18, abs=0.02)
+    assert figures["cg_db"] == pytest.approx(17.91, abs=0.02)
+    assert figures["cg_i_db"] == pytest.approx(18, abs=0.02) and figures["cg_q_db"] == pytest.approx(17.91, abs=0.02)
     assert figures["idd_ma"] == pytest.approx(6.0, rel=1e-6)
     assert figures["code"] == 9
-    assert figures["t_done_us"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["t_done_us"] == pytest.approx(1.0252, abs=1e-4)
+
+
+def test_top_takes_the_weaker_path_in_both_orders(tmp_path):
+    write_top(tmp_path / "top.txt", AVAILABLE * 10, 1.025e-6, 9, q_gain=0.5)
+    figures = post.top(tmp_path, VDD)
+    assert figures["cg_i_db"] == pytest.approx(20, abs=0.02) and figures["cg_q_db"] == pytest.approx(14, abs=0.03)
+    assert figures["cg_db"] == figures["cg_q_db"]
+    assert figures["gain_error_db"] == pytest.approx(-6.02, abs=0.02)
+    write_top(tmp_path / "top.txt", AVAILABLE * 5, 1.025e-6, 9, q_gain=2.0)
+    figures = post.top(tmp_path, VDD)
+    assert figures["cg_i_db"] == pytest.approx(14, abs=0.03) and figures["cg_q_db"] == pytest.approx(20, abs=0.02)
+    assert figures["cg_db"] == figures["cg_i_db"]
+    assert figures["gain_error_db"] == pytest.approx(6.02, abs=0.02)
+
+
+def test_top_quadrature_errors_of_known_paths(tmp_path):
+    # Q 0.25 dB low and lagging by 92 degrees: 2 degrees of phase error, an image rejection of 32.9 dB
+    write_top(tmp_path / "top.txt", AVAILABLE * 10, 1.025e-6, 9, q_gain=10 ** (-0.25 / 20), q_lag_deg=92)
+    figures = post.top(tmp_path, VDD)
+    assert figures["gain_error_db"] == pytest.approx(-0.25, abs=0.005)
+    assert figures["phase_error_deg"] == pytest.approx(2.0, abs=0.01)
+    assert figures["image_rejection_db"] == pytest.approx(32.91, abs=0.05)
+
+
+def test_top_swapped_or_inverted_quadrature_shows(tmp_path):
+    # Q leading I (swapped paths or an inverted LO) is a half turn off, and rejects the wanted side instead
+    write_top(tmp_path / "top.txt", AVAILABLE * 10, 1.025e-6, 9, q_lag_deg=-88)
+    figures = post.top(tmp_path, VDD)
+    assert figures["phase_error_deg"] == pytest.approx(-178, abs=0.01)
+    assert figures["image_rejection_db"] < -30
+
+
+def test_top_calibration_current_over_whole_clock_periods(tmp_path):
+    # cal_en from the edge at 225 ns to the edge at 1025 ns: the settle period to 375 ns is left out, with its
+    # extra 2 mA, so 13 whole periods of 7.5 mA remain
+    write_top(tmp_path / "top.txt", AVAILABLE * 10, 1.025e-6, 9, current=9e-3, cal_current=7.5e-3)
+    figures = post.top(tmp_path, VDD)
+    assert figures["idd_cal_ma"] == pytest.approx(7.5, rel=1e-4)
+    assert figures["idd_ma"] == pytest.approx(9.0, rel=1e-6)
+    assert figures["cal_window_us"] == pytest.approx(0.65, abs=1e-4)
+    write_top(tmp_path / "top.txt", AVAILABLE * 10, 1.025e-6, 9, current=7.5e-3, cal_current=9e-3)
+    figures = post.top(tmp_path, VDD)
+    assert figures["idd_cal_ma"] == pytest.approx(9.0, rel=1e-4) and figures["idd_ma"] == pytest.approx(7.5, rel=1e-6)
+
+
+def test_top_calibration_window_off_the_clock_fails(tmp_path):
+    write_top(tmp_path / "top.txt", AVAILABLE * 10, 1.025e-6, 9, cal_rise=250e-9)
+    with pytest.raises(MeasureError):
+        post.top(tmp_path, VDD)
+
+
+def test_top_too_short_a_calibration_fails(tmp_path):
+    write_top(tmp_path / "top.txt", AVAILABLE * 10, 0.425e-6, 9, cal_rise=325e-9)
+    with pytest.raises(MeasureError):
+        post.top(tmp_path, VDD)
 
 
 def test_top_without_done_fails(tmp_path):
-    write_top(tmp_path / "top.txt", 0.01, 1e-6, 3)
+    write_top(tmp_path / "top.txt", 0.01, 1.025e-6, 3)
     table = np.loadtxt(tmp_path / "top.txt")
-    table[:, 3] = 0.0
+    table[:, 5] = 0.0
     np.savetxt(tmp_path / "top.txt", table)
     with pytest.raises(MeasureError):
         post.top(tmp_path, VDD)
 
 
+def test_top_silent_q_path_fails(tmp_path):
+    write_top(tmp_path / "top.txt", 0.01, 1.025e-6, 3, q_gain=0.0)
+    with pytest.raises(MeasureError):
+        post.top(tmp_path, VDD)
+
+
 def test_top_cut_short_fails(tmp_path):
-    write_top(tmp_path / "top.txt", 0.01, 1e-6, 3)
+    write_top(tmp_path / "top.txt", 0.01, 1.025e-6, 3)
     table = np.loadtxt(tmp_path / "top.txt")
     np.savetxt(tmp_path / "top.txt", table[table[:, 0] < 1.2e-6])
+    with pytest.raises(MeasureError):
+        post.top(tmp_path, VDD)
+
+
+def test_top_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.top(tmp_path, VDD)
+    write_top(tmp_path / "top.txt", 0.01, 1.025e-6, 3)
+    table = np.loadtxt(tmp_path / "top.txt")
+    np.savetxt(tmp_path / "top.txt", table[:, :-2])
+    with pytest.raises(MeasureError):
+        post.top(tmp_path, VDD)
+    (tmp_path / "top.txt").write_text("0 1 0 1\nngspice: no such vector\n")
     with pytest.raises(MeasureError):
         post.top(tmp_path, VDD)
 

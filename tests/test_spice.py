@@ -32,6 +32,31 @@ def test_on_cells_takes_the_run_header_and_cells():
         spice.on_cells(DECK, "h", "c", "detector")
 
 
+QUADRATURE = """quadrature title
+.include ../ip/bias.spice
+.include ../ip/mixer.spice
+.include ../ip/lo_quad.spice
+.param arf=0.02
+"""
+
+
+def test_on_cells_replaces_three_includes_by_one_header_and_cells():
+    deck = spice.on_cells(QUADRATURE, "/run/header.spice", "/run/cells.spice", ["bias", "mixer", "lo_quad"])
+    assert deck.count(".include /run/header.spice\n.include /run/cells.spice\n") == 1
+    assert deck.count(".include") == 2 and "../ip/" not in deck and ".param arf=0.02" in deck
+
+
+def test_on_cells_refuses_a_missing_or_repeated_include():
+    with pytest.raises(MeasureError):
+        spice.on_cells(QUADRATURE, "h", "c", ["bias", "mixer", "lo_quad", "detector"])
+    with pytest.raises(MeasureError):
+        spice.on_cells(QUADRATURE + ".include ../ip/mixer.spice\n", "h", "c", ["bias", "mixer", "lo_quad"])
+    with pytest.raises(MeasureError):
+        spice.on_cells(QUADRATURE.replace(".include ../ip/lo", "*.include ../ip/lo"), "h", "c", ["lo_quad"])
+    with pytest.raises(MeasureError):
+        spice.on_cells(QUADRATURE, "h", "c", [])
+
+
 def test_started_run_gives_its_log_and_a_failed_one_fails(tmp_path):
     good = spice.start("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\necho vb = $&v(b)\n.endc\n.end\n",
                        tmp_path, "good")

@@ -6,7 +6,13 @@ The model (`model/blaze_rx.va`, compiled by OpenVAF) stands in for the transisto
 
 `lna_tank` is the LNA and its load. The input is a matched 100 ohm port. A transconductance `gm` with a cubic term `k3` drives the tank, which is the coil pair (series L and R, Q of 7 at 1.3 GHz, scaled together by `coil_shift`) in parallel with a conductance and a capacitance. Both follow the bank bits through four binary-weighted branches, and the capacitance follows `vtune` through a quadratic about its middle. A bit's weight is a smooth step of its voltage, so the bank can switch inside a transient.
 
-`mixer_core` is the transconductor with its own cubic term, commutated by `tanh(v_lo / v_switch)`, into an RC load at the IF. The transconductance is set so that the conversion gain equals the mixer block's.
+`mixer_core` is the transconductor with its own cubic term, limited by the quad and commutated by the LO into an RC load at the IF:
+
+i_if = −i_clip · tanh(gm (v + k3 v³) / i_clip) · tanh(v_lo / v_switch)
+
+The model's current into the series IF load is one side's signal current. A quad side runs class A, so that current clips at a side's DC current, and `i_clip` is that limit. The transconductance is set so that the conversion gain equals the mixer's in the quadrature bench, where the LO comes from lo_quad's buffers.
+
+The carrier view holds two instances of `mixer_core` on the same tank, one for each IF path. The I path's LO is a sine at 0 dBm. The Q path's LO leads it by 90° plus the phase error that the quadrature bench measures, so that Q lags I for a tone above the LO, and its `gm` and `i_clip` are the I path's times the measured gain ratio. The model's image rejection is then measured from its own two IF outputs, as the transistors' is.
 
 ## Envelope view
 
@@ -22,9 +28,24 @@ The command bench `model` simulates the blocks through signoff's header and cell
 | Detector | the detector alone, tracking on hold A through eight swings from 20 to 320 mV, 60 ns each | detector law |
 | Comparator | bench `comparator_climb` on the run's cells at the tuned detector level, with the latch inputs read before the first strobe | offset, hold droop, preamp gain |
 | LNA two tones | the chip with the LO off at the best code, 1.30 and 1.32 GHz at -20 dBm each | LNA `k3` |
-| Mixer | the mixer with the chip's bias, 20 mV at 1.3 GHz, then 60 mV at 1.30 and 1.32 GHz | mixer gain and `k3` |
-| Conversion | bench `chain_gain`'s conversion at the best code, -50 dBm | the transistors' conversion gain |
+| Quadrature, small tone | bench `quadrature` on the run's cells, 20 mV at 1.3 GHz | mixer gain (I path), gain ratio and phase error of Q against I |
+| Quadrature, two tones | the same, 60 mV at 1.30 and 1.32 GHz | mixer `k3` |
+| Quadrature, single tones | the same, 0.3 and 0.6 V at 1.3 GHz | mixer clipping level |
+| Conversion | bench `chain_gain`'s conversion at the best code, -50 dBm | the transistors' conversion gain of each path |
 | Chain two tones (tt only) | the chip with the LO on at the best code, 1.300 and 1.301 GHz at -41 dBm each, 1 us window after 200 ns | the transistors' IIP3 |
+
+The mixer's parameters come from the quadrature bench, which drives both mixers from lo_quad at tank level, so the LO is the buffers' and not a sine:
+
+| Parameter | Instance | Taken from |
+|---|---|---|
+| `gm` | I | the I path's gain at 20 mV, over the IF load's gain at 140 MHz, half the commutation's fundamental and the clipped transfer's gain at 20 mV |
+| `k3` | I and Q | the two-tone ratio of the I path at 60 mV a tone, less what the tanh limit already gives |
+| `i_clip` | I | `gm` times the clipping level fitted to the single-tone gains |
+| `gm`, `i_clip` | Q | the I path's values times the gain ratio of Q against I at 20 mV |
+| LO phase | Q | 90° plus the phase error of Q against I at 20 mV |
+| `v_switch`, `r_load`, `c_load` | I and Q | design values |
+
+The clipping level and `k3` are fitted together. For a trial level `v_clip`, `k3` is the value that gives the measured two-tone ratio through the transfer v_clip · tanh((v + k3 v³) / v_clip), and the level is the one whose single-tone compression, relative to the 20 mV gain, best fits the measured one. The bench fails if the largest tone compresses the I path by less than 1 dB, since the level would then be unknown, or if no level within a factor of 50 of the largest tone fits.
 
 A few points need care:
 - The current through the drain port carries the cascode's own drain admittance, so it falls as the swing rises. A least-squares split of the 16 codes' currents into one source current and one drain admittance leaves a residual of about 2e-8 of the source current. Taking the drain current as the source instead gave a 13 % spread of `gm` over the codes and put the model's best code one step off.
@@ -38,9 +59,9 @@ A few points need care:
 
 From the parameters the bench runs the model:
 - Calibration from every start code 0 to 15 with the coils at -5, 0 and +5 %, 48 climbs in d_cosim, each against an operating-point sweep of the model's 16 codes at the same coils. `gap_db` is the worst gap, and the bench prints where it was found.
-- Conversion gain at the best code at -50 dBm, 100 ns window, against the transistors' (`cg_err_db`).
-- Two tones at 1.300 and 1.301 GHz at -40 and -34 dBm, 1 us coherent window after 200 ns. IIP3 comes from the -40 dBm run, and the slope of the products between the two levels (2.98 to 3.00 at the four corners in the CI run named below) shows that the third-order slope holds there.
-- At tt only, the same two tones through the whole chain on transistors at the best code of the tank runs, with no climb. `iip3_tr_dbm` is its IIP3 and `iip3_err_db` the magnitude of its difference from the model's `iip3_dbm` (row iip3_transistors, at most 1.5 dB).
+- Conversion gain of each path at the best code at -50 dBm, 100 ns window, against the transistors' of the same path. `cg_err_db` is the larger difference of the two paths. The same run gives the model's gain error, phase error and `image_rejection_db` of Q against I, printed beside the transistor figures that the model took from the quadrature bench (`tr_gain_error_db`, `tr_phase_error_deg`, `tr_image_rejection_db`).
+- Two tones at 1.300 and 1.301 GHz at -40 and -34 dBm, 1 us coherent window after 200 ns, read on the I path. IIP3 comes from the -40 dBm run, and the slope of the products between the two levels (2.98 to 3.00 at the four corners in the CI run named below) shows that the third-order slope holds there.
+- At tt only, the same two tones through the whole chain on transistors at the best code of the tank runs, with no climb, read on the I path. `iip3_tr_dbm` is its IIP3 and `iip3_err_db` the magnitude of its difference from the model's `iip3_dbm` (row iip3_transistors, at most 1.5 dB).
 
 The conversion gain agrees by construction, since the mixer's gain is fitted to the transistors at the same point, so the chain's two-tone is what checks the model's third-order terms. It runs with 10 ps steps. The deck that the bench wrote at tt, run by hand at three tone levels, gave these IIP3 figures:
 
