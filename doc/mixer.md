@@ -36,7 +36,7 @@ The start-up bench ramps the supply and the reference from zero in 1 us with eve
 The sizes come from the gm/ID tables (build/gmid) and were then tuned in hand runs of bench mixer at tt.
 - The NMOS device keeps the previous mixer's current density (about 40 uA/um, gm/ID near 8) at 18u and 0.75 mA, with 47 ohm of degeneration for a gm·Rs near 0.3.
 - The PMOS device is 3u at 0.13u, at high overdrive (about 50 uA/um). Wider devices gave more conversion gain but less IIP3 at the same quad current (16u gave 5.2 dB and 0.78 V, 8u 4.7 dB and 0.85 V, 4u 4.1 dB and 0.95 V at tt with a quad of 0.59 mA and 620 ohm loads).
-- The loads are 680 ohm (w=2u l=5u). With the quad at 0.59 mA they drop 0.40 V at typical resistance, and the least quad Vds over the corners and the crossings is 0.29 V (ff_wcs_lv_hot), as before.
+- The loads are 680 ohm (w=2u l=5u). With the quad at 0.59 mA they drop 0.40 V at typical resistance, and the least quad Vds over the four corners and the four crossings that were run is 0.29 V (ff_wcs_lv_hot), as before.
 - The quad switches, the LO coupling and the switch bias are unchanged.
 
 ## Comparison with the NMOS transconductor
