@@ -24,7 +24,7 @@ XM2na d_n vdd xn vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM2nb d_n vdd xn vss sg13_lv_nmos w=40u l=0.13u ng=20
 
 * FIXED TANK CAPACITANCE
-XCf tank_p tank_n cap_cmim w=26.0u l=26.0u ; 1.01 pF, keeps 2 % over 1.404 GHz at code 0 with the drain side and the wide wiring counted
+XCf tank_p tank_n cap_cmim w=25.65u l=25.65u ; 0.98 pF, keeps 2 % over 1.404 GHz at code 0 with the drain side, the wide wiring and both mixers counted
 
 * VARACTOR
 * Accumulation-mode PMOS, gate on the tank and channel and n-well on vtune. It gives a smoother C-V than an

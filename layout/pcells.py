@@ -13,7 +13,7 @@ DEVICES = {
     "dev_switch": ("nmos", {"w": "20u", "l": "0.13u", "ng": "10"}),
     "dev_varactor": ("pmos", {"w": "210u", "l": "0.5u", "ng": "42"}),
     "dev_cgs": ("cmim", {"w": "17.1u", "l": "17.1u"}),
-    "dev_cfix": ("cmim", {"w": "26.0u", "l": "26.0u"}),
+    "dev_cfix": ("cmim", {"w": "25.65u", "l": "25.65u"}),
     "dev_cunit": ("cmim", {"w": "8.6u", "l": "8.6u"}),
     "dev_rgate": ("rppd", {"w": "0.5u", "l": "40u"}),
     "dev_rbank": ("rhigh", {"w": "0.5u", "l": "50u"}),
