@@ -42,7 +42,7 @@ XMtp0 f0 cal_en b0 vdd sg13_lv_pmos w=0.5u l=0.13u
 XRf0 a0 f0 vss rppd w=0.5u l=194u          ; 100 k, corner with the coupling far below the LO
 XM1n0 a0 b0 vss vss sg13_lv_nmos w=2u l=0.13u           ; trip near vdd/2 with twice the PMOS width
 XM1p0 a0 b0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XM2n0 c0 a0 vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; fanout 1.5, fast enough at ss_cold to reach the rails
+XM2n0 c0 a0 vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; 1.5 times the first stage, which must stay fast at ss_cold
 XM2p0 c0 a0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XM3n0 lo_i_p c0 vss vss sg13_lv_nmos w=6u l=0.13u ng=3  ; 10 to 90 % edges of 120 ps into 115 fF at ss_cold
 XM3p0 lo_i_p c0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
