@@ -15,6 +15,7 @@ import numpy as np
 from matplotlib.lines import Line2D
 
 from . import measure, post
+from .quadrature import iq_errors as quadrature_errors
 from .measure import MeasureError
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -27,6 +28,7 @@ TWO_TONE_WINDOW = (0.2e-6, 1.2e-6)
 TWO_TONE_BINS = np.arange(130, 151) * 1e6
 TONES, PRODUCTS = (140e6, 141e6), (139e6, 142e6)
 FLOOR_V = 1e-9                              # -180 dBV, drawn for an exactly empty bin
+OUTPUTS_SHOWN = 25e-9
 SIZE, DPI = (5, 3.2), 100
 
 
@@ -136,14 +138,14 @@ def read_tune(spec, corners):
 
 def read_top(folder):
     path = folder / "top.txt"
-    time, (intermediate, done, *bits, _, clock) = measure.read_wrdata(path, "rrrrrrrr")
+    time, (intermediate, quadrature, done, *bits, _, clock, _) = measure.read_wrdata(path, "rrrrrrrrrr")
     supply = run_supply(folder)
     try:
         t_done = post.first_rise(time, done, supply / 2)
     except MeasureError as error:
         raise named(path, f"done: {error}") from None
-    return {"path": path, "supply": supply, "time": time, "if": intermediate, "bits": bits, "clock": clock,
-            "t_done": t_done}
+    return {"path": path, "supply": supply, "time": time, "if": intermediate, "if_q": quadrature, "bits": bits,
+            "clock": clock, "t_done": t_done}
 
 
 def if_spectrum(run):
@@ -155,6 +157,18 @@ def if_spectrum(run):
         return frequencies, spectrum(run["time"], run["if"], start, stop, frequencies)
     except MeasureError as error:
         raise named(run["path"], error) from None
+
+
+def if_outputs(run):
+    """Both IF paths over the gain figure's window, 150 to 250 ns after done, with Q's lag behind I in degrees."""
+    start = run["t_done"] + post.SETTLE
+    stop = start + post.WINDOW
+    try:
+        ratio, error = quadrature_errors(run["time"], run["if"], run["if_q"], F_IF, start, stop)
+    except MeasureError as error:
+        raise named(run["path"], error) from None
+    inside = (run["time"] >= start) & (run["time"] <= stop)
+    return run["time"][inside] - start, run["if"][inside], run["if_q"][inside], ratio, error
 
 
 def climb(run):
@@ -183,6 +197,7 @@ def read_all(spec, climb_corners):
         "model": read_model(spec, CORNERS),
         "tune": read_tune(spec, CORNERS),
         "spectrum": if_spectrum(tops["tt"]),
+        "outputs": if_outputs(tops["tt"]),
         "two_tone": two_tone(spec),
         "climbs": {corner: climb(tops[corner]) for corner in climb_corners},
     }
@@ -267,6 +282,21 @@ def draw_if_spectrum(frequencies, amplitudes, out):
            "(the gain figure's window), 10 MHz bins.", out)
 
 
+def draw_if_outputs(time, in_phase, quadrature_path, ratio, error, out):
+    figure, axes = new_figure()
+    axes.plot(time * 1e9, in_phase * 1e3, lw=1.0, color="C0", label="if_i_p - if_i_n")
+    axes.plot(time * 1e9, quadrature_path * 1e3, lw=1.0, color="C1", label="if_q_p - if_q_n")
+    axes.set_xlim(0, OUTPUTS_SHOWN * 1e9)
+    axes.set_xlabel("time after the window's start (ns)", fontsize=8)
+    axes.set_ylabel("IF voltage (mV)", fontsize=8)
+    axes.legend(fontsize=6.5, loc="upper right")
+    axes.grid(alpha=0.3)
+    finish(figure, axes, "Both IF outputs in operation, tt, -50 dBm at 1.3 GHz",
+           f"Bench top: LNA core extracted (C only), other blocks schematics. The first 25 ns of the gain figure's "
+           f"window, which starts 150 ns after done. Over the whole window Q over I is {20 * np.log10(ratio):+.3f} dB "
+           f"and Q lags I by 90 {error:+.2f} degrees at 140 MHz.", out)
+
+
 def draw_two_tone(frequencies, amplitudes, out):
     figure, axes = new_figure()
     level = dbv(amplitudes)
@@ -313,6 +343,7 @@ def draw_all(data, out):
     draw_cg_by_code(data["model"], out / "cg_by_code.png")
     draw_tuning(data["tune"], out / "tuning.png")
     draw_if_spectrum(*data["spectrum"], out / "if_spectrum.png")
+    draw_if_outputs(*data["outputs"], out / "if_outputs.png")
     draw_two_tone(*data["two_tone"], out / "two_tone.png")
     draw_calibration(data["climbs"], out / "calibration.png")
 

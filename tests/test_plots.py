@@ -42,12 +42,13 @@ def write_top(folder, if_amplitude=0.02):
     (folder / "run.sp").write_text(f"* run\n.param vdd={VDD:g}\n.end\n")
     time = np.arange(0, DONE_AT + 262e-9, 20e-12)
     intermediate = if_amplitude * np.sin(2 * np.pi * 140e6 * time) + 0.002 * np.sin(2 * np.pi * 1.16e9 * time)
+    quadrature_path = 0.9 * if_amplitude * np.sin(2 * np.pi * 140e6 * time - np.radians(92))
     done = np.where(time > DONE_AT, VDD, 0.0)
     bits = bit_waveforms(time, [(-10e-9, 8), (177e-9, 12), (327e-9, 10)])
-    columns = [time, intermediate, time, done]
+    columns = [time, intermediate, time, quadrature_path, time, done]
     for bit in bits:
         columns += [time, bit]
-    columns += [time, np.full_like(time, -6e-3), time, clock_waveform(time)]
+    columns += [time, np.full_like(time, -6e-3), time, clock_waveform(time), time, np.where(time < DONE_AT, VDD, 0.0)]
     np.savetxt(folder / "top.txt", np.column_stack(columns))
 
 
@@ -89,6 +90,15 @@ def copy_of(spec, tmp_path):
 
 
 # SPECTRUM
+
+def test_if_outputs_give_q_against_i_in_the_window(spec):
+    run = plots.read_top(spec / "top" / "tt")
+    time, in_phase, quadrature_path, ratio, error = plots.if_outputs(run)
+    assert time[0] >= 0 and time[-1] <= 100e-9 + 1e-15
+    assert ratio == pytest.approx(0.9, rel=2e-3)
+    assert error == pytest.approx(2.0, abs=0.05)
+    assert np.max(np.abs(quadrature_path)) == pytest.approx(0.018, rel=0.02)
+
 
 def test_spectrum_puts_a_sine_in_its_bin_at_its_amplitude():
     time = uneven_time(300e-9)
