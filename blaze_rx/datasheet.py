@@ -16,10 +16,12 @@ from .measure import MeasureError
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 TRANSISTORS = "LNA core extracted (C only), other blocks schematic"
 RC = "LNA core extracted (R and C), other blocks schematic"
+QUADRATURE = "bias, mixers and lo_quad schematics"
 
 # row, parameter, unit, source, limit
 ROWS = (
-    ("conversion_gain", "Conversion gain, 1.3 GHz to 140 MHz, after calibration", "dB", TRANSISTORS, "≥ 18"),
+    ("conversion_gain", "Conversion gain, 1.3 GHz to 140 MHz, after calibration, weaker path", "dB", TRANSISTORS,
+     "≥ 18"),
     ("supply_current", "Supply current in operation", "mA", TRANSISTORS, "≤ 10"),
     ("cal_gap", "Calibrated gain below the best code, start codes 0 and 15", "dB", TRANSISTORS, "≤ 1"),
     ("model_cal_gap", "Calibrated gain below the best code, every start code, coils -5 to +5 %", "dB", "model", "≤ 1"),
@@ -38,6 +40,16 @@ ROWS = (
     ("cmp_offset", "Comparator offset after storage, sigma of 10 samples", "mV", "comparator schematic", "≤ 0.33 (own row)"),
     ("flow_setup", "Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate", "ns", "routed logic, OpenROAD", "≥ 0"),
     ("flow_hold", "Hold slack of cal_ctrl, fast corner, 5 % derate", "ns", "routed logic, OpenROAD", "≥ 0"),
+    ("supply_current_cal", "Supply current during calibration", "mA", TRANSISTORS, "≤ 10 (own row)"),
+    ("image_rejection", "Image rejection with ideal I/Q combining, at 140 MHz", "dB", QUADRATURE, "≥ 30 (own row)"),
+    ("image_rejection_mismatch", "The same over 10 mismatch samples at tt", "dB", QUADRATURE, "≥ 30 (own row)"),
+    ("iq_gain_error", "I/Q gain error, Q over I at 140 MHz", "dB", QUADRATURE, "±0.25 (budget)"),
+    ("iq_gain_error_mismatch", "The same over 10 mismatch samples at tt", "dB", QUADRATURE, "±0.25 (budget)"),
+    ("iq_phase_error", "I/Q phase error, Q's lag behind I less 90°", "°", QUADRATURE, "±2 (budget)"),
+    ("iq_phase_error_mismatch", "The same over 10 mismatch samples at tt", "°", QUADRATURE, "±2 (budget)"),
+    ("quad_current_lo_on", "Mixer quad current a side, LO on, both paths", "mA", QUADRATURE, "≥ 0.5 (own row)"),
+    ("cm_loop_phase_margin", "Phase margin of the mixer's IF common-mode loop", "°", "mixer and bias schematics",
+     "≥ 45 (own row)"),
 )
 # The core's rows on its RC extraction, from the second file
 RC_ROWS = (
@@ -49,6 +61,8 @@ RC_ROWS = (
 )
 # Rows whose run is not one of the four corners
 WHERE = {"cmp_offset": "tt, 10 samples", "model_cal_gap_mismatch": "tt, 10 samples",
+         "image_rejection_mismatch": "tt, 10 samples", "iq_gain_error_mismatch": "tt, 10 samples",
+         "iq_phase_error_mismatch": "tt, 10 samples",
          "flow_setup": "slow Liberty", "flow_hold": "fast Liberty"}
 
 
