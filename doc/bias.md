@@ -8,7 +8,7 @@ XMref takes `iref`, and XMsrc copies it into the PMOS diode XMpd, whose gate (`p
 
 XMpcas hangs from `pgate`, so the reference has a second state with everything off. XMst, a weak always-on PMOS, pulls the cascode gate out of it. A transient of the bias bench's deck at tt, run by hand with `iref` ramped from zero in 0.2 us, starts up, with vg_lna at 0.54 V after 4 us (0.56 V for the previous bias, which has no such state).
 
-The calibration sinks and the bleeder bias still mirror XMref directly. Their outputs can sit as low as 0.16 V (the bleeder copy, a 2u at 0.5u PMOS diode at 40 uA, at ss, 1.08 V, 85 °C), where a cascoded sink would be in triode.
+The calibration sinks and the common-mode amplifiers' bias diode mirror XMref directly. The IF common-mode reference's sink is cascoded as XMsrc is, since its current sets the quad current of both mixers.
 
 ## LNA gate replica
 
@@ -20,7 +20,11 @@ The copy is drawn as 16 devices rather than one device of 32 fingers. The kit's 
 
 ## Mixer gate replica
 
-The copy is 1/4 of a transconductor device, as four 1.5u devices for four length draws, with 140 ohm (four times the mixer's 35 ohm) under it and a switch copy at the quad's current density above it. One PMOS device of 11.5 units feeds it, 230 uA, which puts the centre of the corner spread at 1.0 mA.
+The copy is 1/3 of an NMOS transconductor device, as four 1.5u devices for four length draws, with 141 ohm (three times the mixer's 47 ohm) under it and a switch copy at the quad's current density above it. One PMOS device of 10.75 units feeds it, 215 uA, which sets 0.70 mA a side with the LO off. With the LO on the NMOS current rises to about 0.75 mA, because the quad's source node swings at twice the LO frequency.
+
+## IF common-mode reference
+
+Thirty copies of the mixer's 680 ohm IF load in series carry 20 uA from a cascoded XMref copy, so vcm_ref sits one load drop at 0.59 mA below vdd. Each mixer's common-mode loop holds its IF common mode there, which sets the quad current by the resistor ratio whatever the sheet resistance, and the PMOS transconductors take the rest of the NMOS current (mixer notes). Both mixers share the reference. A one-unit PMOS copy into an NMOS diode gives vb_cm, the gate bias of each loop amplifier's 10 uA tail.
 
 ## Devices
 
@@ -28,7 +32,7 @@ The block has 42 MOS devices, against 68 before. The 34 PMOS copies of the two r
 
 ## Currents
 
-From `signoff sim signoff/blaze_rx.toml bias_current --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/bias_m` and `signoff sim signoff/crossings.toml bias_current --corner ss_lv_cold,ff_lv_hot,ss_bcs_lv_cold,ss_bcs_lv_hot,ss_bcs_hv_cold,ss_bcs_hv_hot,ff_wcs_lv_cold,ff_wcs_lv_hot,ff_wcs_hv_cold,ff_wcs_hv_hot --samples 10 -j 2 --out build/bias_x`, at commit c55ab9c. The LNA core is the merged capacitance-only extraction (make extract), and the bias and mixer are schematics. The sample columns give the least and greatest of ten fixed-seed mismatch samples, both sides of the LNA in each, with the sigma in parentheses.
+The mixer columns below are the NMOS-only mixer's transconductor current before the complementary mixer, whose currents are in the mixer notes. From `signoff sim signoff/blaze_rx.toml bias_current --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/bias_m` and `signoff sim signoff/crossings.toml bias_current --corner ss_lv_cold,ff_lv_hot,ss_bcs_lv_cold,ss_bcs_lv_hot,ss_bcs_hv_cold,ss_bcs_hv_hot,ff_wcs_lv_cold,ff_wcs_lv_hot,ff_wcs_hv_cold,ff_wcs_hv_hot --samples 10 -j 2 --out build/bias_x`, at commit c55ab9c. The LNA core is the merged capacitance-only extraction (make extract), and the bias and mixer are schematics. The sample columns give the least and greatest of ten fixed-seed mismatch samples, both sides of the LNA in each, with the sigma in parentheses.
 
 | Corner | LNA current a side (mA) | LNA, 10 samples (mA) | Mixer current a side (mA) | Mixer, 10 samples (mA) |
 |---|---|---|---|---|
@@ -71,9 +75,8 @@ Bench bias_startup ramps the supply and the reference from zero in 1 us, with ev
 
 ## Planted faults
 
-Both slips are drawn on the new copies and were checked on a scratch clone of commit c55ab9c with the patch applied (`make build`, then `signoff sim signoff/blaze_rx.toml bias_current --corner tt`):
-- lna_replica_half_width draws the 16 LNA copies at 2u (fingers of 1u). It gives 4.08 mA a side at tt, which row lna_current catches.
-- mixer_replica_whole_device draws the four mixer copy devices at 6u, a whole transconductor device in all. It gives 0.36 mA a side at tt. The model bench at tt with the patch (`signoff sim signoff/blaze_rx.toml model --corner tt -j 2`, on the same scratch clone at fe7fd8c) gives an IIP3 of −22.38 dBm. At ss_cold, where the model's IIP3 is lowest, the same patch on this bias gives −23.15 dBm (`signoff sim signoff/blaze_rx.toml model --corner ss_cold --samples 0 -j 1` on a scratch copy of the working tree after 58d5df3), and the fault entry names row iip3_lowest, which holds that corner alone (at least −20 dBm), so that the fault costs one model run instead of four.
+- lna_replica_half_width draws the 16 LNA copies at 2u (fingers of 1u). It gives 4.08 mA a side at tt (scratch clone of c55ab9c, `signoff sim signoff/blaze_rx.toml bias_current --corner tt`), which row lna_current catches.
+- mixer_replica_whole_device draws the four mixer copy devices at 6u, a whole transconductor device in all. On the complementary mixer's bias it gives 0.228 mA a side at tt for both the NMOS transconductor and the quad (same bench, on a scratch copy with the patch applied), which row mix_current catches. The starved mixer is more linear at the model's tone levels, so the model's IIP3 rows no longer catch this slip, as they did for the NMOS-only mixer.
 
 ## Mismatch budget
 
