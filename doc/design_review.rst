@@ -172,3 +172,43 @@ A third review read the signed-off chain, with its drawn core, model, routed log
      - minor
      - At tt the model bench also runs the whole chain on transistors at the best swept code with the model's two tones (1.300 and 1.301 GHz, −41 dBm each, 1 us window) and prints the magnitude of the difference of the two IIP3 figures. In the CI run of ea8f3d6: −11.98 dBm from the model, −11.61 dBm from the transistors, 0.37 dB apart.
      - Row iip3_transistors (at most 1.5 dB, tt).
+
+Review of the second version's plan
+-----------------------------------
+
+The plan for the quadrature IF path on complementary transconductors was reviewed before its design, by a reader who had the specification, the plan and the netlists of the signed-off chain, with one trial run of a generic inverter chain for the buffer figures. Its cases are V1 to V5. The figures in the last column come from the runs that they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Half the current cannot give today's gm without starving the quad. With 0.5 mA a side split between the NMOS and PMOS transconductors, the quad got 0 to 0.33 mA, below the 0.39 mA peak that two −35 dBm tones put through it, and the chain's IIP3 fell by 5 to 9 dB toward −20 dBm.
+     - serious
+     - The quad keeps 0.59 mA a side, set by the replica of the IF common-mode reference. The PMOS transconductor's gm adds to the NMOS gm and its DC current is taken from the NMOS current, not the quad's. A path draws 1.53 mA at tt (mixer notes).
+     - Rows quad_current, quad_current_startup, quad_current_cm_startup and quad_current_lo_on at every corner, quad_current and quad_current_mismatch at the crossings, rows iip3, iip3_lowest and iip3_transistors on the new mixer, row supply_current.
+   * - V2
+     - The quad current as the difference of two separately biased currents spreads by ±45 %. With ±8 % on each replica, short-channel PMOS output conductance and mismatch, the quad can lose its DC path at one extreme, which is R11's failure again.
+     - serious
+     - A common-mode loop in each mixer holds the IF loads' drop at that of a replica, 30 load resistors in series carrying 20 uA, and moves the PMOS current. The quad current is then set by a resistor ratio.
+     - Rows cm_loop_gain and cm_loop_phase_margin (bench mixer_cm_loop, the loop broken in AC) and quad_current_cm_startup (bench mixer_cm_startup, supply and reference from zero) at every corner, and the quad current rows of V1 at the corners, crossings and over mismatch.
+   * - V3
+     - Limiting buffers turn the polyphase's amplitude imbalance into phase error. A trial chain moved its edge 16 ps (6.7°) at tt and 60 ps (25°) at ss_cold for a 20 % change of input amplitude, so a one-stage polyphase under ±20 % RC spread gives 13 to 25 dB of image rejection.
+     - serious
+     - A two-stage RC-CR polyphase with poles at 0.98 and 1.33 GHz keeps the four amplitudes within 1.2 % over the kit's RC corners, and the self-biased buffers follow it (LO quadrature notes). The buffers' phase per % of amplitude is 0.89° at ss_cold, over the plan's budget, and the design holds by the polyphase's balance instead.
+     - Rows image_rejection at every corner and image_rejection_mismatch over ten samples at tt, stretch rows iq_gain_error and iq_phase_error with their mismatch rows, bench quadrature at the ten crossings (make crossings). Planted fault lo_quad_second_stage_resistor (rows image_rejection and model_image_rejection).
+   * - V4
+     - With the LO off the self-biased buffers sit at their trip point and draw their most current, 0.71 mA a phase at tt in the trial chain, 2.8 mA for four, during calibration.
+     - serious
+     - While cal_en is high each buffer's input is pulled to vss and its feedback is opened, so every inverter rests at a rail. lo_quad then draws under 0.01 uA at tt.
+     - Row supply_current_cal (bench top, supply current during calibration at tt), lo_quad_cal_ma of bench quadrature.
+   * - V5
+     - The Q path, the buffers' full-swing edges and a new bench at 24 points push CI past 40 minutes.
+     - minor
+     - Bench quadrature holds only the bias, lo_quad and the two mixers with the tank as a source (about 70 s a run), its crossings run outside CI, the buffers are off in every calibration, and the model runs the quadrature bench only where it makes its carrier figures.
+     - The CI run's time and each bench's time in the README, section CPU time.

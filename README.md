@@ -1,14 +1,32 @@
 # blaze-rx
 
-blaze-rx is a 1.3 GHz receiver front end for IHP SG13G2 (sg13_lv devices at 1.2 V). A differential inductively degenerated cascode LNA drives an NMOS Gilbert mixer, which converts to a 140 MHz IF with a 1.16 GHz LO. The LNA load is an LC tank tuned by a 4-bit cap_cmim bank and a MOS varactor on a static pin. Before use the chain tunes itself: with the LO off and a −30 dBm tone at the input, a successive-detection detector measures the tank swing at each bank code, a comparator with output offset storage compares it with the held level, and a hill-climb in SystemVerilog keeps the best code.
+blaze-rx is a 1.3 GHz receiver front end for IHP SG13G2 (sg13_lv devices at 1.2 V). A differential inductively degenerated cascode LNA drives two Gilbert mixers, I and Q, which convert to a 140 MHz IF with a 1.16 GHz LO. Each mixer has an NMOS and a PMOS transconductor AC-coupled to the LNA's tank, so that the PMOS gm adds to the NMOS gm while its current is taken from the NMOS current, and an IF common-mode loop that sets the quad's current. A two-stage RC-CR polyphase and limiting buffers (lo_quad) make the four LO phases. The LNA load is an LC tank tuned by a 4-bit cap_cmim bank and a MOS varactor on a static pin. Before use the chain tunes itself: with the LO and the LO buffers off and a −30 dBm tone at the input, a successive-detection detector measures the tank swing at each bank code, a comparator with output offset storage compares it with the held level, and a hill-climb in SystemVerilog keeps the best code.
 
 ```
- rf_p/n ─ Lg ─┬─ lna_core ────────────────────── tank ─ AC ─▶ mixer ─▶ if_p/n
- (100 ohm)    │  input pair, cascode          Ld ┤ bank b[3:0]   ▲ lo_p/n
-              Ls                                 ┤ varactor      │ (1.16 GHz, off in calibration)
-                                                 └─▶ detector ─▶ hold A / hold B ─▶ comparator ─▶ cal_ctrl ─▶ b[3:0]
- iref ─▶ bias ─▶ every gate bias and tail current            clk 20 MHz, rst_n, cal_start, start_code ─┘
+                                                           ┌─▶ mixer I ─▶ if_i_p/n
+ rf_p/n ─ Lg ─┬─ lna_core ────────────────── tank ─ AC ────┤
+ (100 ohm)    │  input pair, cascode      Ld ┤ bank b[3:0] └─▶ mixer Q ─▶ if_q_p/n
+              Ls                             ┤ varactor          ▲ LO I, LO Q
+                                             │                   │
+ lo_p/n (1.16 GHz) ─▶ lo_quad: polyphase, buffers (off while cal_en is high)
+                                             │
+                                             └─▶ detector ─▶ hold A / hold B ─▶ comparator ─▶ cal_ctrl ─▶ b[3:0]
+ iref ─▶ bias ─▶ every gate bias, the IF common-mode reference     clk 20 MHz, rst_n, cal_start, start_code ─┘
 ```
+
+Q lags I by 90° for an RF tone above the LO. The image rejection that the README and datasheet quote is the one that an ideal complex combiner after the two IF outputs would give, 10 log((1 + 2A cos φ + A²) / (1 − 2A cos φ + A²)) for a gain ratio A and a phase error φ of Q against I at 140 MHz. The tank's own attenuation at the image (1.02 GHz) is not counted in it.
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_p, rf_n | in | RF input, 100 ohm differential, through the gate coils |
+| lo_p, lo_n | in | LO, 1.16 GHz, 0 dBm available from 100 ohm differential, one LO for both paths |
+| if_i_p, if_i_n | out | the I path's 140 MHz IF, loaded by 0.5 pF a side |
+| if_q_p, if_q_n | out | the Q path's 140 MHz IF, loaded by 0.5 pF a side |
+| iref | in | 20 uA bias reference |
+| vtune | in | varactor control, static |
+| b3 to b0 | in | bank code from cal_ctrl |
+| cal_en, trk_a, trk_b, az, latch | in | calibration controls from cal_ctrl |
+| cmp | out | comparator decision to cal_ctrl |
 
 ## Results
 
@@ -64,16 +82,17 @@ Gains are referred to the available amplitude of the 100 ohm source, half its op
 
 | Block | File | Content |
 |---|---|---|
-| bias | ip/bias.spice | PMOS mirrors from `iref`, cascoded replicas for the LNA and mixer gates at their devices' own drain voltages, LO bias that follows vdd, bleeder bias, calibration-gated sinks |
+| bias | ip/bias.spice | PMOS mirrors from `iref`, cascoded replicas for the LNA and mixer gates at their devices' own drain voltages, LO bias that follows vdd, the IF common-mode reference and the loop amplifiers' bias, calibration-gated sinks |
 | lna_core | ip/lna_core.spice, layout/lna_core.py | input pair, cascode, 4-bit bank with its switches, varactor pair; drawn from the kit's PCells, DRC and LVS clean |
-| mixer | ip/mixer.spice | AC-coupled tail-less NMOS transconductor pair, PMOS bleeders, switching quad, rppd loads, LO coupling and bias |
+| mixer | ip/mixer.spice | one IF path, instanced twice: AC-coupled NMOS and PMOS transconductors, switching quad, rppd loads, IF common-mode loop driving the PMOS bias |
+| lo_quad | ip/lo_quad.spice | two-stage RC-CR polyphase of rppd and cap_cmim, four limiting buffers AC-coupled to the quads' LO pins, off while cal_en is high |
 | detector | ip/detector.spice | five-stage limiting chain with a rectifier tap at each stage input and at its output, summed and mirrored into a resistor, two hold capacitors with track switches |
 | comparator | ip/comparator.spice | two preamp stages with output offset storage, StrongARM latch, storage nodes parked while cal_en is low |
 | cal_ctrl | rtl/cal_ctrl.sv, flow/ | hill-climb, phases, start code, done; through the kit's OpenROAD flow at 20 MHz |
 | model | model/blaze_rx.va | Verilog-A model of the chain: carrier view (LNA and tank, mixer) and envelope view for calibration |
 | top level | ip/blaze_rx.spice | the blocks and the three coil pairs |
 
-The design notes are in `doc/`: the LNA core (`doc/lna_core.md`) and its layout (`doc/lna_core_layout.md`), the review tables (`doc/design_review.rst`), the runs at the crossings (`doc/crossings.md`) and over mismatch (`doc/mismatch.md`), and the failures met on the way with their causes and fixes.
+The design notes are in `doc/`: the LNA core (`doc/lna_core.md`) and its layout (`doc/lna_core_layout.md`), the mixer (`doc/mixer.md`), the LO quadrature generator (`doc/lo_quad.md`), the bias (`doc/bias.md`), the review tables (`doc/design_review.rst`), the runs at the crossings (`doc/crossings.md`) and over mismatch (`doc/mismatch.md`), and the failures met on the way with their causes and fixes.
 
 ## Set-up and use
 
