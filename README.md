@@ -3,15 +3,13 @@
 blaze-rx is a 1.3 GHz receiver front end for IHP SG13G2 (sg13_lv devices at 1.2 V). A differential inductively degenerated cascode LNA drives two Gilbert mixers, I and Q, which convert to a 140 MHz IF with a 1.16 GHz LO. Each mixer has an NMOS and a PMOS transconductor AC-coupled to the LNA's tank, so that the PMOS gm adds to the NMOS gm while its current is taken from the NMOS current, and an IF common-mode loop that sets the quad's current. A two-stage RC-CR polyphase and limiting buffers (lo_quad) make the four LO phases. The LNA load is an LC tank tuned by a 4-bit cap_cmim bank and a MOS varactor on a static pin. Before use the chain tunes itself: with the LO and the LO buffers off and a −30 dBm tone at the input, a successive-detection detector measures the tank swing at each bank code, a comparator with output offset storage compares it with the held level, and a hill-climb in SystemVerilog keeps the best code.
 
 ```
-                                                           ┌─▶ mixer I ─▶ if_i_p/n
- rf_p/n ─ Lg ─┬─ lna_core ────────────────── tank ─ AC ────┤
- (100 ohm)    │  input pair, cascode      Ld ┤ bank b[3:0] └─▶ mixer Q ─▶ if_q_p/n
-              Ls                             ┤ varactor          ▲ LO I, LO Q
-                                             │                   │
- lo_p/n (1.16 GHz) ─▶ lo_quad: polyphase, buffers (off while cal_en is high)
-                                             │
-                                             └─▶ detector ─▶ hold A / hold B ─▶ comparator ─▶ cal_ctrl ─▶ b[3:0]
- iref ─▶ bias ─▶ every gate bias, the IF common-mode reference     clk 20 MHz, rst_n, cal_start, start_code ─┘
+ rf_p/n ─ Lg ─┬─ lna_core ─────────────── tank ─┬─ AC ─▶ mixer I ─▶ if_i_p/n
+ (100 ohm)    │  input pair, cascode         Ld ┤               ▲ LO I
+              Ls                 bank b[3:0] ───┤   lo_quad: polyphase, buffers ◀─ lo_p/n (1.16 GHz)
+                                 varactor ──────┤               ▼ LO Q            (buffers off while cal_en is high)
+                                                ├─ AC ─▶ mixer Q ─▶ if_q_p/n
+                                                └─▶ detector ─▶ hold A / hold B ─▶ comparator ─▶ cal_ctrl ─▶ b[3:0]
+ iref ─▶ bias ─▶ every gate bias, the IF common-mode reference    clk 20 MHz, rst_n, cal_start, start_code ─┘
 ```
 
 Q lags I by 90° for an RF tone above the LO. The image rejection that the README and datasheet quote is the one that an ideal complex combiner after the two IF outputs would give, 10 log((1 + 2A cos φ + A²) / (1 − 2A cos φ + A²)) for a gain ratio A and a phase error φ of Q against I at 140 MHz. The tank's own attenuation at the image (1.02 GHz) is not counted in it.
