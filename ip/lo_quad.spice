@@ -35,13 +35,15 @@ XMcp cal_b cal_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * (83 fF through its 380 fF) and the route. Every chain inverts, so both mixers see their LO inverted alike
 * and the I/Q order holds. While cal_en is high the input is pulled to vss and the feedback is cut by its
 * transmission gate, so every inverter rests at a rail and the quads rest at vb_lo.
-XCb0 pb0 b0 cap_cmim w=8u l=8u         ; 97 fF, five times the first stage's gate
+* The first inverter is drawn at 0.26 um. Its own mismatch set most of the LO phase spread at minimum length,
+* because the kit's length mismatch is 2 nm a device whatever its width and moves the stage's output pole.
+XCb0 pb0 b0 cap_cmim w=8u l=8u         ; 97 fF
 XMd0 b0 cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u      ; input to vss in calibration
 XMtn0 f0 cal_b b0 vss sg13_lv_nmos w=0.5u l=0.13u       ; either half conducts at any corner
 XMtp0 f0 cal_en b0 vdd sg13_lv_pmos w=0.5u l=0.13u
 XRf0 a0 f0 vss rppd w=0.5u l=194u          ; 100 k, corner with the coupling far below the LO
-XM1n0 a0 b0 vss vss sg13_lv_nmos w=2u l=0.13u           ; trip near vdd/2 with twice the PMOS width
-XM1p0 a0 b0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XM1n0 a0 b0 vss vss sg13_lv_nmos w=4u l=0.26u ng=2      ; 0.26 um against the length mismatch
+XM1p0 a0 b0 vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4
 XM2n0 c0 a0 vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; 1.5 times the first stage, which must stay fast at ss_cold
 XM2p0 c0 a0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XM3n0 lo_i_p c0 vss vss sg13_lv_nmos w=6u l=0.13u ng=3  ; 10 to 90 % edges of 120 ps into 115 fF at ss_cold
@@ -52,8 +54,8 @@ XMd1 b1 cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtn1 f1 cal_b b1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMtp1 f1 cal_en b1 vdd sg13_lv_pmos w=0.5u l=0.13u
 XRf1 a1 f1 vss rppd w=0.5u l=194u
-XM1n1 a1 b1 vss vss sg13_lv_nmos w=2u l=0.13u
-XM1p1 a1 b1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XM1n1 a1 b1 vss vss sg13_lv_nmos w=4u l=0.26u ng=2
+XM1p1 a1 b1 vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4
 XM2n1 c1 a1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 XM2p1 c1 a1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XM3n1 lo_q_p c1 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
@@ -64,8 +66,8 @@ XMd2 b2 cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtn2 f2 cal_b b2 vss sg13_lv_nmos w=0.5u l=0.13u
 XMtp2 f2 cal_en b2 vdd sg13_lv_pmos w=0.5u l=0.13u
 XRf2 a2 f2 vss rppd w=0.5u l=194u
-XM1n2 a2 b2 vss vss sg13_lv_nmos w=2u l=0.13u
-XM1p2 a2 b2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XM1n2 a2 b2 vss vss sg13_lv_nmos w=4u l=0.26u ng=2
+XM1p2 a2 b2 vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4
 XM2n2 c2 a2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 XM2p2 c2 a2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XM3n2 lo_i_n c2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
@@ -76,8 +78,8 @@ XMd3 b3 cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtn3 f3 cal_b b3 vss sg13_lv_nmos w=0.5u l=0.13u
 XMtp3 f3 cal_en b3 vdd sg13_lv_pmos w=0.5u l=0.13u
 XRf3 a3 f3 vss rppd w=0.5u l=194u
-XM1n3 a3 b3 vss vss sg13_lv_nmos w=2u l=0.13u
-XM1p3 a3 b3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XM1n3 a3 b3 vss vss sg13_lv_nmos w=4u l=0.26u ng=2
+XM1p3 a3 b3 vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4
 XM2n3 c3 a3 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 XM2p3 c3 a3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XM3n3 lo_q_n c3 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
