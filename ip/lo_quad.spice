@@ -35,8 +35,8 @@ XMcp cal_b cal_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * (83 fF through its 380 fF) and the route. Every chain inverts, so both mixers see their LO inverted alike
 * and the I/Q order holds. While cal_en is high the input is pulled to vss and the feedback is cut by its
 * transmission gate, so every inverter rests at a rail and the quads rest at vb_lo.
-* The first inverter is drawn at 0.26 um. Its own mismatch set most of the LO phase spread at minimum length,
-* because the kit's length mismatch is 2 nm a device whatever its width and moves the stage's output pole.
+* The first inverter is drawn at 0.26 um. At minimum length its own mismatch set most of the LO phase spread,
+* and the kit's length mismatch (2 nm a device) does not shrink with width.
 XCb0 pb0 b0 cap_cmim w=8u l=8u         ; 97 fF
 XMd0 b0 cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u      ; input to vss in calibration
 XMtn0 f0 cal_b b0 vss sg13_lv_nmos w=0.5u l=0.13u       ; either half conducts at any corner
@@ -44,7 +44,7 @@ XMtp0 f0 cal_en b0 vdd sg13_lv_pmos w=0.5u l=0.13u
 XRf0 a0 f0 vss rppd w=0.5u l=194u          ; 100 k, corner with the coupling far below the LO
 XM1n0 a0 b0 vss vss sg13_lv_nmos w=4u l=0.26u ng=2      ; 0.26 um against the length mismatch
 XM1p0 a0 b0 vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4
-XM2n0 c0 a0 vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; 1.5 times the first stage, which must stay fast at ss_cold
+XM2n0 c0 a0 vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; must stay fast at ss_cold
 XM2p0 c0 a0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XM3n0 lo_i_p c0 vss vss sg13_lv_nmos w=6u l=0.13u ng=3  ; 10 to 90 % edges of 120 ps into 115 fF at ss_cold
 XM3p0 lo_i_p c0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6

@@ -18,17 +18,32 @@ The poles are placed at 0.98 and 1.33 GHz, which keeps the ratio within 1.3 % of
 
 Poles at 0.85 and 1.46 GHz would hold the balance within 5 % for R and C each 20 % off together (RC from -36 % to +44 %), but leave 3.6 % at nominal values. The buffers turn that into about 1.4 degrees at tt, and the staggering was therefore fitted to the kit's spread.
 
-The chip's LO pins see 483 - j438 ohm differential at 1.16 GHz (a hand AC run of lo_quad with the loads below). The pins then carry 89 % of the open-circuit LO voltage, where a 100 ohm match would give 50 %. The buffers' inputs swing 0.21 V peak at tt and 0.24 V at ss_cold.
+The chip's LO pins see 483 - j438 ohm differential at 1.16 GHz (a hand AC run of lo_quad with the loads below). The pins then carry 89 % of the open-circuit LO voltage, where a 100 ohm match would give 50 %. The buffers' inputs swung 0.21 V peak at tt and 0.24 V at ss_cold with 0.13 um first inverters, and swing about 25 % less at ss_cold with today's larger ones.
 
 ## Buffers
 
-Each phase has three inverters, all at 0.13 um and with the PMOS twice the NMOS width: 2/4 um, 3/6 um and 6/12 um. The first is AC-coupled through 97 fF and biased at its own trip point through 100 k from its output. The last drives one mixer LO pin, which is 83 fF (the mixer's 380 fF coupling in series with its switch gates), plus an estimated 20 fF of route. Edges at that pin take 67 to 75 ps at tt and 101 to 121 ps at ss_cold (10 to 90 %). Each chain inverts, so both mixers see their LO inverted alike and the I/Q order is kept.
+Each phase has three inverters with the PMOS twice the NMOS width: 4/8 um at 0.26 um, then 3/6 um and 6/12 um at 0.13 um. The first is AC-coupled through 97 fF and biased at its own trip point through 100 k from its output. It is drawn at twice the minimum length for its mismatch (see Mismatch below). The last drives one mixer LO pin, which is 83 fF (the mixer's 380 fF coupling in series with its switch gates), plus an estimated 20 fF of route. Edges at that pin take 67 to 75 ps at tt and 101 to 121 ps at ss_cold (10 to 90 %). Each chain inverts, so both mixers see their LO inverted alike and the I/Q order is kept.
 
-A limiter moves its output edge with its input amplitude, which turns the polyphase's residual imbalance into phase error. In the hand run below the buffers shift the LO by 0.40 degrees per percent of input amplitude at tt, 0.89 at ss_cold and 0.28 at ff_cold. At ss_cold the first inverter behaves as an integrator (about 105 degrees of lag, little amplitude dependence), and most of the shift comes from the second and third inverters. Larger first stages and a fourth inverter were tried in the same hand run. The best of them (four stages of 3, 3, 3 and 8 um NMOS) brought ss_cold to 0.71 degrees per percent for 0.26 mA more at ss_cold.
+A limiter moves its output edge with its input amplitude, which turns the polyphase's residual imbalance into phase error. With 0.13 um first inverters, the hand run below shifted the LO by 0.40 degrees per percent of input amplitude at tt, 0.89 at ss_cold and 0.28 at ff_cold. At ss_cold the first inverter behaves as an integrator (about 105 degrees of lag, little amplitude dependence), and most of the shift comes from the second and third inverters. Larger first stages and a fourth inverter were tried in the same hand run. The best of them (four stages of 3, 3, 3 and 8 um NMOS) brought ss_cold to 0.71 degrees per percent for 0.26 mA more at ss_cold. Today's buffers give 0.68 degrees per percent at ss_cold (see Verification).
+
+## Mismatch
+
+The I/Q phase spread under mismatch comes almost entirely from the first inverters. We split it in scratch runs of the quadrature bench's ten fixed-seed samples at tt (seeds 1 to 10) that switched off the mismatch of one group of devices at a time. The kit's `mm_ok=0` skips a device's random draws, which shifts every later device's draw, so the scratch runs used a copy of the kit's model files in which the draws are always taken and only multiplied by `mm_ok`. With every `mm_ok` at 1 that copy reproduces the kit's samples exactly. A 40 ns transient gave the LO's phase error of Q against I at each buffer node and at the quads' gates. That phase error tracks the IF phase error of the full bench within 0.4 degrees (one sigma), which is the mixers' share.
+
+| Mismatch switched off | LO phase error at the quads' gates, sigma (deg) | Share of the spread, sigma (deg) |
+|---|---|---|
+| none | 2.02 | |
+| polyphase resistors and capacitors, buffer coupling | 1.98 | 0.38 |
+| first inverters, feedback resistors, calibration switches | 0.70 | 1.90 |
+| mixers (IF phase error less LO phase error) | | 0.40 |
+
+The second and third inverters, the quads, the transconductors and the IF loads were not split further. The full bench at the same commit gave an IF phase error sigma of 2.15 degrees.
+
+The first inverter's output phase is sensitive to its own device parameters, and most of them shrink with gate area. The kit's length mismatch is 2 nm a device whatever the width, though, which is 1.5 % at 0.13 um. A first inverter twice as wide at 0.13 um brought the gate sigma to 1.19 degrees for 0.10 mA, and one twice as wide and twice as long (4/8 um at 0.26 um) to 1.05 degrees for 0.14 mA, so the longer one was taken. Its input capacitance adds to the polyphase's load, which is the same on all four phases and moves the amplitude but not the balance.
 
 ## Calibration
 
-While cal_en is high each buffer's input is pulled to vss by a 0.5 um NMOS, and a transmission gate in series with the feedback resistor opens, so the bias loop can't pull the input back to the trip point. Every inverter then rests at a rail, the mixer LO pins are static and the quads sit at vb_lo through their own 20 k. The block draws 3.6 nA at tt.
+While cal_en is high each buffer's input is pulled to vss by a 0.5 um NMOS, and a transmission gate in series with the feedback resistor opens, so the bias loop can't pull the input back to the trip point. Every inverter then rests at a rail, the mixer LO pins are static and the quads sit at vb_lo through their own 20 k. The block draws 6.4 nA at tt.
 
 ## Phase convention
 
@@ -38,28 +53,45 @@ lo_q leads lo_i by 90 degrees at the LO. For an RF tone above the LO (1.3 GHz ag
 
 The quadrature bench holds the bias block, lo_quad and two of today's mixers. The 1.3 GHz tone (20 mV differential) is fed at tank level through 150 ohm a side, the LO from 50 ohm a side at 0 dBm available, and each IF is loaded by 0.5 pF a side. The figures come from the window 150 to 250 ns. An AC run before the transient gives the polyphase's balance at the buffers' inputs, and an operating point with cal_en high gives the calibration current. One run takes about 70 s of CPU time, most of it in device evaluation.
 
-Schematic results at commit 16cf4d3, from `signoff sim -j 2 signoff/blaze_rx.toml quadrature --corner tt,ss_cold,ss_hot,ff_cold --samples 0` and `signoff sim -j 2 signoff/crossings.toml quadrature` at the ten crossings:
+Schematic results at commit 2b74d20, from `signoff sim signoff/blaze_rx.toml quadrature --corner tt` (nominal run and ten samples), `signoff sim signoff/blaze_rx.toml quadrature --corner ss_cold,ss_hot,ff_cold --samples 0 -j 3` and `signoff sim signoff/crossings.toml quadrature --samples 0 -j 3` at the ten crossings:
 
 | Corner | Image rejection (dB) | Phase error (deg) | Gain error (dB) | Gain I (dB) | Quad current a side (mA) | lo_quad (mA) | lo_quad, cal_en high (nA) | Polyphase balance (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 48.0 | 0.46 | -0.001 | 3.72 | 0.753 | 1.111 | 3.6 | 1.16 |
-| ss_cold | 43.5 | -0.76 | 0.000 | 4.72 | 0.723 to 0.724 | 0.899 | 0.19 | 0.67 |
-| ss_hot | 45.6 | -0.60 | 0.001 | 3.41 | 0.764 | 0.939 | 3.1 | 1.06 |
-| ff_cold | 57.2 | -0.16 | 0.001 | 3.87 | 0.756 | 1.360 | 5.6 | 0.83 |
-| ss_lv_cold | 39.0 | 1.28 | 0.004 | 4.36 | 0.731 to 0.733 | 0.888 | 0.19 | 1.19 |
-| ff_lv_hot | 49.8 | 0.37 | 0.001 | 2.65 | 0.741 | 1.068 | 154 | 1.13 |
-| ss_bcs_lv_cold | 42.4 | -0.86 | -0.005 | 3.93 | 0.738 to 0.739 | 0.875 | 0.19 | 0.83 |
-| ss_bcs_lv_hot | 53.2 | -0.25 | -0.002 | 2.74 | 0.783 | 0.915 | 3.1 | 0.52 |
-| ss_bcs_hv_cold | 50.2 | -0.36 | 0.000 | 4.34 | 0.767 | 1.157 | 0.44 | 0.83 |
-| ss_bcs_hv_hot | 57.1 | -0.16 | 0.001 | 3.12 | 0.770 | 1.199 | 4.1 | 0.52 |
-| ff_wcs_lv_cold | 51.8 | -0.29 | 0.000 | 4.04 | 0.725 | 1.024 | 2.6 | 0.67 |
-| ff_wcs_lv_hot | 50.9 | -0.33 | 0.001 | 2.88 | 0.729 | 1.080 | 154 | 1.06 |
-| ff_wcs_hv_cold | 58.4 | -0.14 | 0.001 | 4.22 | 0.739 | 1.387 | 5.6 | 0.67 |
-| ff_wcs_hv_hot | 55.1 | -0.20 | 0.002 | 3.24 | 0.739 | 1.534 | 187 | 1.06 |
+| tt | 50.0 | 0.36 | -0.000 | 3.88 | 0.593 | 1.231 | 6.4 | 1.16 |
+| ss_cold | 47.7 | -0.47 | -0.001 | 4.70 | 0.588 | 0.952 | 0.27 | 0.67 |
+| ss_hot | 46.7 | -0.53 | -0.001 | 3.66 | 0.589 | 0.989 | 8.6 | 1.06 |
+| ff_cold | 58.5 | -0.14 | -0.002 | 4.07 | 0.596 | 1.649 | 7.5 | 0.83 |
+| ss_lv_cold | 43.7 | 0.75 | 0.002 | 4.27 | 0.588 | 0.940 | 0.27 | 1.19 |
+| ff_lv_hot | 51.3 | 0.31 | -0.000 | 3.14 | 0.593 | 1.191 | 271 | 1.13 |
+| ss_bcs_lv_cold | 46.9 | -0.52 | -0.001 | 3.77 | 0.589 | 0.927 | 0.27 | 0.83 |
+| ss_bcs_lv_hot | 53.9 | -0.23 | -0.000 | 2.73 | 0.592 | 0.965 | 8.6 | 0.52 |
+| ss_bcs_hv_cold | 53.2 | -0.25 | -0.001 | 4.33 | 0.594 | 1.277 | 0.63 | 0.83 |
+| ss_bcs_hv_hot | 58.1 | -0.14 | -0.001 | 3.07 | 0.595 | 1.349 | 11 | 0.52 |
+| ff_wcs_lv_cold | 53.4 | -0.24 | -0.001 | 4.53 | 0.592 to 0.593 | 1.114 | 3.6 | 0.67 |
+| ff_wcs_lv_hot | 50.8 | -0.33 | 0.000 | 3.52 | 0.592 | 1.205 | 271 | 1.06 |
+| ff_wcs_hv_cold | 59.2 | -0.13 | 0.000 | 4.69 | 0.594 | 1.674 | 7.5 | 0.67 |
+| ff_wcs_hv_hot | 54.6 | -0.21 | 0.000 | 3.73 | 0.594 | 1.788 | 321 | 1.06 |
 
-Four fixed-seed mismatch samples at tt (`signoff sim -j 2 signoff/blaze_rx.toml quadrature --corner tt --samples 4`, same commit) gave an image rejection of 37.4, 46.3, 37.6 and 47.0 dB, phase errors of -1.50, 0.31, 1.48 and 0.45 degrees, gain errors of 0.04 to 0.07 dB and quad currents of 0.746 to 0.810 mA. The polyphase's own phase error stayed within 0.6 degrees and its balance within 2.8 %, so most of the spread comes from the buffers and the quads.
+The ten fixed-seed mismatch samples at tt (same run at 2b74d20) gave:
 
-The hand runs are lo_quad alone at the corner's models, each output loaded by a 380 fF cap_cmim into 105 fF and 20 k to 0.93 V, the LO as in the bench, 45 ns, with the LO fundamental taken over the last 25 periods. The deliberate spread scaled the polyphase's resistor lengths or capacitor areas at tt:
+| Sample | Image rejection (dB) | Phase error (deg) | Gain error (dB) | Polyphase phase error (deg) | Polyphase balance (%) |
+|---|---|---|---|---|---|
+| 1 | 40.8 | 0.89 | -0.082 | -0.02 | 2.65 |
+| 2 | 37.9 | -1.32 | -0.096 | 0.31 | 1.59 |
+| 3 | 40.2 | -1.12 | 0.007 | -0.22 | 1.31 |
+| 4 | 64.1 | 0.02 | -0.011 | 0.09 | 1.34 |
+| 5 | 44.1 | -0.06 | 0.108 | -0.20 | 2.21 |
+| 6 | 47.4 | 0.49 | 0.004 | 0.08 | 2.31 |
+| 7 | 43.9 | -0.72 | 0.013 | -0.07 | 1.82 |
+| 8 | 33.7 | 2.36 | -0.009 | 0.28 | 1.77 |
+| 9 | 44.9 | -0.34 | -0.085 | -0.23 | 1.98 |
+| 10 | 42.6 | -0.80 | 0.045 | -0.28 | 1.56 |
+
+The phase error has a sigma of 1.10 degrees and the gain error 0.063 dB, and the quad currents run from 0.569 to 0.614 mA. Before the longer first inverters (5f79e8a, same command) the samples gave 29.96 to 50.1 dB, a phase error from -3.14 to +3.64 degrees (sigma 2.15) and a gain error from -0.134 to +0.137 dB.
+
+The buffers' inputs now swing about 25 % less than before, because the first inverter's gate is four times larger against the same 97 fF coupling. In a hand run of the quadrature deck at ss_cold with nominal models, 40 ns long, with the LO raised by 5 %, the buffers shift the LO by 0.68 degrees per percent of input amplitude, where the same run on 5f79e8a gives 0.98.
+
+The hand runs of 16cf4d3 are lo_quad alone at the corner's models, each output loaded by a 380 fF cap_cmim into 105 fF and 20 k to 0.93 V, the LO as in the bench, 45 ns, with the LO fundamental taken over the last 25 periods. The deliberate spread scaled the polyphase's resistor lengths or capacitor areas at tt:
 
 | Spread at tt | Balance (%) | LO phase error (deg) |
 |---|---|---|
@@ -72,7 +104,8 @@ The hand runs are lo_quad alone at the corner's models, each output loaded by a 
 
 ## Open points
 
-- The buffers' amplitude-to-phase conversion at ss_cold is 0.89 degrees per percent, so 5 % of imbalance would cost about 4.5 degrees. The polyphase keeps the imbalance near 1 % over the kit's spread instead, and the worst corner or crossing is 39.0 dB.
-- With R and C both 20 % off in the same direction the balance is 5.6 to 7.7 % at tt.
-- lo_quad draws 1.11 mA at tt, most of it the four mixer LO pins and the last inverters switching at 1.16 GHz.
-- The mismatch spread of the phase error (about 1.2 degrees, one sigma, from four samples) is the largest single term. Its split between the buffers and the quads has not been measured.
+- The worst of the ten samples at tt has a phase error of 2.36 degrees (33.7 dB), above the 2 degree budget. The rest of the spread comes from the second and third inverters and the mixers, which were not split further.
+- lo_quad draws 1.23 mA at tt, 1.65 mA at ff_cold and 1.79 mA at ff_wcs_hv_hot, most of it the four mixer LO pins and the inverters switching at 1.16 GHz.
+- With cal_en high lo_quad draws up to 0.32 uA at the hot ff crossings, from the larger first inverters' leakage.
+- The buffers' amplitude-to-phase conversion at ss_cold is 0.68 degrees per percent, so 5 % of imbalance would cost about 3.4 degrees. The polyphase keeps the imbalance near 1 % over the kit's spread instead, and the worst corner or crossing is 43.7 dB.
+- With R and C both 20 % off in the same direction the balance was 5.6 to 7.7 % at tt (hand runs of 16cf4d3 above, not rerun).
