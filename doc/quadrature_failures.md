@@ -1,0 +1,47 @@
+# Quadrature path failures
+
+These were met while building the complementary mixer, lo_quad and the quadrature bench, each on the schematic, one bench at one corner. Each is mended in the files named.
+
+## Loop amplifier could not reach the PMOS gate bias
+
+The first common-mode loop drove the PMOS transconductors' bias from a five-transistor amplifier's output. That output cannot fall below the amplifier's tail node, while the PMOS gates need 0.29 V at ss_cold and up to 0.63 V elsewhere. At ff_cold the output device went into triode, the loop gain fell to about 14 dB and the IF common mode sat 44 mV off its reference.
+
+Fix: the amplifier drives a PMOS common source, an NMOS mirror and a PMOS diode that the transconductors copy (ip/mixer.spice). The common source matches the amplifier's load devices, so the amplifier's output stays near its balanced level at every supply.
+
+## Loop gain too low
+
+With 2u PMOS loads the loop gain was 17 to 21 dB, because their large Vsg pinched the amplifier's output device. Longer devices made it worse (9 dB).
+
+Fix: 8u loads and input pair, for 22 to 27 dB over the four corners (rows cm_loop_gain and cm_loop_phase_margin).
+
+## Mixer current over 1.6 mA with the LO on
+
+The LO raises the NMOS transconductor's current by about 0.05 mA a side, because the quad's source node swings at twice the LO frequency, and the loop passes that current to the PMOS device. A design of 0.75 mA a side at DC drew 1.63 mA a path at tt.
+
+Fix: the replica sets 0.70 mA a side with the LO off (ip/bias.spice), and a path draws 1.53 mA at tt with the LO on. The single-finger replica devices carry about 8 % more than a transconductor finger, so the replica runs at 10.75 units rather than the 12.5 that the plain ratio gives.
+
+## Gain against linearity of the PMOS transconductor
+
+At a fixed quad current a wider PMOS transconductor gave more gain and less IIP3 (16u: 5.2 dB and 0.78 V at the tank, 3u: 4.3 dB and 0.97 V, bench mixer at tt). The PMOS device is 3u at high overdrive, and the quad current was raised from 0.555 to 0.59 mA and the loads from 620 to 680 ohm, which recovered part of the IIP3. The mixer bench's IIP3 with two 0.2 V tones is still 0.3 to 1.0 dB below the NMOS-only mixer's at every corner, since those tones drive the quad well past class A (mixer notes).
+
+## Buffers did not switch at ss_cold
+
+The first buffer chain (1/2, 3/6 and 8/16 um inverters) reached only 14 mV at its output at ss_cold. At 1.08 V and −40 °C both devices of the self-biased inverter sit near threshold, and a fanout of 3 left the first stage too slow.
+
+Fix: a larger first stage and a fanout of 1.5 (ip/lo_quad.spice).
+
+## Polyphase fitted to too wide a spread
+
+Poles at 0.85 and 1.46 GHz, chosen for RC from −36 % to +44 %, left 3.5 % of imbalance at nominal values, and the buffers turned it into 1.1° of phase error at tt (40 dB of image rejection).
+
+Fix: poles at 0.98 and 1.33 GHz, fitted to the kit's RC corners, for 0.46° and 48 dB at tt (LO quadrature notes, section Polyphase).
+
+## Image rejection under mismatch
+
+Row image_rejection_mismatch failed at 29.96 dB (tt, sample 6): the phase error over ten samples had a sigma of 2.15°. Switching off one group's mismatch at a time showed that the first inverters set 1.90° of the 2.02° at the quads' gates. The kit draws a device's length error once whatever its width, 1.5 % at 0.13 um, so a wider inverter alone helped less than a longer one.
+
+Fix: first inverters of 4/8 um at 0.26 um, for a sigma of 1.10° and 33.7 dB at the worst sample, at 0.13 mA more (LO quadrature notes, section Mismatch). The kit's mm_ok=0 removes a device's draws and so shifts every later device's draws, which makes a group's share unreadable; the split used a scratch copy of the model files that multiplies the draws by mm_ok instead, checked to give the kit's samples with every mm_ok at 1.
+
+## Deck error in the polyphase's AC measurement
+
+ngspice stopped the quadrature bench with "indexing a scalar" in the AC measurement of the buffers' inputs. Fix: the measurement reads single-point vectors without an index (bench/quadrature.spice).
