@@ -44,4 +44,4 @@ Fix: first inverters of 4/8 um at 0.26 um, for a sigma of 1.10° and 33.7 dB at 
 
 ## Deck error in the polyphase's AC measurement
 
-ngspice stopped the quadrature bench with "indexing a scalar" in the AC measurement of the buffers' inputs. Fix: the measurement reads single-point vectors without an index (bench/quadrature.spice).
+ngspice stopped the quadrature bench with "indexing a scalar" in the AC measurement of the buffers' inputs. Fix: the measurement gathers the four amplitudes into a vector of four before it takes the balance (bench/quadrature.spice).
