@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, quadrature as iq
+from . import measure, quadrature
 from .measure import MeasureError
 
 F_RF, F_LO, F_IF = 1.3e9, 1.16e9, 140e6
@@ -96,16 +96,16 @@ def top(folder, vdd):
     available = measure.available_amplitude(-50)
     cg_i = measure.gain_db(measure.fourier_amplitude(time, in_phase, F_IF, start, stop), available)
     cg_q = measure.gain_db(measure.fourier_amplitude(time, quadrature_path, F_IF, start, stop), available)
-    ratio, phase_error = iq.iq_errors(time, in_phase, quadrature_path, F_IF, start, stop)
+    ratio, phase_error = quadrature.iq_errors(time, in_phase, quadrature_path, F_IF, start, stop)
     cal_start, cal_stop = calibration_window(time, clock, cal_en, vdd)
     levels = [float(np.interp(stop, time, bit)) for bit in bits]
     return {
         "cg_db": min(cg_i, cg_q),
         "cg_i_db": cg_i,
         "cg_q_db": cg_q,
-        "gain_error_db": iq.gain_error_db(ratio),
+        "gain_error_db": quadrature.gain_error_db(ratio),
         "phase_error_deg": phase_error,
-        "image_rejection_db": iq.image_rejection_db(ratio, phase_error),
+        "image_rejection_db": quadrature.image_rejection_db(ratio, phase_error),
         "idd_ma": -mean_over(time, branch, start, stop) * 1e3,
         "idd_cal_ma": -mean_over(time, branch, cal_start, cal_stop) * 1e3,
         "cal_window_us": (cal_stop - cal_start) * 1e6,
