@@ -6,7 +6,11 @@ blaze-rx quadrature: lo_quad and two mixers at tank level, 1.3 GHz against a 1.1
 
 .param arf=0.02
 .param atwo=0
+.param ftwo=1.32g
 .param cal=0
+
+* The trapezoidal rule at reltol 2e-4, as in the climbs, since lo_quad's rail-to-rail edges set the steps.
+.option method=trap reltol=2e-4
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -21,8 +25,8 @@ xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vcm_ref vb_cm ib_det ib_cmp bias
 * RF SOURCE AT TANK LEVEL, SECOND TONE FOR IIP3
 Vrfp rfp r2p dc 0 sin(0 {arf/2} 1.3g 0 0 0)
 Vrfn rfn r2n dc 0 sin(0 {arf/2} 1.3g 0 0 180)
-Vr2p r2p 0 dc {vdd} sin({vdd} {atwo/2} 1.32g 0 0 0)
-Vr2n r2n 0 dc {vdd} sin({vdd} {atwo/2} 1.32g 0 0 180)
+Vr2p r2p 0 dc {vdd} sin({vdd} {atwo/2} {ftwo} 0 0 0)
+Vr2n r2n 0 dc {vdd} sin({vdd} {atwo/2} {ftwo} 0 0 180)
 Rrfp rfp in_p 150
 Rrfn rfn in_n 150
 

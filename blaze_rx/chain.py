@@ -76,9 +76,15 @@ def sweep_deck(header, netlist, vdd):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+# With the LO on, lo_quad's rail-to-rail edges set the steps. The trapezoidal rule at reltol 2e-4 takes the chain's
+# conversion at tt in 0.54 of the time of Gear at 1e-4, 0.01 dB apart, as the climbs already run.
+LO_ON_INTEGRATION = ".option method=trap reltol=2e-4"
+
+
 def conversion_deck(header, netlist, vdd, code):
     stop = SETTLE + WINDOW
-    return "\n".join([f"chain_gain: conversion at code {code}", *chip(header, netlist, vdd, code, True), ".control",
+    return "\n".join([f"chain_gain: conversion at code {code}", *chip(header, netlist, vdd, code, True), LO_ON_INTEGRATION,
+                      ".control",
                       f"save {' '.join(f'v({pin})' for pin in IF_PINS)}", f"tran 20p {stop:g} 0 20p",
                       "wrdata chain.txt v(if_i_p)-v(if_i_n) v(if_q_p)-v(if_q_n)", ".endc", ".end", ""])
 

@@ -32,7 +32,7 @@ CLIMB_SIGNALS = ("done", "b3", "b2", "b1", "b0", "swing")
 COIL_SHIFTS = (-0.05, 0.0, 0.05)
 LD = 4e-9                                   # load coil a side, as in ip/blaze_rx.spice
 LO_SWITCH = 0.1                             # quad commutation width, the switches' overdrive
-IF_LOAD = (1240.0, 0.28e-12)                # differential: two 620 ohm loads, 0.5 pF pins with routing and drains
+IF_LOAD = (1360.0, 0.28e-12)                # differential: two 680 ohm loads, 0.5 pF pins with routing and drains
 TANK_FREQUENCIES = tuple(1.28e9 + 10e6 * step for step in range(7))
 DETECTOR_SWINGS = (0.02, 0.03, 0.045, 0.067, 0.1, 0.15, 0.225, 0.32)
 DETECTOR_STEP = 60e-9
@@ -44,6 +44,9 @@ MIXER_SINGLE, MIXER_TWO = 0.02, 0.06        # tank-level amplitudes for gain and
 MIXER_CLIPPING = (0.3, 0.6)                 # tank-level amplitudes up to the quad's clipping
 QUADRATURE_CELLS = ("bias", "mixer", "lo_quad")
 QUADRATURE_WINDOW = (150e-9, 250e-9)
+# The mixer's common-mode loop follows a 1 MHz beat but not a 20 MHz one, which moves the third-order products, so
+# the cubic term is taken with the chain's own spacing over a 1 us window.
+MIXER_TWO_TONE_STOP = 1.2e-6
 IIP3_LEVELS_DBM = (-40.0, -34.0)
 CAL_TONE_DBM = -30.0
 TWO_TONES = (1.300e9, 1.301e9)
@@ -226,7 +229,7 @@ def transistor_two_tone_deck(header, netlist, vdd, code):
     stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
     return "\n".join([f"model: transistor two tones at code {code}",
                       *chain.chip(header, netlist, vdd, code, True, [(amplitude, f) for f in TWO_TONES]),
-                      ".control", "save v(if_i_p) v(if_i_n)", f"tran 10p {stop:g} 0 10p",
+                      chain.LO_ON_INTEGRATION, ".control", "save v(if_i_p) v(if_i_n)", f"tran 10p {stop:g} 0 10p",
                       "wrdata transistor_two_tone.txt v(if_i_p)-v(if_i_n)", ".endc", ".end", ""])
 
 
@@ -238,20 +241,30 @@ def transistor_iip3(folder):
     return fit.iip3_dbm(TRANSISTOR_TONE_DBM, fundamental, product)
 
 
-def quadrature_deck(header, netlist, amplitude, second, name, text=None):
-    """bench/quadrature.spice on this run's cells at the tank-level amplitudes of its two tones, writing NAME.txt."""
+def quadrature_deck(header, netlist, amplitude, second, name, text=None, second_frequency=None, stop=None):
+    """bench/quadrature.spice on this run's cells at the tank-level amplitudes of its two tones, writing NAME.txt.
+
+    second_frequency moves the second tone from the deck's 1.32 GHz, and stop lengthens the transient.
+    """
     text = (ROOT / "bench/quadrature.spice").read_text() if text is None else text
     text = spice.on_cells(text, header, netlist, QUADRATURE_CELLS)
     if len(re.findall(r"(?m)^wrdata quadrature\.txt ", text)) != 1:
         raise MeasureError("bench/quadrature.spice does not write quadrature.txt exactly once")
     text = re.sub(r"(?m)^wrdata quadrature\.txt ", f"wrdata {name}.txt ", text)
+    if stop is not None:
+        transient = re.compile(r"(?m)^tran 10p 250n 0 10p$")
+        if len(transient.findall(text)) != 1:
+            raise MeasureError("bench/quadrature.spice does not hold its transient line 'tran 10p 250n 0 10p' once")
+        text = transient.sub(f"tran 10p {stop:g} 0 10p", text)
+    if second_frequency is not None:
+        text = spice.with_param(text, "ftwo", second_frequency)
     return spice.with_param(spice.with_param(text, "arf", amplitude), "atwo", second)
 
 
-def quadrature_tones(path, frequencies_in, frequencies_if):
+def quadrature_tones(path, frequencies_in, frequencies_if, window=QUADRATURE_WINDOW):
     """Tank tones, and the I path's IF tones, of one quadrature run over its window."""
     time, (tank, in_phase, _) = measure.read_wrdata(path, "rrr")
-    start, stop = QUADRATURE_WINDOW
+    start, stop = window
     return ([measure.fourier_amplitude(time, tank, f, start, stop) for f in frequencies_in],
             [measure.fourier_amplitude(time, in_phase, f, start, stop) for f in frequencies_if])
 
@@ -291,17 +304,22 @@ def mixer_parameters(folder, header, netlist, width):
     The gain and the I/Q errors come from the small tone, the cubic term from two tones, and the clipping level
     from single tones up to the quad's clipping, each on the I path.
     """
-    runs = {"quadrature_small": (MIXER_SINGLE, 0.0), "quadrature_two_tone": (MIXER_TWO, MIXER_TWO)}
-    runs.update({f"quadrature_clip{index}": (amplitude, 0.0) for index, amplitude in enumerate(MIXER_CLIPPING)})
-    run_all({name: quadrature_deck(header, netlist, *levels, name) for name, levels in runs.items()}, folder, width)
+    decks = {"quadrature_two_tone": quadrature_deck(header, netlist, MIXER_TWO, MIXER_TWO, "quadrature_two_tone",
+                                                    second_frequency=TWO_TONES[1], stop=MIXER_TWO_TONE_STOP)}
+    decks["quadrature_small"] = quadrature_deck(header, netlist, MIXER_SINGLE, 0.0, "quadrature_small")
+    for index, amplitude in enumerate(MIXER_CLIPPING):
+        decks[f"quadrature_clip{index}"] = quadrature_deck(header, netlist, amplitude, 0.0, f"quadrature_clip{index}")
+    run_all(decks, folder, width)
 
     small = quadrature_figures(folder / "quadrature_small.txt")
     clipping = [quadrature_figures(folder / f"quadrature_clip{index}.txt") for index in range(len(MIXER_CLIPPING))]
-    tanks, ifs = quadrature_tones(folder / "quadrature_two_tone.txt", [1.30e9, 1.32e9], [120e6, 140e6, 160e6, 180e6])
+    tanks, ifs = quadrature_tones(folder / "quadrature_two_tone.txt", TWO_TONES, (*IF_TONES, *IF_PRODUCTS),
+                                  (TWO_TONE_SETTLE, MIXER_TWO_TONE_STOP))
     r_if, c_if = IF_LOAD
-    load = {f: fit.rc_gain(r_if, c_if, f) for f in (120e6, 140e6, 160e6, 180e6)}
-    ratio = float(np.mean([(ifs[0] / load[120e6]) / (ifs[1] / load[140e6]),
-                           (ifs[3] / load[180e6]) / (ifs[2] / load[160e6])]))
+    load = {f: fit.rc_gain(r_if, c_if, f) for f in (*IF_TONES, *IF_PRODUCTS)}
+    # products at 139 and 142 MHz against the tones at 140 and 141 MHz
+    ratio = float(np.mean([(ifs[2] / load[IF_PRODUCTS[0]]) / (ifs[0] / load[IF_TONES[0]]),
+                           (ifs[3] / load[IF_PRODUCTS[1]]) / (ifs[1] / load[IF_TONES[1]])]))
     amplitudes = [small["tank"], *(run["tank"] for run in clipping)]
     gains = [small["gain_i"], *(run["gain_i"] for run in clipping)]
     v_clip, mix_k3, misfit = fit.mixer_clipping(amplitudes, gains, float(np.mean(tanks)), ratio)
