@@ -224,12 +224,14 @@ def transistor_two_tone_deck(header, netlist, vdd, code):
 
     The steps are 10 ps. At 20 ps the integration error put the IIP3 0.9 dB low at -47 dBm a tone, 0.27 dB low at
     -41 and 0.7 dB high at -35, and bent the products' slope to 2.7 to 2.8.
+    The run keeps Gear at reltol 1e-4. The trapezoidal rule at reltol 2e-4, which the chain's conversion uses, put
+    this IIP3 at -8.20 dBm at tt against -9.93 dBm, while the mixer's own two-tone moved by only 0.06 dB.
     """
     amplitude = measure.available_amplitude(TRANSISTOR_TONE_DBM)
     stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
     return "\n".join([f"model: transistor two tones at code {code}",
                       *chain.chip(header, netlist, vdd, code, True, [(amplitude, f) for f in TWO_TONES]),
-                      chain.LO_ON_INTEGRATION, ".control", "save v(if_i_p) v(if_i_n)", f"tran 10p {stop:g} 0 10p",
+                      ".control", "save v(if_i_p) v(if_i_n)", f"tran 10p {stop:g} 0 10p",
                       "wrdata transistor_two_tone.txt v(if_i_p)-v(if_i_n)", ".endc", ".end", ""])
 
 

@@ -1,14 +1,18 @@
 # blaze-rx: 1.3 GHz receiver front end with a self-tuning load
 
-blaze-rx converts a 1.3 GHz carrier to a 140 MHz IF for a satellite-navigation receiver in IHP SG13G2, on sg13_lv devices at 1.2 V. A differential inductively degenerated cascode LNA drives an NMOS Gilbert mixer with a 1.16 GHz LO. The LNA's load is an LC tank whose capacitance is a 4-bit cap_cmim bank (about 1.2 % in frequency a step) and a MOS varactor on a static pin. Before use the chain tunes itself. With the LO off and a −30 dBm tone at the input, a successive-detection detector measures the tank swing at each bank code, a comparator with output offset storage compares it with the held level of the previous code, and the hill-climb `cal_ctrl` keeps the best code. The conversion gain then stays within 1 dB of the best code's over process, supply from 1.08 to 1.32 V, temperature from −40 to 85 °C, mismatch and coil spread.
+blaze-rx converts a 1.3 GHz carrier to a 140 MHz IF in quadrature for a satellite-navigation receiver in IHP SG13G2, on sg13_lv devices at 1.2 V. A differential inductively degenerated cascode LNA drives two Gilbert mixers, I and Q. Each has an NMOS and a PMOS transconductor AC-coupled to the LNA's tank and an IF common-mode loop that sets its quad's current. One 1.16 GHz LO feeds a two-stage RC-CR polyphase and four limiting buffers (lo_quad), which drive the two quads 90° apart. The LNA's load is an LC tank whose capacitance is a 4-bit cap_cmim bank (about 1.2 % in frequency a step) and a MOS varactor on a static pin. Before use the chain tunes itself. With the LO and its buffers off and a −30 dBm tone at the input, a successive-detection detector measures the tank swing at each bank code, a comparator with output offset storage compares it with the held level of the previous code, and the hill-climb `cal_ctrl` keeps the best code. The conversion gain of each path then stays within 1 dB of the best code's over process, supply from 1.08 to 1.32 V, temperature from −40 to 85 °C, mismatch and coil spread.
 
 ```
- rf_p/n ─ Lg ─┬─ lna_core ────────────────────── tank ─ AC ─▶ mixer ─▶ if_p/n
- (100 ohm)    │  input pair, cascode          Ld ┤ bank b[3:0]   ▲ lo_p/n
-              Ls                                 ┤ varactor      │ (1.16 GHz, off in calibration)
-                                                 └─▶ detector ─▶ hold A / hold B ─▶ comparator ─▶ cal_ctrl ─▶ b[3:0]
- iref ─▶ bias ─▶ every gate bias and tail current            clk 20 MHz, rst_n, cal_start, start_code ─┘
+ rf_p/n ─ Lg ─┬─ lna_core ─────────────── tank ─┬─ AC ─▶ mixer I ─▶ if_i_p/n
+ (100 ohm)    │  input pair, cascode         Ld ┤               ▲ LO I
+              Ls                 bank b[3:0] ───┤   lo_quad: polyphase, buffers ◀─ lo_p/n (1.16 GHz)
+                                 varactor ──────┤               ▼ LO Q            (buffers off while cal_en is high)
+                                                ├─ AC ─▶ mixer Q ─▶ if_q_p/n
+                                                └─▶ detector ─▶ hold A / hold B ─▶ comparator ─▶ cal_ctrl ─▶ b[3:0]
+ iref ─▶ bias ─▶ every gate bias, the IF common-mode reference    clk 20 MHz, rst_n, cal_start, start_code ─┘
 ```
+
+For an RF tone above the LO the Q output lags the I output by 90°. An image-reject receiver combines the two after the IP. The image rejection quoted here is that of an ideal complex combiner, 10 log((1 + 2A cos φ + A²) / (1 − 2A cos φ + A²)) for a gain ratio A and a phase error φ of Q against I at 140 MHz, and leaves out the tank's own attenuation at the image (1.02 GHz).
 
 The coils (Lg 12 nH, Ls 2.1 nH, Ld 4 nH a side) are lumped models with a Q of 7 at 1.3 GHz outside the drawn core.
 
@@ -18,8 +22,9 @@ The coils (Lg 12 nH, Ls 2.1 nH, Ld 4 nH a side) are lumped models with a Q of 7 
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | rf_p, rf_n | input | 100 ohm differential RF input, DC-blocked on the board |
-| lo_p, lo_n | input | 1.16 GHz LO, 0 dBm available from 100 ohm differential, AC-coupled inside the mixer |
-| if_p, if_n | output | 140 MHz IF, for a load of 0.5 pF a side |
+| lo_p, lo_n | input | 1.16 GHz LO, 0 dBm available from 100 ohm differential, into lo_quad's polyphase (483 − j438 ohm differential at tt) |
+| if_i_p, if_i_n | output | the I path's 140 MHz IF, for a load of 0.5 pF a side |
+| if_q_p, if_q_n | output | the Q path's 140 MHz IF, for a load of 0.5 pF a side, lagging I by 90° |
 | iref | input | 20 µA reference current into an NMOS diode |
 | vtune | input | static varactor control, 0 V to vdd (0 V gives the lowest frequency) |
 | clk | input | 20 MHz calibration clock |
@@ -34,6 +39,7 @@ The bank code `b[3:0]`, the phases `cal_en`, `trk_a`, `trk_b`, `az`, `latch` and
 
 The calibration tone is −30 dBm at 1.3 GHz with the LO off. A calibration runs as follows:
 1. After reset the bank follows `start_code` and `cal_en` is low, so the detector and comparator draw no current.
+   While `cal_en` is high the LO buffers are off, with their inputs pulled to a rail, so the quads do not switch and lo_quad draws only leakage.
 2. A rising edge of `cal_start` (two clock cycles of synchronisation) raises `cal_en` and loads the start code. A start while a climb runs is ignored, and `rst_n` aborts a climb.
 3. Each code takes a code period of three clock cycles (150 ns). In the first cycle the bank settles and the comparator stores its offset (`az`), in the second the free hold tracks the detector, and in the third it holds while the latch fires half a cycle later. The decision is read on the next edge.
 4. In the first code period the detector and comparator settle while both holds track the start code's level. In the second both holds track it again after an offset storage.
