@@ -45,3 +45,21 @@ Fix: first inverters of 4/8 um at 0.26 um, for a sigma of 1.10° and 33.7 dB at 
 ## Deck error in the polyphase's AC measurement
 
 ngspice stopped the quadrature bench with "indexing a scalar" in the AC measurement of the buffers' inputs. Fix: the measurement gathers the four amplitudes into a vector of four before it takes the balance (bench/quadrature.spice).
+
+## Model's IIP3 low against the transistors: tone spacing
+
+With the complementary mixer, row iip3_transistors missed at tt: the model gave −12.27 dBm and the chain's two-tone on transistors −9.93 dBm, 2.34 dB apart (limit 1.5 dB). The model took the mixer's cubic term from two tones 20 MHz apart (1.30 and 1.32 GHz), the chain's two-tone puts them 1 MHz apart. The mixer's common-mode loop, with its unity gain at 2 to 6 MHz, follows a 1 MHz beat and not a 20 MHz one, so the products depend on the spacing. The quadrature deck at tt with its second tone at 1.301 GHz over a 1 us window gave a cubic term of −0.81 V⁻², against −1.10 V⁻² at 20 MHz.
+
+Fix: the model takes the mixer's cubic term from the quadrature deck with the chain's own tones, 1.300 and 1.301 GHz, read over 0.2 to 1.2 us (blaze_rx/model.py). The deck's second tone frequency is its parameter ftwo.
+
+## Chain's two-tone under the trapezoidal rule
+
+The trapezoidal rule at reltol 2e-4, taken for the LO-on decks to save time (next section), put the chain's two-tone IIP3 on transistors at −8.20 dBm at tt, 1.7 dB above the Gear run. On the mixer alone the two rules gave the same products within 1.4 % (the quadrature deck's 1 MHz two-tone at tt, run by hand both ways).
+
+Fix: the chain's two-tone keeps Gear at reltol 1e-4 with 10 ps steps, as it was validated (blaze_rx/model.py).
+
+## Slow runs with the LO on
+
+lo_quad's rail-to-rail edges set the time steps wherever the LO runs. Bench chain_gain on the RC extraction at ss_hot took 16 min 8 s alone (4 min 7 s with one mixer and a sine LO), and on the merged capacitance-only extraction at tt 5 min 45 s. The conversion deck of that tt run, run by hand four ways at once, took 5 min 6 s with Gear at reltol 1e-4 (23.537 dB on the I path), 4 min 8 s with Gear at 2e-4 (23.546 dB), 3 min 39 s with the trapezoidal rule at 1e-4 (23.536 dB) and 2 min 47 s with the trapezoidal rule at 2e-4 (23.546 dB, image rejection 50.05 against 50.41 dB).
+
+Fix: the chain's conversion deck and bench quadrature integrate by the trapezoidal rule at reltol 2e-4, as the climbs do. chain_gain on the RC extraction at ss_hot then took 5 min 55 s (21.744 dB against 21.727 dB).
