@@ -225,7 +225,7 @@ def transistor_two_tone_deck(header, netlist, vdd, code):
     The steps are 10 ps. At 20 ps the integration error put the IIP3 0.9 dB low at -47 dBm a tone, 0.27 dB low at
     -41 and 0.7 dB high at -35, and bent the products' slope to 2.7 to 2.8.
     The run keeps Gear at reltol 1e-4. The trapezoidal rule at reltol 2e-4, which the chain's conversion uses, put
-    this IIP3 at -8.20 dBm at tt against -9.93 dBm, while the mixer's own two-tone moved by only 0.06 dB.
+    this IIP3 at -8.20 dBm at tt against -9.50 dBm, while the mixer's own two-tone moved by only 0.06 dB.
     """
     amplitude = measure.available_amplitude(TRANSISTOR_TONE_DBM)
     stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW

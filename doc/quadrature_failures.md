@@ -54,7 +54,7 @@ Fix: the model takes the mixer's cubic term from the quadrature deck with the ch
 
 ## Chain's two-tone under the trapezoidal rule
 
-The trapezoidal rule at reltol 2e-4, taken for the LO-on decks to save time (next section), put the chain's two-tone IIP3 on transistors at −8.20 dBm at tt, 1.7 dB above the Gear run. On the mixer alone the two rules gave the same products within 1.4 % (the quadrature deck's 1 MHz two-tone at tt, run by hand both ways).
+The trapezoidal rule at reltol 2e-4, taken for the LO-on decks to save time (next section), put the chain's two-tone IIP3 on transistors at −8.20 dBm at tt, against −9.50 dBm with Gear at reltol 1e-4 on the same netlists (bench model at tt, `signoff sim signoff/blaze_rx.toml model --corner tt --samples 0`, once with each rule). The model gave −10.43 dBm, so the row read 2.23 dB under the trapezoidal rule and 0.92 dB under Gear. On the mixer alone the two rules gave the same products within 1.4 % (the quadrature deck's 1 MHz two-tone at tt, run by hand both ways).
 
 Fix: the chain's two-tone keeps Gear at reltol 1e-4 with 10 ps steps, as it was validated (blaze_rx/model.py).
 
