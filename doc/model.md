@@ -29,7 +29,7 @@ The command bench `model` simulates the blocks through signoff's header and cell
 | Comparator | bench `comparator_climb` on the run's cells at the tuned detector level, with the latch inputs read before the first strobe | offset, hold droop, preamp gain |
 | LNA two tones | the chip with the LO off at the best code, 1.30 and 1.32 GHz at -20 dBm each | LNA `k3` |
 | Quadrature, small tone | bench `quadrature` on the run's cells, 20 mV at 1.3 GHz | mixer gain (I path), gain ratio and phase error of Q against I |
-| Quadrature, two tones | the same, 60 mV at 1.30 and 1.32 GHz | mixer `k3` |
+| Quadrature, two tones | the same, 60 mV a tone at 1.300 and 1.301 GHz, transient lengthened to 1.2 us, read over 0.2 to 1.2 us | mixer `k3` |
 | Quadrature, single tones | the same, 0.3 and 0.6 V at 1.3 GHz | mixer clipping level |
 | Conversion | bench `chain_gain`'s conversion at the best code, -50 dBm | the transistors' conversion gain of each path |
 | Chain two tones (tt only) | the chip with the LO on at the best code, 1.300 and 1.301 GHz at -41 dBm each, 1 us window after 200 ns | the transistors' IIP3 |
@@ -53,7 +53,7 @@ A few points need care:
 - The two decision offsets of the comparator bench are the rise of the trial at which the decision turns, with the trial on hold B and then on hold A. A fixed offset moves them in opposite directions, while the droop of the older hold over one code period moves both alike, so the two figures give both parameters.
 - The LNA's third-order term is taken as compressive. The mixer's polynomial term may take either sign, since the tanh limit already carries part of the compression. The IF load of the mixer model (1240 ohm, 0.28 pF) and its commutation width (0.1 V) are design values, and only the shape of the IF response across 120 to 180 MHz depends on them.
 - The cubic term alone folds the transfer over beyond v = 1 / sqrt(3 |k3|) when it is compressive. A trial clipping level whose transfer does so at a single-tone level is not taken.
-- The quadrature bench's two tones are 20 MHz apart, and the chain's 1 MHz. The mixer's common-mode loop, with its unity gain at 2 to 6 MHz, follows a 1 MHz beat and not a 20 MHz one, so the mixer's products depend on the spacing. At tt the same deck with its second tone at 1.301 GHz and a 1 us window gave `k3` = −0.81 V⁻² against −1.10 V⁻² at 20 MHz. The model's IIP3 is therefore about 1.3 dB low against the transistors' on that account.
+- The mixer's two tones are 1 MHz apart, as the chain's, and not the quadrature bench's 20 MHz. The mixer's common-mode loop, with its unity gain at 2 to 6 MHz, follows a 1 MHz beat and not a 20 MHz one, so the mixer's products depend on the spacing. At tt the deck with its second tone at 1.301 GHz and a 1 us window gave `k3` = −0.81 V⁻² against −1.10 V⁻² at 20 MHz, which had put the model's IIP3 1.2 dB low against the transistors'.
 - The LNA's products at the tank are read from ngspice's time points by linear interpolation, whose error follows the 20 MHz beat through the step sizes and lands on the product frequencies. At 14 ps steps it sits near -55 dBc. At -25 dBm a tone the products were at that level and gave an LNA IIP3 of +2 dBm. At -35 dBm they fell only 8 dB, and with 5 ps steps they fell 7 dB more, to where a cubic with an intercept of -4.4 dBm puts them. At -15 dBm, 20 dB above the error, the same run gave -4.5 dBm. The bench now uses -20 dBm, where the LNA's intercept came out at -2.1 dBm at tt. Over these levels the LNA's term moves the chain's IIP3 by under 1 dB, since the mixer sets it. The mixer's products lie at the IF, where the error is far smaller, and its `k3` came out within 3 % at 30, 60 and 120 mV a tone.
 - A polynomial in the log of the swing did not serve as the detector's law. A quadratic left 12 mV of residual against the eight points and a cubic 7 mV. A quartic left 1 to 2 mV at the corners, but in one mismatch sample of the CI run of 549e43c it fell between the two lowest points although every measured step rose, and the bench stopped. The model now joins the measured points. The bench fails if a measured step does not rise, or if a model swing leaves the measured range.
 
@@ -75,31 +75,25 @@ The conversion gain agrees by construction, since the mixer's gain is fitted to 
 
 At 10 ps the products rise 3.00 and 2.99 dB per dB between the levels, so the transistors' third-order slope holds from −47 to −35 dBm. At 20 ps the integration error bent it to 2.79 and 2.68 and lowered the fundamentals by 1.5 %. The same deck at 20 ps run to 1.4 us gave the same IIP3 to 0.001 dB from windows starting at 0.2, 0.3 and 0.4 us, so 200 ns is enough for the chain to settle. The run is a 1.2 us transient of every block, 349 s of CPU at 10 ps (about 250 s at 20 ps), so the bench starts it right after the tank runs, beside its own block runs, and collects it at the end. A model run at tt therefore uses two cores for most of its length. The chain's two-tone is not run at the other corners, nor in a mismatch sample.
 
-The quadrature bench runs at every corner where the carrier figures are made, four times: the small tone, the two tones and two single tones. Each run takes 1.5 to 1.7 minutes at tt. At tt they run one at a time beside the chain's two-tone, and at the other corners two at a time.
+The quadrature bench runs at every corner where the carrier figures are made, four times: the small tone, the two tones over 1.2 us and two single tones over 250 ns. They integrate by the trapezoidal rule at reltol 2e-4, as the bench does. At tt they run one at a time beside the chain's two-tone, and at the other corners two at a time. The chain's two-tone keeps Gear at reltol 1e-4, since the trapezoidal rule moved its IIP3 by 1.3 dB (quadrature path failure notes).
 
 A mismatch sample simulates again only the tank, the detector and the comparator, which are what the climb reads, and runs the 48 climbs. The third-order terms and the mixer's gain do not enter the calibration and are not simulated there.
 
 One run at a corner takes about 4.5 minutes, a mismatch sample about 1.8. At tt the run took 5.6 minutes of elapsed time and 9.2 CPU minutes with the chain's two-tone beside it, which then sets its length (`signoff sim signoff/blaze_rx.toml model --corner tt --samples 0 -j 1`, commit 62e175c). With the two-tone at 20 ps it took 3.8 minutes and 7.5 CPU minutes.
 
-The next table is from the chain with both IF paths: `signoff sim signoff/blaze_rx.toml model --corner tt --samples 0 -j 1` and the same at ss_cold, with lo_quad and the complementary mixer as schematics and the LNA core extracted. The run took 16.2 minutes at tt, set by the chain's two-tone (itself 16.1 minutes, against about 6 with one IF path), and 8.8 minutes at ss_cold.
+The next table is from the chain with both IF paths at commit d2661bd, whose circuits and benches are those of 02da72e: `signoff sim signoff/blaze_rx.toml model --corner tt,ss_cold --samples 0 -j 2`, with lo_quad, the complementary mixer and the rest as schematics and the LNA core extracted (C only). The run took 19.5 minutes at tt, set by the chain's two-tone, and 12.3 minutes at ss_cold, two runs at a time on a machine that other runs shared.
 
 | Figure | tt | ss_cold | Specification |
 |---|---|---|---|
-| Calibrated gap, every start code, coils −5/0/+5 % (dB) | 0 | 0 | ≤ 1 |
-| Conversion gain, model against transistors, worse path (dB) | 0.14 | 0.18 | ≤ 1 |
-| Model's conversion gain, I and Q (dB) | 23.88, 23.88 | 24.83, 24.83 | |
-| Mixer gain, tank to IF, I path (dB) | 4.06 | 4.89 | |
-| Mixer compression at 0.58 V, I path (dB) | −2.60 | −2.81 | |
-| Clipping level `v_clip` (mV) and `i_clip` (mA) | 1947, 4.21 | 377, 0.90 | |
-| Largest misfit of the compression (dB) | 0.14 | 0.09 | |
-| Gain error, phase error of Q, transistors (dB, °) | −0.002, 0.47 | −0.006, −0.79 | |
-| Image rejection, transistors and model (dB) | 47.8, 47.9 | 43.2, 43.2 | |
-| IIP3, model (dBm) | −12.27 | −11.36 | ≥ −20 |
-| Products' slope between −40 and −34 dBm | 2.98 | 3.11 | |
-| IIP3, whole chain on transistors, −41 dBm tones (dBm) | −9.93 | | |
-| IIP3, model against transistors (dB) | 2.34 | | ≤ 1.5 (own row) |
+| Calibrated gap, every start code, coils −5/0/+5 % (dB) | 0.012 | 0 | ≤ 1 |
+| Conversion gain, model against transistors, worse path (dB) | 0.15 | 0.13 | ≤ 1 |
+| Image rejection, transistors and model (dB) | 50.0, 49.8 | 47.9, 47.9 | ≥ 30 at ss_cold (own row) |
+| Mixer clipping level `i_clip` (mA) and the largest misfit of the compression (dB) | 0.83, 0.11 | 0.90, 0.80 | |
+| IIP3, model (dBm) | −10.43 | −15.15 | ≥ −20 |
+| IIP3, whole chain on transistors, −41 dBm tones (dBm) | −9.50 | | |
+| IIP3, model against transistors (dB) | 0.92 | | ≤ 1.5 (own row) |
 
-At ss_cold the fitted `i_clip` is within 0.25 mA of the quad's DC current a side in the 0.58 V run (0.65 mA). At tt the compression up to 0.58 V is that of the cubic term, and the fit puts the clipping level far beyond the largest tone. The IIP3 against the transistors misses its row at tt. The tone spacing (see the points above) accounts for 1.2 dB of it: a hand run of the model with the `k3` from the 1 MHz run gave −11.08 dBm.
+The mixer's clipping level now lands near the quad's DC current a side (0.59 mA) at both corners. The CI run named in the project overview gives the figures at every corner.
 
 The tables below are from the chain with one IF path.
 
