@@ -109,7 +109,7 @@ Other targets: `make build` makes everything that the configurations read, `make
 
 | Configuration | Kind | LNA core netlist | Content |
 |---|---|---|---|
-| signoff/blaze_rx.toml | models | Magic's capacitance-only extraction, fingers merged (make extract) | the specification's rows and our own: every bench at tt, ss_cold, ss_hot and ff_cold, the comparator and the model's calibration over ten fixed-seed mismatch samples, the logic's benches and its flow, three planted faults |
+| signoff/blaze_rx.toml | models | Magic's capacitance-only extraction, fingers merged (make extract) | the specification's rows and our own: every bench at tt, ss_cold, ss_hot and ff_cold, the comparator and the model's calibration over ten fixed-seed mismatch samples, the logic's benches and its flow, five planted fault entries (four slips) |
 | signoff/lna_core_rc.toml | models | Magic's resistance and capacitance extraction, fingers as drawn | the core's noise figure, LNA gain, S11, stability and the chain's conversion gain at the best code, at the four corners, and a planted layout fault |
 | signoff/lna_core.toml | analog | Magic's resistance and capacitance extraction | DRC, LVS and extraction of the drawn core, one row on the core alone, a planted layout fault |
 | signoff/crossings.toml | models | as the main configuration | the short benches at the ten crossings of the specification's ranges beyond its four corners, the bias currents and the comparator over ten samples at their worst crossings |
@@ -173,21 +173,24 @@ Not covered: the calibration is not run at the crossings, only the short benches
 
 | Bench | Deck or command | Figures |
 |---|---|---|
-| top | bench/top.spice | `cg_db`, `idd_ma`, `code`: calibration at −30 dBm with the LO off from code 8, then conversion at −50 dBm with the LO on |
+| top | bench/top.spice | `cg_i_db`, `cg_q_db` and `cg_db` (the weaker path), `gain_error_db`, `phase_error_deg`, `image_rejection_db`, `idd_ma` in operation, `idd_cal_ma` during calibration, `code`: calibration at −30 dBm with the LO off from code 8, then conversion at −50 dBm with the LO on |
 | cal | `python -m blaze_rx.cal` | `gap_db`: calibration from code 0 or 15, then an AC sweep of all 16 codes |
 | tune | bench/tune.spice | `f_min_ghz`, `f_max_ghz`: load resonance at code 15 and vtune 0, and at code 0 and vtune at vdd, from the tank voltage over a current driven into the tank with the RF input at AC ground |
 | noise | bench/noise.spice | `nf_db` (LNA), `fe_nf_db` (front end, an estimate from .noise with the mixer switches held) |
 | sparam | bench/sparam.spice | `s11_db` at 1.3 GHz, `mu_min` from 0.1 to 10 GHz |
-| chain_gain | `python -m blaze_rx.chain` | `cg_db`: best code by an AC sweep with the LO off, then conversion at that code, no climb |
-| bias_current | bench/bias_current.spice | `lna_ma`, `mix_ma`: currents a side at the operating point |
-| bias_startup | bench/bias_startup.spice | `lna_ma`, `mix_ma`: the same currents 40 µs after the supply and the reference rise from zero in 1 µs |
+| chain_gain | `python -m blaze_rx.chain` | `cg_i_db`, `cg_q_db`, `cg_db` (the weaker path): best code by an AC sweep with the LO off, then conversion at that code, no climb |
+| bias_current | bench/bias_current.spice | `lna_ma`, `mix_ma` (NMOS transconductor), `quad_ma`: currents a side at the operating point, LO off |
+| bias_startup | bench/bias_startup.spice | `lna_ma`, `mix_ma`, `quad_ma`: the same currents 40 µs after the supply and the reference rise from zero in 1 µs |
+| mixer_cm_loop | bench/mixer_cm_loop.spice | `cm_loop_gain_db`, `cm_phase_margin_deg`: the mixer's IF common-mode loop opened in AC at the amplifier's input |
+| mixer_cm_startup | bench/mixer_cm_startup.spice | `quad_ma_startup`: quad current a side 5 µs after the supply and the reference rise from zero |
+| quadrature | bench/quadrature.spice | bias, lo_quad and both mixers fed at tank level: `gain_i_db`, `gain_q_db`, `gain_error_db`, `phase_error_deg`, `image_rejection_db`, `quad_ma` (each side of each path), `lo_quad_ma` in operation and `lo_quad_cal_ma` with cal_en high, `poly_balance_pct` at the buffers' inputs |
 | core_tune | bench/core_tune.spice | `f_max_ghz` of the core alone with its coils, driven as in tune (signoff/lna_core.toml) |
-| mixer | bench/mixer.spice | mixer alone |
+| mixer | bench/mixer.spice | one mixer alone, sine LO: gain, supply current, IIP3 at the tank |
 | detector_step | bench/detector_step.spice | `step_mv`: detector change for a 5.5 % rise of the swing |
 | detector_quiet | bench/detector_quiet.spice | `ripple_mv`: detector output with no input |
 | comparator_offset | `python -m blaze_rx.comparator comparator_offset` | `offset_mv` after storage, with hold mismatch, at the tuned detector level of the run's corner and sample (bench/comparator_offset.spice after a chain sweep and a detector run) |
 | comparator_climb | `python -m blaze_rx.comparator comparator_climb` | offsets of the first and second decisions in the climb's own phases, at the tuned detector level likewise |
-| model | `python -m blaze_rx.model` | `gap_db`, `iip3_dbm`, `cg_err_db`: block runs at the corner, the model's parameters, then the model's calibration from every start code at three coil values, its two-tone test and its conversion gain against the transistors', and at tt `iip3_tr_dbm` and `iip3_err_db` from the same two tones through the whole chain on transistors (`doc/model.md`) |
+| model | `python -m blaze_rx.model` | `gap_db`, `iip3_dbm`, `cg_err_db`: block runs at the corner, the model's parameters, then the model's calibration from every start code at three coil values, its two-tone test, its conversion gain of each path against the transistors' and its `image_rejection_db` from a Q mixer that carries the quadrature bench's gain and phase error, and at tt `iip3_tr_dbm` and `iip3_err_db` from the same two tones through the whole chain on transistors (`doc/model.md`) |
 | rtl | `bash rtl/run_rtl.sh` | `unknown_outputs` of the reset test, `failures` of the table cases in Icarus and of the model cases in ngspice (`doc/model.md`) |
 | flow | `bash flow/run_flow.sh` | `setup_slack_ns`, `hold_slack_ns`, `violations` of cal_ctrl after the kit's OpenROAD flow (`doc/flow.md`) |
 
