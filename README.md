@@ -28,42 +28,57 @@ Q lags I by 90° for an RF tone above the LO. The image rejection that the READM
 
 ## Results
 
-The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icarus. The LNA core is drawn. Its rows are judged on two extractions, named in the table's last column: **C**, Magic's capacitance-only extraction with the fingers of each device merged, which the main and crossings configurations simulate in every bench, and **RC**, Magic's resistance and capacitance extraction with the fingers as drawn, which signoff/lna_core_rc.toml simulates for the core's noise, match, gain and the chain's conversion gain. The bias, mixer, detector and comparator are schematics in both, so signoff labels these rows "met on the schematic" and notes those four blocks as "simulated from the SPICE netlist, with no layout extracted". Row core_tuning_high of signoff/lna_core.toml simulates the core alone on its RC extraction with lumped coils. Coils are lumped with a Q of 7. The rows of bench model come from the Verilog-A model, whose parameters the bench takes from block simulations at the same corner (`doc/model.md`). The datasheet is `doc/datasheet.md`.
+The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icarus. The LNA core is drawn. Its rows are judged on two extractions, named in the table's last column: **C**, Magic's capacitance-only extraction with the fingers of each device merged, which the main and crossings configurations simulate in every bench, and **RC**, Magic's resistance and capacitance extraction with the fingers as drawn, which signoff/lna_core_rc.toml simulates for the core's noise, match, gain and the chain's conversion gain. The bias, mixers, lo_quad, detector and comparator are schematics in both, so signoff labels these rows "met on the schematic" and notes those five blocks as "simulated from the SPICE netlist, with no layout extracted". Row core_tuning_high of signoff/lna_core.toml simulates the core alone on its RC extraction with lumped coils. Coils are lumped with a Q of 7. The rows of bench model come from the Verilog-A model, whose parameters the bench takes from block simulations at the same corner (`doc/model.md`). The datasheet is `doc/datasheet.md`.
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | Specification | Core |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.3 GHz to 140 MHz, after calibration (dB) | top | 24.36 | 25.34 | 22.92 | 25.08 | ≥ 18 | C |
-| Supply current in operation (mA) | top | 7.35 | 7.22 | 7.20 | 7.39 | ≤ 10 at tt | C |
+| Conversion gain of the weaker path, 1.3 GHz to 140 MHz, after calibration (dB) | top | 23.49 | 24.44 | 22.47 | 24.46 | ≥ 18 | C |
+| Conversion gain, I and Q paths (dB) | top | 23.49, 23.49 | 24.45, 24.44 | 22.48, 22.47 | 24.47, 24.46 | | C |
+| Image rejection after calibration, ideal combining (dB) | top | 50.4 | 48.4 | 47.3 | 59.0 | | C |
+| Supply current in operation (mA) | top | 9.67 | 9.11 | 9.19 | 10.18 | ≤ 10 at tt | C |
+| Supply current during calibration (mA) | top | 8.98 | 8.64 | 8.52 | 9.35 | ≤ 10 at tt (own row) | C |
 | Code found from start code 8 | top | 7 | 5 | 5 | 11 | | C |
 | Calibrated gain below the best code, from codes 0 and 15 (dB) | cal | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ≤ 1 | C |
 | Calibrated gain below the best code from code 10 (dB) | cal | 0 | | | | ≤ 1 (own row) | C |
-| Model: calibrated gain below the best code, every start code, coils −5, 0, +5 % (dB) | model | 0.011 | 0.028 | 0 | 0 | ≤ 1 | model |
-| Model: the same, worst of 10 mismatch samples (dB) | model | 0.027 | | | | ≤ 1 | model |
-| Model: IIP3, two tones 1 MHz apart (dBm) | model | −11.98 | −13.66 | −12.09 | −11.09 | ≥ −20; at ss_cold also row iip3_lowest | model |
-| Transistors: IIP3 from the model's two tones at the best code (dBm) | model | −11.61 | | | | | C |
-| Model against transistors: IIP3 (dB) | model | 0.37 | | | | ≤ 1.5 (own row) | model, C |
-| Model against transistors: conversion gain at the best code (dB) | model | 0.15 | 0.19 | 0.25 | 0.20 | ≤ 1 | model, C |
-| Lowest load peak, code 15 (GHz) | tune | 1.121 | 1.096 | 1.094 | 1.149 | ≤ 1.196 | C |
-| Highest load peak, code 0 (GHz) | tune | 1.495 | 1.445 | 1.442 | 1.553 | ≥ 1.404 | C |
-| Highest load peak of the core alone, code 0 (GHz) | core_tune | 1.486 | 1.438 | 1.434 | 1.544 | ≥ 1.404 (own row) | RC |
-| LNA noise figure at 1.3 GHz (dB) | noise | 2.49 | 2.05 | 3.08 | 1.90 | ≤ 4.5 | C |
-| LNA noise figure at 1.3 GHz (dB) | noise | 2.66 | 2.20 | 3.29 | 2.01 | ≤ 4.5; ≤ 3.5 (own row) | RC |
-| LNA gain to the tank at the best code (dB) | noise | 19.29 | 19.40 | 18.45 | 20.13 | ≥ 16 (own row) | RC |
-| Front-end noise figure, an estimate from .noise with the switches held (dB) | noise | 3.15 | 2.58 | 3.94 | 2.40 | ≤ 6.5 (stretch) | C |
-| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −28.0 | −22.8 | −23.2 | −18.0 | ≤ −7 (≤ −10 stretch) | C |
-| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −23.0 | −17.8 | −16.6 | −26.5 | ≤ −7 | RC |
-| Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0052 | 1.0053 | 1.0059 | 1.0051 | ≥ 1 | C |
-| Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0106 | 1.0097 | 1.0103 | 1.0106 | ≥ 1 (own row) | RC |
-| Conversion gain at the best code of an AC sweep, no climb (dB) | chain_gain | 23.40 | 24.51 | 22.00 | 24.25 | ≥ 18 (own row) | RC |
+| Model: calibrated gain below the best code, every start code, coils −5, 0, +5 % (dB) | model | 0.012 | 0 | 0 | 0 | ≤ 1 | model |
+| Model: the same, worst of 10 mismatch samples (dB) | model | 0.028 | | | | ≤ 1 | model |
+| Model: IIP3, two tones 1 MHz apart (dBm) | model | −10.43 | −15.15 | −10.83 | −10.22 | ≥ −20; at ss_cold also row iip3_lowest | model |
+| Transistors: IIP3 from the model's two tones at the best code (dBm) | model | −9.50 | | | | | C |
+| Model against transistors: IIP3 (dB) | model | 0.92 | | | | ≤ 1.5 (own row) | model, C |
+| Model against transistors: conversion gain at the best code, worse path (dB) | model | 0.15 | 0.13 | 0.15 | 0.13 | ≤ 1 | model, C |
+| Model: image rejection from its I and Q outputs (dB) | model | 49.8 | 47.9 | 46.6 | 57.8 | ≥ 30 at ss_cold (own row) | model |
+| Image rejection, lo_quad and both mixers at tank level (dB) | quadrature | 50.0 | 47.9 | 46.9 | 58.6 | ≥ 30 (own row) | schematic |
+| The same, least of 10 mismatch samples (dB) | quadrature | 33.8 | | | | ≥ 30 (own row) | schematic |
+| I/Q gain error, Q over I (dB) | quadrature | −0.001 | −0.002 | −0.001 | −0.002 | ±0.25 (budget, stretch row) | schematic |
+| I/Q gain error, 10 mismatch samples (dB) | quadrature | −0.098 to 0.108 | | | | ±0.25 (budget, stretch row) | schematic |
+| I/Q phase error, Q's lag less 90° (°) | quadrature | 0.36 | −0.46 | −0.52 | −0.13 | ±2 (budget, stretch row) | schematic |
+| I/Q phase error, 10 mismatch samples (°) | quadrature | −1.32 to 2.35 | | | | ±2 (budget, stretch row), missed | schematic |
+| Quad current a side with the LO on, least of four sides (mA) | quadrature | 0.594 | 0.588 | 0.589 | 0.596 | ≥ 0.5 (own row) | schematic |
+| lo_quad current in operation, and with cal_en high (mA) | quadrature | 1.233, 6e-6 | 0.952, 3e-7 | 0.989, 9e-6 | 1.652, 7e-6 | | schematic |
+| Lowest load peak, code 15 (GHz) | tune | 1.121 | 1.097 | 1.095 | 1.148 | ≤ 1.196 | C |
+| Highest load peak, code 0 (GHz) | tune | 1.495 | 1.447 | 1.444 | 1.552 | ≥ 1.404 | C |
+| Highest load peak of the core alone, code 0 (GHz) | core_tune | RCT1 | RCT2 | RCT3 | RCT4 | ≥ 1.404 (own row) | RC |
+| LNA noise figure at 1.3 GHz (dB) | noise | 2.50 | 2.06 | 3.09 | 1.91 | ≤ 4.5 | C |
+| LNA noise figure at 1.3 GHz (dB) | noise | RCN1 | RCN2 | RCN3 | RCN4 | ≤ 4.5; ≤ 3.5 (own row) | RC |
+| LNA gain to the tank at the best code (dB) | noise | RCG1 | RCG2 | RCG3 | RCG4 | ≥ 16 (own row) | RC |
+| Front-end noise figure, an estimate from .noise with the switches held (dB) | noise | 3.15 | 2.57 | 3.96 | 2.37 | ≤ 6.5 (stretch) | C |
+| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −27.9 | −22.8 | −23.2 | −18.0 | ≤ −7 (≤ −10 stretch) | C |
+| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | RCS1 | RCS2 | RCS3 | RCS4 | ≤ −7 | RC |
+| Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0054 | 1.0055 | 1.0061 | 1.0053 | ≥ 1 | C |
+| Least stability factor mu, 0.1 to 10 GHz | sparam | RCM1 | RCM2 | RCM3 | RCM4 | ≥ 1 (own row) | RC |
+| Conversion gain of the weaker path at the best code of an AC sweep, no climb (dB) | chain_gain | RCC1 | RCC2 | RCC3 | RCC4 | ≥ 18 (own row) | RC |
 | LNA current a side (mA) | bias_current | 2.027 | 2.011 | 2.003 | 2.020 | 1.8 to 2.2 (own row) | C |
-| Mixer current a side (mA) | bias_current | 0.998 | 0.962 | 0.960 | 1.012 | 0.9 to 1.1 (own row) | C |
-| LNA and mixer current a side 40 µs after the supply and iref rise from zero (mA) | bias_startup | 2.027, 0.998 | 2.011, 0.962 | 2.003, 0.960 | 2.020, 1.012 | as the two rows above (own rows) | C |
+| Mixer NMOS transconductor current a side, LO off (mA) | bias_current | 0.703 | 0.678 | 0.679 | 0.713 | 0.63 to 0.77 (own row) | C |
+| Mixer quad current a side, LO off (mA) | bias_current | 0.589 | 0.585 | 0.583 | 0.592 | ≥ 0.5 (own row) | C |
+| LNA, NMOS transconductor and quad current a side 40 µs after the supply and iref rise from zero (mA) | bias_startup | 2.027, 0.703, 0.589 | 2.011, 0.678, 0.585 | 2.003, 0.679, 0.583 | 2.020, 0.713, 0.592 | as the rows above (own rows) | C |
+| Quad current a side 5 µs after the same start-up (mA) | mixer_cm_startup | 0.589 | 0.585 | 0.583 | 0.592 | ≥ 0.5 (own row) | schematic |
+| IF common-mode loop: low-frequency loop gain (dB), phase margin (°) | mixer_cm_loop | 24.2, 70.8 | 26.6, 64.5 | 21.9, 76.4 | 26.5, 64.7 | ≥ 20, ≥ 45 (own rows) | schematic |
 | Least detector step for a 5.5 % rise, 35 to 250 mV of swing (mV) | detector_step | 6.31 | 4.14 | 4.65 | 7.88 | ≥ 2 (own row) | C |
 | Detector ripple with no input (mV) | detector_quiet | 0 | 0 | 0 | 0 | ≤ 0.2 (own row) | C |
-| Comparator residual offset at the corner's tuned detector level, no mismatch (mV) | comparator_offset | −0.14 | −0.68 | −0.08 | −0.33 | magnitude ≤ 1 (own row) | C |
-| First and second decision offsets in the climb's phases, no mismatch (mV) | comparator_climb | 0.20, 0.10 | 0.35, 0.12 | 0.18, 0.09 | 0.15, 0.12 | magnitude ≤ 1 (own rows) | C |
-| Comparator residual offset, sigma of 10 mismatch samples (mV) | comparator_offset | 0.140 | | | | ≤ 0.33 (own row) | C |
-| First and second decision offsets, sigma of 10 samples (mV) | comparator_climb | 0.167, 0.147 | | | | ≤ 0.33 (own rows) | C |
+| Comparator residual offset at the corner's tuned detector level, no mismatch (mV) | comparator_offset | −0.15 | −0.62 | −0.08 | −0.34 | magnitude ≤ 1 (own row) | C |
+| First and second decision offsets in the climb's phases, no mismatch (mV) | comparator_climb | 0.21, 0.10 | 0.34, 0.10 | 0.18, 0.09 | 0.13, 0.12 | magnitude ≤ 1 (own rows) | C |
+| Comparator residual offset, sigma of 10 mismatch samples (mV) | comparator_offset | 0.136 | | | | ≤ 0.33 (own row) | C |
+| First and second decision offsets, sigma of 10 samples (mV) | comparator_climb | 0.165, 0.147 | | | | ≤ 0.33 (own rows) | C |
 | Largest first and second decision offset of the 10 samples (mV) | comparator_climb | 0.52, 0.40 | | | | ≤ 1 (own rows) | C |
 | Unknown outputs after reset, failed checks of the climb bench | rtl | 0, 0 | | | | 0, 0 | logic |
 | cal_ctrl after the kit's OpenROAD flow: setup slack (slow), hold slack (fast), violations | flow | 13.92 ns, 0.072 ns, 0 | | | | ≥ 0, ≥ 0, 0 | logic |

@@ -51,10 +51,11 @@ The previous mixer is the NMOS transconductor at 1.0 mA a side with PMOS bleeder
 | Front-end noise figure estimate (dB) | bench noise, fe_nf_db | 3.15 | 3.12 | 3.94 | 3.92 |
 | Mixer supply current, LO on (mA) | bench mixer, mix_idd_ma | 1.93 | 1.53 | 1.85 | 1.51 |
 | Quad current a side, LO on (mA) | bench mixer, mix_quad_ma | | 0.592 | | 0.587 |
+| Chain IIP3, two tones 1 MHz apart at the input (dBm) | bench model, iip3_dbm (model) | −11.98 | −10.43 | −12.09 | −10.83 |
 
 The runs were `signoff sim signoff/blaze_rx.toml mixer --corner tt,ss_cold,ss_hot,ff_cold` and `signoff sim signoff/blaze_rx.toml noise --corner tt,ss_hot`, on each commit. The previous mixer bench fed the mixer from its own current-source replicas, and the new one reads the bias block. At ss_cold and ff_cold the gain is 5.11 and 4.13 dB before, 5.26 and 4.31 dB now, and the IIP3 0.877 and 1.120 V before, 0.834 and 0.994 V now.
 
-The bench's IIP3 uses two tones of 0.2 V at the tank, which push up to 1.2 mA peak through a quad side, well past the quad's class A range. Its figure is then set largely by the quad current and the IF swing against the gain, and it stays 0.3 to 1.0 dB below the previous mixer's at every corner. With two tones of 0.06 V, the level at which the model takes the mixer's cubic term and inside class A, the IIP3 is 1.225 V at tt and 1.081 V at ss_hot, against 1.259 and 1.079 V before. These are hand runs of the decks of the bench runs above with the two-tone amplitude changed. The chain's IIP3 (bench model) was not rerun on this change.
+The bench's IIP3 uses two tones of 0.2 V at the tank, which push up to 1.2 mA peak through a quad side, well past the quad's class A range. Its figure is then set largely by the quad current and the IF swing against the gain, and it stays 0.3 to 1.0 dB below the previous mixer's at every corner. With two tones of 0.06 V, the level at which the model takes the mixer's cubic term and inside class A, the IIP3 is 1.225 V at tt and 1.081 V at ss_hot, against 1.259 and 1.079 V before. These are hand runs of the decks of the bench runs above with the two-tone amplitude changed. The chain's IIP3 row comes from the model bench of two CI runs, `.ci/run` on clean clones of ea8f3d6 (one NMOS mixer) and 02da72e (both complementary mixers and lo_quad, the model's cubic term taken at the chain's 1 MHz spacing); the transistors' own two-tone at tt gave −11.61 and −9.50 dBm in those runs.
 
 ## Input capacitance
 
