@@ -57,16 +57,16 @@ The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icar
 | lo_quad current in operation, and with cal_en high (mA) | quadrature | 1.233, 6e-6 | 0.952, 3e-7 | 0.989, 9e-6 | 1.652, 7e-6 | | schematic |
 | Lowest load peak, code 15 (GHz) | tune | 1.121 | 1.097 | 1.095 | 1.148 | ≤ 1.196 | C |
 | Highest load peak, code 0 (GHz) | tune | 1.495 | 1.447 | 1.444 | 1.552 | ≥ 1.404 | C |
-| Highest load peak of the core alone, code 0 (GHz) | core_tune | RCT1 | RCT2 | RCT3 | RCT4 | ≥ 1.404 (own row) | RC |
+| Highest load peak of the core alone, code 0 (GHz) | core_tune | 1.500 | 1.452 | 1.448 | 1.558 | ≥ 1.404 (own row) | RC |
 | LNA noise figure at 1.3 GHz (dB) | noise | 2.50 | 2.06 | 3.09 | 1.91 | ≤ 4.5 | C |
-| LNA noise figure at 1.3 GHz (dB) | noise | RCN1 | RCN2 | RCN3 | RCN4 | ≤ 4.5; ≤ 3.5 (own row) | RC |
-| LNA gain to the tank at the best code (dB) | noise | RCG1 | RCG2 | RCG3 | RCG4 | ≥ 16 (own row) | RC |
+| LNA noise figure at 1.3 GHz (dB) | noise | 2.67 | 2.21 | 3.31 | 2.02 | ≤ 4.5; ≤ 3.5 (own row) | RC |
+| LNA gain to the tank at the best code (dB) | noise | 19.06 | 19.18 | 18.24 | 19.87 | ≥ 16 (own row) | RC |
 | Front-end noise figure, an estimate from .noise with the switches held (dB) | noise | 3.15 | 2.57 | 3.96 | 2.37 | ≤ 6.5 (stretch) | C |
 | S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −27.9 | −22.8 | −23.2 | −18.0 | ≤ −7 (≤ −10 stretch) | C |
-| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | RCS1 | RCS2 | RCS3 | RCS4 | ≤ −7 | RC |
+| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −23.0 | −17.8 | −16.6 | −26.4 | ≤ −7 | RC |
 | Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0054 | 1.0055 | 1.0061 | 1.0053 | ≥ 1 | C |
-| Least stability factor mu, 0.1 to 10 GHz | sparam | RCM1 | RCM2 | RCM3 | RCM4 | ≥ 1 (own row) | RC |
-| Conversion gain of the weaker path at the best code of an AC sweep, no climb (dB) | chain_gain | RCC1 | RCC2 | RCC3 | RCC4 | ≥ 18 (own row) | RC |
+| Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0108 | 1.0098 | 1.0105 | 1.0108 | ≥ 1 (own row) | RC |
+| Conversion gain of the weaker path at the best code of an AC sweep, no climb (dB) | chain_gain | 22.76 | 23.76 | 21.74 | 23.80 | ≥ 18 (own row) | RC |
 | LNA current a side (mA) | bias_current | 2.027 | 2.011 | 2.003 | 2.020 | 1.8 to 2.2 (own row) | C |
 | Mixer NMOS transconductor current a side, LO off (mA) | bias_current | 0.703 | 0.678 | 0.679 | 0.713 | 0.63 to 0.77 (own row) | C |
 | Mixer quad current a side, LO off (mA) | bias_current | 0.589 | 0.585 | 0.583 | 0.592 | ≥ 0.5 (own row) | C |
@@ -83,9 +83,9 @@ The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icar
 | Unknown outputs after reset, failed checks of the climb bench | rtl | 0, 0 | | | | 0, 0 | logic |
 | cal_ctrl after the kit's OpenROAD flow: setup slack (slow), hold slack (fast), violations | flow | 13.92 ns, 0.072 ns, 0 | | | | ≥ 0, ≥ 0, 0 | logic |
 
-The crossings configuration (C core) holds, at the ten crossings of the specification's ranges beyond the four corners: the chain's conversion gain at the best code, 22.49 dB (ss_bcs_lv_hot) to 25.55 dB; the LNA current, 1.990 to 2.040 mA a side, and the mixer current, 0.965 to 1.012 mA, both at the operating point and 40 µs after start-up from zero; the lowest load peak at most 1.182 GHz and the highest at least 1.440 GHz (2.6 % above 1.404); the least detector step, 2.29 mV (ss_bcs_lv_hot at 35 mV); the detector ripple, at most 0.0003 mV. Ten mismatch samples at every crossing keep the bias currents within their rows: at ff, 1.32 V, 85 °C with worst-case passives, where the LNA current runs highest without mismatch, the LNA currents lie from 1.912 to 2.098 mA and the mixer's from 0.969 to 1.044 mA, and at the other nine crossings from 1.873 (ff, 1.08 V, 85 °C, worst-case passives) to 2.101 mA and from 0.929 (ss, 1.08 V, −40 °C) to 1.057 mA. At the crossing with the highest tuned detector level, ff, 1.32 V, −40 °C with worst-case passives, ten samples give a comparator offset sigma of 0.174 mV and decision sigmas of 0.176 and 0.166 mV, with the largest decisions 0.430 and 0.477 mV; at ff, 1.08 V, 85 °C with worst-case passives, where the offset was once largest, the offset's sigma is 0.186 mV.
+The crossings configuration (C core) holds, at the ten crossings of the specification's ranges beyond the four corners: the chain's conversion gain of the weaker path at the best code, 22.27 dB (ff, 1.08 V, 85 °C, worst-case passives) to 24.97 dB; the LNA current, 1.990 to 2.040 mA a side, the mixer's NMOS transconductor current, 0.681 to 0.713 mA, and its quad current, 0.583 to 0.592 mA, at the operating point and 40 µs after start-up from zero; the lowest load peak at most 1.182 GHz and the highest at least 1.441 GHz (2.7 % above 1.404); the least detector step, 2.29 mV (ss_bcs_lv_hot at 35 mV); the detector ripple, at most 0.0003 mV. Ten mismatch samples at every crossing keep the bias currents within their rows: at ff, 1.32 V, 85 °C with worst-case passives the LNA currents lie from 1.938 to 2.108 mA and the NMOS transconductor's from 0.677 to 0.751 mA, and at the other nine crossings from 1.890 (ff, 1.08 V, 85 °C, worst-case passives) to 2.110 mA and from 0.648 (ss, 1.08 V, −40 °C) to 0.766 mA (ss, 1.32 V, −40 °C, best-case passives; the row's limit is 0.77 mA). The quad current over ten samples at ss, 1.08 V, −40 °C lies from 0.564 to 0.605 mA. At ff, 1.32 V, −40 °C with worst-case passives, ten samples give a comparator offset sigma of 0.170 mV and decision sigmas of 0.170 and 0.165 mV, with the largest decisions 0.414 and 0.477 mV; at ff, 1.08 V, 85 °C with worst-case passives the offset's sigma is 0.187 mV. The quadrature bench at the ten crossings (run outside CI, as `make crossings` runs it, at commit 2b74d20 before the bench moved to the trapezoidal rule; LO quadrature notes, section Verification) gave 43.7 dB of image rejection or more, so no crossing of it is a row.
 
-All figures come from one run: `.ci/run` on a clean clone of commit ea8f3d6 with an empty HOME, which ran `make` (the top bench at tt, 24.36 dB, 7.35 mA, as in the table) and `make test` (149 pytest cases), printed an empty pending list, and ended in SIGNOFF PASS in all four configurations. The climbs of benches top and cal integrate by the trapezoidal rule at reltol 2e-4, every other transistor bench by Gear at reltol 1e-4 (see the whole-chain failure notes, section "CI time"); the chain's decks solve with KLU. Mismatch runs are made at tt and at the crossings named above. Blank cells were not run. Every planted fault was caught in that run: the mixer replica slip by row iip3_lowest (−23.15 dBm at ss_cold), the LNA replica slip by row lna_current, the logic slip by row rtl_bench, the bank stack short by LVS in signoff/lna_core.toml, and the source band drawn with one via by row core_nf_target in signoff/lna_core_rc.toml (3.60 dB at ss_hot). The drawn core passes DRC and LVS in signoff/lna_core.toml (28,677 um²). The short benches at the crossings in `doc/crossings.md` are from an earlier commit (section Open items).
+All figures in the table and the paragraph above come from one run: `.ci/run` on a clean clone of commit 02da72e with an empty HOME, from 05:53:45 to 06:59:50 UTC (66.1 minutes), which ran `make` (the top bench at tt, 23.49 dB on the weaker path, 9.67 mA, as in the table) and `make test` (199 pytest cases), printed an empty pending list, and ended in SIGNOFF PASS in all four configurations. The climbs of benches top and cal and every deck with the LO on except the chain's two-tone integrate by the trapezoidal rule at reltol 2e-4, every other transistor bench by Gear at reltol 1e-4 (whole-chain failure notes, section "CI time", and quadrature path failure notes); the chain's decks solve with KLU. Mismatch runs are made at tt and at the crossings named above. Blank cells were not run. Every planted fault was caught in that run: the mixer replica slip by row mix_current (0.224 mA at ss_hot), the LNA replica slip by row lna_current, the LO-path slip (one second-stage polyphase resistor at the first stage's value) by row image_rejection (17.1 to 20.2 dB) and by row model_image_rejection (17.1 dB from the model at ss_cold), the logic slip by row rtl_bench, the bank stack short by LVS in signoff/lna_core.toml, and the source band drawn with one via by row core_nf_target in signoff/lna_core_rc.toml (3.62 dB at ss_hot). The drawn core passes DRC and LVS in signoff/lna_core.toml (28,638 um²). The short benches at the crossings in `doc/crossings.md` are from an earlier commit (section Open items).
 
 The datasheet's curves are drawn from the same run by `make plots`, and the layout plot by `make layout-plot`.
 
@@ -133,54 +133,59 @@ The main configuration keeps the merged capacitance-only netlist because its cli
 
 ## CPU time
 
-`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts). From the `.ci/run` of ea8f3d6 named above, on a machine with 8 hardware threads, which took 35.3 minutes in all (from 01:26:44 to 02:02:01 UTC, of which about 20 seconds of building before `make` and `make test` began):
+`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts). From the `.ci/run` of 02da72e named above, on a machine with 8 hardware threads, which took 66.1 minutes in all:
 
 | Configuration | User CPU | System CPU | Elapsed |
 |---|---|---|---|
-| signoff/blaze_rx.toml | 205 min (12301 s) | 4.2 min (252 s) | 32.6 min (1956 s): rows 28.6 min, faults 4.0 min |
-| signoff/crossings.toml, beside it at lower priority | 59 min (3543 s) | 0.9 min (54 s) | 34.8 min (2088 s) |
-| signoff/lna_core_rc.toml, beside it at lower priority | 23.8 min (1426 s) | 0.4 min (23 s) | 31.8 min (1907 s) |
-| signoff/lna_core.toml, beside it at lower priority | 2.9 min (175 s) | 0.1 min (5 s) | 9.6 min (573 s) |
+| signoff/blaze_rx.toml | 440 min (26425 s) | 6.0 min (357 s) | 63.7 min (3821 s): rows 53.4 min, faults 10.3 min |
+| signoff/crossings.toml, beside it at lower priority | 86.5 min (5192 s) | 1.1 min (65 s) | 63.6 min (3817 s) |
+| signoff/lna_core_rc.toml, beside it at lower priority | 51.0 min (3061 s) | 0.5 min (28 s) | 65.2 min (3913 s) |
+| signoff/lna_core.toml, beside it at lower priority | 3.2 min (193 s) | 0.1 min (5 s) | 11.4 min (682 s) |
 
-`make`'s top run at tt, beside `make test` at the main configuration's priority, took 9.6 minutes (the span of its run folder).
+`make`'s top run at tt, beside `make test` at the main configuration's priority, took 20.1 minutes (the span of its run folder).
 
-This is the aim of about 35 minutes, met on this machine. The CI run of f254052 on a slower machine took 95.0 minutes, with 637 CPU minutes in the main configuration, the top bench at tt alone taking 11 min 6 s there against 7 min 37 s on the machine of the earlier runs. Between the two runs the bias block's devices fell from 68 to 42 and the mixer fault now runs the model bench at one corner (row iip3_lowest), so the faults stage took 4.0 minutes against 23.2; how much of the rest is the machine's was not measured (whole-chain failure notes, section "CI time on a slower machine").
+This misses the aim of about 35 minutes: the run of ea8f3d6, with one mixer and a sine LO, took 35.3 minutes and 205 CPU minutes in the main configuration on the same machine. The second mixer and lo_quad add devices to every climb, and wherever the LO runs lo_quad's rail-to-rail edges set the time steps. The quadrature path failure notes, section "Slow runs with the LO on", give the measures taken and their effect.
 
-Each bench's time below is the span of its run folder's files in the run of ea8f3d6, with one ngspice thread a run and up to eight runs of a configuration at once, so the runs beside the main configuration partly waited:
+Each bench's time below is the span of its run folder's files in the run of 02da72e, with one ngspice thread a run and up to eight runs of a configuration at once, so every run partly waited for cores:
 
 | Configuration | Bench | Runs | Time a run |
 |---|---|---|---|
-| blaze_rx | cal | 9 (four corners from codes 0 and 15, tt from code 10) | 7.0 to 14.9 min |
-| blaze_rx | top | 4 | 9.6 to 11.5 min |
-| blaze_rx | model | 4 corners, 10 samples at tt | 5.0 to 5.6 min a corner, 7.9 min at tt with the transistors' two-tone, 1.7 to 1.9 min a sample |
-| blaze_rx | flow | 1 | 1.9 min, two threads |
-| blaze_rx | comparator_offset, comparator_climb | 4 corners and 10 samples each | 0.8 to 1.1 min |
-| blaze_rx | detector_step | 16 | 0.7 to 0.8 min |
-| blaze_rx | noise, sparam, tune, detector_quiet, bias_current, bias_startup, rtl | 4 each (rtl 1) | 0 to 0.1 min |
-| make | top at tt, beside make test | 1 | 9.6 min |
-| lna_core_rc | chain_gain | 4 | 29.4 to 29.9 min, at the lower priority |
-| lna_core_rc | noise, sparam | 4 each | 7.2 to 11.6 min, likewise |
-| lna_core | core_tune | 4 | 7.6 to 8.1 min, likewise |
-| crossings | chain_gain | 10 | 9.6 to 13.3 min, likewise |
-| crossings | detector_step | 40 | 0.8 to 5.9 min, likewise |
-| crossings | comparator_offset, comparator_climb | 10 samples each at one crossing (comparator_offset at two) | 0.8 to 1.4 min |
-| crossings | bias_current, bias_startup, detector_quiet, tune | 10 each (bias_current 110 with the samples) | 0 to 1.0 min |
+| blaze_rx | cal | 9 (four corners from codes 0 and 15, tt from code 10) | 11.5 to 25.6 min |
+| blaze_rx | top | 4 | 19.1 to 24.0 min |
+| blaze_rx | model | 4 corners, 10 samples at tt | 16.2 to 20.4 min a corner, 25.9 min at tt with the transistors' two-tone, 2.4 min or more a sample |
+| blaze_rx | quadrature | 4 corners and 10 samples | 1.2 to 1.5 min |
+| blaze_rx | flow | 1 | 2.1 min, two threads |
+| blaze_rx | comparator_offset, comparator_climb | 4 corners and 10 samples each | 0.9 to 1.3 min |
+| blaze_rx | detector_step | 16 | 0.6 to 0.8 min |
+| blaze_rx | noise, sparam, tune, detector_quiet, bias_current, bias_startup, mixer_cm_loop, mixer_cm_startup, rtl | 4 each (rtl 1) | 0 to 0.3 min |
+| make | top at tt, beside make test | 1 | 20.1 min |
+| lna_core_rc | chain_gain | 4 | 56.1 to 63.2 min, at the lower priority |
+| lna_core_rc | noise, sparam | 4 each | 19.7 to 24.4 min, likewise |
+| lna_core | core_tune | 4 | 8.4 to 9.9 min, likewise |
+| crossings | chain_gain | 10 | 24.4 to 38.6 min, likewise |
+| crossings | detector_step | 40 | 1.1 to 6.8 min, likewise |
+| crossings | comparator_offset, comparator_climb | 10 samples each at one crossing (comparator_offset at two) | 1.1 to 1.8 min |
+| crossings | bias_current, bias_startup, detector_quiet, tune | 10 each (bias_current 110 with the samples) | 0 to 1.7 min |
 
-By these spans the climbs of top and cal still take most of the main configuration's time. Alone, on an earlier machine, `signoff sim signoff/lna_core_rc.toml chain_gain --corner ss_hot` took 4 min 7 s (whole-chain failure notes), so most of the RC configuration's 30 minutes a run were spent waiting for cores, which its tripled time-outs allow. The crossings configuration ended last, 2.2 minutes after the main one.
+Alone, on this machine, `signoff sim signoff/lna_core_rc.toml chain_gain --corner ss_hot` took 5 min 55 s after the LO-on decks moved to the trapezoidal rule (16 min 8 s before), so most of the RC configuration's hour a run was spent waiting for cores.
 
 ## Open items
 
 `signoff/pending`, which CI prints, is empty: every row of the specification is built and met, and so is every own row. Also open:
-- CI's length depends on the machine: 35.3 minutes on the machine of the run above, 95 minutes for f254052 on a slower one (section CPU time). The three attempts at a shorter CI are in the whole-chain failure notes, section "CI time on a slower machine".
-- `doc/crossings.md` (each block's short bench at the ten crossings) is from commit f254052, before the bias, comparator and its reference level changed, and was not run again since; the crossings configuration's rows, which judge the same benches, were run in the run above.
-- `doc/mismatch.md` (the cal bench over five mismatch samples from start codes 0 and 10) is from commit cce02bb, before the core was redrawn, the bias replicas were recentred and cal_ctrl's settling period changed, and was not run again since; the main configuration's mismatch rows (the model's calibration and the comparator over ten samples) were.
+- CI took 66.1 minutes, against the aim of about 35 (section CPU time). This is an unmet aim of the second version's plan, not a row.
+- The plan's I/Q budgets: the phase error of Q against I is within 2° at every corner and crossing, but one of the ten mismatch samples at tt gives 2.35° (33.8 dB of image rejection, the row's 30 dB met). Stretch row iq_phase_error_mismatch prints this miss and gates nothing. The buffers turn 1 % of input imbalance into 0.68° at ss_cold, over the budget that would make 5 % cost under 1°; the polyphase keeps the imbalance near 1 % instead. With R and C both 20 % off in the same direction the polyphase's balance was 5.6 to 7.7 % at tt (hand runs, LO quadrature notes).
+- The supply current at tt is 9.67 mA in operation and 8.98 mA during calibration, within the 10 mA limit but over the plan's 9.2 and 8.5 mA. lo_quad draws 1.23 mA at tt, and 1.65 mA at ff_cold, over the plan's 1.5 mA for the block.
+- The mixer bench's IIP3 with two 0.2 V tones at the tank is 0.3 to 1.0 dB below the NMOS-only mixer's (mixer notes); the chain's IIP3 from the model rose at tt and ss_hot.
+- `doc/crossings.md` (each block's short bench at the ten crossings) is from commit f254052, before the bias, comparator, mixer and LO path changed, and was not run again since; the crossings configuration's rows, which judge the same benches, were run in the run above, and the quadrature bench's crossings are in the LO quadrature notes.
+- `doc/mismatch.md` (the cal bench over five mismatch samples from start codes 0 and 10) is from commit cce02bb and was not run again since; the main configuration's mismatch rows (the model's calibration, the comparator and the quadrature bench over ten samples) were.
+- A mode that powers the Q path down for single-IF use is not built.
 
 These margins are thin and hold today:
 - the least stability factor on the capacitance-only extraction (1.0051 at ff_cold, whose cause is in `doc/lna_core.md`),
 - the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV),
-- the top of the tuning range of the core alone at ss_hot (1.434 GHz, 2.2 % above 1.404 GHz),
+- the top of the tuning range at the fast, hot crossings (1.441 GHz, 2.7 % above 1.404 GHz),
 - the hold slack of cal_ctrl at the fast corner (0.072 ns, `doc/flow.md`),
-- the mixer current in one mismatch sample at ss, 1.08 V, −40 °C (0.929 mA against 0.9 mA).
+- the mixer's NMOS transconductor current in one mismatch sample at ss, 1.32 V, −40 °C with best-case passives (0.766 mA against 0.77 mA).
 
 Not covered: the calibration is not run at the crossings, only the short benches and the chain's conversion at the best code are. The climbs (benches top and cal) and the model's transistor runs simulate the capacitance-only extraction, so the wiring resistance reaches the calibration only through the RC configuration's rows. The routed cal_ctrl is judged by the flow's own reports, with no KLayout DRC or LVS of the logic. Only the LNA core is drawn, as the specification asks, so the other blocks are judged as schematics with estimated wire loads.
 
