@@ -183,7 +183,7 @@ def climb(run):
 
 def two_tone(spec):
     path = spec / "model" / "tt" / TWO_TONE_FILE
-    time, (intermediate, _) = measure.read_wrdata(path, "rr")
+    time, (intermediate, _, _) = measure.read_wrdata(path, "rrr")
     try:
         return TWO_TONE_BINS, spectrum(time, intermediate, *TWO_TONE_WINDOW, TWO_TONE_BINS)
     except MeasureError as error:

@@ -191,7 +191,7 @@ The plan for the quadrature IF path on complementary transconductors was reviewe
      - Half the current cannot give today's gm without starving the quad. With 0.5 mA a side split between the NMOS and PMOS transconductors, the quad got 0 to 0.33 mA, below the 0.39 mA peak that two −35 dBm tones put through it, and the chain's IIP3 fell by 5 to 9 dB toward −20 dBm.
      - serious
      - The quad keeps 0.59 mA a side, set by the replica of the IF common-mode reference. The PMOS transconductor's gm adds to the NMOS gm and its DC current is taken from the NMOS current, not the quad's. A path draws 1.53 mA at tt (mixer notes).
-     - Rows quad_current, quad_current_startup, quad_current_cm_startup and quad_current_lo_on at every corner, quad_current and quad_current_mismatch at the crossings, rows iip3, iip3_lowest and iip3_transistors on the new mixer, row supply_current.
+     - Rows quad_current, quad_current_startup, quad_current_cm_startup and quad_current_lo_on at every corner, quad_current and quad_current_mismatch at the crossings, rows iip3, iip3_lowest and iip3_transistors on the new mixer, row supply_current. In the CI run of 02da72e the quad kept 0.583 mA a side or more at every corner and crossing, 0.564 mA over ten samples at ss, 1.08 V, −40 °C, and the model's IIP3 was −15.15 dBm at its lowest (ss_cold), 0.92 dB from the transistors at tt.
    * - V2
      - The quad current as the difference of two separately biased currents spreads by ±45 %. With ±8 % on each replica, short-channel PMOS output conductance and mismatch, the quad can lose its DC path at one extreme, which is R11's failure again.
      - serious
@@ -201,14 +201,14 @@ The plan for the quadrature IF path on complementary transconductors was reviewe
      - Limiting buffers turn the polyphase's amplitude imbalance into phase error. A trial chain moved its edge 16 ps (6.7°) at tt and 60 ps (25°) at ss_cold for a 20 % change of input amplitude, so a one-stage polyphase under ±20 % RC spread gives 13 to 25 dB of image rejection.
      - serious
      - A two-stage RC-CR polyphase with poles at 0.98 and 1.33 GHz keeps the four amplitudes within 1.2 % over the kit's RC corners, and the self-biased buffers follow it (LO quadrature notes). The buffers' phase per % of amplitude is 0.89° at ss_cold, over the plan's budget, and the design holds by the polyphase's balance instead.
-     - Rows image_rejection at every corner and image_rejection_mismatch over ten samples at tt, stretch rows iq_gain_error and iq_phase_error with their mismatch rows, bench quadrature at the ten crossings (make crossings). Planted fault lo_quad_second_stage_resistor (rows image_rejection and model_image_rejection).
+     - Rows image_rejection at every corner and image_rejection_mismatch over ten samples at tt, stretch rows iq_gain_error and iq_phase_error with their mismatch rows, bench quadrature at the ten crossings (make crossings). Planted fault lo_quad_second_stage_resistor (rows image_rejection and model_image_rejection). In the CI run of 02da72e: 46.9 dB or more at the corners, 33.8 dB at the worst of ten samples, whose phase error of 2.35° misses the plan's 2° budget (stretch row iq_phase_error_mismatch); the fault gave 17.1 dB.
    * - V4
      - With the LO off the self-biased buffers sit at their trip point and draw their most current, 0.71 mA a phase at tt in the trial chain, 2.8 mA for four, during calibration.
      - serious
      - While cal_en is high each buffer's input is pulled to vss and its feedback is opened, so every inverter rests at a rail. lo_quad then draws under 0.01 uA at tt.
-     - Row supply_current_cal (bench top, supply current during calibration at tt), lo_quad_cal_ma of bench quadrature.
+     - Row supply_current_cal (bench top, supply current during calibration at tt), lo_quad_cal_ma of bench quadrature. In the CI run of 02da72e: 8.98 mA during calibration and 9.67 mA in operation at tt.
    * - V5
      - The Q path, the buffers' full-swing edges and a new bench at 24 points push CI past 40 minutes.
      - minor
      - Bench quadrature holds only the bias, lo_quad and the two mixers with the tank as a source (about 70 s a run), its crossings run outside CI, the buffers are off in every calibration, and the model runs the quadrature bench only where it makes its carrier figures.
-     - The CI run's time and each bench's time in the README, section CPU time.
+     - The CI run's time and each bench's time in the README, section CPU time. The CI run of 02da72e took 66.1 minutes against 35.3 for ea8f3d6 on the same machine, so the aim is missed; the LO-on decks integrate by the trapezoidal rule at reltol 2e-4, which took chain_gain on the RC extraction at ss_hot from 16.1 to 5.9 minutes alone (quadrature path failure notes).

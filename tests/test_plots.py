@@ -62,7 +62,8 @@ def write_model(folder, two_tone=False):
         time = np.arange(0, 1.2e-6 + 1e-12, 0.2e-9)
         signal = sum(amplitude * np.sin(2 * np.pi * frequency * time)
                      for amplitude, frequency in ((0.03, 140e6), (0.03, 141e6), (1e-4, 139e6), (1e-4, 142e6)))
-        np.savetxt(folder / "two_tone_40dbm.txt", np.column_stack([time, signal, time, np.zeros_like(time)]))
+        np.savetxt(folder / "two_tone_40dbm.txt",
+                   np.column_stack([time, signal, time, np.zeros_like(time), time, np.zeros_like(time)]))
 
 
 def write_tune(folder):
@@ -200,7 +201,7 @@ def test_a_missing_input_fails_and_names_it(spec, tmp_path, capsys, path):
     ("model/ss_cold/model.json", '{"model_cg_by_code_db": [1, 2, 3], "transistor_tank_gain_db": [1, 2, 3]}'),
     ("model/tt/model.json", "{not json"),
     ("tune/tt/tune_low.txt", "1e9 10 0 1e9 1 0\n1.1e9 nan 0 1.1e9 1 0\n"),
-    ("model/tt/two_tone_40dbm.txt", "0 0 0 0\n1e-7 1 1e-7 0\n"),
+    ("model/tt/two_tone_40dbm.txt", "0 0 0 0 0 0\n1e-7 1 1e-7 0 1e-7\n"),
 ])
 def test_a_garbled_input_fails_and_names_it(spec, tmp_path, capsys, path, text):
     root = copy_of(spec, tmp_path)

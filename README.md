@@ -105,7 +105,7 @@ Gains are referred to the available amplitude of the 100 ohm source, half its op
 | model | model/blaze_rx.va | Verilog-A model of the chain: carrier view (LNA and tank, mixer) and envelope view for calibration |
 | top level | ip/blaze_rx.spice | the blocks and the three coil pairs |
 
-The design notes are in `doc/`: the LNA core (`doc/lna_core.md`) and its layout (`doc/lna_core_layout.md`), the mixer (`doc/mixer.md`), the LO quadrature generator (`doc/lo_quad.md`), the bias (`doc/bias.md`), the review tables (`doc/design_review.rst`), the runs at the crossings (`doc/crossings.md`) and over mismatch (`doc/mismatch.md`), and the failures met on the way with their causes and fixes.
+The design notes are in `doc/`: the LNA core (`doc/lna_core.md`) and its layout (`doc/lna_core_layout.md`), the mixer (`doc/mixer.md`), the LO quadrature generator (`doc/lo_quad.md`), the bias (`doc/bias.md`), the failures of the quadrature path (`doc/quadrature_failures.md`), the review tables (`doc/design_review.rst`), the runs at the crossings (`doc/crossings.md`) and over mismatch (`doc/mismatch.md`), and the failures met on the way with their causes and fixes.
 
 ## Set-up and use
 

@@ -52,33 +52,65 @@ A climb takes at most 18 code periods, 54 clock cycles or 2.7 µs from the start
 
 | Parameter | Minimum | Typical (tt) | Maximum | Unit | Specification | Corners | From |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.3 GHz to 140 MHz, after calibration | 22.9 | 24.4 | 25.3 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Supply current in operation | 7.35 | 7.35 | 7.35 | mA | ≤ 10 | tt | LNA core extracted (C only), other blocks schematic |
+| Conversion gain, 1.3 GHz to 140 MHz, after calibration, weaker path | 22.5 | 23.5 | 24.5 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| Supply current in operation | 9.67 | 9.67 | 9.67 | mA | ≤ 10 | tt | LNA core extracted (C only), other blocks schematic |
 | Calibrated gain below the best code, start codes 0 and 15 | 0 | 0 | 0 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Calibrated gain below the best code, every start code, coils -5 to +5 % | 0 | 0.0108 | 0.0279 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model |
-| The same over 10 mismatch samples at tt | 0.000785 | 0.000785 to 0.0273 | 0.0273 | dB | ≤ 1 | tt, 10 samples | model |
+| Calibrated gain below the best code, every start code, coils -5 to +5 % | 0 | 0.0115 | 0.0115 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model |
+| The same over 10 mismatch samples at tt | 0.000872 | 0.000872 to 0.0283 | 0.0283 | dB | ≤ 1 | tt, 10 samples | model |
 | Lowest load peak, code 15, vtune 0 | 1.09 | 1.12 | 1.15 | GHz | ≤ 1.196 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Highest load peak, code 0, vtune at vdd | 1.44 | 1.49 | 1.55 | GHz | ≥ 1.404 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| LNA noise figure at 1.3 GHz | 1.90 | 2.49 | 3.08 | dB | ≤ 4.5 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Front-end noise figure, an estimate from .noise | 2.40 | 3.15 | 3.94 | dB | ≤ 6.5 (stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| S11 at 1.3 GHz, 100 ohm differential | −28.0 | −28.0 | −18.0 | dB | ≤ −7 (≤ −10 stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| Highest load peak, code 0, vtune at vdd | 1.44 | 1.50 | 1.55 | GHz | ≥ 1.404 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| LNA noise figure at 1.3 GHz | 1.91 | 2.50 | 3.09 | dB | ≤ 4.5 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| Front-end noise figure, an estimate from .noise | 2.37 | 3.15 | 3.96 | dB | ≤ 6.5 (stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| S11 at 1.3 GHz, 100 ohm differential | −27.9 | −27.9 | −18.0 | dB | ≤ −7 (≤ −10 stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
 | Least stability factor mu, 0.1 to 10 GHz | 1.01 | 1.01 | 1.01 |  | ≥ 1 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Input IP3, two tones 1 MHz apart at 1.3 GHz | −13.7 | −12.0 | −11.1 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |
-| Conversion gain, model against transistors | 0.146 | 0.146 | 0.250 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model against LNA core extracted (C only), other blocks schematic |
-| Input IP3, model against the transistors' two-tone | 0.368 | 0.368 | 0.368 | dB | ≤ 1.5 (own row) | tt | model against LNA core extracted (C only), other blocks schematic |
+| Input IP3, two tones 1 MHz apart at 1.3 GHz | −15.2 | −10.4 | −10.2 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |
+| Conversion gain, model against transistors | 0.128 | 0.147 | 0.149 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model against LNA core extracted (C only), other blocks schematic |
+| Input IP3, model against the transistors' two-tone | 0.925 | 0.925 | 0.925 | dB | ≤ 1.5 (own row) | tt | model against LNA core extracted (C only), other blocks schematic |
 | Detector change for a 5.5 % swing rise, 35 to 250 mV | 4.14 | 6.31 to 9.87 | 15.5 | mV | ≥ 2 (own row) | tt, ss_cold, ss_hot, ff_cold | detector schematic |
-| Comparator offset after storage, sigma of 10 samples | 0.140 | 0.140 | 0.140 | mV | ≤ 0.33 (own row) | tt, 10 samples | comparator schematic |
+| Comparator offset after storage, sigma of 10 samples | 0.136 | 0.136 | 0.136 | mV | ≤ 0.33 (own row) | tt, 10 samples | comparator schematic |
 | Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate | 13.9 | 13.9 | 13.9 | ns | ≥ 0 | slow Liberty | routed logic, OpenROAD |
 | Hold slack of cal_ctrl, fast corner, 5 % derate | 0.0723 | 0.0723 | 0.0723 | ns | ≥ 0 | fast Liberty | routed logic, OpenROAD |
-| Conversion gain at the best code, no climb | 22.0 | 23.4 | 24.5 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
-| LNA gain at 1.3 GHz, best code | 18.5 | 19.3 | 20.1 | dB | ≥ 16 (own row) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
-| LNA noise figure at 1.3 GHz | 2.01 | 2.66 | 3.29 | dB | ≤ 4.5 (3.5 design target) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
-| S11 at 1.3 GHz, 100 ohm differential | −26.5 | −23.0 | −16.6 | dB | ≤ −7 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| Supply current during calibration | 8.98 | 8.98 | 8.98 | mA | ≤ 10 (own row) | tt | LNA core extracted (C only), other blocks schematic |
+| Image rejection with ideal I/Q combining, at 140 MHz | 46.9 | 50.0 | 58.6 | dB | ≥ 30 (own row) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
+| The same over 10 mismatch samples at tt | 33.8 | 33.8 to 63.9 | 63.9 | dB | ≥ 30 (own row) | tt, 10 samples | bias, mixers and lo_quad schematics |
+| I/Q gain error, Q over I at 140 MHz | −0.00164 | −0.000913 | −0.000913 | dB | ±0.25 (budget) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
+| The same over 10 mismatch samples at tt | −0.0976 | −0.0976 to 0.108 | 0.108 | dB | ±0.25 (budget) | tt, 10 samples | bias, mixers and lo_quad schematics |
+| I/Q phase error, Q's lag behind I less 90° | −0.518 | 0.361 | 0.361 | ° | ±2 (budget) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
+| The same over 10 mismatch samples at tt | −1.32 | −1.32 to 2.35 | 2.35 | ° | ±2 (budget) | tt, 10 samples | bias, mixers and lo_quad schematics |
+| Mixer quad current a side, LO on, both paths | 0.588 | 0.594 | 0.596 | mA | ≥ 0.5 (own row) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
+| Phase margin of the mixer's IF common-mode loop | 64.5 | 70.8 | 76.4 | ° | ≥ 45 (own row) | tt, ss_cold, ss_hot, ff_cold | mixer and bias schematics |
+| Conversion gain at the best code, no climb | 21.7 | 22.8 | 23.8 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| LNA gain at 1.3 GHz, best code | 18.2 | 19.1 | 19.9 | dB | ≥ 16 (own row) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| LNA noise figure at 1.3 GHz | 2.02 | 2.67 | 3.31 | dB | ≤ 4.5 (3.5 design target) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| S11 at 1.3 GHz, 100 ohm differential | −26.4 | −23.0 | −16.6 | dB | ≤ −7 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
 | Least stability factor mu, 0.1 to 10 GHz | 1.01 | 1.01 | 1.01 |  | ≥ 1 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
 
-The table was printed by `python -m blaze_rx.datasheet build/signoff/blaze_rx/spec/values.csv build/signoff/lna_core_rc/spec/values.csv` from the run named below, to three significant figures; the least stability factor mu is 1.0051 to 1.0059 on the capacitance-only extraction and 1.0097 to 1.0106 on the RC extraction to five. The main configuration's transistor figures simulate Magic's capacitance-only extraction of the LNA core with each device's fingers merged. The last five rows come from the configuration that simulates Magic's resistance and capacitance extraction of the core with the fingers as drawn (the core's noise figure, LNA gain, S11, stability and the chain's conversion gain at the best code found by an AC sweep, without a climb). In both the bias, mixer, detector and comparator are schematics with estimated wire loads, so signoff labels every such row "met on the schematic". Model figures come from the Verilog-A model (model/blaze_rx.va), whose parameters the model bench takes from block simulations at the same corner. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, worst-case passives), ss_hot (1.08 V, 85 °C, worst-case passives) and ff_cold (1.32 V, −40 °C, best-case passives). The crossings of the ranges beyond these four are judged in the same run by the crossings configuration, whose figures are summed up in the project overview, section Results.
+The table was printed by `python -m blaze_rx.datasheet build/signoff/blaze_rx/spec/values.csv build/signoff/lna_core_rc/spec/values.csv` from the run named below, to three significant figures; the least stability factor mu is 1.0053 to 1.0061 on the capacitance-only extraction and 1.0098 to 1.0108 on the RC extraction to five. The main configuration's transistor figures simulate Magic's capacitance-only extraction of the LNA core with each device's fingers merged. The last five rows come from the configuration that simulates Magic's resistance and capacitance extraction of the core with the fingers as drawn (the core's noise figure, LNA gain, S11, stability and the chain's conversion gain at the best code found by an AC sweep, without a climb). In both the bias, the two mixers, lo_quad, the detector and the comparator are schematics with estimated wire loads, so signoff labels every such row "met on the schematic". Model figures come from the Verilog-A model (model/blaze_rx.va), whose parameters the model bench takes from block simulations at the same corner. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, worst-case passives), ss_hot (1.08 V, 85 °C, worst-case passives) and ff_cold (1.32 V, −40 °C, best-case passives). The crossings of the ranges beyond these four are judged in the same run by the crossings configuration, whose figures are summed up in the project overview, section Results.
 
-The run is `.ci/run` (`make` beside `make test`, which runs `signoff run` on each configuration) on a clean clone of commit ea8f3d6 with an empty HOME, which ended in SIGNOFF PASS in all four configurations with every planted fault caught. The table was printed from that run's values after it, by the printer of the commit that holds this datasheet, which keeps trailing zeros as significant figures.
+The run is `.ci/run` (`make` beside `make test`, which runs `signoff run` on each configuration) on a clean clone of commit 02da72e with an empty HOME, which ended in SIGNOFF PASS in all four configurations with every planted fault caught. The rows marked "budget" are stretch rows for the I/Q budgets of the design, which gate nothing. One of the ten mismatch samples misses the phase budget (2.35°) while its image rejection, 33.8 dB, meets its own row.
+
+### Supply current
+
+| Mode | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| In operation, LO on (mA) | 9.67 | 9.11 | 9.19 | 10.18 | ≤ 10 at tt |
+| During calibration, LO and its buffers off (mA) | 8.98 | 8.64 | 8.52 | 9.35 | ≤ 10 at tt (own row) |
+| lo_quad alone in operation, bench quadrature (mA) | 1.23 | 0.95 | 0.99 | 1.65 | |
+| lo_quad alone with cal_en high, bench quadrature (nA) | 6.4 | 0.27 | 8.6 | 7.5 | |
+
+The chip's figures come from bench top, averaged over 100 ns in operation and over whole code periods of the climb during calibration (LNA core extracted, C only, other blocks schematics), in the run named above. The specification holds the supply current at the typical corner only.
+
+### Mixer: complementary against NMOS transconductor
+
+| Figure | Bench | NMOS, tt | Complementary, tt | NMOS, ss_hot | Complementary, ss_hot |
+|---|---|---|---|---|---|
+| Conversion gain, tank to IF (dB) | mixer | 4.17 | 4.30 | 3.95 | 3.95 |
+| Mixer IIP3 at the tank, two 0.2 V tones (V peak differential) | mixer | 1.041 | 0.973 | 0.953 | 0.925 |
+| Front-end noise figure estimate (dB) | noise | 3.15 | 3.12 | 3.94 | 3.92 |
+| Mixer supply current, LO on (mA) | mixer | 1.93 | 1.53 | 1.85 | 1.51 |
+| Chain IIP3, two tones 1 MHz apart (dBm) | model | −11.98 | −10.43 | −12.09 | −10.83 |
+
+The first four rows are schematic runs of one mixer at commits 645e6bf and c60441a, the chain's IIP3 comes from the model in the CI runs of ea8f3d6 and 02da72e (mixer notes, section "Comparison with the NMOS transconductor").
 
 ## Curves
 
@@ -91,6 +123,8 @@ The model's conversion gain at each code (solid) is its envelope view's tank gai
 ![Tank impedance at both ends of the tuning range](plots/tuning.png)
 
 ![IF spectrum in operation at tt](plots/if_spectrum.png)
+
+![Both IF outputs in operation at tt](plots/if_outputs.png)
 
 ![Two-tone IF output of the model at tt](plots/two_tone.png)
 
