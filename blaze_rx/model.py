@@ -20,10 +20,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, fit, measure, quadrature, spice
+from . import chain, fit, measure, post, quadrature, spice
 from .chain import BITS, bit_levels
 from .measure import MeasureError
-from .post import F_IF, F_LO, F_RF, first_rise
+from .post import F_IF, F_LO, F_RF, first_rise, quadrature_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE_PERIOD = 150e-9
@@ -43,7 +43,7 @@ TWO_TONE_LNA_DBM = -20.0
 MIXER_SINGLE, MIXER_TWO = 0.02, 0.06        # tank-level amplitudes for gain and for intermodulation
 MIXER_CLIPPING = (0.3, 0.6)                 # tank-level amplitudes up to the quad's clipping
 QUADRATURE_CELLS = ("bias", "mixer", "lo_quad")
-QUADRATURE_WINDOW = (150e-9, 250e-9)
+QUADRATURE_WINDOW = (post.SETTLE, post.SETTLE + post.WINDOW)
 # The mixer's common-mode loop follows a 1 MHz beat but not a 20 MHz one, which moves the third-order products, so
 # the cubic term is taken with the chain's own spacing over a 1 us window.
 MIXER_TWO_TONE_STOP = 1.2e-6
@@ -269,19 +269,6 @@ def quadrature_tones(path, frequencies_in, frequencies_if, window=QUADRATURE_WIN
     start, stop = window
     return ([measure.fourier_amplitude(time, tank, f, start, stop) for f in frequencies_in],
             [measure.fourier_amplitude(time, in_phase, f, start, stop) for f in frequencies_if])
-
-
-def quadrature_figures(path):
-    """Each path's gain from the tank to the IF, and the gain ratio and phase error of Q against I."""
-    time, (tank, in_phase, quadrature_path) = measure.read_wrdata(path, "rrr")
-    start, stop = QUADRATURE_WINDOW
-    level = measure.fourier_amplitude(time, tank, F_RF, start, stop)
-    if level == 0:
-        raise MeasureError(f"{path}: no tone at the tank")
-    gain_i, gain_q = (measure.fourier_amplitude(time, path_signal, F_IF, start, stop) / level
-                      for path_signal in (in_phase, quadrature_path))
-    ratio, phase_error = quadrature.iq_errors(time, in_phase, quadrature_path, F_IF, start, stop)
-    return {"tank": level, "gain_i": gain_i, "gain_q": gain_q, "ratio": ratio, "phase_error_deg": phase_error}
 
 
 def run_all(decks, folder, width):

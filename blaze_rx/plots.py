@@ -39,18 +39,6 @@ def spectrum(time, signal, start, stop, frequencies):
     return np.array([measure.fourier_amplitude(time, signal, frequency, start, stop) for frequency in frequencies])
 
 
-def rising_edges(time, clock, supply):
-    """Times at which the clock rises through half the supply, interpolated between time points."""
-    time = np.asarray(time, float)
-    high = np.asarray(clock, float) > supply / 2
-    after = np.nonzero(~high[:-1] & high[1:])[0] + 1
-    if after.size == 0:
-        raise MeasureError("the clock never rises through half the supply")
-    before = after - 1
-    share = (supply / 2 - clock[before]) / (clock[after] - clock[before])
-    return time[before] + share * (time[after] - time[before])
-
-
 def code_at_edges(time, bits, clock, supply):
     """The bank code at every rising clock edge, from the four bits (MSB first).
 
@@ -63,7 +51,7 @@ def code_at_edges(time, bits, clock, supply):
     if levels.shape != (4, time.size) or np.shape(clock) != time.shape:
         raise MeasureError(f"expected four bit vectors and a clock of {time.size} points, found shapes "
                            f"{levels.shape} and {np.shape(clock)}")
-    edges = rising_edges(time, np.asarray(clock, float), supply)
+    edges = post.rising_edges(time, clock, supply / 2)
     codes = []
     for edge in edges:
         try:

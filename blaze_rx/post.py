@@ -51,9 +51,12 @@ SETTLE_CLOCKS = 3                           # cal_ctrl's settle period, before i
 
 
 def rising_edges(time, signal, threshold):
-    """Times at which a signal rises through a threshold, by linear interpolation."""
+    """Times at which a signal rises through a threshold, interpolated between time points."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
     above = signal > threshold
     index = np.nonzero(~above[:-1] & above[1:])[0]
+    if index.size == 0:
+        raise MeasureError("the signal never rises through its threshold")
     fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
@@ -173,15 +176,26 @@ def mixer(folder, vdd):
 
 # QUADRATURE
 
-def quadrature_bench(folder, vdd):
-    time, (tank, in_phase, quadrature_signal) = measure.read_wrdata(folder / "quadrature.txt", "rrr")
+def quadrature_figures(path):
+    """Each path's gain from the tank to the IF, and the gain ratio and phase error of Q against I, over the
+    window 150 to 250 ns of a quadrature run."""
+    time, (tank, in_phase, quadrature_path) = measure.read_wrdata(path, "rrr")
     start, stop = SETTLE, SETTLE + WINDOW
-    amplitude = measure.fourier_amplitude(time, tank, F_RF, start, stop)
-    gain_i = measure.gain_db(measure.fourier_amplitude(time, in_phase, F_IF, start, stop), amplitude)
-    gain_q = measure.gain_db(measure.fourier_amplitude(time, quadrature_signal, F_IF, start, stop), amplitude)
-    ratio, error = quadrature.iq_errors(time, in_phase, quadrature_signal, F_IF, start, stop)
-    return {"gain_i_db": gain_i, "gain_q_db": gain_q, "gain_error_db": quadrature.gain_error_db(ratio),
-            "phase_error_deg": error, "image_rejection_db": quadrature.image_rejection_db(ratio, error)}
+    level = measure.fourier_amplitude(time, tank, F_RF, start, stop)
+    if level == 0:
+        raise MeasureError(f"{path}: no tone at the tank")
+    gain_i, gain_q = (measure.fourier_amplitude(time, path_signal, F_IF, start, stop) / level
+                      for path_signal in (in_phase, quadrature_path))
+    ratio, phase_error = quadrature.iq_errors(time, in_phase, quadrature_path, F_IF, start, stop)
+    return {"tank": level, "gain_i": gain_i, "gain_q": gain_q, "ratio": ratio, "phase_error_deg": phase_error}
+
+
+def quadrature_bench(folder, vdd):
+    figures = quadrature_figures(folder / "quadrature.txt")
+    ratio, error = figures["ratio"], figures["phase_error_deg"]
+    return {"gain_i_db": measure.gain_db(figures["gain_i"], 1.0), "gain_q_db": measure.gain_db(figures["gain_q"], 1.0),
+            "gain_error_db": quadrature.gain_error_db(ratio), "phase_error_deg": error,
+            "image_rejection_db": quadrature.image_rejection_db(ratio, error)}
 
 
 BENCHES = {"top": top, "tune": tune, "noise": noise, "sparam": sparam, "mixer": mixer, "quadrature": quadrature_bench}

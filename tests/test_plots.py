@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from blaze_rx import plots
+from blaze_rx import plots, post
 from blaze_rx.measure import MeasureError
 
 VDD = 1.2
@@ -129,7 +129,7 @@ def test_if_spectrum_uses_the_window_after_done(spec):
 
 def test_rising_edges_are_interpolated_at_half_the_supply():
     time = uneven_time(300e-9)
-    edges = plots.rising_edges(time, clock_waveform(time), VDD)
+    edges = post.rising_edges(time, clock_waveform(time), VDD / 2)
     assert edges == pytest.approx([25e-9, 75e-9, 125e-9, 175e-9, 225e-9, 275e-9], abs=5e-12)
 
 
