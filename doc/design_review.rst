@@ -212,3 +212,23 @@ The plan for the quadrature IF path on complementary transconductors was reviewe
      - minor
      - Bench quadrature holds only the bias, lo_quad and the two mixers with the tank as a source (about 70 s a run), its crossings run outside CI, the buffers are off in every calibration, and the model runs the quadrature bench only where it makes its carrier figures.
      - The CI run's time and each bench's time in the README, section CPU time. The CI run of 02da72e took 66.1 minutes against 35.3 for ea8f3d6 on the same machine, so the aim is missed; the LO-on decks integrate by the trapezoidal rule at reltol 2e-4, which took chain_gain on the RC extraction at ss_hot from 16.1 to 5.9 minutes alone (quadrature path failure notes).
+
+Findings on the landed quadrature chain
+---------------------------------------
+
+Faults found in the landed chain after its sign-off, each with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A climb started 2 µs after power-up ends 4.3 dB below the best code, while the DC blocks still charge.
+     - minor
+     - The datasheet gives the blocks and a 40 µs wait.
+     - Bench bias_startup.

@@ -16,7 +16,7 @@ Q lags I by 90° for an RF tone above the LO. The image rejection that the READM
 
 | Pin | Direction | Description |
 |---|---|---|
-| rf_p, rf_n | in | RF input, 100 ohm differential, through the gate coils |
+| rf_p, rf_n | in | RF input, 100 ohm differential, through the gate coils, DC-blocked on the board with 100 pF a side; start a calibration no earlier than 40 µs after the supply and iref start to rise (bench bias_startup) |
 | lo_p, lo_n | in | LO, 1.16 GHz, 0 dBm available from 100 ohm differential, one LO for both paths |
 | if_i_p, if_i_n | out | the I path's 140 MHz IF, loaded by 0.5 pF a side |
 | if_q_p, if_q_n | out | the Q path's 140 MHz IF, loaded by 0.5 pF a side |

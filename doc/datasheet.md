@@ -21,7 +21,7 @@ The coils (Lg 12 nH, Ls 2.1 nH, Ld 4 nH a side) are lumped models with a Q of 7 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| rf_p, rf_n | input | 100 ohm differential RF input, DC-blocked on the board |
+| rf_p, rf_n | input | 100 ohm differential RF input, DC-blocked on the board, 100 pF a side |
 | lo_p, lo_n | input | 1.16 GHz LO, 0 dBm available from 100 ohm differential, into lo_quad's polyphase (483 − j438 ohm differential at tt) |
 | if_i_p, if_i_n | output | the I path's 140 MHz IF, for a load of 0.5 pF a side |
 | if_q_p, if_q_n | output | the Q path's 140 MHz IF, for a load of 0.5 pF a side, lagging I by 90° |
@@ -29,13 +29,15 @@ The coils (Lg 12 nH, Ls 2.1 nH, Ld 4 nH a side) are lumped models with a Q of 7 
 | vtune | input | static varactor control, 0 V to vdd (0 V gives the lowest frequency) |
 | clk | input | 20 MHz calibration clock |
 | rst_n | input | asynchronous reset, active low, synchronised inside |
-| cal_start | input | a rising edge after reset starts a calibration |
+| cal_start | input | a rising edge after reset starts a calibration, no earlier than 40 µs after power-up (section Calibration) |
 | start_code[3:0] | input | bank code before the first calibration and the climb's first code |
 | done | output | high from the end of a calibration until the next accepted start |
 
 The bank code `b[3:0]`, the phases `cal_en`, `trk_a`, `trk_b`, `az`, `latch` and the decision `cmp` run between `cal_ctrl` and the analog blocks, through kit buffers (sg13g2_buf_2).
 
 ## Calibration
+
+Start a calibration no earlier than 40 µs after the supply and iref start to rise (bench bias_startup, which ramps both in 1 µs with 100 pF DC blocks and holds every bias current to its row at 40 µs). The LNA gates charge the blocks through the core's 21 k gate resistors, so a larger block needs a proportionally longer wait. A climb started while the gain is still rising ends on a wrong code, because each step looks better than the last.
 
 The calibration tone is −30 dBm at 1.3 GHz with the LO off. A calibration runs as follows:
 1. After reset the bank follows `start_code` and `cal_en` is low, so the detector and comparator draw no current.
