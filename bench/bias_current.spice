@@ -7,7 +7,6 @@ blaze-rx bias currents: LNA and mixer at their operating point, cal_en low, LO o
 Vdd vdd 0 {vdd}
 Vddmix vddm 0 {vdd}
 Iref 0 iref 20u
-Rref iref 0 2meg
 Vtune vtune 0 {vdd/2}
 Vb3 b3 0 {vdd}
 Vb2 b2 0 0

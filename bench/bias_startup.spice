@@ -9,7 +9,6 @@ blaze-rx bias start-up: supply and reference ramped from zero, LNA and mixer cur
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vddmix vddm 0 pwl(0 0 1u {vdd})
 Iref 0 iref pwl(0 0 1u 20u)
-Rref iref 0 2meg
 Vtune vtune 0 pwl(0 0 1u {vdd/2})
 Vb3 b3 0 0
 Vb2 b2 0 0

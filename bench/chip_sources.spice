@@ -18,7 +18,6 @@ Vddd vddd 0 {vdd}
 
 * BENCH REFERENCE
 Iref 0 iref 20u
-Rref iref 0 2meg
 
 * RF SOURCE
 * The controller drops the tone to -50 dBm and starts the LO once it sees done.

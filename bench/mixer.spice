@@ -12,7 +12,6 @@ blaze-rx mixer conversion gain, 1.3 GHz to 140 MHz
 Vddmix vddm 0 {vdd}
 Vddbias vddb 0 {vdd}
 Iref 0 iref 20u
-Rref iref 0 2meg
 xbias vddb 0 iref 0 vg_lna vg_mix vb_lo vcm_ref vb_cm vddb vddb bias
 Cvg_lna vg_lna 0 1p      ; LNA gates
 

@@ -6,7 +6,6 @@ blaze-rx mixer common-mode loop start-up: supply and reference ramped from zero,
 * SUPPLY AND BIAS
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Iref 0 iref pwl(0 0 1u 20u)
-Rref iref 0 2meg
 xbias vdd 0 iref 0 vg_lna vg_mix vb_lo vcm_ref vb_cm vdd vdd bias
 Cvg_lna vg_lna 0 1p      ; LNA gates
 

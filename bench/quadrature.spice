@@ -16,7 +16,6 @@ blaze-rx quadrature: lo_quad and two mixers at tank level, 1.3 GHz against a 1.1
 Vdd vdd 0 {vdd}
 Vddlo vddlo 0 {vdd}
 Iref 0 iref 20u
-Rref iref 0 2meg
 Vcal cal_src 0 {cal*vdd}
 Rcal cal_src cal_en 1k
 

@@ -50,7 +50,7 @@ def sweep_deck(header, netlist):
     operating point rather than float.
     """
     lines = [f"cal: LO-off tank gain of every code", f".include {header}", f".include {netlist}", f".include {ROOT}/ip/blaze_rx.spice",
-             "Vdd vdd 0 {vdd}", "Iref 0 iref 20u", "Rref iref 0 2meg",
+             "Vdd vdd 0 {vdd}", "Iref 0 iref 20u",
              "Vrf_p rfs_p 0 dc 0 ac 0.5", "Vrf_n rfs_n 0 dc 0 ac 0.5 180",
              "Rrf_p rfs_p rfb_p 50", "Rrf_n rfs_n rfb_n 50", "Cblock_p rfb_p rf_p 100p", "Cblock_n rfb_n rf_n 100p",
              "Rlo_p lo_p 0 50", "Rlo_n lo_n 0 50", "Vtune vtune_s 0 {vdd/2}", "Rtune vtune_s vtune 1k",

@@ -53,7 +53,7 @@ def chip(header, netlist, vdd, code, lo_on, tones=None):
     levels = bit_levels(code, vdd)
     # KLU runs the conversion on the RC-extracted core 2.4 times faster than Sparse, to the same gain within 1e-7 dB.
     return [f".include {header}", f".include {netlist}", f".include {ROOT}/ip/blaze_rx.spice", ".options klu",
-            "Vdd vdd 0 {vdd}", "Iref 0 iref 20u", "Rref iref 0 2meg",
+            "Vdd vdd 0 {vdd}", "Iref 0 iref 20u",
             *rf_sources(tones),
             "Rrf_p rfs_p rfb_p 50", "Rrf_n rfs_n rfb_n 50", "Cblock_p rfb_p rf_p 100p", "Cblock_n rfb_n rf_n 100p",
             f"Vlo_p los_p 0 dc 0 sin(0 {a_lo:.6g} {F_LO:g} 0 0 0)",

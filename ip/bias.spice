@@ -1,9 +1,11 @@
 .subckt bias vdd vss iref cal_en vg_lna vg_mix vb_lo vcm_ref vb_cm ib_det ib_cmp
 
 * REFERENCE
-* Long devices: at l=1u the copies' spread of Vds moved their currents by up to 8 %.
-XMref iref iref vss vss sg13_lv_nmos w=4u l=4u ng=2            ; 20 uA
-XMsrc xsrc iref vss vss sg13_lv_nmos w=4u l=4u ng=2            ; 20 uA into the PMOS diode
+* Long devices: at l=1u the copies' spread of Vds moved their currents by up to 8 %. Every copy of XMref is
+* 8u by 8u, where the reference's mismatch moves the chip's supply current by 0.03 mA (one sigma), half as
+* much as at 4u by 4u.
+XMref iref iref vss vss sg13_lv_nmos w=8u l=8u ng=2            ; 20 uA
+XMsrc xsrc iref vss vss sg13_lv_nmos w=8u l=8u ng=2            ; 20 uA into the PMOS diode
 XMsrcc pgate vcas xsrc vss sg13_lv_nmos w=16u l=0.5u ng=4      ; cascode, holds XMsrc at XMref's Vds
 XMpd pgate pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8          ; PMOS diode, 20 uA
 * XMsrc alone sat at the diode's gate voltage, 0.51 V at ss, 1.08 V, -40 C and 0.88 V at ff, 1.32 V, 85 C,
@@ -13,35 +15,35 @@ XMpd pgate pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8          ; PMOS diode, 20 
 * reference has a second, dead state. XMst pulls vcas up out of it.
 XMpcas vcas pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=8         ; one unit, 20 uA
 XMcg vcas vcas xcas vss sg13_lv_nmos w=16u l=0.5u ng=4         ; as XMsrcc
-XMcb xcas xcas vss vss sg13_lv_nmos w=4u l=4u ng=2             ; as XMref
+XMcb xcas xcas vss vss sg13_lv_nmos w=8u l=8u ng=2             ; as XMref
 XMst vcas vss vdd vdd sg13_lv_pmos w=0.15u l=10u               ; start-up, well under 1 uA
 
 * LNA GATE REPLICA
-* A 2/5 copy of one input device under a 2/5 copy of its cascode, gate at vdd, so the copy sits at the input
-* device's own drain voltage. The copy is 16 separate two-finger devices because the kit draws each device's
-* length error once, whatever its width, and 16 draws average it down. The copy is twice the size it was at
-* 1/5 to halve the variance of its threshold.
-* The PMOS copies are one device: their own mismatch moves the LNA current by 0.002 mA (one sigma), against
-* 0.023 mA for the replica, so separate instances buy nothing.
-XMplna d_lna pgate vdd vdd sg13_lv_pmos w=1328u l=2u ng=332    ; 41.5 units of 20 uA, 830 uA
-XMclna d_lna vdd xr_lna vss sg13_lv_nmos w=32u l=0.13u ng=16   ; 2/5 of the cascode
-XMrlna1 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2   ; two input fingers each, 16 for 2/5
-XMrlna2 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna3 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna4 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna5 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna6 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna7 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna8 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna9 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna10 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna11 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna12 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna13 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna14 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna15 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrlna16 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=4u l=0.13u ng=2
-XRdlna sr_lna vss vss rppd w=32u l=0.6u                          ; 6 ohm, 2.5 times the source coil's 2.45 ohm
+* A 1/5 copy of one input device under a 1/5 copy of its cascode, gate at vdd, so the copy sits at the input
+* device's own drain voltage. The copy is 16 separate one-finger devices because the kit draws each device's
+* length error once, whatever its width, and 16 draws average it down. A 2/5 copy would halve the variance of
+* its threshold, but its 0.42 mA more leaves the supply current no room for the mismatch spread.
+* The PMOS copies are one device: their own mismatch is under a tenth of the replica's, so separate instances
+* buy nothing.
+XMplna d_lna pgate vdd vdd sg13_lv_pmos w=672u l=2u ng=168     ; 21 units of 20 uA, 420 uA, the shift's current included
+XMclna d_lna vdd xr_lna vss sg13_lv_nmos w=16u l=0.13u ng=8    ; 1/5 of the cascode
+XMrlna1 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1   ; one input finger each, 16 for 1/5
+XMrlna2 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna3 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna4 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna5 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna6 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna7 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna8 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna9 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna10 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna11 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna12 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna13 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna14 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna15 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMrlna16 xr_lna vg_lna sr_lna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRdlna sr_lna vss vss rppd w=16u l=0.6u                          ; 12 ohm, 5 times the source coil's 2.45 ohm
 
 * LEVEL SHIFT
 * The gate is taken from the copy's drain through Rsh. Its current is a 1:1 copy of the current in Rsg, which
@@ -56,12 +58,12 @@ XMsg shift_g shift_g vss vss sg13_lv_nmos w=4u l=0.13u ng=2     ; 1.3 to 5.6 uA/
 XCvg_lna vg_lna vss cap_cmim w=20u l=20u                         ; 0.6 pF, filters the replica's noise
 
 * MIXER GATE REPLICA
-* 215 uA into a 1/3 copy of an NMOS transconductor device with three times its degeneration, 0.70 mA a side
+* 210 uA into a 1/3 copy of an NMOS transconductor device with three times its degeneration, 0.70 mA a side
 * with the LO off and 0.75 mA with it on.
 * The copy is four devices for four draws of length. A switch copy at the quad's current density cascodes it,
 * so it sits at the transconductor's own drain voltage.
-XMpmix vg_mix pgate vdd vdd sg13_lv_pmos w=344u l=2u ng=86   ; 10.75 units, 215 uA, one device as for the LNA
-XMcmix vg_mix vb_lo xr_mix vss sg13_lv_nmos w=30u l=0.13u ng=12 ; 215 uA in 30 um, as 290 uA in a 40 um switch
+XMpmix vg_mix pgate vdd vdd sg13_lv_pmos w=336u l=2u ng=84   ; 10.5 units, 210 uA, one device as for the LNA
+XMcmix vg_mix vb_lo xr_mix vss sg13_lv_nmos w=30u l=0.13u ng=12 ; 210 uA in 30 um, as 280 uA in a 40 um switch
 XMrmixa xr_mix vg_mix mix_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; half a transconductor finger each, 1/3 in all
 XMrmixb xr_mix vg_mix mix_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMrmixc xr_mix vg_mix mix_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1
@@ -111,7 +113,7 @@ XRcm27 cmr26 cmr27 vss rppd w=2u l=5u
 XRcm28 cmr27 cmr28 vss rppd w=2u l=5u
 XRcm29 cmr28 cmr29 vss rppd w=2u l=5u
 XRcm30 cmr29 vcm_ref vss rppd w=2u l=5u
-XMcms cm_s iref vss vss sg13_lv_nmos w=4u l=4u ng=2            ; 20 uA
+XMcms cm_s iref vss vss sg13_lv_nmos w=8u l=8u ng=2            ; 20 uA
 XMcmc vcm_ref vcas cm_s vss sg13_lv_nmos w=16u l=0.5u ng=4     ; as XMsrcc
 XCvcm_ref vcm_ref vdd cap_cmim w=15u l=15u
 
@@ -122,8 +124,8 @@ XCvb_cm vb_cm vss cap_cmim w=15u l=15u
 
 * CALIBRATION CURRENTS
 * Each sink is cut by its own switch while cal_en is low, so the detector and comparator draw nothing in operation.
-XMdet ib_det_m iref vss vss sg13_lv_nmos w=4u l=4u ng=2
+XMdet ib_det_m iref vss vss sg13_lv_nmos w=8u l=8u ng=2
 XSdet ib_det cal_en ib_det_m vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMcmp ib_cmp_m iref vss vss sg13_lv_nmos w=4u l=4u ng=2
+XMcmp ib_cmp_m iref vss vss sg13_lv_nmos w=8u l=8u ng=2
 XScmp ib_cmp cal_en ib_cmp_m vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends bias
