@@ -160,7 +160,7 @@ A third review read the signed-off chain, with its drawn core, model, routed log
    * - R21
      - The 1/20 LNA replica's mismatch was as large as the corner spread. At ff, 1.32 V, 85 °C with worst-case passives, ten samples gave 2.08 to 2.38 mA a side (limit 2.2 mA), and the mixer 1.04 to 1.16 mA (limit 1.1 mA).
      - serious
-     - A 2/5 LNA replica of 16 two-finger devices, since the kit draws a device's length error once per instance, with a cascoded reference and a level shift that holds the copy's drain one PMOS Vsg below vdd; a 1/4 mixer replica of four devices. The samples then missed at the slow, cold crossings until the reference cascode and the new level shift narrowed the corner spread (bias notes). The merged extraction keeps the schematic's two instances a side.
+     - An LNA replica of 16 devices (1/5 of an input device since case L2), since the kit draws a device's length error once per instance, with a cascoded reference and a level shift that holds the copy's drain one PMOS Vsg below vdd; a 1/4 mixer replica of four devices. The samples then missed at the slow, cold crossings until the reference cascode and the new level shift narrowed the corner spread (bias notes). The merged extraction keeps the schematic's two instances a side.
      - Rows lna_current_mismatch and mix_current_mismatch (ten samples at that crossing) and lna_current_mismatch_crossings and mix_current_mismatch_crossings (ten samples at the other nine) in the crossings configuration, rows lna_current, mix_current, lna_current_startup and mix_current_startup at every corner and crossing. Planted faults lna_replica_half_width (row lna_current) and mixer_replica_whole_device (row iip3_lowest).
    * - R22
      - The comparator benches held the detector level at 0.35 V, while the climb decides at 0.43 to 0.55 V at tt and up to 0.9 V at the fast crossings, where the largest first-decision offset of ten samples grew from 0.37 to 0.55 mV.
@@ -232,3 +232,8 @@ Faults found in the landed chain after its sign-off, each with its fix.
      - minor
      - The datasheet gives the blocks and a 40 µs wait.
      - Bench bias_startup.
+   * - L2
+     - The supply current in operation exceeded 10 mA at tt in 7 of 20 mismatch samples, 10.09 mA at worst.
+     - minor
+     - LNA replica cut to 1/5, larger reference mirror, exactly 20 µA into iref.
+     - Row supply_current_mismatch (bench supply, 20 samples).

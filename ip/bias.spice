@@ -2,8 +2,8 @@
 
 * REFERENCE
 * Long devices: at l=1u the copies' spread of Vds moved their currents by up to 8 %. Every copy of XMref is
-* 8u by 8u, where the reference's mismatch moves the chip's supply current by 0.03 mA (one sigma), half as
-* much as at 4u by 4u.
+* 8u by 8u, where the reference's mismatch moves the chip's supply current by 0.034 mA (one sigma), against
+* 0.057 mA at 4u by 4u.
 XMref iref iref vss vss sg13_lv_nmos w=8u l=8u ng=2            ; 20 uA
 XMsrc xsrc iref vss vss sg13_lv_nmos w=8u l=8u ng=2            ; 20 uA into the PMOS diode
 XMsrcc pgate vcas xsrc vss sg13_lv_nmos w=16u l=0.5u ng=4      ; cascode, holds XMsrc at XMref's Vds

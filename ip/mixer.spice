@@ -35,7 +35,7 @@ XMs3 if_n lp xn vss sg13_lv_nmos w=40u l=0.13u ng=16
 XMs4 if_p ln xn vss sg13_lv_nmos w=40u l=0.13u ng=16
 
 * LOADS
-XRlp_load vdd if_p vss rppd w=2u l=5u      ; 680 ohm, 0.40 V at the quad's 0.59 mA
+XRlp_load vdd if_p vss rppd w=2u l=5u      ; 680 ohm, 0.40 V at the quad's 0.60 mA
 XRln_load vdd if_n vss rppd w=2u l=5u
 
 * COMMON-MODE SENSE

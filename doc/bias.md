@@ -8,23 +8,25 @@ XMref takes `iref`, and XMsrc copies it into the PMOS diode XMpd, whose gate (`p
 
 XMpcas hangs from `pgate`, so the reference has a second state with everything off. XMst, a weak always-on PMOS, pulls the cascode gate out of it. A transient of the bias bench's deck at tt, run by hand with `iref` ramped from zero in 0.2 us, starts up, with vg_lna at 0.54 V after 4 us (0.56 V for the previous bias, which has no such state).
 
+XMref, XMsrc and every other copy of XMref (XMcb, the IF common-mode reference's sink and the two calibration sinks) are 8u by 8u. Their threshold mismatch moves every PMOS copy together, so it moves the chip's supply current as one (section Supply current over mismatch).
+
 The calibration sinks and the common-mode amplifiers' bias diode mirror XMref directly. The IF common-mode reference's sink is cascoded as XMsrc is, since its current sets the quad current of both mixers.
 
 ## LNA gate replica
 
-The copy is 2/5 of one input device (64u at 0.13u, as 16 two-finger devices) under 2/5 of its cascode (32u), with the cascode copy's gate at vdd like the core's. A single PMOS device of 41.5 units feeds it, 830 uA at a 20 uA reference, and a 6 ohm rppd under it stands for the source coil's 2.45 ohm.
+The copy is 1/5 of one input device (32u at 0.13u, as 16 one-finger devices) under 1/5 of its cascode (16u), with the cascode copy's gate at vdd like the core's. A single PMOS device of 21 units feeds it, 420 uA at a 20 uA reference, of which the level shift below takes 5 to 22 uA, and a 12 ohm rppd under it stands for the source coil's 2.45 ohm.
 
 The copy must sit at the input device's own drain voltage, which is vdd less the cascode's Vgs. That holds only while the cascode copy is saturated and the PMOS copies are too, and the room for both is the cascode's Vgs, 0.60 to 0.75 V. The gate is taken from the copy's drain through Rsh (20 k). Its current is a 1:1 copy (XMsh) of the current in Rsg (20 k), which runs from a PMOS diode of one unit (XMpsg) to an NMOS diode of the input device's length (XMsg, 4u at 0.13u). The copy's drain therefore sits one PMOS Vsg below vdd, plus vg less XMsg's Vgs, and these two follow each other over process and temperature. Over the ten crossings the PMOS copies keep 0.26 to 0.42 V and the cascode copy 0.28 to 0.43 V. The shift runs from 0.10 V at ss, 1.08 V, −40 °C to 0.51 V at ff, 1.32 V, 85 °C.
 
-The copy is drawn as 16 devices rather than one device of 32 fingers. The kit's mismatch model draws a device's length error (2 nm, one sigma) once per instance, whatever its width, so separate instances average it. The copy is 2/5 of a side rather than 1/5 to halve the variance of its threshold error. The PMOS copies, whose own mismatch is under a tenth of the replica's, are one device.
+The copy is drawn as 16 devices rather than one device of 32 fingers. The kit's mismatch model draws a device's length error (2 nm, one sigma) once per instance, whatever its width, so separate instances average it. A 2/5 copy would halve the variance of its threshold error, but its 0.42 mA more leaves the supply current no room for the mismatch spread (section Supply current over mismatch). The PMOS copies, whose own mismatch is under a tenth of the replica's, are one device.
 
 ## Mixer gate replica
 
-The copy is 1/3 of an NMOS transconductor device, as four 1.5u devices for four length draws, with 141 ohm (three times the mixer's 47 ohm) under it and a switch copy at the quad's current density above it. One PMOS device of 10.75 units feeds it, 215 uA, which sets 0.70 mA a side with the LO off. With the LO on the NMOS current rises to about 0.75 mA, because the quad's source node swings at twice the LO frequency.
+The copy is 1/3 of an NMOS transconductor device, as four 1.5u devices for four length draws, with 141 ohm (three times the mixer's 47 ohm) under it and a switch copy at the quad's current density above it. One PMOS device of 10.5 units feeds it, 210 uA, which sets 0.70 mA a side with the LO off. With the LO on the NMOS current rises to about 0.75 mA, because the quad's source node swings at twice the LO frequency.
 
 ## IF common-mode reference
 
-Thirty copies of the mixer's 680 ohm IF load in series carry 20 uA from a cascoded XMref copy, so vcm_ref sits one load drop at 0.59 mA below vdd. Each mixer's common-mode loop holds its IF common mode there, which sets the quad current by the resistor ratio whatever the sheet resistance, and the PMOS transconductors take the rest of the NMOS current (mixer notes). Both mixers share the reference. A one-unit PMOS copy into an NMOS diode gives vb_cm, the gate bias of each loop amplifier's 10 uA tail.
+Thirty copies of the mixer's 680 ohm IF load in series carry 20 uA from a cascoded XMref copy, so vcm_ref sits one load drop at 0.60 mA below vdd. Each mixer's common-mode loop holds its IF common mode there, which sets the quad current by the resistor ratio whatever the sheet resistance, and the PMOS transconductors take the rest of the NMOS current (mixer notes). Both mixers share the reference. A one-unit PMOS copy into an NMOS diode gives vb_cm, the gate bias of each loop amplifier's 10 uA tail.
 
 ## Devices
 
@@ -53,7 +55,7 @@ The mixer columns below are the NMOS-only mixer's transconductor current before 
 
 The limits are 1.8 to 2.2 mA and 0.9 to 1.1 mA. Without mismatch the LNA current spreads 1.990 to 2.040 mA over all fourteen corners (1.843 to 2.077 before) and the mixer current 0.960 to 1.012 mA. Over the samples the LNA current keeps 0.073 mA from the low limit (ff_wcs_lv_hot) and 0.099 mA from the high one, and the mixer current 0.029 mA from the low limit (ss_lv_cold). Rows lna_current_mismatch, mix_current_mismatch, lna_current_mismatch_crossings and mix_current_mismatch_crossings are met in that run.
 
-The bias block draws 1.19 mA from vdd at tt in operation, against 0.80 mA before (bench bias_current at tt with the block on its own supply source, in a scratch copy of the run's deck). Almost all of the rise is the larger LNA replica. The chain's supply current at tt should rise by about 0.39 mA from the 6.91 mA of the last top run (f254052), well inside the 10 mA limit. In the CI run of ea8f3d6 the top bench at tt drew 7.35 mA, 0.44 mA more than in f254052 (7.20 to 7.39 mA at the four corners).
+The bias block drew 1.19 mA from vdd at tt in operation with the 2/5 LNA replica, against 0.80 mA before (bench bias_current at tt with the block on its own supply source, in a scratch copy of the run's deck). Almost all of the rise was the larger LNA replica, which the supply current later could not carry (section Supply current over mismatch). The chain's supply current at tt should rise by about 0.39 mA from the 6.91 mA of the last top run (f254052), well inside the 10 mA limit. In the CI run of ea8f3d6 the top bench at tt drew 7.35 mA, 0.44 mA more than in f254052 (7.20 to 7.39 mA at the four corners).
 
 ## Other blocks
 
@@ -75,8 +77,8 @@ Bench bias_startup ramps the supply and the reference from zero in 1 us, with ev
 
 ## Planted faults
 
-- lna_replica_half_width draws the 16 LNA copies at 2u (fingers of 1u). It gives 4.08 mA a side at tt (scratch clone of c55ab9c, `signoff sim signoff/blaze_rx.toml bias_current --corner tt`), which row lna_current catches.
-- mixer_replica_whole_device draws the four mixer copy devices at 6u, a whole transconductor device in all. On the complementary mixer's bias it gives 0.228 mA a side at tt for both the NMOS transconductor and the quad (same bench, on a scratch copy with the patch applied), which row mix_current catches. The starved mixer is more linear at the model's tone levels, so the model's IIP3 rows no longer catch this slip, as they did for the NMOS-only mixer.
+- lna_replica_half_width draws the 16 LNA copies at 1u, half an input finger. It gives 4.11 mA a side at tt (scratch copy of 0075a45 with the patch applied, `signoff sim signoff/blaze_rx.toml bias_current --corner tt`), which row lna_current catches.
+- mixer_replica_whole_device draws the four mixer copy devices at 6u, a whole transconductor device in all. It gives 0.225 mA a side at tt for both the NMOS transconductor and the quad (same bench, on a scratch copy of 0075a45 with the patch applied), which row mix_current catches. The starved mixer is more linear at the model's tone levels, so the model's IIP3 rows no longer catch this slip, as they did for the NMOS-only mixer.
 
 ## Mismatch budget
 
@@ -95,7 +97,24 @@ For the mixer current the replica gives 0.015 mA and the reference 0.004 mA, 0.0
 
 The merged extraction now keeps the schematic's instances: where the schematic draws a device as several instances (the two halves of each input and cascode side), the merged netlist deals the fingers out to that many instances with the schematic's finger counts. This is closer to the drawn layout, where each half is its own device, and adds four devices to the core. With it the input devices' part fell from 0.040 to 0.028 mA. Magic's own netlist, one instance a finger, gave 0.022 mA.
 
+## Supply current over mismatch
+
+Every PMOS copy takes its current from the reference, and the LNA and mixer currents follow their replicas, so the mismatch of a few bias devices moves the whole chip's supply current. Bench supply holds it in operation at tt (LO on, −30 dBm at 1.3 GHz, code 7, exactly 20 uA into iref and counted) in each of 20 samples. The table splits the spread of the operating-point current (LO off) over 20 samples, from hand runs of that bench's deck with an operating point in place of the transient and the mismatch of all devices but one group switched off (`mm_ok=0`). The right column is the new LNA replica and reference before the mixer replica's PMOS copy went from 10.75 to 10.5 units.
+
+| Group | Sigma with the 2/5 replica and the 4u reference (mA) | Sigma with the 1/5 replica and the 8u reference (mA) |
+|---|---|---|
+| Reference (XMref, XMsrc, XMpd and the cascode stack) | 0.057 | 0.034 |
+| LNA replica and its cascode copy | 0.046 | 0.087 |
+| Level shift | 0.030 | 0.036 |
+| Mixer replica | 0.062 | 0.062 |
+| Input devices of the core, merged extraction | 0.055 | 0.054 |
+| Both mixers | 0.032 | 0.032 |
+
+The 1/5 replica nearly doubles its own share, but it removes 0.42 mA, and the larger reference takes back part of the spread at no current. `signoff sim signoff/blaze_rx.toml supply --corner tt` at 0075a45 gave 9.109 to 9.593 mA over the 20 samples (sigma 0.135 mA) and 9.364 mA without mismatch. In that nominal run, split by block in a hand run of its deck, the LNA draws 4.106 mA, the two mixers 1.609 mA each, lo_quad 1.239 mA, the bias block 0.781 mA and the reference 0.020 mA.
+
 ## Failures met
+
+- **Supply current over mismatch.** Bench supply at tt gave 9.459 to 10.088 mA over 20 samples (sigma 0.171 mA) at 1cec590, 7 samples over 10 mA. The 2/5 LNA replica took 0.83 mA, and the benches fed the reference through 2 Mohm, so their 19.7 uA hid 0.11 mA. Fix: the 1/5 replica and the 8u reference of section Supply current over mismatch, and exactly 20 uA into iref in every bench. With the full reference the mixer's NMOS current reached 0.773 mA in one sample at ss, 1.32 V, −40 °C with best-case passives (row mix_current_mismatch_crossings), so the mixer replica's copy went from 10.75 to 10.5 units.
 
 - **Cascode copy in triode at high supply.** The first shift was a fixed 0.2 V below the copy's drain. At ff, 1.32 V, 85 °C the cascode copy had 0.08 V across it and the input copy sat at 0.60 V against the input device's 0.70 V, so the core drew 8 to 9 % more at 1.32 V than at 1.08 V. The shift was made to follow vdd − vg.
 - **A larger fixed shift starved the PMOS units.** A 0.45 V shift put the copy at the right drain voltage at 1.32 V, but at 1.08 V the PMOS units were left 0.14 V and the LNA current fell to 1.755 mA at ff, 1.08 V, 85 °C.

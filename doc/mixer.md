@@ -19,9 +19,9 @@ The bias block's port vb_bleed is gone, and vcm_ref and vb_cm take its place in 
 
 ## Currents
 
-The NMOS current is set by its replica in the bias block (1/3 of a device under 215 uA, with three times its degeneration), 0.70 mA a side with the LO off. With the LO on it rises to 0.75 mA, because the quad's source node swings at twice the LO frequency. The quad's current is set by a common-mode loop inside the mixer. The IF common mode, taken through two 40 k rppd, is compared with vcm_ref, which is the drop of 30 load resistors in series carrying 20 uA from the reference. The loop moves the PMOS current until the loads drop the same voltage, so each quad side carries 30 × 20 uA = 0.59 mA whatever the sheet resistance and the NMOS current. The PMOS device takes up the rest, 0.11 mA with the LO off and 0.16 mA with it on.
+The NMOS current is set by its replica in the bias block (1/3 of a device under 210 uA, with three times its degeneration), 0.70 mA a side with the LO off. With the LO on it rises to 0.75 mA, because the quad's source node swings at twice the LO frequency. The quad's current is set by a common-mode loop inside the mixer. The IF common mode, taken through two 40 k rppd, is compared with vcm_ref, which is the drop of 30 load resistors in series carrying 20 uA from the reference. The loop moves the PMOS current until the loads drop the same voltage, so each quad side carries 30 × 20 uA = 0.60 mA whatever the sheet resistance and the NMOS current. The PMOS device takes up the rest, about 0.1 mA with the LO off and 0.15 mA with it on.
 
-A path draws 1.53 mA at tt with the LO on, with about 0.03 mA for the amplifier and the PMOS bias mirror.
+A path draws 1.61 mA at tt in bench supply (LO on, −30 dBm at the input, bias notes), with about 0.03 mA for the amplifier and the PMOS bias mirror.
 
 ## Common-mode loop
 
@@ -70,7 +70,7 @@ These are hand runs of a scratch deck on the schematics of 645e6bf and c60441a. 
 
 ## Bias block
 
-The bias block draws 1.175 mA at tt, against 1.188 mA before (hand runs of the block alone on its supply). The bleeder bias (40 uA) is gone, and the NMOS replica takes 215 uA instead of 230 uA. The common-mode reference and the amplifiers' bias diode add 20 uA each, and the reference is shared by both mixers.
+For the mixers the bias block holds the NMOS replica (210 uA), the common-mode reference and the amplifiers' bias diode (20 uA each), and the reference is shared by both mixers. The whole block draws 0.781 mA at tt in operation (bias notes, section Supply current over mismatch).
 
 ## Rows
 

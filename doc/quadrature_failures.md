@@ -18,7 +18,7 @@ Fix: 8u loads and input pair, for 22 to 27 dB over the four corners (rows cm_loo
 
 The LO raises the NMOS transconductor's current by about 0.05 mA a side, because the quad's source node swings at twice the LO frequency, and the loop passes that current to the PMOS device. A design of 0.75 mA a side at DC drew 1.63 mA a path at tt.
 
-Fix: the replica sets 0.70 mA a side with the LO off (ip/bias.spice), and a path draws 1.53 mA at tt with the LO on. The single-finger replica devices carry about 8 % more than a transconductor finger, so the replica runs at 10.75 units rather than the 12.5 that the plain ratio gives.
+Fix: the replica sets 0.70 mA a side with the LO off (ip/bias.spice), and a path draws 1.53 mA at tt with the LO on. The single-finger replica devices carry about 8 % more than a transconductor finger, so the replica runs at 10.5 units rather than the 12.5 that the plain ratio gives.
 
 ## Gain against linearity of the PMOS transconductor
 
