@@ -40,6 +40,8 @@ ROWS = (
     ("cmp_offset", "Comparator offset after storage, sigma of 10 samples", "mV", "comparator schematic", "≤ 0.33 (own row)"),
     ("flow_setup", "Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate", "ns", "routed logic, OpenROAD", "≥ 0"),
     ("flow_hold", "Hold slack of cal_ctrl, fast corner, 5 % derate", "ns", "routed logic, OpenROAD", "≥ 0"),
+    ("supply_current_mismatch", "Supply current in operation, −30 dBm at the input, 20 mismatch samples at tt", "mA",
+     TRANSISTORS, "≤ 10 (own row)"),
     ("supply_current_cal", "Supply current during calibration", "mA", TRANSISTORS, "≤ 10 (own row)"),
     ("image_rejection", "Image rejection with ideal I/Q combining, at 140 MHz", "dB", QUADRATURE, "≥ 30 (own row)"),
     ("image_rejection_mismatch", "The same over 10 mismatch samples at tt", "dB", QUADRATURE, "≥ 30 (own row)"),
@@ -61,6 +63,7 @@ RC_ROWS = (
 )
 # Rows whose run is not one of the four corners
 WHERE = {"cmp_offset": "tt, 10 samples", "model_cal_gap_mismatch": "tt, 10 samples",
+         "supply_current_mismatch": "tt, 20 samples",
          "image_rejection_mismatch": "tt, 10 samples", "iq_gain_error_mismatch": "tt, 10 samples",
          "iq_phase_error_mismatch": "tt, 10 samples",
          "flow_setup": "slow Liberty", "flow_hold": "fast Liberty"}
