@@ -119,4 +119,5 @@ Cwln ln vss 2f
 Cwoutl outl vss 2f
 Cwoutr outr vss 2f
 Cwcmp cmp vss 10f                                                    ; route to the logic
+Cwib ib vss 10f                                                      ; route from the bias block's sink
 .ends comparator
