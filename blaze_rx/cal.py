@@ -30,6 +30,8 @@ def calibration_deck(header, netlist, folder, start_code):
 .include {ROOT}/bench/chip_sources.spice
 .param start_code={start_code}
 .control
+* trtol as in bench/top.spice
+set xtrtol=7
 save v(done) v(b3) v(b2) v(b1) v(b0)
 stop when v(done) > 0.6
 tran 20p 3.2u 0 20p

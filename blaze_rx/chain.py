@@ -76,9 +76,10 @@ def sweep_deck(header, netlist, vdd):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-# With the LO on, lo_quad's rail-to-rail edges set the steps. The trapezoidal rule at reltol 2e-4 takes the chain's
-# conversion at tt in 0.54 of the time of Gear at 1e-4, 0.01 dB apart, as the climbs already run.
-LO_ON_INTEGRATION = ".option method=trap reltol=2e-4"
+# With the LO on, lo_quad's rail-to-rail edges set the steps. The trapezoidal rule at reltol 2e-4 took the chain's
+# conversion at tt in 0.54 of the time of Gear at 1e-4, 0.01 dB apart. At 5e-4 it took 0.80 of the time of 2e-4 on
+# the RC netlist at ss_hot, 0.002 dB apart ("Whole-chain bench failures", section "CI time on a machine twice as slow").
+LO_ON_INTEGRATION = ".option method=trap reltol=5e-4"
 
 
 def conversion_deck(header, netlist, vdd, code):

@@ -14,8 +14,10 @@ third-order terms and the mixer's gain are not simulated there, since they do no
 import json
 import math
 import os
+import queue
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -272,34 +274,52 @@ def quadrature_tones(path, frequencies_in, frequencies_if, window=QUADRATURE_WIN
 
 
 def run_all(decks, folder, width):
-    """Run named decks, at most width at a time, and return their logs by name."""
-    logs, waiting, running = {}, list(decks.items()), []
+    """Run named decks, at most width at a time, each started as a slot frees, and return their logs by name.
+
+    The first failed run ends the others and raises its error.
+    """
+    logs, waiting, running, finished = {}, list(decks.items()), {}, queue.Queue()
+
+    def collect(started):
+        try:
+            finished.put((started, spice.finish(started), None))
+        except MeasureError as error:
+            finished.put((started, None, error))
+
     try:
         while waiting or running:
             while waiting and len(running) < width:
                 name, deck = waiting.pop(0)
-                running.append(spice.start(deck, folder, name))
-            started = running.pop(0)
-            logs[started[2]] = spice.finish(started)
+                running[name] = spice.start(deck, folder, name)
+                threading.Thread(target=collect, args=(running[name],), daemon=True).start()
+            started, log, error = finished.get()
+            del running[started[2]]
+            if error:
+                raise error
+            logs[started[2]] = log
     finally:
-        for started in running:
-            spice.stop(started)
+        for process, _, _ in running.values():
+            if process.poll() is None:
+                process.kill()
     return logs
 
 
-def mixer_parameters(folder, header, netlist, width):
-    """The mixer's parameters and the transistors' I/Q figures from the quadrature bench.
-
-    The gain and the I/Q errors come from the small tone, the cubic term from two tones, and the clipping level
-    from single tones up to the quad's clipping, each on the I path.
-    """
+def mixer_decks(header, netlist):
+    """The quadrature bench's runs that give the mixer's parameters, by name."""
     decks = {"quadrature_two_tone": quadrature_deck(header, netlist, MIXER_TWO, MIXER_TWO, "quadrature_two_tone",
                                                     second_frequency=TWO_TONES[1], stop=MIXER_TWO_TONE_STOP)}
     decks["quadrature_small"] = quadrature_deck(header, netlist, MIXER_SINGLE, 0.0, "quadrature_small")
     for index, amplitude in enumerate(MIXER_CLIPPING):
         decks[f"quadrature_clip{index}"] = quadrature_deck(header, netlist, amplitude, 0.0, f"quadrature_clip{index}")
-    run_all(decks, folder, width)
+    return decks
 
+
+def mixer_parameters(folder):
+    """The mixer's parameters and the transistors' I/Q figures from the runs of mixer_decks.
+
+    The gain and the I/Q errors come from the small tone, the cubic term from two tones, and the clipping level
+    from single tones up to the quad's clipping, each on the I path.
+    """
     small = quadrature_figures(folder / "quadrature_small.txt")
     clipping = [quadrature_figures(folder / f"quadrature_clip{index}.txt") for index in range(len(MIXER_CLIPPING))]
     tanks, ifs = quadrature_tones(folder / "quadrature_two_tone.txt", TWO_TONES, (*IF_TONES, *IF_PRODUCTS),
@@ -534,15 +554,21 @@ def model_errors(model_db, transistor_db):
 
 
 def carrier_figures(folder, header, netlist, vdd, parameters, gains, width=1):
-    """LNA and mixer terms, the transistors' conversion gain, the model's conversion gain, image rejection and IIP3."""
+    """LNA and mixer terms, the transistors' conversion gain, the model's conversion gain, image rejection and IIP3.
+
+    The transistor runs (the LNA's two tones, the mixer's four and the chain's conversion) need only the best code,
+    so they run side by side, at most width at a time.
+    """
     code = best_code(gains)
-    spice.run(lna_two_tone_deck(header, netlist, vdd, code), folder, "lna_two_tone")
+    decks = {"lna_two_tone": lna_two_tone_deck(header, netlist, vdd, code), **mixer_decks(header, netlist),
+             "conversion": chain.conversion_deck(header, netlist, vdd, code).replace("{vdd}", f"{vdd:g}")}
+    # the longest first, so that the last ones to start are the short ones
+    order = ("conversion", "quadrature_two_tone", "quadrature_clip1", "quadrature_clip0", "lna_two_tone",
+             "quadrature_small")
+    run_all({name: decks[name] for name in order}, folder, width)
     parameters["lna_k3"] = lna_cubic(folder, gains[code])
-
-    mixer, checks, mixer_gain = mixer_parameters(folder, header, netlist, width)
+    mixer, checks, mixer_gain = mixer_parameters(folder)
     parameters.update(mixer)
-
-    spice.run(chain.conversion_deck(header, netlist, vdd, code).replace("{vdd}", f"{vdd:g}"), folder, "conversion")
     transistor_db = chain.conversion_gains(folder)
 
     a_op = measure.available_amplitude(-50)
@@ -588,7 +614,9 @@ def main():
 
         parameters, checks, gains = calibration_parameters(folder, header, netlist, vdd, tank)
         (gap, (shift, start, code)), swings, found = calibration_gap(folder, parameters, vdd)
-        width = 1 if two_tone else 2
+        # Three runs at a time, as at tt with the two-tone beside two: the model's run in the faults ends sooner, and
+        # beside the other benches it takes one core more than at two.
+        width = 2 if two_tone else 3
         carrier = None if sample else carrier_figures(folder, header, netlist, vdd, parameters, gains, width)
         if two_tone:
             spice.finish(two_tone)

@@ -369,3 +369,15 @@ After the fix (commit e5ecb69), on the schematic comparator and detector with th
 Every sample resolves 1 mV. The decision takes 0.70 to 1.48 ns over these runs. The top bench at tt (`signoff sim signoff/blaze_rx.toml top --corner tt -j 1`) still ends at code 7 with 24.31 dB and draws 6.91 mA. With cal_en low the comparator's mirror is parked and its latch tail is off, as before, so it draws nothing in operation.
 
 Nine of the ten crossings now lie from 0.100 to 0.260 mV. The comparator_offset samples at ss_bcs_hv_cold (0.185 mV before) and the comparator_climb samples at every crossing but ff_wcs_hv_cold were not run after the fix. Neither was the model bench, which takes its comparator parameters from the climb deck.
+
+## CI time on a machine twice as slow
+
+CI of commit b8fe7b7 was stopped at its 120 minutes. A `.ci/run` of 5bf86f4 on a clean clone, on the same kind of machine (8 hardware threads, an AMD EPYC of the first Zen generation), had taken 119.8 minutes and 917 CPU minutes, and failed where two top runs passed their 40 minutes (the time-outs are now doubled). The lna_core configuration, whose benches had not changed since the CI run of 02da72e, took 395 user CPU seconds in a `.ci/run` of b8fe7b7 that the end of a session cut off, against 193 there, and `signoff sim signoff/lna_core_rc.toml chain_gain --corner ss_hot` took 8 min 51 s with one other run beside it, against 5 min 55 s alone.
+
+Measured here with one ngspice thread a run and seven runs at a time (`signoff sim signoff/blaze_rx.toml BENCH --corner C --samples 0 -j 1`, commit b8fe7b7): cal at tt from code 0 took 1274 CPU s, the model at ss_cold 1195 s, comparator_offset 100 s, comparator_climb 85 s, quadrature 91 s, supply 66 s and detector_step at one swing 51 s. The same detector_step run took 60 s with about 36 runs on the machine. The 13 climbs and `make`'s top run are therefore about a third of the work, and the runs with the LO on (the chain's conversions, the model's mixer runs, the quadrature and supply benches) most of the rest.
+
+Three changes, with no change to a circuit, a row, a corner or a sample count:
+
+- The climbs at trtol 7. ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, as the logic's bridges are, so the climbs stepped under a truncation bound seven times tighter than every deck without logic. `set xtrtol=7` in bench top and in the cal bench's calibration deck keeps 7, and the 20 ps ceiling then sets the steps of the climb. The top deck that signoff wrote at tt in the CI run of b8fe7b7 took 270,181 iterations against 420,425, 72,467 accepted time points against 100,779 and 7,084 rejected against 29,828 (the second counts from the same deck under ngspice's default of two threads); up to done, 175,288 iterations against 246,287, with 78 rejected points against 15,738. It ended at the same code (7) and the same time (1.07663 µs), with 23.448 dB on the weaker path against 23.426 dB in that run's `make`, 9.2384 mA against 9.2377 mA and a phase error of 0.356° against 0.347°.
+- The chain's conversion at reltol 5e-4 (bench chain_gain of the crossings and RC configurations, and the model's conversion). The conversion deck of signoff/lna_core_rc.toml at ss_hot, three side by side, took 527 CPU s against 658 s at 2e-4 (520 s at 1e-3) and gave 21.7844 and 21.7838 dB on the I and Q paths against 21.7819 and 21.7824 dB. The quadrature bench keeps 2e-4: at 5e-4 it gave the same figures at tt (phase error 0.36051° against 0.36057°), and under a different load it took 118 s against 91 s, so no saving was shown.
+- The model's transistor runs side by side. The six runs of a corner's model that need only the best code (the LNA's two tones, the mixer's four quadrature runs and the chain's conversion) now start each as another ends, three at a time (two at tt, beside the chain's two-tone), where the mixer's four ran two at a time, each pair waiting for its first, and the other two ran alone. The model's run in the faults, alone at ss_cold after the rows, is on CI's critical path. With four at a time the model at ss_cold took 14.5 minutes against 21.8, both with other runs beside them, and gave the same figures.
