@@ -32,60 +32,61 @@ The analog blocks are hand-written SPICE and the logic runs in d_cosim with Icar
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | Specification | Core |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of the weaker path, 1.3 GHz to 140 MHz, after calibration (dB) | top | 23.49 | 24.44 | 22.47 | 24.46 | ≥ 18 | C |
-| Conversion gain, I and Q paths (dB) | top | 23.49, 23.49 | 24.45, 24.44 | 22.48, 22.47 | 24.47, 24.46 | | C |
-| Image rejection after calibration, ideal combining (dB) | top | 50.4 | 48.4 | 47.3 | 59.0 | | C |
-| Supply current in operation (mA) | top | 9.67 | 9.11 | 9.19 | 10.18 | ≤ 10 at tt | C |
-| Supply current during calibration (mA) | top | 8.98 | 8.64 | 8.52 | 9.35 | ≤ 10 at tt (own row) | C |
+| Conversion gain of the weaker path, 1.3 GHz to 140 MHz, after calibration (dB) | top | 23.45 | 24.47 | 22.48 | 24.36 | ≥ 18 | C |
+| Conversion gain, I and Q paths (dB) | top | 23.45, 23.45 | 24.47, 24.47 | 22.48, 22.48 | 24.36, 24.36 | | C |
+| Image rejection after calibration, ideal combining (dB) | top | 50.2 | 47.9 | 46.9 | 59.1 | | C |
+| Supply current in operation (mA) | top | 9.24 | 8.78 | 8.82 | 9.70 | ≤ 10 at tt | C |
+| Supply current during calibration (mA) | top | 8.61 | 8.36 | 8.22 | 8.93 | ≤ 10 at tt (own row) | C |
+| Supply current in operation, 20 mismatch samples, bench supply (mA) | supply | 9.109 to 9.593 | | | | ≤ 10 at tt, each sample (own row) | C |
 | Code found from start code 8 | top | 7 | 5 | 5 | 11 | | C |
 | Calibrated gain below the best code, from codes 0 and 15 (dB) | cal | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ≤ 1 | C |
 | Calibrated gain below the best code from code 10 (dB) | cal | 0 | | | | ≤ 1 (own row) | C |
-| Model: calibrated gain below the best code, every start code, coils −5, 0, +5 % (dB) | model | 0.012 | 0 | 0 | 0 | ≤ 1 | model |
-| Model: the same, worst of 10 mismatch samples (dB) | model | 0.028 | | | | ≤ 1 | model |
-| Model: IIP3, two tones 1 MHz apart (dBm) | model | −10.43 | −15.15 | −10.83 | −10.22 | ≥ −20; at ss_cold also row iip3_lowest | model |
-| Transistors: IIP3 from the model's two tones at the best code (dBm) | model | −9.50 | | | | | C |
-| Model against transistors: IIP3 (dB) | model | 0.92 | | | | ≤ 1.5 (own row) | model, C |
-| Model against transistors: conversion gain at the best code, worse path (dB) | model | 0.15 | 0.13 | 0.15 | 0.13 | ≤ 1 | model, C |
-| Model: image rejection from its I and Q outputs (dB) | model | 49.8 | 47.9 | 46.6 | 57.8 | ≥ 30 at ss_cold (own row) | model |
-| Image rejection, lo_quad and both mixers at tank level (dB) | quadrature | 50.0 | 47.9 | 46.9 | 58.6 | ≥ 30 (own row) | schematic |
+| Model: calibrated gain below the best code, every start code, coils −5, 0, +5 % (dB) | model | 0.011 | 0 | 0 | 0 | ≤ 1 | model |
+| Model: the same, worst of 10 mismatch samples (dB) | model | 0.029 | | | | ≤ 1 | model |
+| Model: IIP3, two tones 1 MHz apart (dBm) | model | −10.32 | −15.23 | −10.95 | −9.66 | ≥ −20; at ss_cold also row iip3_lowest | model |
+| Transistors: IIP3 from the model's two tones at the best code (dBm) | model | −9.63 | | | | | C |
+| Model against transistors: IIP3 (dB) | model | 0.69 | | | | ≤ 1.5 (own row) | model, C |
+| Model against transistors: conversion gain at the best code, worse path (dB) | model | 0.12 | 0.13 | 0.15 | 0.08 | ≤ 1 | model, C |
+| Model: image rejection from its I and Q outputs (dB) | model | 49.8 | 47.9 | 46.6 | 58.0 | ≥ 30 at ss_cold (own row) | model |
+| Image rejection, lo_quad and both mixers at tank level (dB) | quadrature | 50.0 | 47.9 | 46.9 | 58.9 | ≥ 30 (own row) | schematic |
 | The same, least of 10 mismatch samples (dB) | quadrature | 33.8 | | | | ≥ 30 (own row) | schematic |
 | I/Q gain error, Q over I (dB) | quadrature | −0.001 | −0.002 | −0.001 | −0.002 | ±0.25 (budget, stretch row) | schematic |
-| I/Q gain error, 10 mismatch samples (dB) | quadrature | −0.098 to 0.108 | | | | ±0.25 (budget, stretch row) | schematic |
+| I/Q gain error, 10 mismatch samples (dB) | quadrature | −0.093 to 0.121 | | | | ±0.25 (budget, stretch row) | schematic |
 | I/Q phase error, Q's lag less 90° (°) | quadrature | 0.36 | −0.46 | −0.52 | −0.13 | ±2 (budget, stretch row) | schematic |
-| I/Q phase error, 10 mismatch samples (°) | quadrature | −1.32 to 2.35 | | | | ±2 (budget, stretch row), missed | schematic |
-| Quad current a side with the LO on, least of four sides (mA) | quadrature | 0.594 | 0.588 | 0.589 | 0.596 | ≥ 0.5 (own row) | schematic |
-| lo_quad current in operation, and with cal_en high (mA) | quadrature | 1.233, 6e-6 | 0.952, 3e-7 | 0.989, 9e-6 | 1.652, 7e-6 | | schematic |
-| Lowest load peak, code 15 (GHz) | tune | 1.121 | 1.097 | 1.095 | 1.148 | ≤ 1.196 | C |
+| I/Q phase error, 10 mismatch samples (°) | quadrature | −1.33 to 2.35 | | | | ±2 (budget, stretch row), missed | schematic |
+| Quad current a side with the LO on, least of four sides (mA) | quadrature | 0.601 | 0.597 | 0.598 | 0.603 | ≥ 0.5 (own row) | schematic |
+| lo_quad current in operation, and with cal_en high (mA) | quadrature | 1.234, 6e-6 | 0.954, 3e-7 | 0.990, 9e-6 | 1.652, 7e-6 | | schematic |
+| Lowest load peak, code 15 (GHz) | tune | 1.121 | 1.097 | 1.095 | 1.149 | ≤ 1.196 | C |
 | Highest load peak, code 0 (GHz) | tune | 1.495 | 1.447 | 1.444 | 1.552 | ≥ 1.404 | C |
 | Highest load peak of the core alone, code 0 (GHz) | core_tune | 1.500 | 1.452 | 1.448 | 1.558 | ≥ 1.404 (own row) | RC |
-| LNA noise figure at 1.3 GHz (dB) | noise | 2.50 | 2.06 | 3.09 | 1.91 | ≤ 4.5 | C |
-| LNA noise figure at 1.3 GHz (dB) | noise | 2.67 | 2.21 | 3.31 | 2.02 | ≤ 4.5; ≤ 3.5 (own row) | RC |
-| LNA gain to the tank at the best code (dB) | noise | 19.06 | 19.18 | 18.24 | 19.87 | ≥ 16 (own row) | RC |
-| Front-end noise figure, an estimate from .noise with the switches held (dB) | noise | 3.15 | 2.57 | 3.96 | 2.37 | ≤ 6.5 (stretch) | C |
-| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −27.9 | −22.8 | −23.2 | −18.0 | ≤ −7 (≤ −10 stretch) | C |
-| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −23.0 | −17.8 | −16.6 | −26.4 | ≤ −7 | RC |
+| LNA noise figure at 1.3 GHz (dB) | noise | 2.50 | 2.05 | 3.08 | 1.92 | ≤ 4.5 | C |
+| LNA noise figure at 1.3 GHz (dB) | noise | 2.67 | 2.20 | 3.30 | 2.03 | ≤ 4.5; ≤ 3.5 (own row) | RC |
+| LNA gain to the tank at the best code (dB) | noise | 19.04 | 19.22 | 18.26 | 19.82 | ≥ 16 (own row) | RC |
+| Front-end noise figure, an estimate from .noise with the switches held (dB) | noise | 3.16 | 2.56 | 3.96 | 2.39 | ≤ 6.5 (stretch) | C |
+| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −28.2 | −22.7 | −23.3 | −18.1 | ≤ −7 (≤ −10 stretch) | C |
+| S11 at 1.3 GHz, 100 ohm differential (dB) | sparam | −23.0 | −17.9 | −16.7 | −27.0 | ≤ −7 | RC |
 | Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0054 | 1.0055 | 1.0061 | 1.0053 | ≥ 1 | C |
-| Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0108 | 1.0098 | 1.0105 | 1.0108 | ≥ 1 (own row) | RC |
-| Conversion gain of the weaker path at the best code of an AC sweep, no climb (dB) | chain_gain | 22.76 | 23.76 | 21.74 | 23.80 | ≥ 18 (own row) | RC |
-| LNA current a side (mA) | bias_current | 2.027 | 2.011 | 2.003 | 2.020 | 1.8 to 2.2 (own row) | C |
-| Mixer NMOS transconductor current a side, LO off (mA) | bias_current | 0.703 | 0.678 | 0.679 | 0.713 | 0.63 to 0.77 (own row) | C |
-| Mixer quad current a side, LO off (mA) | bias_current | 0.589 | 0.585 | 0.583 | 0.592 | ≥ 0.5 (own row) | C |
-| LNA, NMOS transconductor and quad current a side 40 µs after the supply and iref rise from zero (mA) | bias_startup | 2.027, 0.703, 0.589 | 2.011, 0.678, 0.585 | 2.003, 0.679, 0.583 | 2.020, 0.713, 0.592 | as the rows above (own rows) | C |
-| Quad current a side 5 µs after the same start-up (mA) | mixer_cm_startup | 0.589 | 0.585 | 0.583 | 0.592 | ≥ 0.5 (own row) | schematic |
-| IF common-mode loop: low-frequency loop gain (dB), phase margin (°) | mixer_cm_loop | 24.2, 70.8 | 26.6, 64.5 | 21.9, 76.4 | 26.5, 64.7 | ≥ 20, ≥ 45 (own rows) | schematic |
+| Least stability factor mu, 0.1 to 10 GHz | sparam | 1.0108 | 1.0098 | 1.0105 | 1.0107 | ≥ 1 (own row) | RC |
+| Conversion gain of the weaker path at the best code of an AC sweep, no climb (dB) | chain_gain | 22.76 | 23.80 | 21.78 | 23.77 | ≥ 18 (own row) | RC |
+| LNA current a side (mA) | bias_current | 2.045 | 2.062 | 2.044 | 2.017 | 1.8 to 2.2 (own row) | C |
+| Mixer NMOS transconductor current a side, LO off (mA) | bias_current | 0.696 | 0.675 | 0.676 | 0.705 | 0.63 to 0.77 (own row) | C |
+| Mixer quad current a side, LO off (mA) | bias_current | 0.596 | 0.595 | 0.593 | 0.599 | ≥ 0.5 (own row) | C |
+| LNA, NMOS transconductor and quad current a side 40 µs after the supply and iref rise from zero (mA) | bias_startup | 2.045, 0.696, 0.596 | 2.062, 0.675, 0.595 | 2.044, 0.676, 0.593 | 2.017, 0.705, 0.599 | as the rows above (own rows) | C |
+| Quad current a side 5 µs after the same start-up (mA) | mixer_cm_startup | 0.596 | 0.595 | 0.593 | 0.599 | ≥ 0.5 (own row) | schematic |
+| IF common-mode loop: low-frequency loop gain (dB), phase margin (°) | mixer_cm_loop | 23.6, 71.3 | 26.0, 64.9 | 21.2, 77.1 | 26.0, 65.2 | ≥ 20, ≥ 45 (own rows) | schematic |
 | Least detector step for a 5.5 % rise, 35 to 250 mV of swing (mV) | detector_step | 6.31 | 4.14 | 4.65 | 7.88 | ≥ 2 (own row) | C |
 | Detector ripple with no input (mV) | detector_quiet | 0 | 0 | 0 | 0 | ≤ 0.2 (own row) | C |
-| Comparator residual offset at the corner's tuned detector level, no mismatch (mV) | comparator_offset | −0.15 | −0.62 | −0.08 | −0.34 | magnitude ≤ 1 (own row) | C |
-| First and second decision offsets in the climb's phases, no mismatch (mV) | comparator_climb | 0.21, 0.10 | 0.34, 0.10 | 0.18, 0.09 | 0.13, 0.12 | magnitude ≤ 1 (own rows) | C |
-| Comparator residual offset, sigma of 10 mismatch samples (mV) | comparator_offset | 0.136 | | | | ≤ 0.33 (own row) | C |
-| First and second decision offsets, sigma of 10 samples (mV) | comparator_climb | 0.165, 0.147 | | | | ≤ 0.33 (own rows) | C |
+| Comparator residual offset at the corner's tuned detector level, no mismatch (mV) | comparator_offset | −0.14 | −0.64 | −0.08 | −0.35 | magnitude ≤ 1 (own row) | C |
+| First and second decision offsets in the climb's phases, no mismatch (mV) | comparator_climb | 0.21, −0.10 | 0.35, 0.10 | 0.18, −0.09 | 0.13, −0.12 | magnitude ≤ 1 (own rows) | C |
+| Comparator residual offset, sigma of 10 mismatch samples (mV) | comparator_offset | 0.142 | | | | ≤ 0.33 (own row) | C |
+| First and second decision offsets, sigma of 10 samples (mV) | comparator_climb | 0.167, 0.149 | | | | ≤ 0.33 (own rows) | C |
 | Largest first and second decision offset of the 10 samples (mV) | comparator_climb | 0.52, 0.40 | | | | ≤ 1 (own rows) | C |
 | Unknown outputs after reset, failed checks of the climb bench | rtl | 0, 0 | | | | 0, 0 | logic |
 | cal_ctrl after the kit's OpenROAD flow: setup slack (slow), hold slack (fast), violations | flow | 13.92 ns, 0.072 ns, 0 | | | | ≥ 0, ≥ 0, 0 | logic |
 
-The crossings configuration (C core) holds, at the ten crossings of the specification's ranges beyond the four corners: the chain's conversion gain of the weaker path at the best code, 22.27 dB (ff, 1.08 V, 85 °C, worst-case passives) to 24.97 dB; the LNA current, 1.990 to 2.040 mA a side, the mixer's NMOS transconductor current, 0.681 to 0.713 mA, and its quad current, 0.583 to 0.592 mA, at the operating point and 40 µs after start-up from zero; the lowest load peak at most 1.182 GHz and the highest at least 1.441 GHz (2.7 % above 1.404); the least detector step, 2.29 mV (ss_bcs_lv_hot at 35 mV); the detector ripple, at most 0.0003 mV. Ten mismatch samples at every crossing keep the bias currents within their rows: at ff, 1.32 V, 85 °C with worst-case passives the LNA currents lie from 1.938 to 2.108 mA and the NMOS transconductor's from 0.677 to 0.751 mA, and at the other nine crossings from 1.890 (ff, 1.08 V, 85 °C, worst-case passives) to 2.110 mA and from 0.648 (ss, 1.08 V, −40 °C) to 0.766 mA (ss, 1.32 V, −40 °C, best-case passives; the row's limit is 0.77 mA). The quad current over ten samples at ss, 1.08 V, −40 °C lies from 0.564 to 0.605 mA. At ff, 1.32 V, −40 °C with worst-case passives, ten samples give a comparator offset sigma of 0.170 mV and decision sigmas of 0.170 and 0.165 mV, with the largest decisions 0.414 and 0.477 mV; at ff, 1.08 V, 85 °C with worst-case passives the offset's sigma is 0.187 mV. The quadrature bench at the ten crossings (run outside CI, as `make crossings` runs it, at commit 2b74d20 before the bench moved to the trapezoidal rule; LO quadrature notes, section Verification) gave 43.7 dB of image rejection or more, so no crossing of it is a row.
+The crossings configuration (C core) holds, at the ten crossings of the specification's ranges beyond the four corners: the chain's conversion gain of the weaker path at the best code, 22.24 dB (ff, 1.08 V, 85 °C, worst-case passives) to 24.97 dB; the LNA current, 2.028 to 2.053 mA a side, the mixer's NMOS transconductor current, 0.678 to 0.707 mA, and its quad current, 0.592 to 0.599 mA, at the operating point and 40 µs after start-up from zero; the lowest load peak at most 1.182 GHz and the highest at least 1.441 GHz (2.7 % above 1.404); the least detector step, 2.29 mV (ss_bcs_lv_hot at 35 mV); the detector ripple, at most 0.0003 mV. Ten mismatch samples at every crossing keep the bias currents within their rows: at ff, 1.32 V, 85 °C with worst-case passives the LNA currents lie from 1.868 to 2.123 mA and the NMOS transconductor's from 0.670 to 0.741 mA, and at the other nine crossings from 1.844 (ff, 1.08 V, 85 °C, worst-case passives) to 2.153 mA and from 0.646 (ss, 1.08 V, −40 °C) to 0.756 mA (ss, 1.32 V, −40 °C, best-case passives). The quad current over ten samples at ss, 1.08 V, −40 °C lies from 0.576 to 0.614 mA. At ff, 1.32 V, −40 °C with worst-case passives, ten samples give a comparator offset sigma of 0.170 mV and decision sigmas of 0.171 and 0.166 mV, with the largest decisions 0.414 and 0.477 mV; at ff, 1.08 V, 85 °C with worst-case passives the offset's sigma is 0.187 mV. The quadrature bench at the ten crossings (run outside CI, as `make crossings` runs it, at commit 2b74d20 before the bench moved to the trapezoidal rule; LO quadrature notes, section Verification) gave 43.7 dB of image rejection or more, so no crossing of it is a row.
 
-All figures in the table and the paragraph above come from one run: `.ci/run` on a clean clone of commit 02da72e with an empty HOME, from 05:53:45 to 06:59:50 UTC (66.1 minutes), which ran `make` (the top bench at tt, 23.49 dB on the weaker path, 9.67 mA, as in the table) and `make test` (199 pytest cases), printed an empty pending list, and ended in SIGNOFF PASS in all four configurations. The climbs of benches top and cal and every deck with the LO on except the chain's two-tone integrate by the trapezoidal rule at reltol 2e-4, every other transistor bench by Gear at reltol 1e-4 (whole-chain failure notes, section "CI time", and quadrature path failure notes); the chain's decks solve with KLU. Mismatch runs are made at tt and at the crossings named above. Blank cells were not run. Every planted fault was caught in that run: the mixer replica slip by row mix_current (0.224 mA at ss_hot), the LNA replica slip by row lna_current, the LO-path slip (one second-stage polyphase resistor at the first stage's value) by row image_rejection (17.1 to 20.2 dB) and by row model_image_rejection (17.1 dB from the model at ss_cold), the logic slip by row rtl_bench, the bank stack short by LVS in signoff/lna_core.toml, and the source band drawn with one via by row core_nf_target in signoff/lna_core_rc.toml (3.62 dB at ss_hot). The drawn core passes DRC and LVS in signoff/lna_core.toml (28,638 um²). The short benches at the crossings in `doc/crossings.md` are from an earlier commit (section Open items).
+All figures in the table and the paragraph above come from one run: `.ci/run` on a clean clone of commit 7c36dc9 with an empty HOME, from 10:20:58 to 12:23:47 UTC (122.8 minutes, over CI's 120; section CPU time), which ran `make` (the top bench at tt, 23.45 dB on the weaker path, 9.24 mA, as in the table) and `make test` (199 pytest cases), printed an empty pending list, and ended in SIGNOFF PASS in all four configurations. The climbs of benches top and cal integrate by the trapezoidal rule at reltol 2e-4 with trtol kept at 7 (`set xtrtol=7`), the chain's conversion at reltol 5e-4 and every other deck with the LO on except the chain's two-tone at 2e-4, every other transistor bench by Gear at reltol 1e-4 (whole-chain failure notes, sections "CI time" and "CI time on a machine twice as slow", and quadrature path failure notes); the chain's decks solve with KLU. Mismatch runs are made at tt and at the crossings named above. Blank cells were not run. Every planted fault was caught in that run: the mixer replica slip by row mix_current (0.223 mA at ss_hot), the LNA replica slip by row lna_current (4.02 to 4.22 mA), the LO-path slip (one second-stage polyphase resistor at the first stage's value) by row image_rejection (16.9 to 20.3 dB) and by row model_image_rejection (16.9 dB from the model at ss_cold), the logic slip by row rtl_bench (13 failed checks), the bank stack short by LVS in signoff/lna_core.toml, and the source band drawn with one via by row core_nf_target in signoff/lna_core_rc.toml (3.62 dB at ss_hot). The drawn core passes DRC and LVS in signoff/lna_core.toml (28,638 um²). The short benches at the crossings in `doc/crossings.md` are from an earlier commit (section Open items).
 
 The datasheet's curves are drawn from the same run by `make plots`, and the layout plot by `make layout-plot`.
 
@@ -133,48 +134,49 @@ The main configuration keeps the merged capacitance-only netlist because its cli
 
 ## CPU time
 
-`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts). From the `.ci/run` of 02da72e named above, on a machine with 8 hardware threads, which took 66.1 minutes in all:
+`make test` prints each configuration's CPU time after its run (user and system time of signoff and every simulation it starts). From the `.ci/run` of 7c36dc9 named above, on a machine with 8 hardware threads (an AMD EPYC of the first Zen generation), which took 122.8 minutes in all and kept the machine busy for 971 of its 982 CPU minutes (from /proc/stat):
 
 | Configuration | User CPU | System CPU | Elapsed |
 |---|---|---|---|
-| signoff/blaze_rx.toml | 440 min (26425 s) | 6.0 min (357 s) | 63.7 min (3821 s): rows 53.4 min, faults 10.3 min |
-| signoff/crossings.toml, beside it at lower priority | 86.5 min (5192 s) | 1.1 min (65 s) | 63.6 min (3817 s) |
-| signoff/lna_core_rc.toml, beside it at lower priority | 51.0 min (3061 s) | 0.5 min (28 s) | 65.2 min (3913 s) |
-| signoff/lna_core.toml, beside it at lower priority | 3.2 min (193 s) | 0.1 min (5 s) | 11.4 min (682 s) |
+| signoff/blaze_rx.toml | 690 min (41372 s) | 6.1 min (368 s) | 114.3 min (6855 s): rows 101.1 min, faults 13.1 min |
+| signoff/crossings.toml, beside it at lower priority | 155.6 min (9336 s) | 1.6 min (96 s) | 120.8 min (7251 s) |
+| signoff/lna_core_rc.toml, beside it at lower priority | 77.0 min (4619 s) | 0.7 min (43 s) | 119.7 min (7179 s) |
+| signoff/lna_core.toml, beside it at lower priority | 5.5 min (329 s) | 0.1 min (7 s) | 18.2 min (1091 s) |
 
-`make`'s top run at tt, beside `make test` at the main configuration's priority, took 20.1 minutes (the span of its run folder).
+`make`'s top run at tt, beside `make test` at the main configuration's priority, took 25.3 minutes (the span of its run folder). Hand runs of the climbs and the model (one ngspice thread each) shared the machine with CI's first 5 minutes (three runs) and last 4 minutes (two runs).
 
-This misses the aim of about 35 minutes: the run of ea8f3d6, with one mixer and a sine LO, took 35.3 minutes and 205 CPU minutes in the main configuration on the same machine. The second mixer and lo_quad add devices to every climb, and wherever the LO runs lo_quad's rail-to-rail edges set the time steps. The quadrature path failure notes, section "Slow runs with the LO on", give the measures taken and their effect.
+This misses CI's 120 minutes, and the aim of about 35. On this machine a deck runs about 1.5 times as slowly as on the machine of the CI run of 02da72e (66.1 minutes), and the CI run of b8fe7b7 was stopped at 120 minutes. The measures taken since (the climbs at trtol 7, the chain's conversion at reltol 5e-4, the model's transistor runs side by side) cut the main configuration from 886 to 690 user CPU minutes and its elapsed time from 118 to 114 minutes against the `.ci/run` of 5bf86f4 on the same kind of machine, where two top runs had been stopped at their 40 minutes; whole-chain failure notes, section "CI time on a machine twice as slow", give the figures.
 
-Each bench's time below is the span of its run folder's files in the run of 02da72e, with one ngspice thread a run and up to eight runs of a configuration at once, so every run partly waited for cores:
+Each bench's time below is the span of its run folder's files in the run of 7c36dc9, with one ngspice thread a run and up to eight runs of a configuration at once, so every run partly waited for cores:
 
 | Configuration | Bench | Runs | Time a run |
 |---|---|---|---|
-| blaze_rx | cal | 9 (four corners from codes 0 and 15, tt from code 10) | 11.5 to 25.6 min |
-| blaze_rx | top | 4 | 19.1 to 24.0 min |
-| blaze_rx | model | 4 corners, 10 samples at tt | 16.2 to 20.4 min a corner, 25.9 min at tt with the transistors' two-tone, 2.4 min or more a sample |
-| blaze_rx | quadrature | 4 corners and 10 samples | 1.2 to 1.5 min |
-| blaze_rx | flow | 1 | 2.1 min, two threads |
-| blaze_rx | comparator_offset, comparator_climb | 4 corners and 10 samples each | 0.9 to 1.3 min |
-| blaze_rx | detector_step | 16 | 0.6 to 0.8 min |
-| blaze_rx | noise, sparam, tune, detector_quiet, bias_current, bias_startup, mixer_cm_loop, mixer_cm_startup, rtl | 4 each (rtl 1) | 0 to 0.3 min |
-| make | top at tt, beside make test | 1 | 20.1 min |
-| lna_core_rc | chain_gain | 4 | 56.1 to 63.2 min, at the lower priority |
-| lna_core_rc | noise, sparam | 4 each | 19.7 to 24.4 min, likewise |
-| lna_core | core_tune | 4 | 8.4 to 9.9 min, likewise |
-| crossings | chain_gain | 10 | 24.4 to 38.6 min, likewise |
-| crossings | detector_step | 40 | 1.1 to 6.8 min, likewise |
-| crossings | comparator_offset, comparator_climb | 10 samples each at one crossing (comparator_offset at two) | 1.1 to 1.8 min |
-| crossings | bias_current, bias_startup, detector_quiet, tune | 10 each (bias_current 110 with the samples) | 0 to 1.7 min |
+| blaze_rx | cal | 9 (four corners from codes 0 and 15, tt from code 10) | 21.6 to 50.0 min |
+| blaze_rx | top | 4 | 26.9 to 33.5 min |
+| blaze_rx | model | 4 corners, 10 samples at tt | 27.4 to 62.7 min a corner (the longest at tt, with the transistors' two-tone), 3.7 to 5.6 min a sample |
+| blaze_rx | quadrature | 4 corners and 10 samples | 2.2 to 2.8 min |
+| blaze_rx | supply | 20 samples at tt | 1.8 to 2.2 min |
+| blaze_rx | flow | 1 | 4.4 min, two threads |
+| blaze_rx | comparator_offset, comparator_climb | 4 corners and 10 samples each | 1.9 to 2.9 min |
+| blaze_rx | detector_step | 16 | 1.4 to 1.7 min |
+| blaze_rx | noise, sparam, tune, detector_quiet, bias_current, bias_startup, mixer_cm_loop, mixer_cm_startup, rtl | 4 each (rtl 1) | 0 to 0.7 min |
+| make | top at tt, beside make test | 1 | 25.3 min |
+| lna_core_rc | chain_gain | 4 | 101.9 to 112.2 min, at the lower priority |
+| lna_core_rc | noise, sparam | 4 each | 27.1 to 53.4 min, likewise |
+| lna_core | core_tune | 4 | 13.3 to 15.4 min, likewise |
+| crossings | chain_gain | 10 | 40.5 to 66.5 min, likewise |
+| crossings | detector_step | 40 | 2.3 to 15.3 min, likewise |
+| crossings | comparator_offset, comparator_climb | 10 samples each at one crossing (comparator_offset at two) | 2.0 to 4.5 min |
+| crossings | bias_current, bias_startup, detector_quiet, tune | 10 each (bias_current 110 with the samples) | 0.1 to 5.2 min |
 
-Alone, on this machine, `signoff sim signoff/lna_core_rc.toml chain_gain --corner ss_hot` took 5 min 55 s after the LO-on decks moved to the trapezoidal rule (16 min 8 s before), so most of the RC configuration's hour a run was spent waiting for cores.
+Measured apart on this machine, with one ngspice thread a run and seven runs at a time (commit b8fe7b7, before the measures above): cal at tt from code 0 took 21.2 CPU minutes, the model at ss_cold 19.9, comparator_offset 1.7, quadrature 1.5, comparator_climb 1.4, supply 1.1 and detector_step at one swing 0.8. After the measures, top at ff_cold took 21.0 CPU minutes, cal at ss_cold from code 15 24.9 and at ff_cold from code 0 27.2, four to six runs at a time.
 
 ## Open items
 
 `signoff/pending`, which CI prints, is empty: every row of the specification is built and met, and so is every own row. Also open:
-- CI took 66.1 minutes, against the aim of about 35 (section CPU time). This is an unmet aim of the second version's plan, not a row.
+- CI took 122.8 minutes on this machine, over CI's 120 and against the aim of about 35 (section CPU time). The machine was busy for 971 of its 982 CPU minutes, so the run is bound by the work, not by its order.
 - The plan's I/Q budgets: the phase error of Q against I is within 2° at every corner and crossing, but one of the ten mismatch samples at tt gives 2.35° (33.8 dB of image rejection, the row's 30 dB met). Stretch row iq_phase_error_mismatch prints this miss and gates nothing. The buffers turn 1 % of input imbalance into 0.68° at ss_cold, over the budget that would make 5 % cost under 1°; the polyphase keeps the imbalance near 1 % instead. With R and C both 20 % off in the same direction the polyphase's balance was 5.6 to 7.7 % at tt (hand runs, LO quadrature notes).
-- The supply current at tt is 9.67 mA in operation and 8.98 mA during calibration, within the 10 mA limit but over the plan's 9.2 and 8.5 mA. lo_quad draws 1.23 mA at tt, and 1.65 mA at ff_cold, over the plan's 1.5 mA for the block.
+- The supply current at tt is 9.24 mA in operation and 8.61 mA during calibration, within the 10 mA limit; the first is 0.04 mA over the plan's 9.2 mA and the second 0.11 mA over its 8.5 mA. Over 20 mismatch samples the current in operation lies from 9.11 to 9.59 mA (bench supply). lo_quad draws 1.23 mA at tt, and 1.65 mA at ff_cold, over the plan's 1.5 mA for the block.
 - The mixer bench's IIP3 with two 0.2 V tones at the tank is 0.3 to 1.0 dB below the NMOS-only mixer's (mixer notes); the chain's IIP3 from the model rose at tt and ss_hot.
 - `doc/crossings.md` (each block's short bench at the ten crossings) is from commit f254052, before the bias, comparator, mixer and LO path changed, and was not run again since; the crossings configuration's rows, which judge the same benches, were run in the run above, and the quadrature bench's crossings are in the LO quadrature notes.
 - `doc/mismatch.md` (the cal bench over five mismatch samples from start codes 0 and 10) is from commit cce02bb and was not run again since; the main configuration's mismatch rows (the model's calibration, the comparator and the quadrature bench over ten samples) were.
@@ -185,7 +187,8 @@ These margins are thin and hold today:
 - the detector's weakest step at ss, 1.08 V, 85 °C with best-case passives (2.29 mV against 2 mV),
 - the top of the tuning range at the fast, hot crossings (1.441 GHz, 2.7 % above 1.404 GHz),
 - the hold slack of cal_ctrl at the fast corner (0.072 ns, `doc/flow.md`),
-- the mixer's NMOS transconductor current in one mismatch sample at ss, 1.32 V, −40 °C with best-case passives (0.766 mA against 0.77 mA).
+- the LNA current in one mismatch sample at ff, 1.08 V, 85 °C with worst-case passives (1.844 mA against 1.8 mA), and the mixer's NMOS transconductor current over the samples at the crossings (0.646 mA against 0.63 mA at ss, 1.08 V, −40 °C, and 0.756 mA against 0.77 mA at ss, 1.32 V, −40 °C with best-case passives),
+- the IF common-mode loop's gain at ss_hot (21.2 dB against 20 dB).
 
 Not covered: the calibration is not run at the crossings, only the short benches and the chain's conversion at the best code are. The climbs (benches top and cal) and the model's transistor runs simulate the capacitance-only extraction, so the wiring resistance reaches the calibration only through the RC configuration's rows. The routed cal_ctrl is judged by the flow's own reports, with no KLayout DRC or LVS of the logic. Only the LNA core is drawn, as the specification asks, so the other blocks are judged as schematics with estimated wire loads.
 
@@ -205,6 +208,7 @@ Not covered: the calibration is not run at the crossings, only the short benches
 | mixer_cm_startup | bench/mixer_cm_startup.spice | `quad_ma_startup`: quad current a side 5 µs after the supply and the reference rise from zero |
 | quadrature | bench/quadrature.spice | bias, lo_quad and both mixers fed at tank level: `gain_i_db`, `gain_q_db`, `gain_error_db`, `phase_error_deg`, `image_rejection_db`, `quad_ma` (each side of each path), `lo_quad_ma` in operation and `lo_quad_cal_ma` with cal_en high, `poly_balance_pct` at the buffers' inputs |
 | core_tune | bench/core_tune.spice | `f_max_ghz` of the core alone with its coils, driven as in tune (signoff/lna_core.toml) |
+| supply | bench/supply.spice | `idd_ma`: the chip's supply current in operation, the reference's 20 µA drawn from vdd and counted, LO on, −30 dBm at 1.3 GHz through 100 pF blocks, code 7 and the other controls from kit buffers, mean over 50 to 100 ns |
 | mixer | bench/mixer.spice | one mixer alone, sine LO: gain, supply current, IIP3 at the tank |
 | detector_step | bench/detector_step.spice | `step_mv`: detector change for a 5.5 % rise of the swing |
 | detector_quiet | bench/detector_quiet.spice | `ripple_mv`: detector output with no input |

@@ -378,6 +378,8 @@ Measured here with one ngspice thread a run and seven runs at a time (`signoff s
 
 Three changes, with no change to a circuit, a row, a corner or a sample count:
 
-- The climbs at trtol 7. ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, as the logic's bridges are, so the climbs stepped under a truncation bound seven times tighter than every deck without logic. `set xtrtol=7` in bench top and in the cal bench's calibration deck keeps 7, and the 20 ps ceiling then sets the steps of the climb. The top deck that signoff wrote at tt in the CI run of b8fe7b7 took 270,181 iterations against 420,425, 72,467 accepted time points against 100,779 and 7,084 rejected against 29,828 (the second counts from the same deck under ngspice's default of two threads); up to done, 175,288 iterations against 246,287, with 78 rejected points against 15,738. It ended at the same code (7) and the same time (1.07663 µs), with 23.448 dB on the weaker path against 23.426 dB in that run's `make`, 9.2384 mA against 9.2377 mA and a phase error of 0.356° against 0.347°.
+- The climbs at trtol 7. ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices, as the logic's bridges are, so the climbs stepped under a truncation bound seven times tighter than every deck without logic. `set xtrtol=7` in bench top and in the cal bench's calibration deck keeps 7, and the 20 ps ceiling then sets the steps of the climb. The top deck that signoff wrote at tt in the CI run of b8fe7b7 took 270,181 iterations against 420,425, 72,467 accepted time points against 100,779 and 7,084 rejected against 29,828 (the second counts from the same deck under ngspice's default of two threads); up to done, 175,288 iterations against 246,287, with 78 rejected points against 15,738. It ended at the same code (7) and the same time (1.07663 µs), with 23.448 dB on the weaker path against 23.426 dB in that run's `make`, 9.2384 mA against 9.2377 mA and a phase error of 0.356° against 0.347°. With xtrtol at 7, `signoff sim` of the climbs that take longest ended where the AC sweep ranks best: cal at ss_cold from code 15 at code 5 (1496 CPU s) and at ff_cold from code 0 at code 11 (1632 CPU s), each with a gap of 0, and top at ff_cold at code 11 with 24.361 dB (1261 CPU s).
 - The chain's conversion at reltol 5e-4 (bench chain_gain of the crossings and RC configurations, and the model's conversion). The conversion deck of signoff/lna_core_rc.toml at ss_hot, three side by side, took 527 CPU s against 658 s at 2e-4 (520 s at 1e-3) and gave 21.7844 and 21.7838 dB on the I and Q paths against 21.7819 and 21.7824 dB. The quadrature bench keeps 2e-4: at 5e-4 it gave the same figures at tt (phase error 0.36051° against 0.36057°), and under a different load it took 118 s against 91 s, so no saving was shown.
-- The model's transistor runs side by side. The six runs of a corner's model that need only the best code (the LNA's two tones, the mixer's four quadrature runs and the chain's conversion) now start each as another ends, three at a time (two at tt, beside the chain's two-tone), where the mixer's four ran two at a time, each pair waiting for its first, and the other two ran alone. The model's run in the faults, alone at ss_cold after the rows, is on CI's critical path. With four at a time the model at ss_cold took 14.5 minutes against 21.8, both with other runs beside them, and gave the same figures.
+- The model's transistor runs side by side. The six runs of a corner's model that need only the best code (the LNA's two tones, the mixer's four quadrature runs and the chain's conversion) now start each as another ends, three at a time (two at tt, beside the chain's two-tone), where the mixer's four ran two at a time, each pair waiting for its first, and the other two ran alone. The model's run in the faults, alone at ss_cold after the rows, is on CI's critical path. With three at a time the model at ss_cold took 12.3 minutes against 21.8 (14.5 with four at a time), each with two to six other runs beside it; its figures were the same but for the transistors' conversion gain, 24.536 against 24.538 dB, from the conversion at reltol 5e-4.
+
+Result: the `.ci/run` of 7c36dc9 on a clean clone with an empty HOME, on the same machine, passed in all four configurations but took 122.8 minutes, over CI's 120. The main configuration took 690 user CPU minutes against 886 (5bf86f4, where two top runs had been stopped at their 40 minutes) and 114.3 minutes (rows 101.1, faults 13.1 against 23.2 of the model fault alone before); the crossings and RC configurations, at the lower priority beside it, ended at 120.8 and 119.7 minutes. The machine was busy for 971 of its 982 CPU minutes, so the order of the runs cannot bring this under 120: the work itself must shrink by a tenth or more. Not fixed: CI stays over its time on this machine (README, section Open items).

@@ -54,53 +54,55 @@ A climb takes at most 18 code periods, 54 clock cycles or 2.7 µs from the start
 
 | Parameter | Minimum | Typical (tt) | Maximum | Unit | Specification | Corners | From |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.3 GHz to 140 MHz, after calibration, weaker path | 22.5 | 23.5 | 24.5 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Supply current in operation | 9.67 | 9.67 | 9.67 | mA | ≤ 10 | tt | LNA core extracted (C only), other blocks schematic |
+| Conversion gain, 1.3 GHz to 140 MHz, after calibration, weaker path | 22.5 | 23.4 | 24.5 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| Supply current in operation | 9.24 | 9.24 | 9.24 | mA | ≤ 10 | tt | LNA core extracted (C only), other blocks schematic |
 | Calibrated gain below the best code, start codes 0 and 15 | 0 | 0 | 0 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Calibrated gain below the best code, every start code, coils -5 to +5 % | 0 | 0.0115 | 0.0115 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model |
-| The same over 10 mismatch samples at tt | 0.000872 | 0.000872 to 0.0283 | 0.0283 | dB | ≤ 1 | tt, 10 samples | model |
+| Calibrated gain below the best code, every start code, coils -5 to +5 % | 0 | 0.0109 | 0.0109 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model |
+| The same over 10 mismatch samples at tt | 0 | 0 to 0.0286 | 0.0286 | dB | ≤ 1 | tt, 10 samples | model |
 | Lowest load peak, code 15, vtune 0 | 1.09 | 1.12 | 1.15 | GHz | ≤ 1.196 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
 | Highest load peak, code 0, vtune at vdd | 1.44 | 1.50 | 1.55 | GHz | ≥ 1.404 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| LNA noise figure at 1.3 GHz | 1.91 | 2.50 | 3.09 | dB | ≤ 4.5 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Front-end noise figure, an estimate from .noise | 2.37 | 3.15 | 3.96 | dB | ≤ 6.5 (stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| S11 at 1.3 GHz, 100 ohm differential | −27.9 | −27.9 | −18.0 | dB | ≤ −7 (≤ −10 stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| LNA noise figure at 1.3 GHz | 1.92 | 2.50 | 3.08 | dB | ≤ 4.5 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| Front-end noise figure, an estimate from .noise | 2.39 | 3.16 | 3.96 | dB | ≤ 6.5 (stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
+| S11 at 1.3 GHz, 100 ohm differential | −28.2 | −28.2 | −18.1 | dB | ≤ −7 (≤ −10 stretch) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
 | Least stability factor mu, 0.1 to 10 GHz | 1.01 | 1.01 | 1.01 |  | ≥ 1 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (C only), other blocks schematic |
-| Input IP3, two tones 1 MHz apart at 1.3 GHz | −15.2 | −10.4 | −10.2 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |
-| Conversion gain, model against transistors | 0.128 | 0.147 | 0.149 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model against LNA core extracted (C only), other blocks schematic |
-| Input IP3, model against the transistors' two-tone | 0.925 | 0.925 | 0.925 | dB | ≤ 1.5 (own row) | tt | model against LNA core extracted (C only), other blocks schematic |
+| Input IP3, two tones 1 MHz apart at 1.3 GHz | −15.2 | −10.3 | −9.66 | dBm | ≥ −20 | tt, ss_cold, ss_hot, ff_cold | model |
+| Conversion gain, model against transistors | 0.0799 | 0.120 | 0.149 | dB | ≤ 1 | tt, ss_cold, ss_hot, ff_cold | model against LNA core extracted (C only), other blocks schematic |
+| Input IP3, model against the transistors' two-tone | 0.685 | 0.685 | 0.685 | dB | ≤ 1.5 (own row) | tt | model against LNA core extracted (C only), other blocks schematic |
 | Detector change for a 5.5 % swing rise, 35 to 250 mV | 4.14 | 6.31 to 9.87 | 15.5 | mV | ≥ 2 (own row) | tt, ss_cold, ss_hot, ff_cold | detector schematic |
-| Comparator offset after storage, sigma of 10 samples | 0.136 | 0.136 | 0.136 | mV | ≤ 0.33 (own row) | tt, 10 samples | comparator schematic |
+| Comparator offset after storage, sigma of 10 samples | 0.142 | 0.142 | 0.142 | mV | ≤ 0.33 (own row) | tt, 10 samples | comparator schematic |
 | Setup slack of cal_ctrl at 20 MHz, slow corner, 5 % derate | 13.9 | 13.9 | 13.9 | ns | ≥ 0 | slow Liberty | routed logic, OpenROAD |
 | Hold slack of cal_ctrl, fast corner, 5 % derate | 0.0723 | 0.0723 | 0.0723 | ns | ≥ 0 | fast Liberty | routed logic, OpenROAD |
-| Supply current during calibration | 8.98 | 8.98 | 8.98 | mA | ≤ 10 (own row) | tt | LNA core extracted (C only), other blocks schematic |
-| Image rejection with ideal I/Q combining, at 140 MHz | 46.9 | 50.0 | 58.6 | dB | ≥ 30 (own row) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
-| The same over 10 mismatch samples at tt | 33.8 | 33.8 to 63.9 | 63.9 | dB | ≥ 30 (own row) | tt, 10 samples | bias, mixers and lo_quad schematics |
-| I/Q gain error, Q over I at 140 MHz | −0.00164 | −0.000913 | −0.000913 | dB | ±0.25 (budget) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
-| The same over 10 mismatch samples at tt | −0.0976 | −0.0976 to 0.108 | 0.108 | dB | ±0.25 (budget) | tt, 10 samples | bias, mixers and lo_quad schematics |
-| I/Q phase error, Q's lag behind I less 90° | −0.518 | 0.361 | 0.361 | ° | ±2 (budget) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
-| The same over 10 mismatch samples at tt | −1.32 | −1.32 to 2.35 | 2.35 | ° | ±2 (budget) | tt, 10 samples | bias, mixers and lo_quad schematics |
-| Mixer quad current a side, LO on, both paths | 0.588 | 0.594 | 0.596 | mA | ≥ 0.5 (own row) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
-| Phase margin of the mixer's IF common-mode loop | 64.5 | 70.8 | 76.4 | ° | ≥ 45 (own row) | tt, ss_cold, ss_hot, ff_cold | mixer and bias schematics |
-| Conversion gain at the best code, no climb | 21.7 | 22.8 | 23.8 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
-| LNA gain at 1.3 GHz, best code | 18.2 | 19.1 | 19.9 | dB | ≥ 16 (own row) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
-| LNA noise figure at 1.3 GHz | 2.02 | 2.67 | 3.31 | dB | ≤ 4.5 (3.5 design target) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
-| S11 at 1.3 GHz, 100 ohm differential | −26.4 | −23.0 | −16.6 | dB | ≤ −7 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| Supply current in operation, −30 dBm at the input, 20 mismatch samples at tt | 9.11 | 9.11 to 9.59 | 9.59 | mA | ≤ 10 (own row) | tt, 20 samples | LNA core extracted (C only), other blocks schematic |
+| Supply current during calibration | 8.61 | 8.61 | 8.61 | mA | ≤ 10 (own row) | tt | LNA core extracted (C only), other blocks schematic |
+| Image rejection with ideal I/Q combining, at 140 MHz | 46.9 | 50.0 | 58.9 | dB | ≥ 30 (own row) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
+| The same over 10 mismatch samples at tt | 33.8 | 33.8 to 65.8 | 65.8 | dB | ≥ 30 (own row) | tt, 10 samples | bias, mixers and lo_quad schematics |
+| I/Q gain error, Q over I at 140 MHz | −0.00164 | −0.000863 | −0.000863 | dB | ±0.25 (budget) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
+| The same over 10 mismatch samples at tt | −0.0933 | −0.0933 to 0.121 | 0.121 | dB | ±0.25 (budget) | tt, 10 samples | bias, mixers and lo_quad schematics |
+| I/Q phase error, Q's lag behind I less 90° | −0.519 | 0.361 | 0.361 | ° | ±2 (budget) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
+| The same over 10 mismatch samples at tt | −1.33 | −1.33 to 2.35 | 2.35 | ° | ±2 (budget) | tt, 10 samples | bias, mixers and lo_quad schematics |
+| Mixer quad current a side, LO on, both paths | 0.597 | 0.601 to 0.601 | 0.603 | mA | ≥ 0.5 (own row) | tt, ss_cold, ss_hot, ff_cold | bias, mixers and lo_quad schematics |
+| Phase margin of the mixer's IF common-mode loop | 64.9 | 71.3 | 77.1 | ° | ≥ 45 (own row) | tt, ss_cold, ss_hot, ff_cold | mixer and bias schematics |
+| Conversion gain at the best code, no climb | 21.8 | 22.8 | 23.8 | dB | ≥ 18 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| LNA gain at 1.3 GHz, best code | 18.3 | 19.0 | 19.8 | dB | ≥ 16 (own row) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| LNA noise figure at 1.3 GHz | 2.03 | 2.67 | 3.30 | dB | ≤ 4.5 (3.5 design target) | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
+| S11 at 1.3 GHz, 100 ohm differential | −27.0 | −23.0 | −16.7 | dB | ≤ −7 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
 | Least stability factor mu, 0.1 to 10 GHz | 1.01 | 1.01 | 1.01 |  | ≥ 1 | tt, ss_cold, ss_hot, ff_cold | LNA core extracted (R and C), other blocks schematic |
 
 The table was printed by `python -m blaze_rx.datasheet build/signoff/blaze_rx/spec/values.csv build/signoff/lna_core_rc/spec/values.csv` from the run named below, to three significant figures; the least stability factor mu is 1.0053 to 1.0061 on the capacitance-only extraction and 1.0098 to 1.0108 on the RC extraction to five. The main configuration's transistor figures simulate Magic's capacitance-only extraction of the LNA core with each device's fingers merged. The last five rows come from the configuration that simulates Magic's resistance and capacitance extraction of the core with the fingers as drawn (the core's noise figure, LNA gain, S11, stability and the chain's conversion gain at the best code found by an AC sweep, without a climb). In both the bias, the two mixers, lo_quad, the detector and the comparator are schematics with estimated wire loads, so signoff labels every such row "met on the schematic". Model figures come from the Verilog-A model (model/blaze_rx.va), whose parameters the model bench takes from block simulations at the same corner. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, worst-case passives), ss_hot (1.08 V, 85 °C, worst-case passives) and ff_cold (1.32 V, −40 °C, best-case passives). The crossings of the ranges beyond these four are judged in the same run by the crossings configuration, whose figures are summed up in the project overview, section Results.
 
-The run is `.ci/run` (`make` beside `make test`, which runs `signoff run` on each configuration) on a clean clone of commit 02da72e with an empty HOME, which ended in SIGNOFF PASS in all four configurations with every planted fault caught. The rows marked "budget" are stretch rows for the I/Q budgets of the design, which gate nothing. One of the ten mismatch samples misses the phase budget (2.35°) while its image rejection, 33.8 dB, meets its own row.
+The run is `.ci/run` (`make` beside `make test`, which runs `signoff run` on each configuration) on a clean clone of commit 7c36dc9 with an empty HOME, which ended in SIGNOFF PASS in all four configurations with every planted fault caught, in 122.8 minutes (the project overview, section CPU time). The rows marked "budget" are stretch rows for the I/Q budgets of the design, which gate nothing. One of the ten mismatch samples misses the phase budget (2.35°) while its image rejection, 33.8 dB, meets its own row.
 
 ### Supply current
 
 | Mode | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| In operation, LO on (mA) | 9.67 | 9.11 | 9.19 | 10.18 | ≤ 10 at tt |
-| During calibration, LO and its buffers off (mA) | 8.98 | 8.64 | 8.52 | 9.35 | ≤ 10 at tt (own row) |
+| In operation, LO on (mA) | 9.24 | 8.78 | 8.82 | 9.70 | ≤ 10 at tt |
+| In operation, 20 mismatch samples, bench supply (mA) | 9.11 to 9.59 | | | | ≤ 10 at tt, each sample (own row) |
+| During calibration, LO and its buffers off (mA) | 8.61 | 8.36 | 8.22 | 8.93 | ≤ 10 at tt (own row) |
 | lo_quad alone in operation, bench quadrature (mA) | 1.23 | 0.95 | 0.99 | 1.65 | |
 | lo_quad alone with cal_en high, bench quadrature (nA) | 6.4 | 0.27 | 8.6 | 7.5 | |
 
-The chip's figures come from bench top, averaged over 100 ns in operation and over whole code periods of the climb during calibration (LNA core extracted, C only, other blocks schematics), in the run named above. The specification holds the supply current at the typical corner only.
+The chip's figures come from bench top, averaged over 100 ns in operation and over whole code periods of the climb during calibration (LNA core extracted, C only, other blocks schematics), in the run named above. Bench supply draws the reference's 20 µA from vdd and counts it, holds code 7 and the other controls through kit buffers, feeds −30 dBm at 1.3 GHz through 100 pF blocks with the LO on, and averages over 50 to 100 ns, in each of 20 mismatch samples at tt in the same run. The specification holds the supply current at the typical corner only, with mismatch.
 
 ### Mixer: complementary against NMOS transconductor
 
