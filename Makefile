@@ -59,7 +59,12 @@ layout-plot: build/gds/lna_core.gds
 plots: venv
 	$(PYTHON) -m blaze_rx.plots build/signoff/blaze_rx/spec doc/plots
 
-test: pytest signoff
+# pytest runs beside the configurations, so that their runs start at once; its printout follows theirs.
+test: build
+	@rm -f build/pytest.log build/pytest.status; \
+	( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; wait; \
+	cat build/pytest.log; [ "$$(cat build/pytest.status 2>/dev/null)" = 0 ] || { echo "pytest failed"; status=1; }; exit $$status
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

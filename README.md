@@ -114,14 +114,14 @@ The project needs these tools on the PATH: `signoff` (the sign-off command, see 
 
 ```
 make         # Python environment, gm/ID tables, the logic for d_cosim, the model, the layout and its extraction, then the top bench at tt
-make test    # pytest, then signoff run on each configuration in signoff/
+make test    # signoff run on each configuration in signoff/, with pytest beside them
 ```
 
 `.ci/run` builds everything with `make build`, prints the pending list, then runs `make` beside `make test` and fails if either fails.
 
 Other targets: `make build` makes everything that the configurations read, `make model` compiles the Verilog-A model into `build/model/blaze_rx.osdi`, `make plots` draws the datasheet's curves from the last `signoff run` of the main configuration, `make layout` draws `build/gds/lna_core.gds`, `make extract` writes the merged capacitance-only extraction of the core that the main and crossings configurations simulate, `make crossings` runs each block's short bench at the ten crossings into `doc/crossings.md`, and `make mismatch` runs the cal bench over five mismatch samples from start codes 0 and 10 into `doc/mismatch.md`. The last two are not part of CI.
 
-`make` runs `signoff sim signoff/blaze_rx.toml top --corner tt` into its own folder `build/top`, the whole chain calibrating and then converting. `make test` runs four configurations in full: the main one in front, the other three beside it at a lower priority, so that they use the cores that its last long runs leave idle, with their time-outs tripled (signoff's `patience`) since their runs wait for those cores; their printouts follow the main one's. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and is not a sign-off.
+`make` runs `signoff sim signoff/blaze_rx.toml top --corner tt` into its own folder `build/top`, the whole chain calibrating and then converting. `make test` runs four configurations in full: the main one in front, the other three beside it at a lower priority, so that they use the cores that its last long runs leave idle, with their time-outs tripled (signoff's `patience`) since their runs wait for those cores; their printouts follow the main one's, and pytest, which runs beside them from the start, prints last. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and is not a sign-off.
 
 | Configuration | Kind | LNA core netlist | Content |
 |---|---|---|---|

@@ -382,4 +382,4 @@ Three changes, with no change to a circuit, a row, a corner or a sample count:
 - The chain's conversion at reltol 5e-4 (bench chain_gain of the crossings and RC configurations, and the model's conversion). The conversion deck of signoff/lna_core_rc.toml at ss_hot, three side by side, took 527 CPU s against 658 s at 2e-4 (520 s at 1e-3) and gave 21.7844 and 21.7838 dB on the I and Q paths against 21.7819 and 21.7824 dB. The quadrature bench keeps 2e-4: at 5e-4 it gave the same figures at tt (phase error 0.36051° against 0.36057°), and under a different load it took 118 s against 91 s, so no saving was shown.
 - The model's transistor runs side by side. The six runs of a corner's model that need only the best code (the LNA's two tones, the mixer's four quadrature runs and the chain's conversion) now start each as another ends, three at a time (two at tt, beside the chain's two-tone), where the mixer's four ran two at a time, each pair waiting for its first, and the other two ran alone. The model's run in the faults, alone at ss_cold after the rows, is on CI's critical path. With three at a time the model at ss_cold took 12.3 minutes against 21.8 (14.5 with four at a time), each with two to six other runs beside it; its figures were the same but for the transistors' conversion gain, 24.536 against 24.538 dB, from the conversion at reltol 5e-4.
 
-Result: the `.ci/run` of 7c36dc9 on a clean clone with an empty HOME, on the same machine, passed in all four configurations but took 122.8 minutes, over CI's 120. The main configuration took 690 user CPU minutes against 886 (5bf86f4, where two top runs had been stopped at their 40 minutes) and 114.3 minutes (rows 101.1, faults 13.1 against 23.2 of the model fault alone before); the crossings and RC configurations, at the lower priority beside it, ended at 120.8 and 119.7 minutes. The machine was busy for 971 of its 982 CPU minutes, so the order of the runs cannot bring this under 120: the work itself must shrink by a tenth or more. Not fixed: CI stays over its time on this machine (README, section Open items).
+Result: the `.ci/run` of 7c36dc9 on a clean clone with an empty HOME, on the same machine, passed in all four configurations but took 122.8 minutes, over CI's 120. The main configuration took 690 user CPU minutes against 886 (5bf86f4, where two top runs had been stopped at their 40 minutes) and 114.3 minutes (rows 101.1, faults 13.1 against 23.2 of the model fault alone before); the crossings and RC configurations, at the lower priority beside it, ended at 120.8 and 119.7 minutes. The machine was busy for 971 of its 982 CPU minutes, so the order of the runs cannot bring this under 120: the work itself must shrink by a tenth or more. After that run a 25 ps step ceiling for the climbs was measured and not kept: top at tt took 859 CPU s against 889 s at 20 ps (both with xtrtol at 7, two to three runs on the machine), with the same code and 23.451 against 23.448 dB, and cal at ss_cold from code 15 still ended at code 5 with a gap of 0. Three per cent did not justify a coarser integration of the tank. `make test` now starts the configurations at once and runs pytest beside them, where pytest's 87 seconds came first. Checked with a stand-in for signoff that prints and exits: the configurations start at once, pytest's printout follows theirs, and a failed test or a failed configuration each fails `make test`. This change has had no full CI run. Not fixed: CI stays over its time on this machine (README, section Open items).
