@@ -62,7 +62,7 @@ plots: venv
 # pytest runs beside the configurations, so that their runs start at once; its printout follows theirs.
 test: build
 	@rm -f build/pytest.log build/pytest.status; \
-	( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
+	( $(MAKE) --no-print-directory pytest > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
 	status=0; $(MAKE) --no-print-directory signoff || status=1; wait; \
 	cat build/pytest.log; [ "$$(cat build/pytest.status 2>/dev/null)" = 0 ] || { echo "pytest failed"; status=1; }; exit $$status
 

@@ -283,7 +283,7 @@ def run_all(decks, folder, width):
     def collect(started):
         try:
             finished.put((started, spice.finish(started), None))
-        except MeasureError as error:
+        except Exception as error:  # any failure reaches the caller, so that no run waits on a lost result
             finished.put((started, None, error))
 
     try:
@@ -308,9 +308,9 @@ def mixer_decks(header, netlist):
     """The quadrature bench's runs that give the mixer's parameters, by name."""
     decks = {"quadrature_two_tone": quadrature_deck(header, netlist, MIXER_TWO, MIXER_TWO, "quadrature_two_tone",
                                                     second_frequency=TWO_TONES[1], stop=MIXER_TWO_TONE_STOP)}
-    decks["quadrature_small"] = quadrature_deck(header, netlist, MIXER_SINGLE, 0.0, "quadrature_small")
     for index, amplitude in enumerate(MIXER_CLIPPING):
         decks[f"quadrature_clip{index}"] = quadrature_deck(header, netlist, amplitude, 0.0, f"quadrature_clip{index}")
+    decks["quadrature_small"] = quadrature_deck(header, netlist, MIXER_SINGLE, 0.0, "quadrature_small")
     return decks
 
 
@@ -560,12 +560,10 @@ def carrier_figures(folder, header, netlist, vdd, parameters, gains, width=1):
     so they run side by side, at most width at a time.
     """
     code = best_code(gains)
-    decks = {"lna_two_tone": lna_two_tone_deck(header, netlist, vdd, code), **mixer_decks(header, netlist),
-             "conversion": chain.conversion_deck(header, netlist, vdd, code).replace("{vdd}", f"{vdd:g}")}
-    # the longest first, so that the last ones to start are the short ones
-    order = ("conversion", "quadrature_two_tone", "quadrature_clip1", "quadrature_clip0", "lna_two_tone",
-             "quadrature_small")
-    run_all({name: decks[name] for name in order}, folder, width)
+    # roughly the longest first, so that the last ones to start are short
+    run_all({"conversion": chain.conversion_deck(header, netlist, vdd, code).replace("{vdd}", f"{vdd:g}"),
+             **mixer_decks(header, netlist), "lna_two_tone": lna_two_tone_deck(header, netlist, vdd, code)},
+            folder, width)
     parameters["lna_k3"] = lna_cubic(folder, gains[code])
     mixer, checks, mixer_gain = mixer_parameters(folder)
     parameters.update(mixer)
